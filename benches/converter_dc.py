@@ -7,7 +7,7 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD set.
 Steps, all in $SIGNOFF_DIR:
  1. residue: the configuration's bench "residue" (its deck, then its post script if it has one) at this
     corner, with this corner's header and netlist; reads g_a, h_a, g_b, h_b from what it prints.
- 2. weights: a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (docs/logic.md, "Correction"); builds the d_cosim
+ 2. weights: a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (doc/logic.md, "Correction"); builds the d_cosim
     library of the logic with them as presets (make cosim, 30 fractional bits), calibration held.
  3. one transient of the analog top (cells/adc.sp) with the logic through d_cosim: vdd ramp 0 -> vdd in 1 us,
     reset released 45 ns after a clk rise (clear of both dclk edges), start high, test_en low, ideal refp 1.3 V
@@ -39,7 +39,7 @@ CLK_DELAY_NS = 10.0          # first clk rise starts at 10 ns (1 ns edge: 50 % a
 K_RESET = 7                  # reset falls 45 ns after clk rise K_RESET (1.22 us; vdd is up at 1 us)
 K0 = K_RESET + 1             # the dclk after clk rise K0 starts cycle 0 of conversion 0
 NCYC = 12
-HOLD = 1                     # conversions a level (2 would add about 6 minutes a corner: see docs/converter_dc.md)
+HOLD = 1                     # conversions a level (2 would add about 6 minutes a corner: see doc/converter_dc.md)
 LEVELS = [(2 * i - 7) / 8.0 for i in range(8)]          # -7/8 .. +7/8
 NAMES = ["m7", "m5", "m3", "m1", "p1", "p3", "p5", "p7"]
 VREF = 0.8

@@ -85,7 +85,7 @@ xcmz2 cinn vcm cmz cmzb vdd vss mdac_tg
 
 * Transmission gate, low-Vt: NMOS lvt 2/0.15 and PMOS lvt 4/0.35 (the PMOS lvt's shortest L). Regular-Vt devices
 * are nearly off at mid-rail at ss_cold (vdd 1.7 V, -40 C: Vtn + body about 0.85 V, |Vtp| 1.15 V), about 430 kohm
-* at 0.9 V, which broke the loop's phase margin there (see docs/failures.md); lvt gives a few kohm at 0.9 V at
+* at 0.9 V, which broke the loop's phase margin there (see doc/failures.md); lvt gives a few kohm at 0.9 V at
 * ss_cold, a fraction of a nanosecond against 125 to 250 fF.
 .subckt mdac_tg a b g gb vdd vss
 xn a g b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -16,7 +16,7 @@ step (1 + e, 1 + 2 e, 1 + 4 e, ...) until the opamp clips; the injections add up
 
 *Check.* The stage arithmetic in the design confirms it: for x above 3/8 the stage injects +1 and the residue
 of x = 1 + d is 1 + 2 d, so any positive d doubles every step. The opamp's offset in this first cut
-(amp_loop, 30 samples at tt: sigma 1.5 mV after the fix recorded in docs/failures.md, 4.0 mV before) stays
+(amp_loop, 30 samples at tt: sigma 1.5 mV after the fix recorded in doc/failures.md, 4.0 mV before) stays
 uncancelled, so the case holds as written. The eight DC levels stop at +-7/8 and the model (which would run the full-scale sine) is not built.
 
 *State.* Still open, listed (``issue4_headroom``). The rule goes into the model's description: the model adds a

@@ -32,7 +32,7 @@ correction with preset weights); `sim/lawfulresidue_cosim.v` wraps it for ngspic
 
 All figures: the sign-off run `make test` of commit ce85a0b on a clean clone (`.ci/run`, CI=true, empty HOME;
 31 min 55 s on 8 cores), schematic netlists, at the corner named. Verdict of that run: SIGNOFF OPEN (every
-failure stands on `signoff/pending`). More figures, per block, in `docs/datasheet.md`.
+failure stands on `signoff/pending`). More figures, per block, in `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -73,9 +73,9 @@ means every failure stands on `signoff/pending` with its reason. The configurati
 
 ## Documents
 
-- `docs/datasheet.md`: the figures of every block and of the converter, with the run that made each.
-- `docs/review.md`: the design-review findings DR1..DR11, the run that covers each and its state.
+- `doc/datasheet.md`: the figures of every block and of the converter, with the run that made each.
+- `doc/design_review.rst`: the design-review findings DR1..DR11, the run that covers each and its state.
 - `doc/design_review.rst`: the cases of the second review of the plan, with what was found for each.
-- `docs/failures.md`: each design failure met, its cause and its fix.
-- `docs/logic.md`, `docs/comparator.md`, `docs/converter_dc.md`: notes on the logic, the comparator and the
+- `doc/failures.md`: each design failure met, its cause and its fix.
+- `doc/logic.md`, `doc/comparator.md`, `doc/converter_dc.md`: notes on the logic, the comparator and the
   whole-converter bench.

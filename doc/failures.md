@@ -66,7 +66,7 @@ Each entry: what failed, its cause, its fix.
   hB 1.005) and unequal presets. All three then fail (43, 430 and 748 failures).
 - Weight naming: with a_X(k) the weight of the pair of step k, exact reconstruction needs
   a(k) = h(k+1) / (h(k) g(k+1)), i.e. a_A = hB / (hA gB): each weight carries the other pair's gain. Cause: D(k+1)
-  stands for (g/h) x(k+1) of step k+1's pair. Fix: written in docs/logic.md; a bench that derives presets from
+  stands for (g/h) x(k+1) of step k+1's pair. Fix: written in doc/logic.md; a bench that derives presets from
   block simulations must use that form (the skewed run of logic_tb does).
 - Cosim smoke deck: `let ok = abs(..) < 1` failed with "1: No such file or directory". Cause: in an ngspice
   control block `<` and `>` are taken as redirections. Fix: `lt` and `gt`.
@@ -119,7 +119,7 @@ Each entry: what failed, its cause, its fix.
   stand-ins outside the product files until those blocks land.
 - converter_dc at ss_cold (stand-ins for ladder, comparator and residue values): out_cm_mv 239, run failed. Cause
   not traced: in conversion 5 one step took the residue from +0.11 to -1.20 VREF, beyond any legal injection, and
-  the opamp clipped on the following steps. Fix: none yet (analog top at ss_cold; see docs/converter_dc.md).
+  the opamp clipped on the following steps. Fix: none yet (analog top at ss_cold; see doc/converter_dc.md).
 
 ## Whole stage (residue bench)
 

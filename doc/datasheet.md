@@ -37,7 +37,7 @@ with weights a_A = h_B/(h_A g_B), a_B = h_A/(h_B g_A) from the residue bench at 
 
 ![Eight DC levels](img/dc_levels.png)
 
-(Plot drawn by `docs/plots.py` from that run.)
+(Plot drawn by `doc/plots.py` from that run.)
 
 ## MDAC steps (bench residue)
 

@@ -16,7 +16,7 @@ top is not a cell of the configuration: a listed parent would hide its children'
 1. Residue: the configuration's bench `residue` (its deck, then its post script if it has one) with this corner's
    header and netlist; the deck's own includes of cells/ are dropped, as the netlist holds them. Reads g_a, h_a,
    g_b, h_b. A missing bench, deck or figure fails the run; there is no fallback to ideal values.
-2. Weights: a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (docs/logic.md, "Correction"), rounded to 30 fractional
+2. Weights: a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (doc/logic.md, "Correction"), rounded to 30 fractional
    bits; `make cosim COSIM_DIR=$SIGNOFF_DIR/cosim A_PRESET=.. B_PRESET=..` builds the d_cosim library with them.
    Calibration is held: the presets are fixed parameters of the logic.
 3. One transient: header, netlist, the analog top `adc`, the logic through d_cosim (adc_bridge inputs at vdd/2,
@@ -28,7 +28,7 @@ top is not a cell of the configuration: a listed parent would hide its children'
    (its sampling edge), with a 10 ns ramp. The run ends half a cycle after the valid of conversion 8 (at cycle 0 of
    conversion 10). `tran 1n`: the internal step is capped at 1 ns. `set xtrtol=7` keeps SPICE's default
    truncation-error control (ngspice otherwise cuts trtol to 1 for the whole circuit because of the XSPICE
-   devices; see docs/failures.md for what that costs and what it moves).
+   devices; see doc/failures.md for what that costs and what it moves).
 4. Figures, from the saved valid, code (a weighted sum of the ten code bits), outp, outn and the three supply
    currents:
    - out_cm_mv: worst |(outp + outn)/2 - 0.9 V| at the start of each clk rise of the measured conversions. Above
@@ -51,8 +51,8 @@ a corner; a second conversion a level would add about 5 minutes.
 ## Runs
 
 The sign-off figures of this bench at every corner (codes, max_err_lsb, power_mw, weights) are in the README's
-results table and in docs/datasheet.md, each with the run that made it. The first runs, before the ladder and the
+results table and in doc/datasheet.md, each with the run that made it. The first runs, before the ladder and the
 comparator existed, used behavioural stand-ins kept out of the product files; they showed the chain working and
 are not figures of the converter. One of them, at ss_cold, went out of range in one step; the cause was the
-regular-Vt switches of the mdac at mid-rail (docs/failures.md), since replaced by low-Vt ones, and the sign-off
+regular-Vt switches of the mdac at mid-rail (doc/failures.md), since replaced by low-Vt ones, and the sign-off
 run converts at ss_cold.
