@@ -8,6 +8,9 @@
 #   make cosim       builds the d_cosim shared library $(COSIM_DIR)/lawfulresidue_cosim.so
 #   make cosim_smoke runs sim/cosim_smoke.sp on that library (inside $(COSIM_DIR))
 #   make demo        runs the whole-converter bench converter_dc at tt through signoff and prints the eight codes
+#   make mismatch    outside CI: converter_dc (3 samples) and residue (5 samples) under mismatch at tt
+#   make crossings   outside CI: each block's shortest bench at the crossed corners of sweeps/crossings.toml
+#   make layout      draws the core (layout/core.py): build/layout/opamp.gds, mdac.gds and core.gds (both abutting)
 #
 # A_PRESET, B_PRESET: the weights a_A, a_B given to the cosim library, unsigned, 30 fractional bits
 # (0.5 = 536870912 = 2**29).
@@ -25,13 +28,20 @@ YOSYS     ?= yosys
 RTL := rtl/lawfulresidue_pkg.sv rtl/seq.sv rtl/lfsr.sv rtl/dither.sv rtl/correct.sv rtl/lawfulresidue_logic.sv
 COSIM_TOP := sim/lawfulresidue_cosim.v
 
-.PHONY: lint synth logic_tb cosim cosim_smoke demo clean test sim
+.PHONY: lint synth logic_tb cosim cosim_smoke demo clean test sim mismatch crossings layout
 
 CORNER ?= tt
 
+# klayout.db (the layout scripts) comes with $(PYTHON_EXE)
+PYTHON_EXE ?= python3
+
+# GDS goes into build/layout/ only, never committed
+layout:
+	$(PYTHON_EXE) layout/core.py
+
 # The sign-off: only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means every failure is on
 # signoff/pending. Its report is build/signoff/lawfulresidue/report.json.
-test:
+test: layout
 	signoff run signoff/lawfulresidue.toml
 
 sim:
@@ -80,3 +90,13 @@ demo:
 
 clean:
 	rm -rf $(TB_DIR) $(COSIM_DIR)
+
+# Sweeps outside CI (design review DR16); their tables land in build/sweeps/*/spec/table.md and values.csv.
+SWEEP_CORES ?= 4
+CROSSINGS := sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ff_hot_low,ss_cold_high,ss_cold_rclow,ff_hot_rchigh
+mismatch:
+	signoff sim sweeps/mismatch.toml residue converter_dc --corner tt -j $(SWEEP_CORES) --out build/sweeps/mismatch
+
+crossings:
+	signoff sim sweeps/crossings.toml bias ladder bootstrap phases comp_thresholds amp_loop residue \
+	  --corner $(CROSSINGS) --samples 0 -j $(SWEEP_CORES) --out build/sweeps/crossings

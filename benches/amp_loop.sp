@@ -4,7 +4,11 @@ amp_loop: opamp loop gain in the MDAC amplification state of pair A, real mdac l
 * sampling the output (ampb = 0, stb = sbb = 1, B's DAC off); pair A's bus on the output (aout = 1, az = 0); the
 * comparator mux on the output (cmo = 1, cmi = cmz = 0). The bootstrap input switches sit off on the bus (bsen = 0).
 * All gates are DC levels (0 or vdd). refp/refn, vcm and vcmi are ideal sources; vinp/vinn are 0.9 V through 200 ohm.
-* Until the comparator block exists, cinp and cinn each carry 4 x 20 fF to vss (the four comparators' inputs).
+* Comparator load: the four real comparators on cinp/cinn, wired as in the analog top (ladder taps from a real
+* ladder on the same vcm and vcmi, bias currents from a real bias block), on their own supply vdc. Strobe: a DC
+* level, low (reset), the comparators' state through the second half of every cycle, when the residue settles to
+* the value they decide; the latch is then reset and its SR latch holds (q = 0 set by .nodeset): a DC operating
+* point with the strobe high would put the StrongARM on a metastable balance. The preamps run in either state.
 * The loop is broken at the opamp OUTPUT, between the opamp's output pins (op, on) and the mdac's outp/outn (fp, fn),
 * by Middlebrook's double injection (R. D. Middlebrook, "Measurement of loop gain in feedback systems",
 * Int. J. Electronics, 1975): run 1 injects a series voltage (vinjp/vinjn, antiphase) and gives
@@ -15,10 +19,19 @@ amp_loop: opamp loop gain in the MDAC amplification state of pair A, real mdac l
 * closed ampa switches) get 1 GH to vcmi through a unity DC servo that holds the differential output at vodt; the
 * opamp's vcn1 to the average of ap/an and vcp to the output CM - vcmo + vbp (the switched-capacitor CMFBs' steady
 * state). Every other capacitor plate has a closed switch to a source: A's C1/C2 bottoms to vcm, A's Cf bottoms to
-* the output, B's top plates to vcmi, B's bottoms to the output. Figures are printed only if the operating point
-* holds: summing nodes and B's top plates within 20 mV of vcmi, output CM within 20 mV of vcm, devices saturated.
-* The opamp's matched devices m1, m3, m4 are separate instances a finger (xm1a_1 ..): the saturation checks read
-* the first finger of each, and the printed gm, gds and cgg of m1, m4 are those of one finger.
+* the output, B's top plates to vcmi, B's bottoms to the output.
+* Figures are printed only if the operating point holds (DR10, DR15), read on nets, never on device names, so that
+* the deck runs on extracted netlists as well: summing nodes and B's top plates within 20 mV of vcmi, output CM
+* within 20 mV of vcm, the opamp's inner nets inside the windows below, and the loop's own DC gain a0_db >= 90 dB
+* as the proof that every device of the signal path is saturated (a device in triode costs far more than the
+* 7.8 dB between 90 dB and the least schematic figure, 97.8 dB at ff_hot). Per-device margins: bench amp_op
+* (schematic only).
+* Windows: the schematic's values at tt / ss_cold / ff_hot (amp_loop with real comparators), widened by 60 mV, less
+* than the least saturation margin of any device there (155 mV, amp_op at ss_cold):
+*   fa, fb        0.329 / 0.278 / 0.380 V   ->  0.22 .. 0.44 V
+*   ap, an, vcn1  0.717 / 0.760 / 0.674 V   ->  0.61 .. 0.82 V
+*   vcp - vbp     7.4 / 6.5 / 8.3 mV        ->  -60 .. +60 mV (the output CMFB's correction)
+*   vdd - tail    0.826 / 0.508 / 1.154 V   ->  0.45 .. 1.21 V
 * Also printed: offset_mv (input-referred, v(inp) - v(inn) of the opamp while the servo holds vod = 0;
 * meaningful with --samples) and power_mw (opamp supply power, the 5 uA ibias source excluded; the mdac's gates
 * and bodies are on a separate source vdg).
@@ -52,18 +65,26 @@ iinjn 0 fn dc 0 ac 0 180
 
 * the real mdac; gates: pair A amplifying, pair B sampling the output. Gate order by line: ampa ampab sta sba sbab
 * ampb ampbb stb sbb sbbb / a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb / b1p .. b2zb (all off) /
-* aout aoutb az azb cmo cmob cmi cmib cmz cmzb vdd vss
+* aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
 xmd fp fn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + vdg 0 0 0 vdg 0 vdg vdg vdg 0
 + 0 vdg 0 vdg vdg 0 0 vdg 0 vdg vdg 0
 + 0 vdg 0 vdg 0 vdg 0 vdg 0 vdg 0 vdg
-+ vdg 0 0 vdg vdg 0 0 vdg 0 vdg vdg 0 mdac
++ vdg 0 0 vdg vdg 0 0 vdg 0 vdg 0 vdg 0 vdg vdg 0 mdac
 * bootstrap switches, off, on pair A's bus
 xbsp vinp vsp 0 vdg vdg 0 bootstrap
 xbsn vinn vsn 0 vdg vdg 0 bootstrap
-* comparator inputs (stand-in until the comparator block exists): 4 x 20 fF a side to vss
-ccinp cinp 0 80f
-ccinn cinn 0 80f
+* the four comparators on the mux output, as in the analog top; ladder, bias and comparators on vdc
+vdc vdc 0 {vdd}
+vstrobe strobe 0 0
+xlad refp refn t105 t095 t085 t075 vcm vcmi 0 ladder
+xbias vdc 0 ibo ibc0 ibc1 ibc2 ibc3 bias
+xlb ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc0 cinp cinn t075 t105 strobe cmp0 cmp0b ibc0 vdc 0 comparator
+xc1 cinp cinn t085 t095 strobe cmp1 cmp1b ibc1 vdc 0 comparator
+xc2 cinp cinn t095 t085 strobe cmp2 cmp2b ibc2 vdc 0 comparator
+xc3 cinp cinn t105 t075 strobe cmp3 cmp3b ibc3 vdc 0 comparator
+.nodeset v(cmp0)=0 v(cmp1)=0 v(cmp2)=0 v(cmp3)=0
 
 * DC paths of the capacitor-only nodes; inn = sump, so a positive vod error raises sump
 lsp sump dcp 1g
@@ -81,7 +102,7 @@ op
 let vsp = v(sump)
 let vsn = v(sumn)
 let vocm = 0.5*(v(op) + v(on))
-print vsp vsn vocm v(xdut.fa) v(xdut.vcasn) v(xdut.ap) v(xdut.an) v(xdut.vcn1) v(xdut.vcp) v(xdut.vbp) v(xdut.tail)
+print vsp vsn vocm
 let ok = 1
 if abs(vsp - 0.6) > 0.02
   echo "check: summing node p off vcmi"
@@ -107,70 +128,35 @@ if abs(v(xmd.tap) - vsp) > 0.005
   echo "check: pair A top plate p not on the summing node"
   let ok = 0
 end
-* saturation: |vds| - |vdsat| >= 50 mV on every device of the signal path and bias
-let minmar = 10
-let mar = abs(@m.xdut.xm2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2a.msky130_fd_pr__nfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm2b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2b.msky130_fd_pr__nfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm4a_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm4a_1.msky130_fd_pr__pfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm4b_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm4b_1.msky130_fd_pr__pfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm1a_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm1a_1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm1b_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm1b_1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm3a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3a_1.msky130_fd_pr__nfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm3b_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3b_1.msky130_fd_pr__nfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm5a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm5a.msky130_fd_pr__nfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm5b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm5b.msky130_fd_pr__nfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm7a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm7a.msky130_fd_pr__pfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xm7b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm7b.msky130_fd_pr__pfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-let mar = abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
-if mar < minmar
-  let minmar = mar
-end
-if minmar < 0.05
-  echo "check: a device is out of saturation (least margin $&minmar V)"
+* inner nets against their windows (see the header)
+let wfa = v(xdut.fa)
+let wfb = v(xdut.fb)
+let wap = v(xdut.ap)
+let wan = v(xdut.an)
+let wcn = v(xdut.vcn1)
+let wcp = 1000*(v(xdut.vcp) - v(xdut.vbp))
+let wtl = v(vdd) - v(xdut.tail)
+print wfa wfb wap wan wcn wcp wtl
+if wfa < 0.22 or wfa > 0.44 or wfb < 0.22 or wfb > 0.44
+  echo "check: fold node fa or fb outside 0.22 .. 0.44 V"
   let ok = 0
 end
-print @m.xdut.xm1a_1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm1a_1.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xdut.xm4a_1.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm5a.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xm7a.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xm1a_1.msky130_fd_pr__pfet_01v8_lvt[cgg]
-print minmar
+if wap < 0.61 or wap > 0.82 or wan < 0.61 or wan > 0.82
+  echo "check: stage-1 output ap or an outside 0.61 .. 0.82 V"
+  let ok = 0
+end
+if wcn < 0.61 or wcn > 0.82
+  echo "check: vcn1 outside 0.61 .. 0.82 V"
+  let ok = 0
+end
+if abs(wcp) > 60
+  echo "check: vcp more than 60 mV from vbp"
+  let ok = 0
+end
+if wtl < 0.45 or wtl > 1.21
+  echo "check: vdd - tail outside 0.45 .. 1.21 V"
+  let ok = 0
+end
 set ok0 = "$&ok"
 * input-referred offset: v(inp) - v(inn) = v(sumn) - v(sump) while the DC servo holds vod = 0; and power
 let vos = 1000*(vsn - vsp)
@@ -270,7 +256,11 @@ if abs($vodm + 0.8) > 0.02
   let swok = 0
 end
 
-* ---- figures, only from a valid operating point
+* ---- figures, only from a valid operating point with the loop's DC gain of saturated devices
+if $a0v < 90
+  echo "check: loop DC gain $a0v dB below 90 dB: a device is out of saturation"
+  set ok0 = 0
+end
 if $ok0 = 1
   if $found = 1
     echo "pm_deg = $pmv"

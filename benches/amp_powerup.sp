@@ -6,8 +6,9 @@ amp_powerup: output common mode of the opamp in the real MDAC after power-up and
 * rise to about 1 ns before the next swap) and samples vcm through its bus (az = 1, aout = 0) in odd cycles; pair B
 * samples the output while A amplifies and amplifies it in odd cycles; every DAC sits on vcm while its pair
 * amplifies (D = 0). Sampling ends at the clk rise, top plates first, bottom plates 1 ns later. All gate levels are
-* 0 / vdd of the ramping supply. refp/refn, vcm and vcmi are ideal sources. Until the comparator block exists,
-* cinp and cinn each carry 4 x 20 fF to vss.
+* 0 / vdd of the ramping supply. refp/refn, vcm and vcmi are ideal sources. The four real comparators load the mux
+* output as in the analog top (ladder taps from a real ladder on the same vcm and vcmi, bias currents from the bias
+* block), their strobe running with clk (high while clk is high, 1 ns after its rise) from t = 0.
 * Figure: cm_err_mv = |output CM - vcm| at 2.2 us (1 us after rst falls; 33 ns into an amplification phase of B).
 * Also printed: vod_mv there (differential output, near 0 for the zero input) and the summing-node CM.
 
@@ -45,26 +46,26 @@ bsbb sbb 0 v = v(vdd)*v(psbb)
 bsbbb sbbb 0 v = v(vdd)*(1 - v(psbb))
 
 xbias vdd 0 ibias ibc0 ibc1 ibc2 ibc3 bias
-* the comparators' bias inputs: diode-connected NMOS as in the bias bench
-xl0 ibc0 ibc0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl1 ibc1 ibc1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 ibc2 ibc2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl3 ibc3 ibc3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the four comparators on the mux output, as in the analog top
+vpstr pstr 0 pulse(0 1 1n 0.2n 0.2n 82.1n 166.67n)
+bstrobe strobe 0 v = v(vdd)*v(pstr)
+xlad refp refn t105 t095 t085 t075 vcm vcmi 0 ladder
+xc0 cinp cinn t075 t105 strobe cmp0 cmp0b ibc0 vdd 0 comparator
+xc1 cinp cinn t085 t095 strobe cmp1 cmp1b ibc1 vdd 0 comparator
+xc2 cinp cinn t095 t085 strobe cmp2 cmp2b ibc2 vdd 0 comparator
+xc3 cinp cinn t105 t075 strobe cmp3 cmp3b ibc3 vdd 0 comparator
 
 xdut sumn sump outp outn vcm ibias ck1 ck2 rst vdd 0 opamp
 
 * gate order by line: ampa ampab sta sba sbab ampb ampbb stb sbb sbbb / a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb
-* a2z a2zb / b1p b1pb b1m b1mb b1z b1zb b2p .. b2zb / aout aoutb az azb cmo cmob cmi cmib cmz cmzb vdd vss
+* a2z a2zb / b1p b1pb b1m b1mb b1z b1zb b2p .. b2zb / aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
 xmd outp outn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + 0 vdd 0 vdd ampa ampab 0 vdd 0 vdd ampa ampab
 + 0 vdd 0 vdd ampb ampbb 0 vdd 0 vdd ampb ampbb
-+ 0 vdd vdd 0 vdd 0 0 vdd 0 vdd vdd 0 mdac
++ 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sba sbab 0 vdd vdd 0 mdac
 xbsp vinp vsp 0 vdd vdd 0 bootstrap
 xbsn vinn vsn 0 vdd vdd 0 bootstrap
-* comparator inputs (stand-in until the comparator block exists): 4 x 20 fF a side to vss
-ccinp cinp 0 80f
-ccinn cinn 0 80f
 
 .save v(outp) v(outn) v(sump) v(sumn) v(vdd) v(rst) v(xdut.vcp) v(xdut.vbp)
 .tran 0.1n 2400n 0 0.2n

@@ -4,7 +4,9 @@ amp_settle: settling of the opamp in the real MDAC (pair A amplifying, pair B sa
 * bootstrap switches off), except A's C1 DAC, which steps from vcm to "+" at ts = 110 ns: a1z falls (a1zb rises)
 * with 0.1 ns edges, then 0.5 ns later a1p rises (a1pb falls). Pair A then gives out = 2x - (D1 + D2)/2 with D1 0 -> +1:
 * the output steps by -0.5 VREF = -0.4 V differential (0.2 V a side).
-* Until the comparator block exists, cinp and cinn each carry 4 x 20 fF to vss.
+* Comparator load: the four real comparators on cinp/cinn, wired as in the analog top (ladder taps from a real ladder
+* on the same vcm and vcmi, bias currents from a real bias block); their strobe runs as in the converter, high
+* from clk + 1 ns for half a period, so they latch 9 ns before the step and reset in mid-settling, at ts + 73 ns.
 * Settled start: the DC operating point holds the summing nodes at vcmi and the differential output at 0 through
 * paths that open at 1.1 ns (a unity DC servo, as in amp_loop), and vcn1/vcp at their switched-capacitor steady
 * state; 1 GH inductors there stopped the transient at its first step ("timestep too small"). The CMFB clocks run as in the converter: ck1 while clk is high,
@@ -40,17 +42,24 @@ rinn vis vinn 200
 xdut sumn sump outp outn vcm ibias ck1 ck2 rst vdd 0 opamp
 
 * gate order by line: ampa ampab sta sba sbab ampb ampbb stb sbb sbbb / a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb
-* a2z a2zb / b1p .. b2zb (all off) / aout aoutb az azb cmo cmob cmi cmib cmz cmzb vdd vss
+* a2z a2zb / b1p .. b2zb (all off) / aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
 xmd outp outn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + vdd 0 0 0 vdd 0 vdd vdd vdd 0
 + a1p a1pb 0 vdd a1z a1zb 0 vdd 0 vdd vdd 0
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
-+ vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 mdac
++ vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 mdac
 xbsp vinp vsp 0 vdd vdd 0 bootstrap
 xbsn vinn vsn 0 vdd vdd 0 bootstrap
-* comparator inputs (stand-in until the comparator block exists): 4 x 20 fF a side to vss
-ccinp cinp 0 80f
-ccinn cinn 0 80f
+* the four comparators on the mux output, as in the analog top; strobe = clk + 1 ns (phases' strobe buffer)
+vstrobe strobe 0 pulse(0 {vdd} 101n 0.2n 0.2n 82.1n 166.67n)
+xlad refp refn t105 t095 t085 t075 vcm vcmi 0 ladder
+xbias vdd 0 ibo ibc0 ibc1 ibc2 ibc3 bias
+xlb ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc0 cinp cinn t075 t105 strobe cmp0 cmp0b ibc0 vdd 0 comparator
+xc1 cinp cinn t085 t095 strobe cmp1 cmp1b ibc1 vdd 0 comparator
+xc2 cinp cinn t095 t085 strobe cmp2 cmp2b ibc2 vdd 0 comparator
+xc3 cinp cinn t105 t075 strobe cmp3 cmp3b ibc3 vdd 0 comparator
+.nodeset v(cmp0)=0 v(cmp1)=0 v(cmp2)=0 v(cmp3)=0
 
 * DC paths for the operating point only: switches closed at t = 0 (ron 1 ohm), open from 1.1 ns (roff 1e14 ohm)
 * (inn = sump: a positive vod raises sump)

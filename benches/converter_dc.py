@@ -11,14 +11,14 @@ Steps, all in $SIGNOFF_DIR:
     library of the logic with them as presets (make cosim, 30 fractional bits), calibration held.
  3. one transient of the analog top (cells/adc.sp) with the logic through d_cosim: vdd ramp 0 -> vdd in 1 us,
     reset released 45 ns after a clk rise (clear of both dclk edges), start high, test_en low, ideal refp 1.3 V
-    and refn 0.5 V, 6 MHz clk, vinp/vinn = 0.9 V +- 0.4 x V through 200 ohm each; x steps through -7/8, -5/8,
-    .., +7/8, each level held for HOLD conversions and changed 20 ns after the clk rise that ends a
+    and refn 0.5 V, 6 MHz clk, vinp/vinn = 0.9 V +- 0.4 x V through 200 ohm each; x steps through the eight
+    LEVELS (-1 .. +1, chosen by DR18's rule, checked by dr18_margins), each level held for HOLD conversions and changed 20 ns after the clk rise that ends a
     conversion's cycle 0 (its sampling), so the next conversion samples the new level.
  4. figures: out_cm_mv (worst |output CM - 0.9 V| at the clk rises of the measured conversions; beyond 50 mV
     the run fails and max_err_lsb is not printed), max_err_lsb (worst distance of a code from the least-squares
     line through all (x, code) points), power_mw (average power delivered by vdd, refp and refn over the
     measured conversions), a_a, a_b (the weights built in), g_a, h_a, g_b, h_b, and each level's codes
-    (code_m7 .. code_p7 for the first conversion of a level, code_m7_2 .. for the second).
+    (code_m1000 .. code_p1000 for the first conversion of a level, code_m1000_2 .. for the second).
 Exits non-zero when a simulation or a build fails or a check cannot be made. Messages go to stderr and
 never contain '=' (signoff reads 'name = number' lines as figures).
 
@@ -40,8 +40,13 @@ K_RESET = 7                  # reset falls 45 ns after clk rise K_RESET (1.22 us
 K0 = K_RESET + 1             # the dclk after clk rise K0 starts cycle 0 of conversion 0
 NCYC = 12
 HOLD = 1                     # conversions a level (2 would add about 6 minutes a corner: see doc/converter_dc.md)
-LEVELS = [(2 * i - 7) / 8.0 for i in range(8)]          # -7/8 .. +7/8
-NAMES = ["m7", "m5", "m3", "m1", "p1", "p3", "p5", "p7"]
+# Levels over the whole full scale, off the 1/8 grid (design review R8, DR18): each of the first four decisions at
+# least 20 mV from a threshold for either PN value, and x1 = (31/32) x at least 1/64 from a multiple of 1/16.
+LEVELS = [-1.0, -0.688, -0.43, -0.172, 0.172, 0.43, 0.688, 1.0]
+NAMES = ["m1000", "m688", "m430", "m172", "p172", "p430", "p688", "p1000"]
+X1_SCALE = 31.0 / 32.0       # pair A samples on 31/32 of its capacitance
+THRESHOLDS = (-0.375, -0.125, 0.125, 0.375)
+DR18_MV, DR18_GRID = 20.0, 1.0 / 64.0
 VREF = 0.8
 WFRAC = 30                   # fractional bits of the presets
 CM_FAIL_MV = 50.0
@@ -50,6 +55,29 @@ CM_FAIL_MV = 50.0
 def die(msg):
     print("converter_dc: " + msg, file=sys.stderr)
     sys.exit(1)
+
+
+def dr18_margins(x):
+    """Ideal stage: (least distance in mV of decisions 1..4 from a threshold over both PN values, distance of x1 from
+    the 1/16 grid)."""
+    def tripped(v):
+        return sum(v > th for th in THRESHOLDS)
+
+    def injections(t):
+        return [-1.0] if t == 0 else [1.0] if t == 4 else [(t - 2) / 2.0 - 0.5, (t - 2) / 2.0 + 0.5]
+
+    near = min(abs(x - th) for th in THRESHOLDS)
+    paths = [(X1_SCALE * x, tripped(x))]
+    for _ in range(3):
+        nxt = []
+        for v, t in paths:
+            for inj in injections(t):
+                w = 2.0 * v - inj
+                near = min(near, min(abs(w - th) for th in THRESHOLDS))
+                nxt.append((w, tripped(w)))
+        paths = nxt
+    r = (X1_SCALE * x * 16.0) % 1.0
+    return 1e3 * VREF * near, min(r, 1.0 - r) / 16.0
 
 
 def t_rise(k):
@@ -293,6 +321,10 @@ def main():
             die("%s is not set: run through signoff (the converter_dc command bench)" % k)
         env[k] = os.environ[k]
     vdd = float(env["SIGNOFF_VDD"])
+    for x in LEVELS:
+        mv, grid = dr18_margins(x)
+        if mv < DR18_MV or grid < DR18_GRID:
+            die("level %.3f breaks the level rule: %.1f mV from a threshold, %.4f from the 1/16 grid" % (x, mv, grid))
     with open(env["SIGNOFF_NETLIST"]) as f:
         netlist_text = f.read()
     os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)

@@ -4,8 +4,9 @@
 The deck runs the analog top (cells/adc.sp) through a fixed sequence of MDAC steps with its real phases: the
 logic's levels (pair_b, in_sample, zero, DAC bits) come from PWL "next value" sources registered by XSPICE
 flip-flops on the real dclk, as the logic registers them. Each group of four cycles is
-  cycle 0: B amplifies (inj 0), A samples the input x
-  cycle 1: A amplifies with injA, B samples y1 = g_A x - h_A injA + c_A
+  cycle 0: B amplifies (its injection keeps the output within +-0.6), A samples the input x on 31/32 of
+           its capacitance
+  cycle 1: A amplifies with injA, B samples y1 = s g_A x - h_A injA + c_1
   cycle 2: B amplifies with injB, A samples y2 = g_B y1 - h_B injB + c_B
   cycle 3: A amplifies with inj3, B samples y3 = g_A y2 - h_A inj3 + c_A
 The deck writes the differential output at every clk rise (the sampling instants) to residue.dat; the post
@@ -17,16 +18,19 @@ from deckgen import registers, supplies
 
 T = 166.667  # ns, 6 MHz
 T0 = 1500.0  # ns, first clk rise of the sequence (clock starts at 0.1667 us, edges at n*T)
-# (x, injA, injB, inj3): every residue stays within +-0.9 for g = 2, h = 1
+# (x, injA, injB, inj3). Pair A holds x1 = (31/32) x (its slice samples vcm in cycle 0), so step 1 has its own
+# scale and is fitted apart; pair A's g, h, c come from step 3 (it samples the output, y2), pair B's from step 2.
+# y2 spans about +-0.9 with each of inj3 = -1, 0, +1; every residue stays within +-0.95 for g = 2, h = 1.
 GROUPS = [
     (0.0, 0, 0, 0),
-    (+0.45, +1, 0, 0),
-    (-0.45, -1, 0, 0),
-    (+0.25, 0, +1, 0),
-    (-0.25, 0, -1, 0),
-    (+0.70, +1, +1, 0),
-    (+0.40, 0, +1, +1),
-    (+0.10, +1, -1, -1),
+    (+0.49, 0, +1, +1),
+    (-0.49, 0, -1, -1),
+    (+0.632, +1, 0, +1),
+    (-0.632, -1, 0, -1),
+    (-0.18, 0, -1, 0),
+    (+0.18, 0, +1, 0),
+    (-0.594, -1, -1, +1),
+    (+0.594, +1, +1, -1),
 ]
 
 
@@ -37,11 +41,18 @@ def dac_bits(inj):
 
 def main():
     cycles = []  # per cycle: dict of the logic's levels
+    y3 = 0.0     # ideal output of the group before: pair B's spare step in cycle 0 injects to keep 2 y3 - inj0 small
+    i3_prev = 0
     for x, ia, ib, i3 in GROUPS:
-        cycles.append(dict(x=x, pair_b=1, in_sample=1, da=dac_bits(0), db=dac_bits(0)))
-        cycles.append(dict(x=x, pair_b=0, in_sample=0, da=dac_bits(ia), db=dac_bits(0)))
+        inj0 = +1 if y3 > 0.25 else (-1 if y3 < -0.25 else 0)
+        # as the logic does: only the coming cycle's amplifying pair gets new DAC bits; the other pair's hold (they
+        # change at dclk, while that pair still amplifies until the swap)
+        cycles.append(dict(x=x, pair_b=1, in_sample=1, da=dac_bits(i3_prev), db=dac_bits(inj0)))
+        cycles.append(dict(x=x, pair_b=0, in_sample=0, da=dac_bits(ia), db=dac_bits(inj0)))
         cycles.append(dict(x=x, pair_b=1, in_sample=0, da=dac_bits(ia), db=dac_bits(ib)))
         cycles.append(dict(x=x, pair_b=0, in_sample=0, da=dac_bits(i3), db=dac_bits(ib)))
+        y3 = 2 * (2 * (2 * (31 / 32) * x - ia) - ib) - i3
+        i3_prev = i3
     n = len(cycles)
     stop = T0 + (n + 1) * T + 20
 

@@ -1,10 +1,6 @@
-* bootstrap: bootstrapped NMOS input switch (one per side) of lawfulresidue.
-* On (en = vdd, enb = 0): the switch gate g sits at vin + about 0.9 vdd, so Ron is nearly independent of vin.
-* Off (en = 0, enb = vdd): g = 0 and the bootstrap capacitor cb recharges to vdd.
-* Every device sees at most about vdd across any two terminals (gate g swings to vin + vdd, but each
-* device that touches it has its other terminals near vin or vdd). PMOS bodies sit on ct, the highest node.
-* Ports: vin vout en enb vdd vss
+* bootstrap: bootstrapped NMOS input switch, one a side; on (en = vdd) its gate sits near vin + 0.9 vdd.
 .subckt bootstrap vin vout en enb vdd vss
+* off (en = 0): g = 0 and cb recharges to vdd; PMOS bodies on ct, the highest node
 * main switch: W/L = 8/0.15 gives about 100 ohm at Vgs = 0.9 vdd, 1.7 V, vin = 1.3 V (budget 200 ohm);
 * small L keeps its gate load (and the bootstrap ratio) modest.
 xsw vin g vout vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -26,4 +22,6 @@ xmpx x g ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * while g is bootstrapped above vdd.
 xmng1 g vdd y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmng2 y enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire loads (estimated; rule in the datasheet)
+cwvout vout vss 10f
 .ends bootstrap

@@ -1,26 +1,15 @@
-* comparator: one decision comparator of lawfulresidue's 1.5-bit stage (+-1/8 and +-3/8 of VREF thresholds).
-* q = 1 when (inp - inn) > (thp - thn) at the rising edge of strobe (the 6 MHz clk; high = evaluate, low = reset).
-* Preamp, first stage: differential-difference, two degenerated NMOS pairs (inp/inn and thp/thn) summed into
-* resistor loads.
-*  Each pair has one tail (20 uA, mirrored from ibias) and a 17.5 kohm resistor in each source leg. The resistors
-*  keep the pair linear over more than +-0.35 V (full steering needs 2 * 10 uA * 17.5 kohm plus the Vgs step,
-*  about 0.5 V), so at the +-3/8 thresholds (0.3 V) both pairs still have gain (design review DR7), and the
-*  transconductance is set by matched resistors, so the two pairs' gains agree (a gain error of d moves the
-*  +-3/8 trip by d * 0.3 V). One tail per pair: its mismatch is common to both legs and makes no offset.
-*  The first stage's gain is about 30 kohm / (17.5 kohm + 1/gm), near 1 (0.95 at tt): resistor loads are the only
-*  ones that fit at ss_cold (1.7 V; PMOS loads need more than 0.8 V). A second, undegenerated resistor-loaded pair
-*  (gain about 6) follows, so the StrongARM latch's offset counts little at the input.
-* Latch: StrongARM; buffered, its outputs set a NOR SR latch that holds them through reset (q and qb keep the last decision).
-* ibias: 5 uA flows in from the bias block; a diode-connected NMOS sinks it and the tails mirror it (4:1 first
-* stage, 2:1 second stage).
-* Pins: inp inn thp thn strobe q qb ibias vdd vss. Device units um; junctions 0.29 um wide each side.
+* comparator: preamp and StrongARM latch; q = 1 when inp - inn > thp - thn at the strobe's rise.
 .subckt comparator inp inn thp thn strobe q qb ibias vdd vss
 * --- bias: diode sinks ibias (5 uA); W/L = 4 keeps Vov near 0.1 V so the tails work with 0.1 V across them
 xmb  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* --- pair A (inp/inn): lvt for headroom (sources near 0.3 V at ss_cold); 10 x 2 um gives 1.2 mV sigma a device
+* --- first stage: two degenerated NMOS pairs (inp/inn and thp/thn) summed into resistor loads, gain about 0.95;
+* one tail a pair, so tail mismatch makes no offset
+* pair A (inp/inn): lvt for headroom (sources near 0.3 V at ss_cold); 10 x 2 um gives 1.2 mV sigma a device
 xa1  xn inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa2  xp inn sa2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* degeneration 17.5 kohm a leg (w 1.41 um, l 74.7 um: 0.2 % mismatch a resistor)
+* degeneration 17.5 kohm a leg (w 1.41 um, l 74.7 um: 0.2 % mismatch a resistor): linear beyond +-0.35 V
+* (2 x 10 uA x 17.5 kohm plus the Vgs step, about 0.5 V), so both pairs keep gain at the +-3/8 thresholds (DR7),
+* and matched resistors set both pairs' transconductance alike
 xra1 sa1 ta vss sky130_fd_pr__res_high_po w=1.41 l=74.7
 xra2 sa2 ta vss sky130_fd_pr__res_high_po w=1.41 l=74.7
 * tail 20 uA: 4 x the diode's W at the same L
@@ -31,8 +20,8 @@ xb2  xn thn sb2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 
 xrb1 sb1 tb vss sky130_fd_pr__res_high_po w=1.41 l=74.7
 xrb2 sb2 tb vss sky130_fd_pr__res_high_po w=1.41 l=74.7
 xtb  tb ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* --- loads: 30 kohm each (w 2.85 um, l 261.7 um: 0.08 % mismatch); 20 uA drop 0.6 V, so the latch input sits
-* near 1.1 V at tt and 1.0 V at ss_cold (high R, 1.7 V)
+* --- loads: 30 kohm each (w 2.85 um, l 261.7 um: 0.08 % mismatch); resistors, as PMOS loads need more than 0.8 V
+* at ss_cold; 20 uA drop 0.6 V, so the second stage's input sits near 1.1 V at tt and 1.0 V at ss_cold
 xrln vdd xn vss sky130_fd_pr__res_high_po w=2.85 l=261.7
 xrlp vdd xp vss sky130_fd_pr__res_high_po w=2.85 l=261.7
 * --- second preamp stage: plain NMOS pair (its input is small, no degeneration needed), gain about
@@ -61,15 +50,13 @@ xr1  o1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xr2  o2 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr3  d1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr4  d2 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- output buffers: equal, state-independent loads on o1 and o2. (Driving the SR latch straight from o1/o2 loaded
-* them by a gate capacitance that depended on the held state; that imbalance outweighed 30 mV of input and the
-* comparator toggled every cycle.)
+* --- output buffers: equal, state-independent loads on o1 and o2
 xi1_p s o1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi1_n s o1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi2_p r o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2_n r o2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* --- SR latch of two NOR2 (s = o1 low = inp wins sets q): q = nor(r, qb), qb = nor(s, q); s = r = 0 in reset holds
-* the state. PMOS stacks 2 um wide for the 1.7 V slow corner.
+* --- SR latch of two NOR2 (s = o1 low = inp wins sets q): holds q through reset (s = r = 0); PMOS stacks 2 um
+* wide for the 1.7 V slow corner
 xq_p1 q_m r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq_p2 q qb q_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq_n1 q r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -78,4 +65,8 @@ xqb_p1 qb_m s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xqb_p2 qb q qb_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqb_n1 qb s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xqb_n2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* wire loads (estimated; rule in the datasheet)
+cwinp inp vss 6f
+cwinn inn vss 6f
+cwq q vss 20f
 .ends comparator

@@ -2,6 +2,8 @@
 * Per pair and per side: C1 = C2 = Cu, Cf = 2 Cu (two units), Cu = 125 fF cap_mim_m3_1 (7.9 x 7.9 um), so 4 Cu = 0.5 pF
 * samples each side. Amplifying, a pair gives out = 2 x - (D1 + D2)/2 (units of VREF), D = +1, 0, -1 from the DAC bits.
 * The MIM's top metal (c0) is the plate on the summing node; the bottom plate (c1, the one with substrate parasitics) is driven.
+* Layout: dummy units around the array (and beside pair B's units in the slice column) have both plates on vss;
+* LVS drops such shorted devices, so they have no line here.
 * All gates are 0/vdd levels from the phases block, both polarities given where a transmission gate needs them.
 *
 * Ports:
@@ -16,16 +18,19 @@
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb vdd vss
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
 * ---- pair A: capacitors (top plates ta*, bottom plates a1*, a2*, af*) ----
 xca1p tap ba1p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xca2p tap ba2p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xcafp1 tap bafp sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-xcafp2 tap bafp sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+* second Cf unit split 7/8 + 1/8 (area plus perimeter: 114.5 fF + 16.4 fF = 130.8 fF, one unit)
+xcafp2 tap bafp sky130_fd_pr__cap_mim_m3_1 w=7.375 l=7.375
+xcasp tap basp sky130_fd_pr__cap_mim_m3_1 w=2.675 l=2.675
 xca1n tan ba1n sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xca2n tan ba2n sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xcafn1 tan bafn sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-xcafn2 tan bafn sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xcafn2 tan bafn sky130_fd_pr__cap_mim_m3_1 w=7.375 l=7.375
+xcasn tan basn sky130_fd_pr__cap_mim_m3_1 w=2.675 l=2.675
 * top plates: to the summing node while amplifying (NMOS lvt 2/0.15: under 1 kohm at 0.6 V even at ss_cold, a few
 * percent of the loop's time constant), to vcmi while sampling (NMOS 1/0.15: opens first, so its small size keeps
 * charge injection small)
@@ -43,6 +48,14 @@ xsafn bafn vsn sba sbab vdd vss mdac_tg
 * Cf to the output while amplifying
 xafp bafp outp ampa ampab vdd vss mdac_tg
 xafn bafn outn ampa ampab vdd vss mdac_tg
+* slice (Cu/8): samples vcm in cycle 0, so pair A holds x1 = (31/32) x (headroom at full scale); samples the bus
+* in the other sampling phases and joins Cf in every step
+xslp basp vsp sla slab vdd vss mdac_tg
+xsln basn vsn sla slab vdd vss mdac_tg
+xszp basp vcm slz slzb vdd vss mdac_tg
+xszn basn vcm slz slzb vdd vss mdac_tg
+xsfp basp outp ampa ampab vdd vss mdac_tg
+xsfn basn outn ampa ampab vdd vss mdac_tg
 * DAC of C1 and C2
 xda1 ba1p ba1n refp refn vcm a1p a1pb a1m a1mb a1z a1zb vdd vss mdac_dac
 xda2 ba2p ba2n refp refn vcm a2p a2pb a2m a2mb a2z a2zb vdd vss mdac_dac

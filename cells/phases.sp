@@ -1,37 +1,24 @@
-* phases: clock phases and switch drivers of lawfulresidue.
-* From clk and the logic's registered levels (pair_b, in_sample, zero, dacA[3:0], dacB[3:0]) it makes:
-*  - dclk = clk + about 6 ns (the logic's clock: the comparators have decided by then);
-*  - the swap: pair_b delayed by 6 ns or more (never taken from clk: design review DR4), then a non-overlap
-*    generator giving ampa / ampb (a pair amplifies while its amp phase is high) with >= 1 ns between them;
-*  - sampling: the pair that is not amplifying samples from the swap until the next clk rise. A flip-flop
-*    clocked by clk stores which pair amplified at that rise, so sampling ends exactly at clk rise: top plates
-*    (sta/stb) first, bottom plates (sba/sbb) about 1 ns later;
-*  - DAC gates of each capacitor: "+", "-" or vcm, only while its pair amplifies;
-*  - pair A's bus source (output, input through the bootstrap, or vcm in test mode) and the comparator input mux;
-*  - strobe (= clk, buffered) for the comparators, ck1/ck2 (non-overlapping, from clk) and rst for the opamp's CMFB.
-* Logic levels 0 / vdd.
+* phases: clock phases and switch gate drivers of lawfulresidue, from clk and the logic's registered levels.
 .subckt phases clk reset pair_b in_sample zero da0 da1 da2 da3 db0 db1 db2 db3
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb bsen bsenb
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bsen bsenb
 + strobe dclk ck1 ck2 rst vdd vss
 
 * ---- clock input buffer ----
 xck0 clk ckb vdd vss ph_inv
 xck1 ckb ckx vdd vss ph_inv
-* strobe to four comparators, delayed by two slow inverters (about 1 ns at tt) so that the comparators latch only
-* after the sampling pair's top plates have opened (bottom-plate sampling: the charge is then fixed): their
-* kickback cannot reach a sample. With the strobe at clk + 0.3 ns, before the top plates opened at clk + 0.7 ns,
-* kickback onto the input pins shifted pair A's sample by several millivolts, depending on the decisions.
+* strobe (= clk) to four comparators, delayed by two slow inverters (about 1 ns at tt) so that the comparators latch
+* only after the sampling pair's top plates have opened: their kickback cannot reach a sample
 xst0 ckb stb0 vdd vss ph_invs
 xst3 stb0 stb1 vdd vss ph_invs
 xst6 stb1 stb4 vdd vss ph_inv
 xst1 stb4 strobe_n vdd vss ph_inv4
 xst2 strobe_n strobe vdd vss ph_inv4
 
-* ---- dclk: RC delay (res_high_po 30 kohm, MIM 200 fF) between inverters: about 6 ns at tt ----
-* A poly R and a MIM C track each other across the R/C corners far better than an inverter chain does.
+* ---- dclk (the logic's clock) = clk + about 6 ns at tt: RC delay (res_high_po 30 kohm, MIM 200 fF) between
+* inverters; a poly R and a MIM C track each other across the R/C corners better than an inverter chain ----
 xdr1 ckx dd1 vss sky130_fd_pr__res_high_po w=0.5 l=45
 xdc1 dd1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdi1 dd1 dd2 vdd vss ph_inv
@@ -69,7 +56,8 @@ xfb2 fb1 fb2 vdd vss ph_invs
 xfb3 fb2 fb3 vdd vss ph_invs
 xfb4 fb3 fbb vdd vss ph_inv
 
-* ---- which pair amplified at the last clk rise (q = 1: B) ----
+* ---- sampling: the pair that is not amplifying samples from the swap until the next clk rise, top plates (sta/stb)
+* first, bottom plates (sba/sbb) about 1 ns later. Which pair amplified at the last clk rise (q = 1: B): ----
 xq ampb ckx q qb vdd vss ph_dff
 * A samples while B amplifies and q = 0 (B's amplification began after the last clk rise); B likewise.
 xsa1 ampb qb sta_n vdd vss ph_nand2
@@ -93,6 +81,11 @@ xbb3 be2 be3 vdd vss ph_invs
 xbb4 be1 be3 sbb_p vdd vss ph_nand2
 xbb5 sbb_p sbbb vdd vss ph_inv4
 xbb6 sbbb sbb vdd vss ph_inv4
+* pair A's slice: A's bottom-plate phase, to vcm in cycle 0 (in_sample), to the bus otherwise
+xsl1 sba isb slab vdd vss ph_nand2
+xsl2 slab sla vdd vss ph_inv
+xsz1 sba in_sample slzb vdd vss ph_nand2
+xsz2 slzb slz vdd vss ph_inv
 
 * ---- DAC gates: bit AND amplify phase; vcm when neither bit of the capacitor is set ----
 xga1 da0 da1 ampa a1p a1pb a1m a1mb a1z a1zb vdd vss ph_dacgate
@@ -100,12 +93,10 @@ xga2 da2 da3 ampa a2p a2pb a2m a2mb a2z a2zb vdd vss ph_dacgate
 xgb1 db0 db1 ampb b1p b1pb b1m b1mb b1z b1zb vdd vss ph_dacgate
 xgb2 db2 db3 ampb b2p b2pb b2m b2mb b2z b2zb vdd vss ph_dacgate
 
-* ---- pair A's bus source and the comparator mux ----
+* ---- pair A's bus source (output, input through the bootstrap, or vcm in test mode) and the comparator mux ----
 * in_sample changes at dclk. The bootstrap (and the vcm switch of test mode) follow it at once: they must be on
 * before pair A starts sampling at the swap. The comparator mux and the bus-to-output switch follow a copy of
-* in_sample delayed like the swap (isd), so that they move only once the new pair is in feedback: switched at
-* dclk, the comparators' input capacitance (about 0.7 pF a side) kicked the old pair's loop 10 ns before the
-* swap, and the summing-node error left at the swap went into the next step (several mV, by the output level).
+* in_sample delayed like the swap (isd), so that they move only once the new pair is in feedback.
 xin0 in_sample isb vdd vss ph_inv
 xzr0 zero zb vdd vss ph_inv
 xid0 isb id1 vdd vss ph_inv
@@ -142,6 +133,63 @@ xc6 ck2 c2f vdd vss ph_buf
 * opamp CMFB precharge during reset
 xr1 reset rb vdd vss ph_inv
 xr2 rb rst vdd vss ph_inv
+* wire loads (estimated; rule in the datasheet)
+cwampa ampa vss 10f
+cwampab ampab vss 10f
+cwsta sta vss 10f
+cwsba sba vss 10f
+cwsbab sbab vss 10f
+cwampb ampb vss 10f
+cwampbb ampbb vss 10f
+cwstb stb vss 10f
+cwsbb sbb vss 10f
+cwsbbb sbbb vss 10f
+cwa1p a1p vss 10f
+cwa1pb a1pb vss 10f
+cwa1m a1m vss 10f
+cwa1mb a1mb vss 10f
+cwa1z a1z vss 10f
+cwa1zb a1zb vss 10f
+cwa2p a2p vss 10f
+cwa2pb a2pb vss 10f
+cwa2m a2m vss 10f
+cwa2mb a2mb vss 10f
+cwa2z a2z vss 10f
+cwa2zb a2zb vss 10f
+cwb1p b1p vss 10f
+cwb1pb b1pb vss 10f
+cwb1m b1m vss 10f
+cwb1mb b1mb vss 10f
+cwb1z b1z vss 10f
+cwb1zb b1zb vss 10f
+cwb2p b2p vss 10f
+cwb2pb b2pb vss 10f
+cwb2m b2m vss 10f
+cwb2mb b2mb vss 10f
+cwb2z b2z vss 10f
+cwb2zb b2zb vss 10f
+cwaout aout vss 10f
+cwaoutb aoutb vss 10f
+cwaz az vss 10f
+cwazb azb vss 10f
+cwcmo cmo vss 10f
+cwcmob cmob vss 10f
+cwcmi cmi vss 10f
+cwcmib cmib vss 10f
+cwcmz cmz vss 10f
+cwcmzb cmzb vss 10f
+cwsla sla vss 10f
+cwslab slab vss 10f
+cwslz slz vss 10f
+cwslzb slzb vss 10f
+* wire loads (estimated; rule in the datasheet)
+cwstrobe strobe vss 30f
+cwdclk dclk vss 20f
+cwck1 ck1 vss 20f
+cwck2 ck2 vss 20f
+cwrst rst vss 20f
+cwbsen bsen vss 20f
+cwbsenb bsenb vss 20f
 .ends phases
 
 * ---- gates used by phases (minimum-length logic, sized for a few fF to a few hundred fF) ----

@@ -1,59 +1,187 @@
-Design review, second round: cases that held for the plan
-==========================================================
+Design review table
+===================
 
-The second review read the plan and the specification without simulating. Each case below is written in the
-project's own words with what was found when it was checked against the design, and where it now stands.
-The state words are the ones the review asked for: fixed, already handled, not built yet, still open
-(listed on ``signoff/pending``), or wrong.
+Each finding of the design reviews: the failing case, its severity, the fix (or the reason for none), the test or
+run that covers it, and its state. DR1..DR11: first review of the architecture; DR12..DR18, C3 and R1..R9: second
+review (the first cut read and run, and the revised plan worked through; DR12, DR13 and C3 are its cases 1 to 3). Severity: high (a limit of the
+specification fails or a figure is void), medium (a margin or a figure is wrong), low (style or upkeep).
+States name the run that showed them: bench, corner, commit. "Pending" rows stand on ``signoff/pending``.
 
-1. No analog headroom at full scale
------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
 
-*Case.* At x1 = +1 every residue is 2 x - 1 = 1, the very edge of the range. The opamp's offset is not
-cancelled, so a small positive offset makes the residues of an input just below full scale grow from step to
-step (1 + e, 1 + 2 e, 1 + 4 e, ...) until the opamp clips; the injections add up to at most +1, so the top
-16 codes of headroom cannot be reached and a full-scale sine loses a few codes at one sigma of offset.
-
-*Check.* The stage arithmetic in the design confirms it: for x above 3/8 the stage injects +1 and the residue
-of x = 1 + d is 1 + 2 d, so any positive d doubles every step. The opamp's offset in this first cut
-(amp_loop, 30 samples at tt: sigma 1.5 mV after the fix recorded in doc/failures.md, 4.0 mV before) stays
-uncancelled, so the case holds as written. The eight DC levels stop at +-7/8 and the model (which would run the full-scale sine) is not built.
-
-*State.* Still open, listed (``issue4_headroom``). The rule goes into the model's description: the model adds a
-three-sigma opamp offset and runs the full-scale sine with it; the remedy in the plan (sample the input on
-about 31/32 of pair A's capacitance, the rest on vcm, and rescale the code) is to be taken with the model.
-
-2. SNDR and INL could pass with the calibration not working
------------------------------------------------------------
-
-*Case.* With g and h taken from block simulations without mismatch, both pairs are nearly alike and the
-weights frozen at their reset value already give INL within 1 LSB, so a slow, biased or dead correlator would
-pass the SNDR and INL rows.
-
-*Check.* Holds for the plan: the residue bench of this first cut gives the two pairs' gain errors within a
-few hundredths of a percent of each other (the schematic has no capacitor mismatch), so frozen weights lose
-almost nothing.
-
-*State.* Not built yet (the model and the correlator are a later issue), listed (``issue4_adverse_mismatch``).
-Rule for the model: a fixed adverse capacitor mismatch, pairs at opposite ends of the 2 % limit plus a C1/C2
-mismatch, with SNDR and INL judged from reset weights after the calibrating conversions.
-
-3. In test mode the first decision followed the input pins
-----------------------------------------------------------
-
-*Case.* In test mode pair A samples vcm, but the comparators still looked at the input pins in cycle 0: a
-driven input then gives a first decision that does not belong to the held sample, and pair A's steps stop
-dithering.
-
-*Check.* Holds for the plan's conversion table.
-
-*State.* Fixed in the circuit: the comparator input mux of ``cells/mdac.sp`` has a third input, vcm, selected in
-cycle 0 when the logic's ``zero`` level is set (test_en, loaded at the dclk that starts cycle 0 and held for
-the conversion), and the phases block gates the mux so that in cycle 0 it selects the pins only when ``zero``
-is low. Shown on transistors by the bench
-``testmode`` (written by ``benches/gen_testmode.py``): the analog top with its real phases, the pins at
-x = +0.5 throughout, the comparators left at -0.5 VREF by the cycle before. In the test-mode cycle 0 two
-comparators trip (vcm, x = 0), in a normal cycle 0 at the same pins all four; pair A's first step after the
-test-mode sample reads a few millivolts (it would read about +800 mV had it sampled the pins). Rows
-``testmode_mux``, ``testmode_contrast`` and ``testmode_sample``, met at tt, ss_cold and ff_hot (bench testmode,
-sign-off run of commit ce85a0b; the figures are in the datasheet). Test mode's dithering rule and its port still come with the correlator.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR1
+     - Test mode (input at vcm): step 1 dithers to +-1/2, so pair B never dithers and its weight never moves.
+     - high
+     - Test mode injects 0 without dither at step 1 on every other conversion; the frame carries update counts.
+     - logic_tb (both weights and counts move); model run of test mode
+     - not built yet (test_port, correlator)
+   * - DR2
+     - A flip-around hold ran the opamp at twice the MDAC's beta, unmeasured.
+     - high
+     - No flip-around hold: d1 decided on the input through the comparator mux; one feedback configuration.
+     - amp_loop in the MDAC state with the real load
+     - fixed; amp_loop at every corner
+   * - DR3
+     - Noise: x1 sampled twice (4.8 N0).
+     - medium
+     - x1 sampled once, on pair A.
+     - model's noise from .noise; sndr row
+     - design done; noise figure not built yet (model)
+   * - DR4
+     - dclk and swap race at ss_cold; a swap from clk eats settling.
+     - high
+     - dclk <= clk + 10 ns; swap from dclk through >= 6 ns; non-overlap >= 1 ns.
+     - phases (rows phase_*), converter_dc at ss_cold
+     - fixed; see the rows' runs below
+   * - DR5
+     - Full scale without headroom: clipping and 56.6 dB SNDR.
+     - high
+     - Codes 16..1008 for +-VREF; opamp offset sigma <= 2 mV.
+     - logic_tb ramp; converter_dc levels; model sine
+     - logic and DC levels covered; model sine not built yet
+   * - DR6
+     - 200 kHz at 0.5 MS/s gives five distinct samples.
+     - medium
+     - Coherent tone 3277/8192 fs.
+     - model bench
+     - not built yet (model)
+   * - DR7
+     - +-3/8 comparators: a low-offset pair steers fully at 0.3 V and moves the threshold.
+     - high
+     - Degenerated preamp pairs linear over >= 0.35 V.
+     - comp_thresholds (<= 25 mV, every corner), comp_preamp, comp_offset
+     - fixed
+   * - DR8
+     - Preset weights drift with a free correlator.
+     - medium
+     - Calibration hold for benches; presets after reset.
+     - converter_dc prints the weights; logic_tb
+     - preset weights only (no correlator yet)
+   * - DR9
+     - Power-up: CMFB capacitors at 0 V; first conversion after start reaches valid.
+     - high
+     - Reset precharges the CMFB; valid off for the first conversion.
+     - amp_powerup (opamp_powerup_cm), logic_tb, converter_dc output CM check
+     - fixed
+   * - DR10
+     - amp_loop and .noise on a failed operating point print passing figures.
+     - high
+     - DC paths on capacitor-only nodes; operating point checked before any figure.
+     - amp_loop; the model's .noise runs
+     - fixed for amp_loop; .noise not built yet
+   * - DR11
+     - CI over 60 minutes.
+     - medium
+     - One transient a corner, eight levels chained; one ngspice a bench run.
+     - ``.ci/run`` prints its duration
+     - see the README's last run
+   * - DR12
+     - At x = +1 every residue sits at the range edge; a three-sigma opamp offset makes full-scale inputs diverge.
+     - high
+     - Pair A samples on 31/32 of its capacitance (Cu/8 slice on vcm in cycle 0); code = 512 + 512 x1.
+     - converter_dc at +-1; model sine with a three-sigma offset
+     - fixed in the circuit and the logic; model sine not built yet (headroom_sine)
+   * - DR13
+     - Pairs alike without mismatch: a dead correlator passes SNDR and INL.
+     - high
+     - The model's sndr and inl runs carry pairs at +2 % and -2 % with a C1/C2 mismatch, from reset weights.
+     - model bench
+     - not built yet (adverse_mismatch)
+   * - C3
+     - Second review, case 3: in test mode the first decision followed the input pins, not the held sample.
+     - high
+     - The comparator mux takes vcm in a test-mode cycle 0 (cells/mdac.sp, cells/phases.sp).
+     - testmode (rows testmode_mux, testmode_contrast, testmode_sample)
+     - fixed
+   * - DR14
+     - Step 1 fitted as a pair A step reads an ideal stage as -1.67 % and sets the presets 1.8 % off.
+     - high
+     - Pair A fitted from step 3 (samples the output), step 1 apart with its scale s (figure s_a1).
+     - residue (benches/residue_fit.py)
+     - fixed
+   * - DR15
+     - Device probes are ngspice errors on an extracted netlist and void amp_loop.
+     - high
+     - Sign-off checks by inner nets and the loop's low-frequency gain; device margins in a schematic-only bench.
+     - amp_loop on the extracted core
+     - see below
+   * - DR16
+     - Mismatch samples, model corners and converter_fast push CI far beyond an hour.
+     - medium
+     - One run per row and corner in CI; sweeps are make targets with recorded results.
+     - ``make mismatch``, ``make crossings``; CI's duration
+     - see the datasheet
+   * - DR17
+     - model_match with the adverse cases moves every code by 7 to 10 LSB.
+     - medium
+     - model_match takes only the transistor run's own figures.
+     - converter_dc's model_diff_lsb
+     - not built yet (model)
+   * - DR18
+     - A level near a threshold makes d2 hang on sub-millivolt details.
+     - medium
+     - First four decisions >= 20 mV from a threshold for both PN; x1 >= 1/64 from the 1/16 grid.
+     - converter_dc (refuses a level that breaks the rule)
+     - fixed
+   * - R1
+     - The opamp benches load the output with 80 fF stand-ins; real comparators take 2 deg at ff_hot.
+     - medium
+     - Four real comparators through the mux in amp_loop, amp_settle, amp_powerup.
+     - amp_loop at every corner
+     - see below
+   * - R2
+     - No schematic carries an estimated wire load.
+     - medium
+     - Estimates from one rule (datasheet, "Wire loads") in every undrawn cell; drawn cells extracted.
+     - every bench
+     - see below
+   * - R3
+     - No planted fault; signoff prints faults N/A.
+     - medium
+     - Faults as patches on copies, each with the part it tests.
+     - signoff's faults check
+     - see below
+   * - R4
+     - Project files speak of issues.
+     - low
+     - The design's own terms.
+     - reading README, pending, doc/
+     - fixed
+   * - R5
+     - Two document folders; the review table split in two.
+     - low
+     - doc/ only; this table.
+     - reading doc/
+     - fixed
+   * - R6
+     - Cell comments carry history and rejected alternatives.
+     - low
+     - Reasons beside sizes; history in doc/failures.md.
+     - reading cells/
+     - see below
+   * - R7
+     - bootstrap_stress -0.34 V at ss_cold after three attempts.
+     - medium
+     - Thick-oxide devices where the gate reaches vin + vdd, once the specification is built.
+     - bootstrap
+     - pending (bootstrap_stress)
+   * - R8
+     - Levels on the 1/8 grid stopping at 7/8.
+     - medium
+     - Levels -1, -0.688, -0.43, -0.172 and their mirrors (DR18's rule).
+     - converter_dc
+     - fixed
+   * - R9
+     - Over-range input breaks the conversions after it.
+     - high
+     - See below.
+     - overrange
+     - see below

@@ -3,7 +3,8 @@
 // Stage: x(k+1) = g x(k) - h inj(k). With D(k) standing for (g/h) x(k), about 2 x(k):
 //   D12  = xhat12, d12's estimate of 2 x12 = (t - 2)/2, that is -1, -1/2, 0, +1/2, +1 for t = 0..4
 //   D(k) = inj(k) + a_X(k) D(k+1),  k = 11 .. 1,  X(k) = A for odd k, B for even k (ideal a = 1/2)
-//   x1   = D1 / 2,  code = clip(round(512 + 496 x1), 0, 1023)   (+-VREF lands on 16..1008)
+//   x1   = D1 / 2,  code = clip(round(512 + 512 x1), 0, 1023); pair A holds x1 = (31/32) x, so +-VREF lands
+//   on 16..1008
 //
 // Schedule (one multiply a cycle): the injections inj(1..11) of conversion n are kept in inj_cur as they are
 // taken (newest first) and copied to inj_pass at the dclk that starts cycle 0 of conversion n+1, where the
@@ -49,11 +50,11 @@ module correct
   assign d_step   = (DW'(inj_pass[0]) <<< (DFRAC - 1)) + d_scaled;
   assign d12      = DW'($signed({1'b0, t}) - 4'sd2) <<< (DFRAC - 1);
 
-  // code = floor(512 + 248 D1 + 1/2), clipped to 0..1023.
-  logic signed [DW+9:0] code_fx;    // 512.5 + 248 D, DFRAC fractional bits
+  // code = floor(512 + 256 D1 + 1/2), clipped to 0..1023.
+  logic signed [DW+9:0] code_fx;    // 512.5 + 256 D, DFRAC fractional bits
   logic signed [DW+9:0] code_int;
 
-  assign code_fx  = (DW+10)'(d) * (DW+10)'(248) + ((DW+10)'(1025) <<< (DFRAC - 1));
+  assign code_fx  = ((DW+10)'(d) <<< 8) + ((DW+10)'(1025) <<< (DFRAC - 1));
   assign code_int = code_fx >>> DFRAC;
 
   always_ff @(posedge dclk or posedge reset) begin

@@ -11,8 +11,8 @@
 //   in_sample cycle 0: pair A samples, the comparator mux takes the input pins
 //   dacA, dacB DAC bits of each pair, {C2 -, C2 +, C1 -, C1 +}
 //   code, valid 10-bit code; valid is high for one cycle (cycle 0), once a conversion that ran
-//   tdo, tframe serial test port: held at 0 in this version; the port, the weight correlator and the test-mode
-//            dithering rules come with the issue "correlator and serial test port"
+//   tdo, tframe serial test port: held at 0 (the port, the weight correlator and the test-mode dithering rules
+//            are not built yet)
 // Parameters A_PRESET, B_PRESET: weights a_A, a_B, unsigned, 30 fractional bits (0.5 = 2**29).
 module lawfulresidue_logic
   import lawfulresidue_pkg::*;
@@ -59,7 +59,7 @@ module lawfulresidue_logic
     .dclk, .reset, .cyc_next, .t, .inj2, .code
   );
 
-  // TODO(issue "correlator and serial test port"): test-mode dithering rules and the serial test port.
+  // Not built yet: test-mode dithering rules and the serial test port.
   // zero is loaded only at the dclk that starts cycle 0 and held for the whole conversion: a test_en edge in
   // mid-conversion must not move the zero-input switches or the comparator mux (the phases block gates them
   // with in_sample and with a delayed copy of it).

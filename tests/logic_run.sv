@@ -1,7 +1,7 @@
 // lawfulresidue logic: one run of the command bench against a behavioural stage (see logic_tb for the summary).
 //
-// The logic runs against a behavioural stage with gains GA, GB and injection gains HA, HB: pair A samples x1 in
-// cycle 0 (0 when zero is high), the pair named by pair_b amplifies x(k+1) = g x(k) - h inj(k) with inj read from
+// The logic runs against a behavioural stage with gains GA, GB and injection gains HA, HB: pair A samples
+// x1 = (31/32) vin in cycle 0 (0 when zero is high), the pair named by pair_b amplifies x(k+1) = g x(k) - h inj(k) with inj read from
 // that pair's DAC bits, and four comparators at -3/8, -1/8, +1/8, +3/8 latch at each clk rise, 6 ns before the
 // dclk rise. The logic is built with the weights that reconstruct this stage exactly (see the presets below).
 // The run keeps its own reference of the sequence, of the dither encoder (its own LFSR x^31 + x^28 + 1 from the
@@ -13,7 +13,7 @@
 //     for the first conversion after reset or after start rises;
 //   - each valid code against the reference recursion over the same decisions and injections (equal, or one off
 //     where the exact value lies within 1e-4 of a rounding step);
-//   - each valid code of a conversion decided wholly by the stage against clip(round(512 + 496 s x1)) within 1 LSB,
+//   - each valid code of a conversion decided wholly by the stage against clip(round(512 + 512 s x1)) within 1 LSB,
 //     s = GA/(2 HA) the code scale (1 for the ideal stage);
 //   - zero takes test_en at the dclk that starts cycle 0 and holds it, tdo = tframe = 0, and the reset levels.
 // Input: a ramp of 401 levels from -1 to +1, then a start-low gap, test mode, a reset in mid-conversion and an
@@ -38,6 +38,7 @@ module logic_run
   localparam real         WA = A_PRESET / 1073741824.0;   // the weights as the logic holds them
   localparam real         WB = B_PRESET / 1073741824.0;
   localparam real         SCALE = GA / (2.0 * HA);        // code scale: D1 / 2 = SCALE x1
+  localparam real         X1_SCALE = 31.0 / 32.0;         // pair A samples on 31/32 of its capacitance
 
   localparam realtime T    = 166.667ns;   // clk period, 6 MHz
   localparam realtime HALF = T / 2;
@@ -105,7 +106,7 @@ module logic_run
 
   // At each clk rise the comparators latch on what the stage produced in the cycle now ending.
   task automatic latch();
-    if (in_sample)   x = zero ? 0.0 : vin;
+    if (in_sample)   x = zero ? 0.0 : X1_SCALE * vin;
     else if (pair_b) x = GB * x - HB * dac_inj(dacB);
     else             x = GA * x - HA * dac_inj(dacA);
     if (x > 1.5)  x = 1.5;         // an opamp saturates; only reached while the logic is held in reset
@@ -125,15 +126,15 @@ module logic_run
   endfunction
 
   function automatic int ideal_code(real x1);
-    return clip_code($floor(512.0 + 496.0 * SCALE * x1 + 0.5));
+    return clip_code($floor(512.0 + 512.0 * SCALE * x1 + 0.5));
   endfunction
 
-  // Reference backward recursion of conversion c: returns 512.5 + 248 D1.
+  // Reference backward recursion of conversion c: returns 512.5 + 256 D1.
   function automatic real ref_code_value(int c);
     real d;
     d = (t12_ref[c] - 2) / 2.0;
     for (int k = 11; k >= 1; k--) d = inj_ref[c][k] / 2.0 + ((k % 2 == 1) ? WA : WB) * d;
-    return 512.5 + 248.0 * d;
+    return 512.5 + 256.0 * d;
   endfunction
 
   function automatic logic [3:0] table_dac(int inj2, bit c2);

@@ -5,7 +5,7 @@ receiver. One fully differential opamp and two alternating capacitor pairs run a
 cycle (6 MHz clock, twelve cycles a conversion); linearity is to come from background calibration by
 signal-dependent PN dithering, not from precise parts. Inputs: a differential signal of 1.6 Vpp around 0.9 V
 through 200 ohm, a bench reference of 0.8 V (refp 1.3 V, refn 0.5 V), clk, reset, start and test_en; supply 1.7 to
-1.9 V, -40 to 105 C. Outputs: code[9:0] with a valid strobe (and, in a later issue, a serial test port).
+1.9 V, -40 to 105 C. Outputs: code[9:0] with a valid strobe (the serial test port is not built yet).
 
 This is the first cut: the whole converter on transistors, converting at the typical corner, with its preset
 weights derived from block simulations at the same corner. The correlator (weight learning), the test port, the

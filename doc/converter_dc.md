@@ -2,7 +2,7 @@
 
 Command bench `benches/converter_dc.py` (Python 3, standard library), declared in signoff/lawfulresidue.toml with
 the seven leaf blocks in `cell`. It serves the rows dc_levels (max_err_lsb), power (power_mw) and, once the real-number model
-exists, model_match (model_diff_lsb, not printed in this version: the model is a later issue).
+exists, model_match (model_diff_lsb, not printed yet: the model is not built yet).
 
 ## What $SIGNOFF_NETLIST holds
 

@@ -2,8 +2,8 @@
 
 10-bit, 0.5 MS/s cyclic ADC on SKY130, one opamp and two alternating capacitor pairs, a dithered 1.5-bit MDAC
 every cycle (6 MHz clock, 12 cycles a conversion). This first cut converts on transistors with preset weights
-derived from block simulations at the same corner; weight learning (the correlator), the test port, the
-real-number model and the layout are later issues (`signoff/pending`).
+derived from block simulations at the same corner; weight learning (the correlator), the test port and the
+real-number model are not built yet (`signoff/pending`).
 
 Every figure below comes from one run: **the sign-off run `make test` (`signoff run signoff/lawfulresidue.toml`)
 of commit ce85a0b on a clean clone** (`.ci/run`, 31 min 55 s on 8 cores), at the corner named in its column,
@@ -19,7 +19,7 @@ on the schematic netlists (no layout yet). The bench that printed each figure is
 | clk | digital in | 6 MHz, 1 ns edges, 50 % |
 | reset, start, test_en | digital in | reset asynchronous, active high; start high = convert continuously; test_en: pair A samples vcm |
 | code[9:0], valid | digital out | code = clip(round(512 + 496 x1)): +-VREF on 16..1008; valid one clock a conversion, none for the first conversion after reset or start |
-| tdo, tframe | digital out | held at 0 in this cut (the test port is a later issue) |
+| tdo, tframe | digital out | held at 0 (the test port is not built yet) |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 ## Whole converter (bench converter_dc)
@@ -114,6 +114,27 @@ cycle 0 at the same pins all four trip.
 failures = 0 over the bench's cases (sequence, dither table, valid timing, codes within 1 LSB over a ramp of 401
 inputs, reference recursion with unequal presets, test_en edges in mid-conversion). Lint clean (`make lint`);
 Yosys reads and synthesises it (`make synth`).
+
+## Wire loads
+
+The cells not yet drawn (phases, comparator, bootstrap, ladder, bias) carry estimated wire loads, capacitors to vss
+in the cell that drives the route (the comparators hold their share of the mux's route), at one rule: 0.1 fF per um
+of metal route, about a minimum-width metal 1 to 3 wire with its fringe. Lengths from this floor plan of the core:
+the mdac (about 200 x 200 um) with the opamp (about 110 x 110 um) abutting its right side, phases in a strip under
+the mdac's switch edge, the four comparators in a row about 200 um long under the opamp, the bootstrap pair at the
+mdac's left edge by the input pins, ladder and bias beside the comparators, the logic under phases. The drawn cells
+(opamp, mdac) carry none: their extracted capacitance replaces it.
+
+| net | route | load |
+|---|---|---|
+| each gate line from phases into the mdac | 100 um | 10 fF |
+| strobe (phases to the comparator row) | 300 um | 30 fF |
+| dclk (to the logic); ck1, ck2, rst (to the opamp); bsen, bsenb (to the bootstrap pair) | 200 um | 20 fF |
+| comparator inputs (a quarter of the mux's 250 um route along the row) | 60 um | 6 fF a comparator |
+| comparator output q (to the logic) | 200 um | 20 fF |
+| ladder taps (to the comparator row); bias outputs (to the opamp and comparators) | 200 um | 20 fF |
+| vcm, vcmi (ladder to the mdac and opamp) | 300 um | 30 fF |
+| bootstrap output (the sampling bus, to the mdac's edge) | 100 um | 10 fF |
 
 ## Not met or not built
 

@@ -136,6 +136,13 @@ Each entry: what failed, its cause, its fix.
   in_sample instead of its complement), shorting the input pins to the opamp output through two switches in cycle
   0; the residue bench refused its figures (output common mode 288 mV off). Fix: the complement.
 
+- residue bench, first sequence with pair A's 31/32 sampling (DR12): step 1 missed the fit by up to 145 mV
+  (fit_rms_mv 89, residue, tt, scratch run). Cause: the generator gave the pair that had just amplified new DAC
+  bits at the next dclk (pair A's bits cleared in cycle 0, pair B's in cycle 1), while that pair was still in
+  feedback until the swap; the summing node took up to 0.17 V, and the charge on the opamp's input capacitance at
+  the swap went into the new pair's step. The logic never does this (only the coming pair's bits change). Fix:
+  the generator holds the other pair's bits, as the logic does.
+
 ## Test-mode bench (testmode)
 
 - testmode, first version of the sequence: the cycles before the test-mode cycle 0 left the opamp output, and so
@@ -162,3 +169,24 @@ Each entry: what failed, its cause, its fix.
   mng2 0.5/0.15: 2.06 V at ss_cold. Attempt 3, a PMOS holding y at vdd while on: the turn-on is clean (1.2 V) but at
   turn-off y falls before g, which still carries the bootstrap capacitor through mp5: 2.18 V at ss_cold. Not
   kept; open on signoff/pending. The next step is to cut g from the bootstrap capacitor first at turn-off (x to ct).
+
+## Core layout (opamp)
+
+- opamp layout, first draw: Magic's devices abutting on shared guard rings put both rings' contacts on one tap
+  (licon.2 95 errors, mcon.2 36 in Magic's rules), and a capacitor row wider than the rows lay over the supply
+  straps (LVS: vdd and vss shorted). Fix: a ring side lying on its neighbour's ring has no contacts of its own, a
+  row's rail has one even row of mcons, and the capacitor row keeps right of the straps.
+- opamp_pm on the drawn core: 54.1 deg at ff_hot (amp_loop, opamp and mdac extracted, no mismatch, working tree on
+  6a88d06), 58.7 at tt, 67.2 at ss_cold; the schematic read 60.0 / 65.0 / 74.0. Cause: the drawn mdac's outputs
+  carry about 120 fF of wiring each, which lowers the output pole; the opamp extracted with the mdac's schematic
+  read 60.6 deg at ff_hot. Fix: Miller capacitor 500 to 590 fF (17 um square): 60.2 / 65.0 / 73.0 deg at ff_hot /
+  tt / ss_cold, amp_settle tau 6.0 ns at ss_cold (same runs). Tried on the way (ff_hot): nulling resistor 6.5 and
+  7.4 kohm, 55.3 and 56.0 deg; 550 fF, 58.3 deg; 600 fF, 62.3 deg but tau 7.7 ns at ss_cold (a slow tail).
+
+## MDAC layout
+- C1 and C2 units extracted unequal: 6.91 fF against 6.17 fF of top-to-bottom wiring a unit, pair A
+  (`signoff extract signoff/lawfulresidue.toml mdac`, first drawing, working tree on 6a88d06): a 0.6 % systematic
+  step mismatch. Cause: each row's met5 bar stopped short of C2's bottom strip (6.48 fF once it covered it), and
+  C2's strip faced the dummy column while C1's faced Cf1's top plate. Fix: the bar runs over every unit's strip,
+  and the right half of the array (Cf2, C2, the dummy column) mirrors the left; extract after the fix: 6.90 / 6.81 fF
+  (pair A), 6.89 / 6.86 fF (pair B).

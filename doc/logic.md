@@ -2,9 +2,8 @@
 
 Synthesisable SystemVerilog in `rtl/`, one module a file: `seq` (cycle counter, pair alternation, sampling, valid
 timing), `lfsr` (31-bit PN generator), `dither` (decision level, PN dither, DAC bits of each pair), `correct`
-(backward recursion, output code), top `lawfulresidue_logic`; constants in `lawfulresidue_pkg`. Not in this
-version: the weight correlator, the serial test port and the test-mode dithering rules (issue "correlator and
-serial test port"); `tdo` and `tframe` are held at 0 until then.
+(backward recursion, output code), top `lawfulresidue_logic`; constants in `lawfulresidue_pkg`. Not built yet:
+the weight correlator, the serial test port and the test-mode dithering rules; `tdo` and `tframe` are held at 0.
 
 ## Interface
 
