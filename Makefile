@@ -9,7 +9,7 @@
 #   make cosim_smoke runs sim/cosim_smoke.sp on that library (inside $(COSIM_DIR))
 #   make demo        runs the whole-converter bench converter_dc at tt through signoff and prints the eight codes
 #   make mismatch    outside CI: converter_dc (3 samples) and residue (5 samples) under mismatch at tt
-#   make crossings   outside CI: each block's shortest bench at the crossed corners of sweeps/crossings.toml
+#   make crossings   outside CI: each block's shortest bench at the crossed corners of sweeps/crossings.toml (schematics)
 #   make layout      draws the core (layout/core.py): build/layout/opamp.gds, mdac.gds and core.gds (both abutting)
 #
 # A_PRESET, B_PRESET: the weights a_A, a_B given to the cosim library, unsigned, 30 fractional bits
@@ -99,4 +99,4 @@ mismatch:
 
 crossings:
 	signoff sim sweeps/crossings.toml bias ladder bootstrap phases comp_thresholds amp_loop residue \
-	  --corner $(CROSSINGS) --samples 0 -j $(SWEEP_CORES) --out build/sweeps/crossings
+	  --corner $(CROSSINGS) --samples 0 -j $(SWEEP_CORES) --schematic --out build/sweeps/crossings

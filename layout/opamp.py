@@ -4,7 +4,10 @@ Rows of devices (bottom to top): stage-1 sinks, cascodes and stage-2 sources (NM
 body on tail); stage-1 tops and stage-2 loads (PMOS); NMOS switches and bias; PMOS switches and bias; then the
 capacitors and nulling resistors. Devices in a row abut on their guard rings (the body tie; the rail is the
 rings' bottom side). Each row's terminals rise on met2 to met3 tracks in the channel above it; met4 risers join a
-net's tracks across channels and reach the capacitors' plates. Side a left, side b right, mirrored.
+net's tracks across channels and reach the capacitors' plates. Side b is side a's mirror image about the axis,
+wiring included (risers in mirrored pairs or on the axis, a and b on one track), so that both halves carry the
+same wiring capacitance: vcn1 and vcp float between refreshes, and any difference turns the differential output
+into common mode. Those nets and tail run beside DC nets, never beside a clock.
 The Miller capacitor and nulling resistor take their sizes from cells/opamp.sp; LVS holds the rest to it.
 Shared edge with the mdac: the right edge; met3 pins outp, inn, inp, outn at y = 20, 24, 28, 32; other ports on
 the left edge (vcmo ibias ck1 ck2 rst on met3, vdd vss on their met4 straps).
@@ -105,17 +108,17 @@ def side_b(specs):
 
 GAP = {"gap": 1.0}   # between a right-hand gate escape and a left-hand one (rings apart)
 # NMOS switches (side a left, b right, mirrored), bias and clock inverters in the middle
-NS_A = [
+NS_A = [      # order and source/drain sides: vcn1 and vcp strips stand beside a reset gate's riser, not a clock's
     dev("xs2a1n", NL, SW, 0.15, 1, "ck1", "vcmo", "t2a"),
-    dev("xs2a3n", NL, SW, 0.15, 1, "ck2", "spa", "t2a"),
-    dev("xr2an", NL, SW, 0.15, 1, "rst", "vcmo", "spa"),
-    dev("xsoan", NL, 1, 0.15, 1, "rstb", "spa", "outp"),
+    dev("xs2a3n", NL, SW, 0.15, 1, "ck2", "t2a", "spa"),
     dev("xs2a2n", NL, SW, 0.15, 1, "ck1", "vbp", "b2a"),
+    dev("xr2an", NL, SW, 0.15, 1, "rst", "vcmo", "spa"),
     dev("xs2a4n", NL, SW, 0.15, 1, "ck2", "vcp", "b2a"),
+    dev("xsoan", NL, 1, 0.15, 1, "rstb", "spa", "outp"),
     dev("xs1a0", NF, SW, 0.15, 1, "ck1", "b1a", "t1a"),
-    dev("xs1a3", NF, SW, 0.15, 1, "ck2", "ap", "t1a"),
+    dev("xs1a3", NF, SW, 0.15, 1, "ck2", "t1a", "ap"),
+    dev("xr1a", NF, SW, 0.15, 1, "rst", "ap", "vcn1"),
     dev("xs1a4", NF, SW, 0.15, 1, "ck2", "vcn1", "b1a"),
-    dev("xr1a", NF, SW, 0.15, 1, "rst", "vcn1", "ap"),
 ]
 NS_MID = [
     dev("xmnb", NF, 2, 2, 1, "ibias", "vss", "ibias"),
@@ -130,11 +133,11 @@ ROW_NS = NS_A + [GAP] + NS_MID + [GAP] + side_b(NS_A)
 # PMOS switches, bias mirror (mpd diode, tail mpt, cascode bias mpc) and clock inverters
 PS_A = [
     dev("xs2a1p", PL, SW, 0.35, 1, "ck1b", "vcmo", "t2a"),
-    dev("xs2a3p", PL, SW, 0.35, 1, "ck2b", "spa", "t2a"),
-    dev("xr2ap", PL, SW, 0.35, 1, "rstb", "vcmo", "spa"),
-    dev("xsoap", PL, 1, 0.35, 1, "rst", "spa", "outp"),
+    dev("xs2a3p", PL, SW, 0.35, 1, "ck2b", "t2a", "spa"),
     dev("xs2a2p", PL, SW, 0.35, 1, "ck1b", "vbp", "b2a"),
+    dev("xr2ap", PL, SW, 0.35, 1, "rstb", "vcmo", "spa"),
     dev("xs2a4p", PL, SW, 0.35, 1, "ck2b", "vcp", "b2a"),
+    dev("xsoap", PL, 1, 0.35, 1, "rst", "spa", "outp"),
 ]
 PS_MID = [
     dev("xick1p", PF, 0.84, 0.15, 1, "ck1", "vdd", "ck1b"),
@@ -148,15 +151,15 @@ PS_MID = [
 ROW_PS = PS_A + [GAP] + PS_MID + [GAP] + side_b(PS_A)
 
 # channel above each row: met3 tracks bottom to top; "x|y" shares one track (x left, y right). Nets that set a
-# common mode (vcn1 with b1a, b1b; vcp with b2a, b2b; tail) lie between quiet nets (bias, clocks), and the
-# signal nets' a and b halves see the same neighbours.
+# common mode (vcn1 with b1a, b1b; vcp with b2a, b2b; tail) lie between DC nets (bias, vcmo, a rail), never
+# beside a clock; the signal nets' a and b halves see the same neighbours.
 CH_N = ["outp", "outn", "ap|an", "fa", "fb", "vcasn", "vcn1"]
 CH_PAIR = ["fa", "fb", "inp", "inn"]
 CH_P = ["vbp", "ap", "an", "outp|outn", "vcp"]
-CH_NS = ["ap|an", "t1a|t1b", "outp|outn", "spa|spb", "t2a|t2b", "ibias", "ck1", "b1a|b1b", "ck2", "vcn1", "rst",
-         "b2a|b2b", "rstb", "vcp", "ck1b", "vcasn", "ck2b", "vbp", "vcmo"]
-CH_PS = ["outp|outn", "spa|spb", "t2a|t2b", "ck1", "b2a|b2b", "ck2", "vcp", "rst", "tail", "rstb", "ck1b", "ck2b",
-         "vbp", "vcasn", "vcmo"]
+CH_NS = ["ap|an", "t1a|t1b", "outp|outn", "spa|spb", "t2a|t2b", "ck1", "ck2", "rst", "rstb", "ck1b", "ck2b",
+         "ibias", "b1a|b1b", "vbp", "vcn1", "vcasn", "b2a|b2b", "vcmo", "vcp"]
+CH_PS = ["outp|outn", "spa|spb", "t2a|t2b", "ck1", "ck2", "rst", "rstb", "ck1b", "ck2b", "vbp", "b2a|b2b", "vcasn",
+         "vcp", "vcmo", "tail"]
 
 
 class Layout:
@@ -217,7 +220,8 @@ class Layout:
         esc = self.escapes.setdefault(channel, [])
         for sp, d in placed:
             for j, strip in enumerate(d.sd):
-                net = sp["s"] if j % 2 == 0 else sp["d"]
+                k = sp["nf"] - j if sp["mirror"] else j        # the strip's index before mirroring
+                net = sp["s"] if k % 2 == 0 else sp["d"]
                 if net == body:
                     parts.rect(self.top, "m1", strip.left, y - 0.115, strip.right, strip.bottom + 0.2)
                 else:
@@ -456,14 +460,14 @@ def finish(L, g):
     L.riser("tail", x, ["ch_ps"], y0=ry)
     parts.via_stack(c, x, ry, "m1", "m4")
     # nets that set a common mode, near the axis; then the fold nodes; then the quiet nets
-    L.common_riser("vcn1", ["ch_n", "ch_ns"], lo, hi, ax - 2.5)
-    L.common_riser("vcp", ["ch_p", "ch_ns", "ch_ps"], lo, hi, ax - 2.5)
+    L.common_riser("vcn1", ["ch_n", "ch_ns"], lo, hi, ax - 4.0, clear=2 * RISER_PITCH)
+    L.common_riser("vcp", ["ch_p", "ch_ns", "ch_ps"], lo, hi, ax - 4.0, clear=2 * RISER_PITCH)
     L.pair_riser("fa", ["ch_n", "ch_pair"], lo, hi, ax - 6.0)
     for net, chans_ in (("vcasn", ["ch_n", "ch_ns", "ch_ps"]), ("vbp", ["ch_p", "ch_ns", "ch_ps"]),
-                        ("ck1", ["ch_ns", "ch_ps"]), ("ck2", ["ch_ns", "ch_ps"]), ("rst", ["ch_ns", "ch_ps"]),
-                        ("rstb", ["ch_ns", "ch_ps"]), ("ck1b", ["ch_ns", "ch_ps"]), ("ck2b", ["ch_ns", "ch_ps"]),
                         ("vcmo", ["ch_ns", "ch_ps"])):
         L.common_riser(net, chans_, lo, hi, ax - 8.0)
+    for net in ("ck1", "ck2", "rst", "rstb", "ck1b", "ck2b"):      # clocks: 1.6 um from any other riser
+        L.common_riser(net, ["ch_ns", "ch_ps"], lo, hi, ax - 12.0, clear=2 * RISER_PITCH)
     # supplies: straps at the left edge, rails joined to them
     top_y = max(g["rza"].box.top, g["cca"].box.top)
     for net, xs_ in (("vss", 0.8), ("vdd", 2.0)):

@@ -179,9 +179,21 @@ Each entry: what failed, its cause, its fix.
 - opamp_pm on the drawn core: 54.1 deg at ff_hot (amp_loop, opamp and mdac extracted, no mismatch, working tree on
   6a88d06), 58.7 at tt, 67.2 at ss_cold; the schematic read 60.0 / 65.0 / 74.0. Cause: the drawn mdac's outputs
   carry about 120 fF of wiring each, which lowers the output pole; the opamp extracted with the mdac's schematic
-  read 60.6 deg at ff_hot. Fix: Miller capacitor 500 to 590 fF (17 um square): 60.2 / 65.0 / 73.0 deg at ff_hot /
-  tt / ss_cold, amp_settle tau 6.0 ns at ss_cold (same runs). Tried on the way (ff_hot): nulling resistor 6.5 and
-  7.4 kohm, 55.3 and 56.0 deg; 550 fF, 58.3 deg; 600 fF, 62.3 deg but tau 7.7 ns at ss_cold (a slow tail).
+  read 60.6 deg at ff_hot. Fix: Miller capacitor 500 to 590 fF (17 um square): 60.4 / 65.2 / 73.0 deg at ff_hot /
+  tt / ss_cold on the symmetric layout below, amp_settle tau TAU ns at ss_cold (same tree). Tried on the way
+  (ff_hot): nulling resistor 6.5 and 7.4 kohm, 55.3 and 56.0 deg; 550 fF, 58.3 deg; 600 fF, 62.3 deg but tau
+  7.7 ns at ss_cold (a slow tail).
+- amp_loop under mismatch (tt, 30 samples) on the first drawn opamp: 3 samples read a0_db 88.8 to 89.0, under the
+  bench's 90 dB proof of saturation, so offset_mv was not printed (opamp_offset_sigma not measured); the inner
+  nets sat inside their windows and the schematic read 102.0 dB or more in every sample. Cause: the wiring
+  capacitances of sides a and b differed (vcn1 took 5.7 fF from outn and 0.2 fF from outp; tail 3.0 and 0.4 fF
+  from outp and outn). At 10 Hz vcn1 and vcp are capacitor-only nodes (1 GH to their DC sources), so a
+  differential output drove the common mode: output CM 8 dB under the differential output (schematic: 60 dB).
+  The same netlist with each a/b pair of capacitances averaged read 101.9 to 102.5 dB in all 30 samples. Fix: the
+  wiring is drawn as mirror images about the axis (side b's switches mirrored, the capacitors and Miller band
+  mirrored, every riser in a mirrored pair or on the axis, shared a|b tracks, common-mode nets between quiet
+  tracks): a0_db 101.0 to 105.2 in all 30 samples, offset sigma 1.84 mV (the extracted devices draw their own
+  samples: the schematic's 30 read 1.50 mV).
 
 ## MDAC layout
 - C1 and C2 units extracted unequal: 6.91 fF against 6.17 fF of top-to-bottom wiring a unit, pair A
@@ -190,3 +202,7 @@ Each entry: what failed, its cause, its fix.
   C2's strip faced the dummy column while C1's faced Cf1's top plate. Fix: the bar runs over every unit's strip,
   and the right half of the array (Cf2, C2, the dummy column) mirrors the left; extract after the fix: 6.90 / 6.81 fF
   (pair A), 6.89 / 6.86 fF (pair B).
+- mdac layout, reset switches xrzp, xrzn, first draw: KLayout psdm.1 (0.38 um) at both switches
+  (`signoff run signoff/core.toml --only drc,lvs,pex,faults`, working tree on 0a2d4d8). Cause: each switch sits
+  on row A's sample switch's ring in the 3.04 um gap below row B's amp switch, so the two p implants were 0.36 um
+  apart. Fix: psdm across the gap; drc then passed in KLayout and Magic.
