@@ -39,9 +39,11 @@ PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/core.py
 
-# The sign-off: only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means every failure is on
-# signoff/pending. Its report is build/signoff/lawfulresidue/report.json.
+# The sign-off, every configuration in signoff/: the drawn core (core.toml: drc, lvs, pex, its rows and fault),
+# then the converter (lawfulresidue.toml). Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0)
+# means every failure is on signoff/pending. Reports: build/signoff/core/ and build/signoff/lawfulresidue/report.json.
 test: layout
+	signoff run signoff/core.toml
 	signoff run signoff/lawfulresidue.toml
 
 sim:

@@ -2,8 +2,7 @@ amp_loop: opamp loop gain in the MDAC amplification state of pair A, real mdac l
 * The opamp is wired as in the analog top: inp = sumn, inn = sump (the p-side summing node carries Cf from outp).
 * The real mdac holds pair A amplifying (ampa = 1, sta = sba = 0; C1 and C2 of A on vcm: a1z = a2z = 1) and pair B
 * sampling the output (ampb = 0, stb = sbb = 1, B's DAC off); pair A's bus on the output (aout = 1, az = 0); the
-* comparator mux on the output (cmo = 1, cmi = cmz = 0); pair A's slice joins Cf (sla = slz = 0); the cycle-0
-* reset off (rz = 0). The bootstrap input switches sit off on the bus (bsen = 0).
+* comparator mux on the output (cmo = 1, cmi = cmz = 0). The bootstrap input switches sit off on the bus (bsen = 0).
 * All gates are DC levels (0 or vdd). refp/refn, vcm and vcmi are ideal sources; vinp/vinn are 0.9 V through 200 ohm.
 * Comparator load: the four real comparators on cinp/cinn, wired as in the analog top (ladder taps from a real
 * ladder on the same vcm and vcmi, bias currents from a real bias block), on their own supply vdc. Strobe: a DC
@@ -66,12 +65,12 @@ iinjn 0 fn dc 0 ac 0 180
 
 * the real mdac; gates: pair A amplifying, pair B sampling the output. Gate order by line: ampa ampab sta sba sbab
 * ampb ampbb stb sbb sbbb / a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb / b1p .. b2zb (all off) /
-* aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb rz vdd vss
+* aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
 xmd fp fn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + vdg 0 0 0 vdg 0 vdg vdg vdg 0
 + 0 vdg 0 vdg vdg 0 0 vdg 0 vdg vdg 0
 + 0 vdg 0 vdg 0 vdg 0 vdg 0 vdg 0 vdg
-+ vdg 0 0 vdg vdg 0 0 vdg 0 vdg 0 vdg 0 vdg 0 vdg 0 mdac
++ vdg 0 0 vdg vdg 0 0 vdg 0 vdg 0 vdg 0 vdg vdg 0 mdac
 * bootstrap switches, off, on pair A's bus
 xbsp vinp vsp 0 vdg vdg 0 bootstrap
 xbsn vinn vsn 0 vdg vdg 0 bootstrap

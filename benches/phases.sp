@@ -10,7 +10,7 @@ xph clk reset pair_b lo lo lo lo lo lo lo lo lo lo
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb rz bsen bsenb
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bsen bsenb
 + strobe dclk ck1 ck2 rst vdd 0 phases
 * loads standing in for the MDAC's gates: about 60 fF on each amplify line, 40 fF on each sampling line
 camp1 ampa 0 60f

@@ -18,7 +18,7 @@ xph clk reset pair_b in_sample zero da0 da1 da2 da3 db0 db1 db2 db3
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb rz bsen bsenb
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bsen bsenb
 + strobe dclk ck1 ck2 rst vdd vss phases
 xbsp vinp vsp bsen bsenb vdd vss bootstrap
 xbsn vinn vsn bsen bsenb vdd vss bootstrap
@@ -26,7 +26,7 @@ xmd outp outn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb rz vdd vss mdac
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss mdac
 * comparators: x above a threshold T when (cinp - cinn) > (thp - thn) = T x VREF
 xc0 cinp cinn t075 t105 strobe cmp0 cmp0b ibc0 vdd vss comparator
 xc1 cinp cinn t085 t095 strobe cmp1 cmp1b ibc1 vdd vss comparator

@@ -18,7 +18,7 @@
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb rz vdd vss
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
 * ---- pair A: capacitors (top plates ta*, bottom plates a1*, a2*, af*) ----
 xca1p tap ba1p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xca2p tap ba2p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
@@ -94,11 +94,6 @@ xcmi1 cinp vinp cmi cmib vdd vss mdac_tg
 xcmi2 cinn vinn cmi cmib vdd vss mdac_tg
 xcmz1 cinp vcm cmz cmzb vdd vss mdac_tg
 xcmz2 cinn vcm cmz cmzb vdd vss mdac_tg
-* ---- cycle-0 reset (rz, over-range recovery): each output to its own summing node (unity-gain feedback, pair B's
-* Cf discharged) through pair B's spare step, whose output is never decided ----
-* NMOS lvt 1/0.15: a few kohm (Cf discharged within nanoseconds), about 1 fF on each summing node
-xrzp outp rz sump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrzn outn rz sumn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mdac
 
 * Transmission gate, low-Vt: NMOS lvt 2/0.15 and PMOS lvt 4/0.35 (the PMOS lvt's shortest L). Regular-Vt devices

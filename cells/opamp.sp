@@ -72,14 +72,14 @@ xm5b outn an vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=5 ad=2.9 as=2.9 pd=20.58
 xm7a outp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm7b outn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-*** Miller compensation: 590 fF (17 um square MIM) with a 5.6 kohm nulling resistor (0.69/12 res_high_po), above
+*** Miller compensation: 550 fF (16.55 um square MIM) with a 5.6 kohm nulling resistor (0.69/12 res_high_po), above
 * 1/gm5 (about 1 kohm) so the zero sits in the left half plane and adds phase. Sized on the drawn core (opamp and
-* mdac extracted; the mdac's outputs carry about 120 fF of wiring each): amp_loop at ff_hot 60 deg (500 fF: 54 deg),
-* amp_settle tau 5.9 ns at ss_cold. 600 fF gave 62 deg but tau 7.7 ns (a slow tail).
+* mdac extracted): amp_loop 57.9 deg at ff_hot, amp_settle tau 5.5 ns at ss_cold. 500 fF: 53.7 deg; 590 fF: 60.3 deg
+* but tau 8.1 ns (a slow tail).
 xrza ap za vss sky130_fd_pr__res_high_po w=0.69 l=12
-xcca za outp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcca za outp sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
 xrzb an zb vss sky130_fd_pr__res_high_po w=0.69 l=12
-xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
 
 *** control complements
 xick1p ck1b ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

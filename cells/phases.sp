@@ -3,7 +3,7 @@
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb rz bsen bsenb
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bsen bsenb
 + strobe dclk ck1 ck2 rst vdd vss
 
 * ---- clock input buffer ----
@@ -87,19 +87,6 @@ xsl2 slab sla vdd vss ph_inv
 xsz1 sba in_sample slzb vdd vss ph_nand2
 xsz2 slzb slz vdd vss ph_inv
 
-* ---- cycle-0 reset (rz, the mdac's unity-gain switches): while pair A samples in cycle 0, that is through pair
-* B's spare step up to the clk rise that ends cycle 0; the opamp's rst for its first 15 ns (rz AND NOT sta_x
-* delayed), which precharges the opamp's common-mode feedback after an over-range conversion ----
-xrz1 sta_x in_sample rzb vdd vss ph_nand2
-xrz2 rzb rz vdd vss ph_inv
-* 90 kohm (res_high_po 0.5/136) and 200 fF: about 15 ns at tt
-xrd0 sta_x rd1 vdd vss ph_inv
-xrdr rd1 rd2 vss sky130_fd_pr__res_high_po w=0.5 l=136
-xrdc rd2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrd3 rd2 rd3 vdd vss ph_inv
-xrd4 rzb rd3 rzs vdd vss ph_nor2
-xrd5 rzs rzsb vdd vss ph_inv
-
 * ---- DAC gates: bit AND amplify phase; vcm when neither bit of the capacitor is set ----
 xga1 da0 da1 ampa a1p a1pb a1m a1mb a1z a1zb vdd vss ph_dacgate
 xga2 da2 da3 ampa a2p a2pb a2m a2mb a2z a2zb vdd vss ph_dacgate
@@ -143,9 +130,9 @@ xc3 c1n ck1 vdd vss ph_buf
 xc4 c2n ck2 vdd vss ph_buf
 xc5 ck1 c1f vdd vss ph_buf
 xc6 ck2 c2f vdd vss ph_buf
-* opamp CMFB precharge: during reset, and at the start of cycle 0's reset (rzs)
+* opamp CMFB precharge during reset
 xr1 reset rb vdd vss ph_inv
-xr2 rb rzsb rst vdd vss ph_nand2
+xr2 rb rst vdd vss ph_inv
 * wire loads (estimated; rule in the datasheet)
 cwampa ampa vss 10f
 cwampab ampab vss 10f
@@ -195,7 +182,6 @@ cwsla sla vss 10f
 cwslab slab vss 10f
 cwslz slz vss 10f
 cwslzb slzb vss 10f
-cwrz rz vss 10f
 * wire loads (estimated; rule in the datasheet)
 cwstrobe strobe vss 30f
 cwdclk dclk vss 20f

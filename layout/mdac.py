@@ -5,8 +5,6 @@ Array: rows An Bn | Bp Ap mirrored about y = 26 (the axis of the edge pins), col
 dummy, the right half mirrored; a ring of dummy units (both plates on vss) around it. Each row's top plates
 join on a met5 bar that runs to its switches; each bottom plate leaves on a met2 line under the array, straight
 to its track. Magic's generator draws the 7/8 unit and the slice at 7.38 and 2.68 um (its 0.01 um grid).
-Reset switches (rz): beside the top-plate switches, each on row A's sample switch's ring, drain up or down to its
-output's cut at X_OUT, source to the summing-node vertical; their gate vertical at X_RZ, its line at slot 2.
 Channel: NMOS row at the bottom, PMOS row at the top, one column per switch (N under P), met3 tracks between
 them; a transmission gate's two ends are met2 straps from N to P, gates rise or fall on met2.
 Shared edge (x = 0) with the opamp: met3 pins outp, sump, sumn, outn at y = 20, 24, 28, 32.
@@ -28,7 +26,6 @@ TRACK_W = 0.34                                # met3 track
 STUB_W = 0.28                                 # met2 stub, met2 line under the array
 NL, NF, PL = "nfet_01v8_lvt", "nfet_01v8", "pfet_01v8_lvt"
 NSDM = (93, 44)                               # n implant (not among the parts' layers)
-PSDM = (94, 20)                               # p implant
 
 
 def ky(k):
@@ -58,7 +55,7 @@ BOTTOM = {"A": {"c1": "ba1", "cf1": "baf", "s": "bas", "cf2": "baf", "c2": "ba2"
           "B": {"c1": "bb1", "cf1": "bbf", "s": None, "cf2": "bbf", "c2": "bb2"}}
 # met2 lines under the array: track slot of each p-side net (n side mirrored)
 LINE_K = {"ba1p": -22, "bafp": -21, "basp": -19, "ba2p": -16, "bb1p": -10, "bbfp": -9, "outp": -8,
-          "dsp": -7, "bb2p": -5, "vcmi": -3, "sta": -2, "ampa": -1, "ampb": 0, "rz": 2}
+          "dsp": -7, "bb2p": -5, "vcmi": -3, "sta": -2, "ampa": -1, "ampb": 0}
 LINE_K.update({"ba1n": mirror_k(-22), "bafn": mirror_k(-21), "basn": mirror_k(-19), "ba2n": mirror_k(-16),
                "bb1n": mirror_k(-10), "bbfn": mirror_k(-9), "outn": mirror_k(-8), "dsn": mirror_k(-7),
                "bb2n": mirror_k(-5), "stb": 1})
@@ -76,10 +73,8 @@ TOPSW = {  # row: (amp switch: top plate, gate, summing node), (sample switch: t
     "Bn": (("tbn", "ampb", "sumn"), ("tbn", "stb", "vcmi")),
     "An": (("tan", "ampa", "sumn"), ("tan", "sta", "vcmi")),
 }
-X_RZ = 10.3                                   # met3 vertical: reset switches' gate
-RZ = {"p": ("outp", "sump"), "n": ("outn", "sumn")}  # side: drain, source
 VERT_X = {"sump": X_SUM, "sumn": X_SUM, "vcmi": X_VCMI, "sta": X_STA, "stb": X_STB, "ampa": X_AMPA,
-          "ampb": X_AMPB, "rz": X_RZ}
+          "ampb": X_AMPB}
 
 # ------------------------------------------------------------------ switch channel
 COL_PITCH = 2.4
@@ -128,7 +123,7 @@ RIGHT_PINS = ["vsp", "vsn", "cinp", "cinn", "vinp", "vinn", "vcm", "vcmi", "refp
               "a1p", "a1pb", "a1m", "a1mb", "a1z", "a1zb", "a2p", "a2pb", "a2m", "a2mb", "a2z", "a2zb",
               "b1p", "b1pb", "b1m", "b1mb", "b1z", "b1zb", "b2p", "b2pb", "b2m", "b2mb", "b2z", "b2zb",
               "aout", "aoutb", "az", "azb", "cmo", "cmob", "cmi", "cmib", "cmz", "cmzb", "sla", "slab",
-              "slz", "slzb", "rz"]
+              "slz", "slzb"]
 
 
 def margin_x(m):
@@ -286,9 +281,8 @@ class Mdac:
             wire(c, "m2", X_TAP, min(ytap + [yc]), X_TAP, max(ytap + [yc]), STUB_W)
             wire(c, "m2", X_TAP, yc, X_M5, yc, STUB_W)
             via_stack(c, X_M5, yc, "m2", "m5")
-        self.reset_switches(ends)
         # arrivals from the channel (met2 lines under the array) onto the verticals
-        for net in ("vcmi", "sta", "ampa", "ampb", "stb", "rz"):
+        for net in ("vcmi", "sta", "ampa", "ampb", "stb"):
             y = ky(LINE_K[net])
             self.lines.setdefault(net, []).append(VERT_X[net])
             self.via2(VERT_X[net], y)
@@ -310,40 +304,6 @@ class Mdac:
             wire(c, "m4", 2.35, y, X_OUT, y, 0.4)
             via_stack(c, X_OUT, y, "m2", "m4")
             self.lines.setdefault(net, []).append(X_OUT)
-
-    def reset_switches(self, ends):
-        """xrzp, xrzn: NMOS lvt 1/0.15, output to summing node; each shares its ring with row A's sample switch
-        (gate and ring bar on the far side), n side mirrored about AXIS."""
-        c = self.c
-        y_p = ROW_Y["Ap"] + 4.4 + 2.26
-        for side, (out, summ) in RZ.items():
-            p = side == "p"
-            y, far = (y_p, "top") if p else (2 * AXIS - y_p - 2.26, "bottom")
-            d = parts.transistor(c, NL, 1, 0.15, 1, at=(X_DEV, y), gate=far, tie=far)
-            left, right = d.sd
-            g = d.gates[0]
-            # source: left strip to the summing-node vertical
-            yl = left.bottom + 0.3 if p else left.top - 0.3
-            via_stack(c, left.center().x, yl, "m1", "m2")
-            self.hline2(left.center().x, VERT_X[summ], yl)
-            ends[summ].append(yl)
-            # gate: to the rz vertical
-            yg = g.center().y + (0.05 if p else -0.05)
-            via_stack(c, g.center().x, yg, "m1", "m2")
-            self.hline2(g.center().x, X_RZ, yg)
-            ends.setdefault("rz", []).append(yg)
-            # drain: right strip, jog to X_TAP, met2 to the output's cut at X_OUT
-            yr = right.center().y
-            rect(c, "m1", right.left, yr - 0.16, X_TAP + 0.16, yr + 0.16)
-            via_stack(c, X_TAP, yr, "m1", "m2")
-            wire(c, "m2", X_TAP, yr, X_OUT, yr, STUB_W)
-            wire(c, "m2", X_OUT, yr, X_OUT, EDGE_PINS[out], STUB_W)
-            # ring (vss)
-            r = d.ring[0]
-            rect(c, "m1", X_VSS - 0.2, r.bottom, r.left + 0.1, r.top)
-            # psdm across the gap to row B's amp switch (no sliver)
-            ya, yb = (d.box.top, ROW_Y["Bp"] + 0.2) if p else (2 * AXIS - ROW_Y["Bp"] - 0.2, d.box.bottom)
-            c.shapes(self.ly.layer(*PSDM)).insert(db.DBox(X_DEV - 0.21, ya, X_DEV + 1.79, yb))
 
     def hline2(self, x0, x1, y):
         """met2 from a terminal's cut at x0 to a met3 vertical at x1 (cut there)."""

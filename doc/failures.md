@@ -143,6 +143,14 @@ Each entry: what failed, its cause, its fix.
   the swap went into the new pair's step. The logic never does this (only the coming pair's bits change). Fix:
   the generator holds the other pair's bits, as the logic does.
 
+- converter_dc: the codes bent by up to 2.5 LSB at +-1 and -2.4 at +0.172 (max_err_lsb 2.27 at tt, 2.20 at
+  ff_hot; schematic, scratch runs of 0a2d4d8). Cause: step control. The converter deck ran `tran 1n` with
+  `xtrtol=7`, the residue deck 0.5 ns with trtol 1 (XSPICE forces it); the coarse run read the gain on a sample
+  of the opamp output about 0.7 % high (2.004 against 1.989 for pair A at ff_hot), so the residue bench's weights
+  did not fit the converter's own stage. Rebuilding the codes offline with the converter's own g and h gave
+  0.28 LSB; a 0.1 ns residue run agreed with the 0.5 ns one within 0.3 mV. Fix: the converter deck takes the
+  residue deck's step control (0.5 ns ceiling, trtol 1, KLU); about 1.7 times the run time.
+
 ## Test-mode bench (testmode)
 
 - testmode, first version of the sequence: the cycles before the test-mode cycle 0 left the opamp output, and so
@@ -179,10 +187,11 @@ Each entry: what failed, its cause, its fix.
 - opamp_pm on the drawn core: 54.1 deg at ff_hot (amp_loop, opamp and mdac extracted, no mismatch, working tree on
   6a88d06), 58.7 at tt, 67.2 at ss_cold; the schematic read 60.0 / 65.0 / 74.0. Cause: the drawn mdac's outputs
   carry about 120 fF of wiring each, which lowers the output pole; the opamp extracted with the mdac's schematic
-  read 60.6 deg at ff_hot. Fix: Miller capacitor 500 to 590 fF (17 um square): 60.4 / 65.2 / 73.0 deg at ff_hot /
-  tt / ss_cold on the symmetric layout below, amp_settle tau TAU ns at ss_cold (same tree). Tried on the way
-  (ff_hot): nulling resistor 6.5 and 7.4 kohm, 55.3 and 56.0 deg; 550 fF, 58.3 deg; 600 fF, 62.3 deg but tau
-  7.7 ns at ss_cold (a slow tail).
+  read 60.6 deg at ff_hot. Fix: Miller capacitor 500 to 550 fF (16.55 um square): 57.9 / 62.6 / 70.7 deg at
+  ff_hot / tt / ss_cold, amp_settle tau 5.5 ns at ss_cold (working tree on 0a2d4d8, the mirrored layout below).
+  590 fF was the first fix, 60.3 deg, but its tau read 8.1 ns at ss_cold (a slow tail: 500 fF 3.5 ns, 550 fF
+  5.5 ns, same tree), over opamp_tau's 8 ns; the nulling resistor at 6.5 and 7.4 kohm (500 fF) gave 55.3 and
+  56.0 deg. Here 60 deg at ff_hot and tau under 8 ns at ss_cold do not meet at one Miller capacitor.
 - amp_loop under mismatch (tt, 30 samples) on the first drawn opamp: 3 samples read a0_db 88.8 to 89.0, under the
   bench's 90 dB proof of saturation, so offset_mv was not printed (opamp_offset_sigma not measured); the inner
   nets sat inside their windows and the schematic read 102.0 dB or more in every sample. Cause: the wiring
@@ -192,8 +201,15 @@ Each entry: what failed, its cause, its fix.
   The same netlist with each a/b pair of capacitances averaged read 101.9 to 102.5 dB in all 30 samples. Fix: the
   wiring is drawn as mirror images about the axis (side b's switches mirrored, the capacitors and Miller band
   mirrored, every riser in a mirrored pair or on the axis, shared a|b tracks, common-mode nets between quiet
-  tracks): a0_db 101.0 to 105.2 in all 30 samples, offset sigma 1.84 mV (the extracted devices draw their own
-  samples: the schematic's 30 read 1.50 mV).
+  tracks): a0_db 98.6 to 104.5 in all 30 samples, offset sigma 1.66 mV (final layout, working tree on 0a2d4d8;
+  the extracted devices draw their own samples: the schematic's 30 read 1.50 mV).
+- amp_settle at ss_cold on the first mirrored layout (opamp extracted, mdac schematic): tau 16.4 ns, and the output
+  common mode fell 126 mV during every ck1 phase (schematic: within 20 mV). Cause: vcn1 floats on cc1 during ck1;
+  ck2 reached it through 2.8 fF (a clock gate's riser beside vcn1's strips in the switch row, vcn1's tracks beside
+  clock tracks) against 0.5 fF from ck2b, so each phase change kicked vcn1 by about -6 mV, and the stage-1 common
+  mode, held only through cc1 until ck2, ran off. Fix: every vcn1 and vcp strip stands beside a reset-gated
+  switch's riser, and their tracks lie between DC nets (bias, vcmo): kick -2 mV, droop 27 mV, tau 9.0 ns in the
+  same run (5.5 ns with the mdac extracted and 550 fF, above).
 
 ## MDAC layout
 - C1 and C2 units extracted unequal: 6.91 fF against 6.17 fF of top-to-bottom wiring a unit, pair A
@@ -206,3 +222,14 @@ Each entry: what failed, its cause, its fix.
   (`signoff run signoff/core.toml --only drc,lvs,pex,faults`, working tree on 0a2d4d8). Cause: each switch sits
   on row A's sample switch's ring in the 3.04 um gap below row B's amp switch, so the two p implants were 0.36 um
   apart. Fix: psdm across the gap; drc then passed in KLayout and Magic.
+
+## Over-range recovery (design review R9)
+
+- Attempt 1: in cycle 0 (pair B's spare step, never decided) two NMOS lvt 1/0.15 switches tied each opamp output
+  to its own summing node, and the opamp's CMFB precharge (rst) ran for the first 15 ns of it. Scratch runs of the
+  overrange deck still missed: ff_hot +1.15, -0.43, -1.15, +0.43 read 942, 305, 16, 760 (760 against about 725);
+  ss_cold read 667 for +0.43 after +1.15 and 326 for -1.15. With the switches drawn and both cells extracted, the
+  residue bench's output common mode fell to 0.52..0.78 V at the end of cycle 0 and was still 100 mV low after
+  step 1 (out_cm_mv 381, tt): the unity-gain tie puts the outputs at the summing nodes' level (near vcmi, 0.6 V),
+  and the CMFB does not bring them back within the step. Cause of the original failure not yet isolated.
+  Withdrawn from the circuit (phases, mdac, their layout); the overrange bench and its rows stay, pending.
