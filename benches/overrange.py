@@ -6,8 +6,9 @@ holds them) and SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set. The deck is co
 analog top, logic through d_cosim, vdd ramp and reset), with its own levels, one conversion a level:
   conversion 0 (warm-up) and 1: x = +1.15, conversion 2: -0.43, conversion 3: -1.15, conversion 4: +0.43.
 Weights: g = 2, h = 1 (a_A = a_B = 1/2), no residue run, so that the bench takes minutes. The ideal code of an
-in-range level is the architecture's, 512 + 496 x (code = 512 + 512 x1, pair A holding x1 = 31/32 x); g and h
-of the residue bench's sign-off run move the codes at +-0.43 by about 1 LSB from it with these weights.
+in-range level is the architecture's, 512 + 496 x (code = 512 + 512 x1, pair A holding x1 = 31/32 x). With these
+weights, the logic's correction replayed on the residue bench's g and h of the sign-off run of ce85a0b (a scratch
+recursion, not a bench) puts the codes of +-0.43 within 1.5 LSB of it at the three corners.
 Figures:
   code_over_p, code_over_m   codes of +1.15 (conversion 1) and -1.15 (conversion 3): they must clip
   code_after_p, code_after_m codes of -0.43 after +1.15 and of +0.43 after -1.15

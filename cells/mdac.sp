@@ -1,19 +1,6 @@
-* mdac: the two capacitor pairs, their switches, the comparator input mux and the zero-input switches of lawfulresidue.
-* Per pair and per side: C1 = C2 = Cu, Cf = 2 Cu (two units), Cu = 125 fF cap_mim_m3_1 (7.9 x 7.9 um), so 4 Cu = 0.5 pF
-* samples each side. Amplifying, a pair gives out = 2 x - (D1 + D2)/2 (units of VREF), D = +1, 0, -1 from the DAC bits.
-* The MIM's top metal (c0) is the plate on the summing node; the bottom plate (c1, the one with substrate parasitics) is driven.
-* Layout: dummy units around the array (and beside pair B's units in the slice column) have both plates on vss;
-* LVS drops such shorted devices, so they have no line here.
-* All gates are 0/vdd levels from the phases block, both polarities given where a transmission gate needs them.
-*
-* Ports:
-*  outp outn   opamp outputs            sump sumn  opamp inputs (summing nodes)
-*  vsp vsn     pair A's sampling bus (the bootstrap switches' outputs)
-*  cinp cinn   comparator inputs (mux)  vinp vinn  converter input pins (for the mux)
-*  vcm vcmi refp refn                   references and common modes
-*  Pair X = a, b:  ampX ampXb (amplify), stX (top plates to vcmi), sbX sbXb (bottom plates to the sampling source)
-*                  Xjp Xjpb (Cj "+"), Xjm Xjmb (Cj "-"), Xjz Xjzb (Cj at vcm), j = 1, 2; all gated by ampX in phases.
-*  aout aoutb (A's bus to the opamp output), az azb (A's bus to vcm: test mode), cmo cmob / cmi cmib / cmz cmzb (mux).
+* mdac: pairs A and B (C1 = C2 = Cu, Cf = 2 Cu a side, Cu = 125 fF cap_mim_m3_1), DAC, top-plate switches,
+* comparator input mux, zero-input switches; pair A's Cu/8 slice samples vcm in cycle 0. MIM top plate (c0) on the
+* summing node.
 .subckt mdac outp outn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
@@ -96,10 +83,8 @@ xcmz1 cinp vcm cmz cmzb vdd vss mdac_tg
 xcmz2 cinn vcm cmz cmzb vdd vss mdac_tg
 .ends mdac
 
-* Transmission gate, low-Vt: NMOS lvt 2/0.15 and PMOS lvt 4/0.35 (the PMOS lvt's shortest L). Regular-Vt devices
-* are nearly off at mid-rail at ss_cold (vdd 1.7 V, -40 C: Vtn + body about 0.85 V, |Vtp| 1.15 V), about 430 kohm
-* at 0.9 V, which broke the loop's phase margin there (see doc/failures.md); lvt gives a few kohm at 0.9 V at
-* ss_cold, a fraction of a nanosecond against 125 to 250 fF.
+* Transmission gate, low-Vt: NMOS lvt 2/0.15, PMOS lvt 4/0.35 (the PMOS lvt's shortest L): a few kohm at 0.9 V at
+* ss_cold, where regular-Vt devices are nearly off.
 .subckt mdac_tg a b g gb vdd vss
 xn a g b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp a gb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

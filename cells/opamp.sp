@@ -1,17 +1,5 @@
-* opamp: fully differential two-stage Miller opamp of lawfulresidue (the MDAC amplifier).
-* Stage 1: folded cascode, PMOS lvt pair (input common mode vcmi = 0.6 V) into NMOS sinks m3a/m3b. The loads' common gate
-* vcn1 is held at the average of the stage-1 outputs ap/an by a switched-capacitor averager (cc1, cs1):
-* for the common mode the loads are diodes (stage-1 CM = Vgs of m3 at the half tail current), for the
-* difference they are current sources. Stage 2: NMOS common source m5a/m5b (2.5 x m3, so stage 2 mirrors
-* stage 1) with PMOS loads m7a/m7b whose gate vcp comes from the switched-capacitor output CMFB
-* (cc2, cs2, reference vcmo and the nominal bias vbp). Miller compensation cc with nulling resistor rz.
-* Bias: 5 uA flows into ibias (diode mnb); mnt sends 10 uA to the PMOS diode mpd (vbp): tail 50 uA,
-* stage 2 100 uA a side; about 0.48 mW at tt (amp_loop bench).
-* ck1/ck2 (non-overlapping, active high): ck1 shorts cs1 (0 V) and charges cs2 to vcmo - vbp; ck2 puts them across
-* cc1/cc2. rst (active high, asynchronous) precharges every CMFB capacitor to its nominal value: cc2 and cs2
-* to vcmo - vbp (the output side is cut from the outputs and tied to vcmo, vcp tied to vbp) and cc1, cs1 to
-* 0 V (ap, an tied to vcn1). vcmo only charges capacitors: no DC current.
-* Ports: inp inn outp outn vcmo ibias ck1 ck2 rst vdd vss. outp follows inp.
+* opamp: fully differential two-stage Miller opamp (folded-cascode stage 1, SC CMFB with reset precharge).
+* rst precharges every CMFB capacitor; vcmo only charges capacitors; outp follows inp.
 .subckt opamp inp inn outp outn vcmo ibias ck1 ck2 rst vdd vss
 
 *** bias
@@ -25,14 +13,9 @@ xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58
 xmpt tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *** stage 1: folded cascode
-* input pair, PMOS lvt, body on the tail (no body effect: keeps the tail in saturation at 1.7 V);
-* 4 fingers of 48/0.5 a side (192 um wide, 96 um2), each finger its own instance so each draws its own mismatch
-* (m= copies share one draw and read the pair as one 48 um2 device). Offset by device at tt (amp_loop, delvto
-* sensitivity x the kit's Pelgrom coefficient, per side): pair 1.02 mV, sinks 0.54, tops 0.28, cascodes 0.11;
-* about 1.7 mV in all (30 samples: 1.5 mV). L = 0.5 at W/L 96 a finger puts the pair near weak inversion
-* (gm/I about 1.5 x that of the former 16/1 fingers), which divides the sinks' and tops' share; Cgg about 220 fF a
-* side (the former 4 x 16/1: 203 fF), so the MDAC's feedback factor barely moves.
-* Its drains sit at the fold nodes fa/fb (about 0.33 V), so it has 0.8 V across it and a high ro.
+* input pair, PMOS lvt, body on the tail (tail saturated at 1.7 V); 4 x 48/0.5 a side (96 um2): near weak
+* inversion, offset sigma about 1.7 mV estimated; separate instances (each its own mismatch draw); Cgg about
+* 220 fF a side; drains on the fold nodes (about 0.33 V)
 xm1a_1 fa inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xm1a_2 fa inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xm1a_3 fa inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
@@ -73,9 +56,7 @@ xm7a outp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.
 xm7b outn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *** Miller compensation: 550 fF (16.55 um square MIM) with a 5.6 kohm nulling resistor (0.69/12 res_high_po), above
-* 1/gm5 (about 1 kohm) so the zero sits in the left half plane and adds phase. Sized on the drawn core (opamp and
-* mdac extracted): amp_loop 57.9 deg at ff_hot, amp_settle tau 5.5 ns at ss_cold. 500 fF: 53.7 deg; 590 fF: 60.3 deg
-* but tau 8.1 ns (a slow tail).
+* 1/gm5 (about 1 kohm): left-half-plane zero. Sized on the drawn core: PM at ff_hot against tau at ss_cold.
 xrza ap za vss sky130_fd_pr__res_high_po w=0.69 l=12
 xcca za outp sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
 xrzb an zb vss sky130_fd_pr__res_high_po w=0.69 l=12
@@ -94,10 +75,7 @@ xcc1a ap vcn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcc1b an vcn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs1a t1a b1a sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcs1b t1b b1b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* ck1: cs1 shorted (0 V) by one switch across it; ck2: cs1 across cc1. Nodes near 0.7 V: minimum NMOS switches.
-* Shorting, not grounding: grounded plates took 0.7 V swings each cycle (junction charge pumped out of vcn1) and a
-* switch with 1.8 V of gate drive put about 0.35 fC on the plate that joins vcn1; vcn1 sat 17 mV below the
-* stage-1 output CM and the output CM 20 to 30 mV below vcmo. The shorted plates stay near the stage-1 CM.
+* ck1: cs1 shorted (0 V) by one switch across it, plates near the stage-1 CM; ck2: cs1 across cc1. Minimum NMOS.
 xs1a0 t1a ck1 b1a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1a3 t1a ck2 ap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1a4 b1a ck2 vcn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

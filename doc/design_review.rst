@@ -28,7 +28,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - high
      - No flip-around hold: d1 decided on the input through the comparator mux; one feedback configuration.
      - amp_loop in the MDAC state with the real load
-     - fixed; amp_loop at every corner
+     - fixed; amp_loop on the extracted core at every corner (sign-off run of 49fa2a5)
    * - DR3
      - Noise: x1 sampled twice (4.8 N0).
      - medium
@@ -40,7 +40,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - high
      - dclk <= clk + 10 ns; swap from dclk through >= 6 ns; non-overlap >= 1 ns.
      - phases (rows phase_*), converter_dc at ss_cold
-     - fixed; see the rows' runs below
+     - fixed; phases at every corner, settle_ns 145.06 at ss_cold (sign-off run of 49fa2a5)
    * - DR5
      - Full scale without headroom: clipping and 56.6 dB SNDR.
      - high
@@ -82,13 +82,13 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - One transient a corner, eight levels chained; one ngspice a bench run.
      - ``.ci/run`` prints its duration
-     - see the README's last run
+     - CI with the extracted core: see the README's run
    * - DR12
      - At x = +1 every residue sits at the range edge; a three-sigma opamp offset makes full-scale inputs diverge.
      - high
      - Pair A samples on 31/32 of its capacitance (Cu/8 slice on vcm in cycle 0); code = 512 + 512 x1.
      - converter_dc at +-1; model sine with a three-sigma offset
-     - fixed in the circuit and the logic; model sine not built yet (headroom_sine)
+     - fixed in the circuit (slice in cells/mdac.sp, drawn) and the logic (code = 512 + 256 D1); model sine not built yet (headroom_sine)
    * - DR13
      - Pairs alike without mismatch: a dead correlator passes SNDR and INL.
      - high
@@ -106,19 +106,19 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - high
      - Pair A fitted from step 3 (samples the output), step 1 apart with its scale s (figure s_a1).
      - residue (benches/residue_fit.py)
-     - fixed
+     - fixed; residue prints s_a1 (0.9758 at tt, schematic, scratch run of 0a2d4d8); on the extracted core the bench refuses its figures (output CM), pending
    * - DR15
      - Device probes are ngspice errors on an extracted netlist and void amp_loop.
      - high
      - Sign-off checks by inner nets and the loop's low-frequency gain; device margins in a schematic-only bench.
      - amp_loop on the extracted core
-     - see below
+     - fixed: amp_loop printed pm_deg on the extracted opamp and mdac at every corner (sign-off run of 49fa2a5); device margins in amp_op (schematic only, make amp_op)
    * - DR16
      - Mismatch samples, model corners and converter_fast push CI far beyond an hour.
      - medium
      - One run per row and corner in CI; sweeps are make targets with recorded results.
      - ``make mismatch``, ``make crossings``; CI's duration
-     - see the datasheet
+     - make mismatch and make crossings; crossings recorded in the datasheet (commit 0a2d4d8); mismatch not recorded yet
    * - DR17
      - model_match with the adverse cases moves every code by 7 to 10 LSB.
      - medium
@@ -136,19 +136,19 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - Four real comparators through the mux in amp_loop, amp_settle, amp_powerup.
      - amp_loop at every corner
-     - see below
+     - fixed; amp_loop 62.8 / 70.9 / 58.1 deg (tt / ss_cold / ff_hot, extracted core, sign-off run of 49fa2a5)
    * - R2
      - No schematic carries an estimated wire load.
      - medium
      - Estimates from one rule (datasheet, "Wire loads") in every undrawn cell; drawn cells extracted.
      - every bench
-     - see below
+     - fixed; rule and table in the datasheet (Wire loads)
    * - R3
      - No planted fault; signoff prints faults N/A.
      - medium
      - Faults as patches on copies, each with the part it tests.
      - signoff's faults check
-     - see below
+     - ladder tap fault (comp_thresholds) and mdac unit fault (lvs) built; model, logic and Icarus reset cases pending (not built)
    * - R4
      - Project files speak of issues.
      - low
@@ -166,7 +166,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - low
      - Reasons beside sizes; history in doc/failures.md.
      - reading cells/
-     - see below
+     - fixed for every cell
    * - R7
      - bootstrap_stress -0.34 V at ss_cold after three attempts.
      - medium
@@ -182,6 +182,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
    * - R9
      - Over-range input breaks the conversions after it.
      - high
-     - See below.
+     - Not found yet: the summing nodes and pair A take about 225 fC of stray differential charge from the railed
+       stage (doc/failures.md).
      - overrange
-     - see below
+     - not fixed: one attempt (cycle-0 output reset) missed at ss_cold and ff_hot and was withdrawn (doc/failures.md); overrange rows pending

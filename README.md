@@ -7,10 +7,10 @@ signal-dependent PN dithering, not from precise parts. Inputs: a differential si
 through 200 ohm, a bench reference of 0.8 V (refp 1.3 V, refn 0.5 V), clk, reset, start and test_en; supply 1.7 to
 1.9 V, -40 to 105 C. Outputs: code[9:0] with a valid strobe (the serial test port is not built yet).
 
-This is the first cut: the whole converter on transistors, converting at the typical corner, with its preset
-weights derived from block simulations at the same corner. The correlator (weight learning), the test port, the
-real-number model, the layout and the logic's flow are later issues; everything not met or not built yet stands
-on `signoff/pending`.
+The whole converter runs on transistors with preset weights derived from block simulations at the same corner;
+the opamp and the mdac are drawn (`layout/`), signed off for DRC, LVS and extraction, and every bench simulates
+their extracted netlists. Weight learning (the correlator), the test port, the real-number model and the logic's
+flow are not built yet; everything not met or not built stands on `signoff/pending`.
 
 ## Block diagram
 
@@ -30,42 +30,51 @@ correction with preset weights); `sim/lawfulresidue_cosim.v` wraps it for ngspic
 
 ## Results
 
-All figures: the sign-off run `make test` of commit ce85a0b on a clean clone (`.ci/run`, CI=true, empty HOME;
-31 min 55 s on 8 cores), schematic netlists, at the corner named. Verdict of that run: SIGNOFF OPEN (every
-failure stands on `signoff/pending`). More figures, per block, in `doc/datasheet.md`.
+All figures: the sign-off run `make test` of commit 49fa2a5 on a clean clone (`.ci/run`, CI=true, empty HOME;
+DURATION on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
+loads, at the corner named. Verdict: VERDICT. More figures in `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| dc_levels (<= 3 LSB) | converter_dc.max_err_lsb | 0.952 | 0.000 | 1.429 | met |
-| dc_levels_tt (<= 3 LSB, first cut) | converter_dc.max_err_lsb | 0.952 | | | met |
-| power (<= 4 mW at tt) | converter_dc.power_mw | 0.968 | (0.654) | (1.444) | met |
-| opamp_pm (>= 55 deg) | amp_loop.pm_deg | 67.1 | 74.7 | 62.3 | met on the schematic; extracted core not built |
+| opamp_pm (>= 55 deg, extracted) | amp_loop.pm_deg | 62.8 | 70.9 | 58.1 | met |
 | comp_offset_sigma (<= 6 mV, 50 samples) | comp_offset.offset_mv | 2.87 | | | met |
-| gain_err_a (+-2 %) | residue.gain_err_a_pct | -0.109 | -0.003 | -0.261 | met on the schematic |
-| gain_err_b (+-2 %) | residue.gain_err_b_pct | -0.417 | -0.297 | -0.600 | met on the schematic |
-| model_match (<= 1 LSB) | converter_dc.model_diff_lsb | | | | not built (model) |
-| sndr (>= 58 dB), inl (<= 1 LSB) | model.sndr_db, model.inl_lsb | | | | not built (model) |
-| total_power_mw (<= 4 mW) | power + logic_power | | | | not built (logic flow) |
+| gain_err_a, gain_err_b (+-2 %, extracted) | residue.gain_err_*_pct | none | none | none | pending: output CM 72 / 65 / 91 mV off, the bench refuses its figures |
+| dc_levels (<= 3 LSB) | converter_dc.max_err_lsb | none | none | none | pending: its residue step refuses (output CM) |
+| power (<= 4 mW at tt) | converter_dc.power_mw | none | | | pending, as dc_levels |
+| model_match, sndr, inl, total_power_mw | | | | | not built (model, logic flow) |
+| opamp_offset_sigma (<= 2 mV, 30 samples) | amp_loop.offset_mv | 1.66 | | | met |
+| opamp_tau (<= 8 ns) | amp_settle.tau_ns | 4.80 | 5.55 | 5.78 | met |
+| opamp_powerup_cm (<= 20 mV) | amp_powerup.cm_err_mv | 30.7 | 23.0 | 30.9 | pending (extracted core's CM) |
 | comp_thresholds (<= 25 mV) | comp_thresholds.max_threshold_err_mv | 0.22 | 0.22 | 0.22 | met |
-| phase rows (dclk <= 10 ns, swap >= 6 ns, non-overlap >= 1 ns, settling >= 145 ns) | phases.* | 5.60, 8.43, 1.69, 150.4 | 7.34, 10.61, 2.16, 145.2 | 4.48, 6.78, 1.38, 153.6 | met |
+| phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.46, 1.71, 150.3 | 7.39, 10.66, 2.19, 145.1 | 4.50, 6.81, 1.39, 153.5 | met |
+| testmode rows | testmode.* | 1, 1, 2.0 mV | 1, 1, 1.4 mV | 1, 1, 2.0 mV | met |
+| overrange rows (clip, recovery <= 3 LSB) | overrange.* | OVR | | | pending (design review R9) |
+| bootstrap_stress (margin >= 0 V) | bootstrap.stress_margin_v | -0.20 | -0.34 | +0.02 | pending |
 | logic_tests (0 failures) | logic_tb.failures | 0 | | | met |
-| bootstrap_stress (margin >= 0 V) | bootstrap.stress_margin_v | -0.20 | -0.34 | +0.02 | not met (pending) |
+| core: drc, lvs, pex (signoff/core.toml) | | clean | | | met; core_pm judged on the schematic only (pending) |
 
-Codes of the eight levels -7/8 .. +7/8 at tt: 77 202 326 450 573 698 822 947 (converter_dc, tt, ce85a0b).
+On the schematics (scratch runs `signoff sim ... --schematic` before commit 0a2d4d8, cells without wire loads, the
+converter deck's former step control, which read the output-sample gain 0.7 % high: doc/failures.md): dc_levels 2.27 LSB at tt and 2.20 at ff_hot, codes at tt 13 170 299 426 595 725 854 1011 for
+x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1; residue gain_err_a -0.47 %, gain_err_b -0.69 % at tt.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace (on the machine's PATH; it is not part of this
 repository). Its last line is the verdict, and only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN
-means every failure stands on `signoff/pending` with its reason. The configuration is `signoff/lawfulresidue.toml`
-(kind models), which includes `signoff/lawfulresidue.limits.toml`, an exact copy of the locked specification.
+means every failure stands on `signoff/pending` with its reason. The configurations: `signoff/lawfulresidue.toml`
+(kind models, every bench), which includes `signoff/lawfulresidue.limits.toml`, an exact copy of the locked
+specification, and `signoff/core.toml` (kind analog: the drawn opamp and mdac, drc, lvs, pex, a layout fault).
 
 ## Commands
 
 - `make demo`: converts the eight DC levels at the typical corner (the converter_dc bench through `signoff sim`,
   about half an hour) and prints the codes.
-- `make test`: the tests and the sign-off (`signoff run signoff/lawfulresidue.toml`: every bench at every corner,
-  the logic bench); its report is `build/signoff/lawfulresidue/report.json`.
+- `make test`: `make layout`, then the sign-off of both configurations (`signoff run signoff/core.toml`, then
+  `signoff run signoff/lawfulresidue.toml`: every bench at every corner, the logic bench); reports in
+  `build/signoff/core/` and `build/signoff/lawfulresidue/report.json`.
+- `make layout`: draws the core (`layout/core.py`, klayout.db on `$PYTHON_EXE`) into `build/layout/`.
+- `make crossings`, `make mismatch`: sweeps outside CI (crossed corners, mismatch); results in the datasheet.
+- `make amp_op CORNER=tt`: the opamp's per-device saturation margins (schematic only).
 - `make sim BENCH=residue CORNER=tt`: one bench at one corner while designing.
 - `make lint`, `make synth`, `make logic_tb`, `make cosim`: the logic alone.
 
@@ -74,8 +83,7 @@ means every failure stands on `signoff/pending` with its reason. The configurati
 ## Documents
 
 - `doc/datasheet.md`: the figures of every block and of the converter, with the run that made each.
-- `doc/design_review.rst`: the design-review findings DR1..DR11, the run that covers each and its state.
-- `doc/design_review.rst`: the cases of the second review of the plan, with what was found for each.
+- `doc/design_review.rst`: every design-review finding, its severity, fix, the run that covers it and its state.
 - `doc/failures.md`: each design failure met, its cause and its fix.
 - `doc/logic.md`, `doc/comparator.md`, `doc/converter_dc.md`: notes on the logic, the comparator and the
   whole-converter bench.

@@ -1,14 +1,16 @@
-# lawfulresidue datasheet (first cut)
+# lawfulresidue datasheet
 
 10-bit, 0.5 MS/s cyclic ADC on SKY130, one opamp and two alternating capacitor pairs, a dithered 1.5-bit MDAC
-every cycle (6 MHz clock, 12 cycles a conversion). This first cut converts on transistors with preset weights
-derived from block simulations at the same corner; weight learning (the correlator), the test port and the
-real-number model are not built yet (`signoff/pending`).
+every cycle (6 MHz clock, 12 cycles a conversion). The converter runs on transistors with preset weights derived
+from block simulations at the same corner; the opamp and the mdac are drawn and every bench simulates their
+extracted netlists. Weight learning (the correlator), the test port and the real-number model are not built yet
+(`signoff/pending`).
 
-Every figure below comes from one run: **the sign-off run `make test` (`signoff run signoff/lawfulresidue.toml`)
-of commit ce85a0b on a clean clone** (`.ci/run`, 31 min 55 s on 8 cores), at the corner named in its column,
-on the schematic netlists (no layout yet). The bench that printed each figure is named in its row. Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff, 1.9 V, 105 C, R and C low).
+Unless a section names another run, every figure below comes from **the sign-off run `make test` of commit
+49fa2a5 on a clean clone** (`.ci/run`), at the corner named in its column, with the opamp and the mdac extracted
+(capacitance) and the other blocks' schematics with their estimated wire loads. The bench that printed each
+figure is named in its section. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff,
+1.9 V, 105 C, R and C low).
 
 ## Pins
 
@@ -18,58 +20,68 @@ on the schematic netlists (no layout yet). The bench that printed each figure is
 | refp, refn | reference | 1.3 V, 0.5 V (VREF = 0.8 V); also feed the comparator ladder |
 | clk | digital in | 6 MHz, 1 ns edges, 50 % |
 | reset, start, test_en | digital in | reset asynchronous, active high; start high = convert continuously; test_en: pair A samples vcm |
-| code[9:0], valid | digital out | code = clip(round(512 + 496 x1)): +-VREF on 16..1008; valid one clock a conversion, none for the first conversion after reset or start |
+| code[9:0], valid | digital out | code = clip(round(512 + 512 x1)), pair A holding x1 = (31/32) x: +-VREF on 16..1008; valid one clock a conversion, none for the first conversion after reset or start |
 | tdo, tframe | digital out | held at 0 (the test port is not built yet) |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 ## Whole converter (bench converter_dc)
 
-Eight DC levels x = -7/8 .. +7/8 chained in one transient from a vdd ramp and reset, the logic through d_cosim
-with weights a_A = h_B/(h_A g_B), a_B = h_A/(h_B g_A) from the residue bench at the same corner, calibration held.
+Eight DC levels x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1 (design review DR18's rule) chained in one
+transient from a vdd ramp and reset, the logic through d_cosim with weights a_A = h_B/(h_A g_B),
+a_B = h_A/(h_B g_A) from the residue bench at the same corner, calibration held.
 
-| figure | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| max_err_lsb (worst code distance from the fitted line) | 0.952 | 0.000 | 1.429 | <= 3 (dc_levels) |
-| codes at -7/8 .. +7/8 | 77 202 326 450 573 698 822 947 | 78 202 326 450 574 698 822 946 | 77 201 327 449 573 699 823 947 | |
-| power_mw (vdd, refp, refn; analog only) | 0.968 | 0.654 | 1.444 | <= 4 at tt (power) |
-| out_cm_mv (output CM from 0.9 V at the sampling edges) | 9.4 | 10.7 | 10.1 | the bench refuses > 50 |
-| weights a_a / a_b | 0.50137 / 0.50127 | 0.50047 / 0.50103 | 0.50355 / 0.50078 | |
+On the extracted core the bench gave no figure at any corner: its residue step refused its own figures (output
+common mode beyond 50 mV, see below), so dc_levels and power stand on `signoff/pending`. On the schematics
+(scratch runs `signoff sim signoff/lawfulresidue.toml converter_dc --schematic` before commit 0a2d4d8, cells
+without wire loads, with the deck's former step control, 1 ns and xtrtol 7, which read the gain on an output
+sample about 0.7 % high):
 
-![Eight DC levels](img/dc_levels.png)
+| figure | tt | ff_hot | limit |
+|---|---|---|---|
+| max_err_lsb | 2.269 | 2.197 | <= 3 (dc_levels) |
+| codes at the eight levels | 13 170 299 426 595 725 854 1011 | 13 170 298 425 595 726 854 1011 | |
+| power_mw | 0.969 | 1.446 | <= 4 at tt (power) |
+| out_cm_mv | 9.3 | 10.2 | the bench refuses > 50 |
 
-(Plot drawn by `doc/plots.py` from that run.)
+Rebuilt offline from the ff_hot run's own injections with g and h fitted from that transient itself, the codes
+read 16 171 299 427 597 725 853 1008 (0.28 LSB): the bend came from the step control, not the stage
+(doc/failures.md). The deck now takes the residue deck's step control.
 
 ## MDAC steps (bench residue)
 
-The analog top with its real phases, driven through 32 cycles of known steps; g, h and c fitted per pair
-(y = g x - h inj + c, units of VREF).
+The analog top with its real phases through 9 groups of four cycles of known steps; g, h and c fitted per pair
+(y = g x - h inj + c, units of VREF) from the steps that sample the output, step 1 apart with its scale s_a1
+(pair A samples the input on 31/32 of its capacitance).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| g_a / h_a | 1.99782 / 1.00272 | 1.99994 / 1.00288 | 1.99477 / 1.00001 | |
-| g_b / h_b | 1.99165 / 1.00127 | 1.99406 / 1.00084 | 1.98800 / 1.00106 | |
-| gain_err_a_pct | -0.109 | -0.003 | -0.261 | within +-2 (gain_err_a) |
-| gain_err_b_pct | -0.417 | -0.297 | -0.600 | within +-2 (gain_err_b) |
-| fit_rms_mv (misfit of the linear step model) | 1.91 | 1.73 | 3.46 | |
-| analog power in that run, uW | 967 | 704 | 1432 | |
-
-![MDAC steps](img/residue.png)
+| out_cm_mv, extracted core (the bench refuses > 50) | 71.9 | 64.9 | 90.5 | |
+| gain_err_a_pct / gain_err_b_pct, extracted core | none | none | none | within +-2 |
+| gain_err_a_pct / gain_err_b_pct, mdac extracted, opamp schematic (scratch runs of the mdac's drawing before 0a2d4d8) | -0.479 / -0.538 | -0.411 / -0.392 | -0.467 / -0.685 | within +-2 |
+| fit_rms_mv, same runs | 1.45 | 0.79 | 1.45 | |
+| gain_err_a_pct / gain_err_b_pct, schematic (same scratch runs) | -0.457 / -0.677 | -0.314 / -0.557 | -0.587 / -0.884 | within +-2 |
+| s_a1, schematic (scratch run at tt) | 0.9758 | | | about 31/32 |
 
 ## Opamp (benches amp_loop, amp_settle, amp_powerup)
 
 Fully differential two-stage Miller opamp, folded-cascode first stage with PMOS lvt input pair, switched-capacitor
-CMFB with reset precharge. amp_loop breaks the loop at the opamp output in the MDAC state with the real mdac load
-(pair A amplifying, pair B sampling, mux on the output; comparator inputs as 4 x 20 fF).
+CMFB with reset precharge, Miller capacitor 550 fF. amp_loop breaks the loop at the opamp output in the MDAC state
+with the real mdac load (pair A amplifying, pair B sampling, mux on the output to the four real comparators with
+their ladder and bias, strobe held low); its operating point is checked on inner nets and by the loop's own DC
+gain (>= 90 dB), so it runs on the extracted core. Opamp and mdac extracted.
 
 | figure | tt | ss_cold | ff_hot | limit or budget |
 |---|---|---|---|---|
-| pm_deg | 67.1 | 74.7 | 62.3 | >= 55 (opamp_pm) |
-| ugf_mhz | 38.6 | 43.4 | 32.8 | |
-| a0_db / a0_swing_db (+-0.4 V a side) | 102.4 / 100.8 | 105.1 / 103.3 | 97.8 / 96.0 | >= 70 / >= 66 |
-| tau_ns (closed loop, amp_settle) | 4.75 | 6.32 | 5.23 | <= 8 |
-| cm_err_mv 1 us after reset (amp_powerup) | 3.4 | 4.3 | 3.3 | <= 20 |
+| pm_deg | 62.8 | 70.9 | 58.1 | >= 55 (opamp_pm) |
+| ugf_mhz | 29.4 | 33.3 | 25.0 | |
+| a0_db / a0_swing_db (+-0.4 V a side) | 102.2 / 100.8 | 104.9 / 103.4 | 97.4 / 95.7 | >= 70 / >= 66 |
+| tau_ns (closed loop, amp_settle) | 4.80 | 5.55 | 5.78 | <= 8 |
+| cm_err_mv 1 us after reset (amp_powerup) | 30.7 | 23.0 | 30.9 | <= 20: **not met** (pending) |
 | power_mw | 0.48 | 0.44 | 0.52 | budget 1.2 |
-| offset sigma, 30 samples | 1.50 mV | | | <= 2 |
+| offset sigma, 30 samples (amp_loop) | 1.66 mV | | | <= 2 |
+
+On the schematic the same benches read 68.9 / 77.4 / 63.8 deg (opamp helper's scratch runs on 92381fd, Cc
+550 fF) and cm_err_mv 4.0 / 4.7 / 1.2 (scratch runs, schematic, Cc 590 fF).
 
 ## Comparators and ladder (benches comp_offset, comp_thresholds, comp_preamp, ladder)
 
@@ -77,27 +89,31 @@ CMFB with reset precharge. amp_loop breaks the loop at the opamp output in the M
 |---|---|---|---|---|
 | offset sigma at +3/8, 50 samples | 2.87 mV | | | <= 6 (comp_offset_sigma) |
 | trips (mV) at -3/8, -1/8, +1/8, +3/8 | -299.78, -99.78, 100.22, 300.22 | -299.78, -99.78, 100.22, 300.22 | -299.78, -99.78, 100.22, 300.22 | worst error <= 25 |
-| t_decide_ns (about 1 mV overdrive) | 0.57 | 0.78 | 0.54 | <= 4 |
+| t_decide_ns (about 1 mV overdrive) | 0.68 | 0.95 | 0.63 | <= 4 |
 | preamp gain at 0.35 V over gain at 0 V (DR7) | 0.90 | 0.91 | 0.88 | >= 0.5 |
 | power a comparator, uW | 95 | 86 | 103 | budget 120 |
 | ladder current, uA | 25.0 | 22.7 | 27.9 | <= 40 |
 
-The threshold sweep steps by 0.5 mV, so the trips read within a quarter millivolt of ideal.
+The threshold sweep steps by 0.5 mV, so the trips read within a quarter millivolt of ideal. Planted fault
+`tests/faults/ladder_tap_moved.patch` (the +3/8 tap one unit up): comp_thresholds must fail (signoff's faults
+check; see the run's verdict).
 
 ## Phases, bootstrap, bias (benches phases, bootstrap, bias)
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| dclk_ns (clk to dclk) | 5.60 | 7.34 | 4.48 | <= 10 |
-| swap_ns (dclk to the swap) | 8.43 | 10.61 | 6.78 | >= 6 |
-| nonoverlap_ns | 1.69 | 2.16 | 1.38 | >= 1 |
-| settle_ns (new pair in feedback to the next clk) | 150.4 | 145.2 | 153.6 | >= 145 |
-| bottom_lag_ns (bottom plates after top plates) | 0.84 | 1.04 | 0.71 | >= 0.5 |
-| strobe_lag_ns (comparators after the top plates) | 0.49 | 0.57 | 0.41 | >= 0.2 |
+| dclk_ns (clk to dclk) | 5.63 | 7.39 | 4.50 | <= 10 |
+| swap_ns (dclk to the swap) | 8.46 | 10.66 | 6.81 | >= 6 |
+| nonoverlap_ns | 1.71 | 2.19 | 1.39 | >= 1 |
+| settle_ns (new pair in feedback to the next clk) | 150.3 | 145.06 | 153.5 | >= 145 |
+| bottom_lag_ns (bottom plates after top plates) | 0.86 | 1.07 | 0.73 | >= 0.5 |
+| strobe_lag_ns (comparators after the top plates) | 0.52 | 0.62 | 0.43 | >= 0.2 |
 | bootstrap ron_max_ohm over 0.5..1.3 V | 115 | 113 | 132 | <= 200 |
 | bootstrap stress margin (vdd + 0.1 V - largest device voltage) | -0.20 V | -0.34 V | +0.02 V | >= 0: **not met** (pending) |
 | bias output current, uA (start within 2 us: start_us) | 5.16 (0) | 3.64 (0) | 7.35 (0) | start <= 2 us |
 | bias power, uW | 66 | 44 | 100 | |
+
+settle_ns at ss_cold keeps 0.06 ns over its limit.
 
 ## Test mode's cycle 0 (bench testmode)
 
@@ -107,11 +123,11 @@ cycle 0 at the same pins all four trip.
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | testmode_ok, normal_ok | 1, 1 | 1, 1 | 1, 1 | 1 |
-| pair A's first step after the test-mode sample, mV | 3.5 | 2.6 | 2.3 | <= 20 |
+| pair A's first step after the test-mode sample, mV | 2.0 | 1.4 | 2.0 | <= 20 |
 
 ## Logic (bench logic_tb)
 
-failures = 0 over the bench's cases (sequence, dither table, valid timing, codes within 1 LSB over a ramp of 401
+failures = 0 over 88304 cases (sequence, dither table, valid timing, codes within 1 LSB over a ramp of 401
 inputs, reference recursion with unequal presets, test_en edges in mid-conversion). Lint clean (`make lint`);
 Yosys reads and synthesises it (`make synth`).
 
@@ -120,7 +136,7 @@ Yosys reads and synthesises it (`make synth`).
 The cells not yet drawn (phases, comparator, bootstrap, ladder, bias) carry estimated wire loads, capacitors to vss
 in the cell that drives the route (the comparators hold their share of the mux's route), at one rule: 0.1 fF per um
 of metal route, about a minimum-width metal 1 to 3 wire with its fringe. Lengths from this floor plan of the core:
-the mdac (about 200 x 200 um) with the opamp (about 110 x 110 um) abutting its right side, phases in a strip under
+the mdac (205 x 70 um as drawn) with the opamp (89 x 119 um) abutting its right side, phases in a strip under
 the mdac's switch edge, the four comparators in a row about 200 um long under the opamp, the bootstrap pair at the
 mdac's left edge by the input pins, ladder and bias beside the comparators, the logic under phases. The drawn cells
 (opamp, mdac) carry none: their extracted capacitance replaces it.
@@ -136,7 +152,64 @@ mdac's left edge by the input pins, ladder and bias beside the comparators, the 
 | vcm, vcmi (ladder to the mdac and opamp) | 300 um | 30 fF |
 | bootstrap output (the sampling bus, to the mdac's edge) | 100 um | 10 fF |
 
+## Drawn core (layout/core.py, configuration signoff/core.toml)
+
+The opamp and the mdac, drawn by `layout/core.py` (`make layout`, klayout.db, devices from Magic's generators),
+abut at the summing nodes and outputs; Magic extracts capacitance only, and every bench of
+`signoff/lawfulresidue.toml` simulates the extracted opamp and mdac. Figures: `signoff run signoff/core.toml`
+of the sign-off run named above.
+
+| cell | size | area_um2 | wiring_fF | drc (KLayout, Magic) | lvs |
+|---|---|---|---|---|---|
+| opamp | 88.82 x 118.64 um | 10538 | 1018 | no violation | 82 devices, 11 ports match |
+| mdac | 205.00 x 69.91 um | 14332 | 1663 | no violation | 122 devices, 64 ports match |
+
+Planted layout fault `tests/faults/mdac_unit_off_plate.patch` (a Cf unit's bottom plate left off its net): caught
+by lvs. The core configuration's row core_pm stands open: its loop bench holds the undrawn comparators, ladder,
+bias and bootstrap, so signoff judges it on the schematic (58.1 deg at its worst corner with the drawn opamp and
+mdac extracted).
+
+![Opamp layout](img/opamp_layout.png) ![Mdac layout](img/mdac_layout.png)
+
+## Crossed corners (make crossings, outside CI)
+
+Each block's shortest bench at the crossings that the specification's ranges allow (`sweeps/crossings.toml`),
+on the schematics, commit 0a2d4d8 (before the opamp's Cc went from 500 fF to 550 fF for the drawn core), command
+`signoff sim sweeps/crossings.toml bias ladder bootstrap phases comp_thresholds amp_loop residue --corner ...
+--samples 0 -j 3 --schematic` (the `make crossings` target). "none": the bench printed no figure.
+
+| block | figure (unit, limit) | sf 1.7 V 105 C | fs 1.7 V 105 C | sf 1.9 V -40 C | fs 1.9 V -40 C | ff 1.7 V 105 C | ss 1.9 V -40 C | ss 1.7 V -40 C, RC low | ff 1.9 V 105 C, RC high |
+|---|---|---|---|---|---|---|---|---|---|
+| bias | start_us (<= 2) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ladder | ladder_ua (<= 40) | 23.9 | 23.9 | 25.7 | 25.7 | 23.8 | 25.8 | 30.2 | 21.0 |
+| bootstrap | ron_max_ohm (<= 200) | 142 | 159 | 83 | 92 | 144 | 99 | 115 | 130 |
+| bootstrap | stress_margin_v (>= 0) | -0.205 | -0.310 | -0.031 | -0.164 | -0.214 | -0.182 | -0.315 | -0.009 |
+| phases | dclk_ns (<= 10) | 5.50 | 7.18 | 4.57 | 5.85 | 6.12 | 5.37 | 4.88 | 7.26 |
+| phases | swap_ns (>= 6) | 8.29 | 7.61 | 6.95 | 7.79 | 8.57 | 7.98 | 7.05 | 10.8 |
+| phases | nonoverlap_ns (>= 1) | 2.12 | 1.91 | 1.51 | 1.32 | 1.71 | 1.59 | 2.19 | 1.39 |
+| phases | settle_ns (>= 145) | 149 | 146 | 150 | 150 | 149 | 151 | 152 | 147 |
+| comparator | max_threshold_err_mv (<= 25) | 0.22 | 0.22 | 0.28 | 0.28 | 0.22 | 0.28 | 0.22 | 0.22 |
+| comparator | t_decide_ns (<= 4) | 0.82 | 0.97 | none | none | 0.77 | none | 0.98 | 0.62 |
+| opamp | pm_deg (>= 55) | 69.8 | 71.7 | 70.5 | 72.3 | 71.4 | 71.4 | 69.0 | 74.5 |
+| opamp | a0_swing_db (>= 66) | 94.7 | 94.2 | 105 | 104 | 93.9 | 105 | 103 | 96.0 |
+| mdac | gain_err_a_pct (+-2) | -0.45 | -0.56 | -0.23 | -0.48 | -0.58 | -0.26 | none | -0.64 |
+| mdac | gain_err_b_pct (+-2) | -0.67 | -0.71 | -0.43 | -0.69 | -0.74 | -0.48 | none | -0.64 |
+| mdac | residue out_cm_mv (bench refuses > 50) | 14.4 | 42.2 | 13.8 | 29.0 | 17.6 | 13.9 | 59.7 | 12.2 |
+
+Failed there, listed on `signoff/pending` and not mended yet: at 1.9 V and -40 C (sf, fs, ss) the +3/8 comparator
+made no decision for 1 mV of overdrive within the bench's window (thresholds still within 0.28 mV); at ss,
+1.7 V, -40 C with R and C low the residue bench's output common mode sat 59.7 mV from 0.9 V and the bench gave no
+gain figures. The bootstrap's stress margin is negative at every crossing, as at the locked corners (pending).
+
+## Mismatch (make mismatch, outside CI)
+
+`make mismatch` (`sweeps/mismatch.toml`: converter_dc with 3 samples, residue with 5, at tt) has no recorded
+result yet: its one start ran on a commit whose cycle-0 reset was later withdrawn and was stopped. The mismatch
+runs in CI stand: comp_offset (50 samples) and amp_loop's opamp offset (30 samples).
+
 ## Not met or not built
 
-See `signoff/pending`: the bootstrap's device stress, the model (SNDR, INL, model_match), the logic's flow and
-power, the correlator and test port, the layout, the 12 MHz stretch bench, and the second review's cases 1 and 2.
+See `signoff/pending`: on the extracted core the output common mode (amp_powerup, residue, and so gain_err_a/b,
+dc_levels, power); the bootstrap's device stress; over-range recovery (R9); the crossed-corner failures above;
+the model (SNDR, INL, model_match), the logic's flow and power, the correlator and test port, the 12 MHz stretch
+bench, design review DR12's model case and DR13; the planted model, logic and Icarus cases.

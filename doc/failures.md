@@ -233,3 +233,56 @@ Each entry: what failed, its cause, its fix.
   step 1 (out_cm_mv 381, tt): the unity-gain tie puts the outputs at the summing nodes' level (near vcmi, 0.6 V),
   and the CMFB does not bring them back within the step. Cause of the original failure not yet isolated.
   Withdrawn from the circuit (phases, mdac, their layout); the overrange bench and its rows stay, pending.
+- Mechanism, from scratch runs of converter_dc's deck with +1.15, -0.43, -1.15, +0.43 (tt, working tree on
+  49fa2a5, preset weights 1/2): from step 4 of the over-range conversion the output sits at the rails (2.23 VREF),
+  stage 1 with it (ap 0.27 V, an 1.80 V), and the summing nodes keep -0.48 V of difference through pair B's spare
+  step. When pair A goes into feedback for step 1 of the next conversion the loop closes and settles (summing
+  nodes within 1 mV) on x2 = 1.285 VREF instead of 0.167: about 225 fC of differential charge entered pair A at
+  its connection, of which the opamp's input capacitance at -0.48 V carries about half; the output common mode
+  sat at 0.57 V and the summing nodes' at 0.25 V. The code read 512 (ideal 298.7); after -1.15 the next code was
+  right (725 against 725.3). The stage-1 common-mode averager also loses charge while an sits at vdd (its NMOS
+  switch to cs1 cannot pass it): with the outputs tied to the summing nodes in cycle 0 (below) stage 1's output
+  common mode stayed near 0.96 V and the output's at 0.22..0.5 V for several steps. A scratch opamp with those two
+  switches as transmission gates read the same codes (512, 281, 724), so at tt the averager does not move the code.
+- Attempts before the one above (scratch runs of that deck, tt, working tree on 6a88d06 with the slice, opamp Cc
+  500 fF, code 512 + 496 x1; codes of +0.43 after +1.15 and of -0.43 after -1.15, 718.6 and 305.4 ideal; without
+  a reset 998 and 26): outputs shorted p to n and summing nodes p to n through cycle 0, 698 and 305 (stage 1
+  without feedback ran to the rails on its offset, output common mode 0.2 V); each output tied to its summing node
+  through cycle 0, 718 and 306, but the output common mode 0.22 V in the next step; the same with the opamp's rst
+  for the first half of cycle 0, 719 and 306 with the common mode back within 31 mV a step later, but 85 mV off at
+  the end of every cycle 0; outputs to vcm and summing nodes to vcmi with rst, 719 and 305, but stage 2's
+  imbalance current went into the ladder's vcm (common mode 0.5 V off); outputs shorted, summing nodes to vcmi and
+  a 7.5 ns rst, 815 and 202 (the short merged the railed outputs while stage 1 was still railed). The withdrawn
+  attempt (tie and a 15 ns rst) read 1023, 299, 0, 725 at tt in the overrange bench (recover_err_lsb 0.28), 1023,
+  315, 0, 734 at ff_hot (16.3) and 704, 320, 192, 832 at ss_cold (scratch signoff sim runs, schematics, working tree
+  on 0a2d4d8 with the switches); at ss_cold the tied loop could not slew out of the rails within cycle 0 (ap rises
+  on its top device's 15 uA into the Miller capacitor while the cascode is cut off). Without any reset, ss_cold read
+  1023, 512, 480, 1023 (0a2d4d8). Next: a reset that empties the summing nodes and pair B without moving the
+  opamp's input common mode, or a stage-1 clamp inside the opamp (its owner's).
+
+## Comparator
+
+- comparator, first cut: the SR output latch was driven straight from the StrongARM's o1 and o2, which then carried
+  a gate load that depended on the held state; that imbalance outweighed 30 mV of input and the comparator toggled
+  every cycle. Fix: equal inverters on o1 and o2 drive the SR latch (state-independent loads).
+
+## Opamp benches (amp_loop, amp_settle, amp_powerup)
+
+- amp_loop, amp_settle and amp_powerup after the slice ports (DR12) were added to their mdac instances: the four
+  slice gates were appended after vdd and vss, so the mdac ran with vdd = 0 and vss = vdd; amp_loop's operating
+  point failed (output common mode 0.951 V, pair B's top plates off vcmi; scratch run, tt, working tree on 6a88d06).
+  Fix: the slice gates before vdd and vss (sla = slz = 0 where pair A amplifies; sla = sba in amp_powerup).
+- amp_loop, amp_settle, amp_powerup loaded the mux output with 80 fF a side in place of the four comparators; with
+  the real comparators (ladder taps, bias block, strobe) amp_loop's margin read 65.0 / 74.0 / 60.0 deg against 66.8
+  deg with 80 fF at tt (scratch runs, working tree on 6a88d06, opamp Cc 500 fF). Fix: the real comparators in the
+  three benches.
+
+## Drawn core in the benches
+
+- With the extracted opamp and mdac in every bench (sign-off run of 49fa2a5), the output common mode sat high:
+  amp_powerup cm_err_mv 30.7 / 23.0 / 30.9 (tt / ss_cold / ff_hot, limit 20), and the residue bench's output CM
+  72 / 65 / 91 mV from 0.9 V, beyond the 50 mV at which it refuses its figures, so gain_err_a/b, and through them
+  converter_dc (dc_levels, power), gave no figures. On the schematics the same benches read 4 mV and 17 mV.
+  Cause not yet isolated; the suspects are the drawn opamp's switched-capacitor CMFB (parasitics on vcp, cc2 and
+  cs2 change its divider and its switches' charge) and the ck coupling that the opamp's drawing already had to
+  move away from vcn1. Open.
