@@ -48,7 +48,8 @@ loads, at the corner named. Verdict: VERDICT. More figures in `doc/datasheet.md`
 | comp_thresholds (<= 25 mV) | comp_thresholds.max_threshold_err_mv | 0.22 | 0.22 | 0.22 | met |
 | phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.46, 1.71, 150.3 | 7.39, 10.66, 2.19, 145.1 | 4.50, 6.81, 1.39, 153.5 | met |
 | testmode rows | testmode.* | 1, 1, 2.0 mV | 1, 1, 1.4 mV | 1, 1, 2.0 mV | met |
-| overrange rows (clip, recovery <= 3 LSB) | overrange.* | OVR | | | pending (design review R9) |
+| overrange_clip_high (>= 1000 at +1.15) | overrange.code_over_p | 1023 | 1023 | 1023 | met |
+| overrange_clip_low (<= 24 at -1.15), overrange_recovery (<= 3 LSB) | overrange.code_over_m, recover_err_lsb | 275, 213 | 416, 235 | 269, 213 | pending (design review R9) |
 | bootstrap_stress (margin >= 0 V) | bootstrap.stress_margin_v | -0.20 | -0.34 | +0.02 | pending |
 | logic_tests (0 failures) | logic_tb.failures | 0 | | | met |
 | core: drc, lvs, pex (signoff/core.toml) | | clean | | | met; core_pm judged on the schematic only (pending) |

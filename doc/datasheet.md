@@ -125,6 +125,18 @@ cycle 0 at the same pins all four trip.
 | testmode_ok, normal_ok | 1, 1 | 1, 1 | 1, 1 | 1 |
 | pair A's first step after the test-mode sample, mV | 2.0 | 1.4 | 2.0 | <= 20 |
 
+## Over-range (bench overrange)
+
+The converter deck at +1.15, -0.43, -1.15, +0.43 VREF (one conversion a level after a warm-up), weights 1/2;
+ideal code of an in-range level 512 + 496 x.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| code at +1.15 / at -1.15 | 1023 / 275 | 1023 / 416 | 1023 / 269 | >= 1000 / <= 24 |
+| code of -0.43 after +1.15 / of +0.43 after -1.15 | 512 / 726 | 448 / 960 | 512 / 724 | about 299 / 725 |
+| recover_err_lsb | 213 | 235 | 213 | <= 3: **not met** (pending, design review R9) |
+| recover_cm_mv (output CM in those conversions) | 329 | 465 | 359 | |
+
 ## Logic (bench logic_tb)
 
 failures = 0 over 88304 cases (sequence, dither table, valid timing, codes within 1 LSB over a ramp of 401
