@@ -82,7 +82,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - One transient a corner, eight levels chained; one ngspice a bench run.
      - ``.ci/run`` prints its duration
-     - CI with the extracted core: see the README's run
+     - CI with the extracted core: 68 min 13 s (sign-off run of 49fa2a5); converter_dc's finer step control still
+       to be timed on a full run
    * - DR12
      - At x = +1 every residue sits at the range edge; a three-sigma opamp offset makes full-scale inputs diverge.
      - high

@@ -31,8 +31,11 @@ correction with preset weights); `sim/lawfulresidue_cosim.v` wraps it for ngspic
 ## Results
 
 All figures: the sign-off run `make test` of commit 49fa2a5 on a clean clone (`.ci/run`, CI=true, empty HOME;
-DURATION on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
-loads, at the corner named. Verdict: VERDICT. More figures in `doc/datasheet.md`.
+68 min 13 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
+loads, at the corner named. Verdict of that run: core OPEN; lawfulresidue
+SIGNOFF FAIL, because the rows that failed on the extracted core (gain_err_a/b, dc_levels, dc_levels_tt, power,
+opamp_powerup_cm) were not yet on `signoff/pending`; they are listed since, and no whole run was made after
+that (only `signoff/pending`, documents and comments changed). More figures in `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
