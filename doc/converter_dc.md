@@ -23,17 +23,17 @@ top is not a cell of the configuration: a listed parent would hide its children'
    0.1 ns; d_cosim 0.5 ns; dac_bridge outputs 0.5 ns edges), vdd ramp 0 to the corner's vdd in 1 us, reset
    released 45 ns after clk rise 7 (1.22 us, clear of both dclk edges), start high, test_en low, refp 1.3 V and
    refn 0.5 V ideal, clk 6 MHz with 1 ns edges, vinp/vinn = 0.9 V +- 0.4 x V through 200 ohm. Conversion 0 (the
-   first after reset) is a warm-up and is not measured; conversions 1 to 8 take x = -7/8, -5/8, .., +7/8, one
-   conversion a level. Each level is set 20 ns after the clk rise that ends the previous conversion's cycle 0
+   first after reset) is a warm-up and is not measured; conversions 1 to 8 take x = -1, -0.688, -0.43, -0.172, +0.172,
+   +0.43, +0.688, +1 (design review DR18's rule, checked by the bench), one conversion a level. Each level is set 20 ns after the clk rise that ends the previous conversion's cycle 0
    (its sampling edge), with a 10 ns ramp. The run ends half a cycle after the valid of conversion 8 (at cycle 0 of
-   conversion 10). `tran 1n`: the internal step is capped at 1 ns. `set xtrtol=7` keeps SPICE's default
-   truncation-error control (ngspice otherwise cuts trtol to 1 for the whole circuit because of the XSPICE
-   devices; see doc/failures.md for what that costs and what it moves).
+   conversion 10). `tran 0.5n` with KLU and trtol 1 (ngspice's
+   setting under XSPICE devices), the residue deck's step control, so that its weights fit this transient; the
+   former 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high (doc/failures.md).
 4. Figures, from the saved valid, code (a weighted sum of the ten code bits), outp, outn and the three supply
    currents:
    - out_cm_mv: worst |(outp + outn)/2 - 0.9 V| at the start of each clk rise of the measured conversions. Above
      50 mV the run fails and max_err_lsb is not printed.
-   - code_m7 .. code_p7: each level's code, read half a cycle after valid rises. Every valid pulse must come just
+   - code_m1000 .. code_p1000: each level's code, read half a cycle after valid rises. Every valid pulse must come just
      after the dclk of the expected conversion (cycle 0 of conversion n + 2 for conversion n), or the run fails.
    - max_err_lsb: worst distance of a code from the least-squares line through the eight (x, code) points.
    - power_mw: average power delivered by vdd, refp and refn (each source's voltage times its current) over the

@@ -43,8 +43,9 @@ that amplifies in cycle k; the other pair's bits stay, as that pair amplifies un
 ## Correction
 
 D12 = (t12 - 2)/2, then D(k) = inj(k) + a_X(k) D(k+1) for k = 11..1, X(k) the pair of step k, one multiply a
-cycle during the next conversion (D: 32 bits, 24 fractional; product truncated). code = clip(floor(512.5 + 248
-D1), 0, 1023), that is round(512 + 496 x1) with x1 = D1/2. Latency: the code of the sample taken in cycle 0 of
+cycle during the next conversion (D: 32 bits, 24 fractional; product truncated). code = clip(floor(512.5 + 256
+D1), 0, 1023), that is round(512 + 512 x1) with x1 = D1/2; pair A holds x1 = (31/32) x, so +-VREF lands on
+16..1008 (design review DR12). Latency: the code of the sample taken in cycle 0 of
 conversion n comes with valid at cycle 0 of conversion n+2 (24 dclk cycles, 4 us at 6 MHz). DR9: no valid for the
 first conversion after reset or after start rises (its backward pass covers a conversion that never ran).
 
