@@ -263,6 +263,23 @@ class Mim:
         self.bottom, self.top, self.bottom_m4, self.capm = bottom, top, bottom_m4, capm
 
 
+def _place_mim(cell, kc, trans):
+    """Places the generated MIM cell kc with trans; returns its Mim (plates, strip, capm boxes)."""
+    ly = cell.layout()
+    inst = cell.insert(db.DCellInstArray(kc.cell_index(), trans))
+
+    def boxes(name):
+        reg = db.Region(kc.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
+        return [p.bbox().to_dtype(ly.dbu).transformed(trans) for p in reg.each()]
+
+    capm = boxes("capm")[0]
+    m4 = boxes("m4")
+    top = [b for b in m4 if b.overlaps(capm)][0]
+    strip = [b for b in m4 if not b.overlaps(capm)][0]
+    bottom = boxes("m3")[0]
+    return Mim(inst, bottom + top + strip + capm, bottom, top, strip, capm)
+
+
 def mim(cell, w, l, at=(0.0, 0.0), mirror=False):
     """A cap_mim_m3_1 unit of w x l um (the capm's width and length) from Magic's generator, its whole extent's
     lower left corner at `at`. Top plate on met4 over the capm; bottom plate on met3 (also up on a met4 strip at
@@ -274,18 +291,7 @@ def mim(cell, w, l, at=(0.0, 0.0), mirror=False):
         trans = db.DTrans(db.DTrans.M90, db.DVector(at[0] + ext.right, at[1] - ext.bottom))
     else:
         trans = db.DTrans(db.DVector(at[0] - ext.left, at[1] - ext.bottom))
-    inst = cell.insert(db.DCellInstArray(kc.cell_index(), trans))
-
-    def boxes(name):
-        reg = db.Region(kc.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
-        return [p.bbox().to_dtype(ly.dbu).transformed(trans) for p in reg.each()]
-
-    capm = boxes("capm")[0]
-    m4 = boxes("m4")
-    top = [b for b in m4 if b.overlaps(capm)][0]
-    strip = [b for b in m4 if not b.overlaps(capm)][0]
-    bottom = boxes("m3")[0]
-    return Mim(inst, bottom + top + strip + capm, bottom, top, strip, capm)
+    return _place_mim(cell, kc, trans)
 
 
 def mim_flipped(cell, w, l, at=(0.0, 0.0)):
@@ -295,15 +301,4 @@ def mim_flipped(cell, w, l, at=(0.0, 0.0)):
     ly = cell.layout()
     kc, bw, bh = _device_cell(ly, "cap_mim_m3_1", {"w": w, "l": l})
     trans = db.DTrans(db.DTrans.M90, db.DVector(at[0] + kc.dbbox().right, at[1]))   # the strip lies past bw
-    inst = cell.insert(db.DCellInstArray(kc.cell_index(), trans))
-
-    def boxes(name):
-        reg = db.Region(kc.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
-        return [p.bbox().to_dtype(ly.dbu).transformed(trans) for p in reg.each()]
-
-    capm = boxes("capm")[0]
-    m4 = boxes("m4")
-    top = [b for b in m4 if b.overlaps(capm)][0]
-    strip = [b for b in m4 if not b.overlaps(capm)][0]
-    bottom = boxes("m3")[0]
-    return Mim(inst, bottom + top + strip + capm, bottom, top, strip, capm)
+    return _place_mim(cell, kc, trans)
