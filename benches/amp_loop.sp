@@ -17,7 +17,7 @@ amp_loop: opamp loop gain in the MDAC amplification state of pair A, real mdac l
 * ck2 = vdd, ck1 = 0, rst = 0: cs1/cs2 sit across cc1/cc2, the CMFB's normal closed state.
 * Capacitor-only nodes and their DC paths (DR10): the summing nodes sump/sumn (with pair A's top plates through the
 * closed ampa switches) get 1 GH to vcmi through a unity DC servo that holds the differential output at vodt; the
-* opamp's vcn1 to the average of ap/an and vcp to the output CM - vcmo + vbp (the switched-capacitor CMFBs' steady
+* opamp's vcn1 to the average of ap/an and vcp to the output CM - vcmo + vrep (the switched-capacitor CMFBs' steady
 * state). Every other capacitor plate has a closed switch to a source: A's C1/C2 bottoms to vcm, A's Cf bottoms to
 * the output, B's top plates to vcmi, B's bottoms to the output.
 * Figures are printed only if the operating point holds (DR10, DR15), read on nets, never on device names, so that
@@ -30,7 +30,7 @@ amp_loop: opamp loop gain in the MDAC amplification state of pair A, real mdac l
 * than the least saturation margin of any device there (155 mV, amp_op at ss_cold):
 *   fa, fb        0.329 / 0.278 / 0.380 V   ->  0.22 .. 0.44 V
 *   ap, an, vcn1  0.717 / 0.760 / 0.674 V   ->  0.61 .. 0.82 V
-*   vcp - vbp     7.4 / 6.5 / 8.3 mV        ->  -60 .. +60 mV (the output CMFB's correction)
+*   vcp - vrep    -2.6 / -4.4 / -0.6 mV     ->  -60 .. +60 mV (the output CMFB's correction)
 *   vdd - tail    0.826 / 0.508 / 1.154 V   ->  0.45 .. 1.21 V
 * Also printed: offset_mv (input-referred, v(inp) - v(inn) of the opamp while the servo holds vod = 0;
 * meaningful with --samples) and power_mw (opamp supply power, the 5 uA ibias source excluded; the mdac's gates
@@ -94,7 +94,7 @@ bdcn dcn 0 v = v(vcmi) - 0.5*(v(op) - v(on) - v(vodt))
 lcn1 xdut.vcn1 dccn1 1g
 bcn1 dccn1 0 v = 0.5*(v(xdut.ap) + v(xdut.an))
 lcp xdut.vcp dccp 1g
-bcp dccp 0 v = 0.5*(v(xdut.spa) + v(xdut.spb)) - v(vcm) + v(xdut.vbp)
+bcp dccp 0 v = 0.5*(v(xdut.spa) + v(xdut.spb)) - v(vcm) + v(xdut.vrep)
 
 .control
 * ---- operating point at vod = 0
@@ -134,7 +134,7 @@ let wfb = v(xdut.fb)
 let wap = v(xdut.ap)
 let wan = v(xdut.an)
 let wcn = v(xdut.vcn1)
-let wcp = 1000*(v(xdut.vcp) - v(xdut.vbp))
+let wcp = 1000*(v(xdut.vcp) - v(xdut.vrep))
 let wtl = v(vdd) - v(xdut.tail)
 print wfa wfb wap wan wcn wcp wtl
 if wfa < 0.22 or wfa > 0.44 or wfb < 0.22 or wfb > 0.44
@@ -150,7 +150,7 @@ if wcn < 0.61 or wcn > 0.82
   let ok = 0
 end
 if abs(wcp) > 60
-  echo "check: vcp more than 60 mV from vbp"
+  echo "check: vcp more than 60 mV from vrep"
   let ok = 0
 end
 if wtl < 0.45 or wtl > 1.21

@@ -65,7 +65,7 @@ bdcn dcn 0 v = v(vcmi) - 0.5*(v(op) - v(on) - v(vodt))
 lcn1 xdut.vcn1 dccn1 1g
 bcn1 dccn1 0 v = 0.5*(v(xdut.ap) + v(xdut.an))
 lcp xdut.vcp dccp 1g
-bcp dccp 0 v = 0.5*(v(xdut.spa) + v(xdut.spb)) - v(vcm) + v(xdut.vbp)
+bcp dccp 0 v = 0.5*(v(xdut.spa) + v(xdut.spb)) - v(vcm) + v(xdut.vrep)
 
 .control
 op

@@ -72,7 +72,7 @@ bdcn dcn 0 v = v(vcmi) - 0.5*(v(outp) - v(outn))
 scn1 xdut.vcn1 dccn1 dcon 0 swdc
 bcn1 dccn1 0 v = 0.5*(v(xdut.ap) + v(xdut.an))
 scp xdut.vcp dccp dcon 0 swdc
-bcp dccp 0 v = 0.5*(v(xdut.spa) + v(xdut.spb)) - v(vcm) + v(xdut.vbp)
+bcp dccp 0 v = 0.5*(v(xdut.spa) + v(xdut.spb)) - v(vcm) + v(xdut.vrep)
 
 .save v(outp) v(outn) v(sump) v(sumn)
 .tran 0.02n 1250n 0 0.05n

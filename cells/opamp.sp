@@ -51,15 +51,21 @@ xmnc vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58
 * pole against about 1 pF
 xm5a outp ap vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm5b outn an vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* PMOS loads, 20 units = 100 uA at vcp = vbp; gate from the output CMFB
-xm7a outp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7b outn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS loads, 10 units of 8/1 = 100 uA; gate from the output CMFB
+xm7a outp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7b outn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* CMFB reference: a stage-2 replica at 1/5 current, one m5 unit on each of ap and an (their sum follows the
+* stage-2 current) into two m7 units a side as a diode: vrep is the vcp that balances stage 2
+xmnra vrep ap vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnrb vrep an vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpra vrep vrep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmprb vrep vrep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-*** Miller compensation: 550 fF (16.55 um square MIM) with a 5.6 kohm nulling resistor (0.69/12 res_high_po), above
+*** Miller compensation: 550 fF (16.55 um square MIM) with a 7 kohm nulling resistor (0.69/15 res_high_po), above
 * 1/gm5 (about 1 kohm): left-half-plane zero. Sized on the drawn core: PM at ff_hot against tau at ss_cold.
-xrza ap za vss sky130_fd_pr__res_high_po w=0.69 l=12
+xrza ap za vss sky130_fd_pr__res_high_po w=0.69 l=15
 xcca za outp sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
-xrzb an zb vss sky130_fd_pr__res_high_po w=0.69 l=12
+xrzb an zb vss sky130_fd_pr__res_high_po w=0.69 l=15
 xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
 
 *** control complements
@@ -96,15 +102,15 @@ xcc2a spa vcp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcc2b spb vcp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcs2a t2a b2a sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs2b t2b b2b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* ck1: cs2 between vcmo and vbp
+* ck1: cs2 between vcmo and vrep
 xs2a1n t2a ck1 vcmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2a1p t2a ck1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2a2n b2a ck1 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2a2p b2a ck1b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2a2n b2a ck1 vrep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2a2p b2a ck1b vrep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2b1n t2b ck1 vcmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2b1p t2b ck1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2b2n b2b ck1 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2b2p b2b ck1b vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2b2n b2b ck1 vrep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2b2p b2b ck1b vrep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ck2: cs2 across cc2
 xs2a3n t2a ck2 spa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2a3p t2a ck2b spa vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -114,11 +120,11 @@ xs2b3n t2b ck2 spb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12
 xs2b3p t2b ck2b spb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2b4n b2b ck2 vcp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2b4p b2b ck2b vcp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* rst: sense plates to vcmo, vcp to vbp (cs2 reaches vcmo - vbp through whichever phase is on)
+* rst: sense plates to vcmo, vcp to vrep (cs2 reaches vcmo - vrep through whichever phase is on)
 xr2an spa rst vcmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr2ap spa rstb vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr2bn spb rst vcmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr2bp spb rstb vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr2cn vcp rst vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xr2cp vcp rstb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr2cn vcp rst vrep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr2cp vcp rstb vrep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends opamp

@@ -7,7 +7,8 @@ rings' bottom side). Each row's terminals rise on met2 to met3 tracks in the cha
 net's tracks across channels and reach the capacitors' plates. Side b is side a's mirror image about the axis,
 wiring included (risers in mirrored pairs or on the axis, a and b on one track), so that both halves carry the
 same wiring capacitance: vcn1 and vcp float between refreshes, and any difference turns the differential output
-into common mode. Those nets and tail run beside DC nets, never beside a clock.
+into common mode. Those nets and tail run beside DC nets, never beside a clock. The stage-1 averager's
+switches keep their clock escapes 1.25 um from the floating plates' strips: about 25 mV of stage-1 CM per fF.
 The Miller capacitor and nulling resistor take their sizes from cells/opamp.sp; LVS holds the rest to it.
 Shared edge with the mdac: the right edge; met3 pins outp, inn, inp, outn at y = 20, 24, 28, 32; other ports on
 the left edge (vcmo ibias ck1 ck2 rst on met3, vdd vss on their met4 straps).
@@ -46,8 +47,10 @@ X0 = 4.0            # left end of the rows (supply straps and left pins to its l
 KEEP = 2.0          # free band along the shared edge
 
 
-def dev(name, kind, w, l, nf, g, s, d, mirror=False):
-    return {"name": name, "kind": kind, "w": w, "l": l, "nf": nf, "g": g, "s": s, "d": d, "mirror": mirror}
+def dev(name, kind, w, l, nf, g, s, d, mirror=False, esc=0.45):
+    """esc: the gate escape's distance from the outer strip (wider where that strip is a floating plate)."""
+    return {"name": name, "kind": kind, "w": w, "l": l, "nf": nf, "g": g, "s": s, "d": d, "mirror": mirror,
+            "esc": esc}
 
 
 def dummy(kind, w, l, nf, body):
@@ -57,8 +60,9 @@ def dummy(kind, w, l, nf, body):
 # ------------------------------------------------------------------ rows (left to right; dummies at the ends)
 NF, NL, PF, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
-# stage-1 sinks m3 (A B B A between dummies), cascodes m2, stage 2 m5 (five 10/2 fingers)
+# stage-1 sinks m3 (A B B A between dummies), cascodes m2, stage 2 m5 (five 10/2 fingers), CMFB replica mnr at the ends
 ROW_N = [
+    dev("mnra", NF, 10, 2, 1, "ap", "vss", "vrep"),
     dev("m5a", NF, 10, 2, 5, "ap", "vss", "outp"),
     dev("m2a", NF, 5, 0.5, 1, "vcasn", "fa", "ap"),
     dummy(NF, 10, 2, 1, "vss"),
@@ -69,6 +73,7 @@ ROW_N = [
     dummy(NF, 10, 2, 1, "vss"),
     dev("m2b", NF, 5, 0.5, 1, "vcasn", "fb", "an", mirror=True),
     dev("m5b", NF, 10, 2, 5, "an", "vss", "outn", mirror=True),
+    dev("mnrb", NF, 10, 2, 1, "an", "vss", "vrep", mirror=True),
 ]
 # input pair: each 48/0.5 device as four 12 um fingers, A B B A B A A B between dummies (common centroid, and
 # its mirror image with A and B exchanged)
@@ -76,15 +81,17 @@ _A = lambda i: dev("m1a_%d" % i, PL, 12, 0.5, 4, "inp", "tail", "fa")   # noqa: 
 _B = lambda i: dev("m1b_%d" % i, PL, 12, 0.5, 4, "inn", "tail", "fb")   # noqa: E731
 ROW_PAIR = [dummy(PL, 12, 0.5, 2, "tail"), _A(1), _B(1), _B(2), _A(2), _B(3), _A(3), _A(4), _B(4),
             dummy(PL, 12, 0.5, 2, "tail")]
-# tops m4 (A B B A A B between dummies), stage-2 loads m7 (twenty 4/1 fingers as ten 8/1)
+# tops m4 (A B B A A B between dummies), stage-2 loads m7 (ten 8/1 fingers), CMFB replica diodes mpr at the ends
 _TA = lambda i: dev("m4a_%d" % i, PF, 8, 2, 1, "vbp", "vdd", "ap")   # noqa: E731
 _TB = lambda i: dev("m4b_%d" % i, PF, 8, 2, 1, "vbp", "vdd", "an")   # noqa: E731
 ROW_P = [
+    dev("mpra", PF, 8, 1, 2, "vrep", "vdd", "vrep"),
     dev("m7a", PF, 8, 1, 10, "vcp", "vdd", "outp"),
     dummy(PF, 8, 2, 1, "vdd"),
     _TA(1), _TB(1), _TB(2), _TA(2), _TA(3), _TB(3),
     dummy(PF, 8, 2, 1, "vdd"),
     dev("m7b", PF, 8, 1, 10, "vcp", "vdd", "outn", mirror=True),
+    dev("mprb", PF, 8, 1, 2, "vrep", "vdd", "vrep", mirror=True),
 ]
 SW = 0.42
 SIDE = {"ap": "an", "outp": "outn", "fa": "fb", "inp": "inn", "t1a": "t1b", "b1a": "b1b", "spa": "spb",
@@ -96,6 +103,9 @@ def side_b(specs):
     """Side b of a row: side a's devices in reverse order, mirrored, with the b nets."""
     out = []
     for sp in reversed(specs):
+        if "gap" in sp:
+            out.append(sp)
+            continue
         d = dict(sp)
         d["name"] = sp["name"].replace("a", "b", 1) if sp["name"].startswith("xs") or sp["name"].startswith("xr") \
             else sp["name"]
@@ -111,14 +121,15 @@ GAP = {"gap": 1.0}   # between a right-hand gate escape and a left-hand one (rin
 NS_A = [      # order and source/drain sides: vcn1 and vcp strips stand beside a reset gate's riser, not a clock's
     dev("xs2a1n", NL, SW, 0.15, 1, "ck1", "vcmo", "t2a"),
     dev("xs2a3n", NL, SW, 0.15, 1, "ck2", "t2a", "spa"),
-    dev("xs2a2n", NL, SW, 0.15, 1, "ck1", "vbp", "b2a"),
+    dev("xs2a2n", NL, SW, 0.15, 1, "ck1", "vrep", "b2a"),
     dev("xr2an", NL, SW, 0.15, 1, "rst", "vcmo", "spa"),
     dev("xs2a4n", NL, SW, 0.15, 1, "ck2", "vcp", "b2a"),
     dev("xsoan", NL, 1, 0.15, 1, "rstb", "spa", "outp"),
-    dev("xs1a0", NF, SW, 0.15, 1, "ck1", "b1a", "t1a"),
+    dev("xs1a0", NF, SW, 0.15, 1, "ck1", "b1a", "t1a", esc=1.25),
+    GAP,
     dev("xs1a3", NF, SW, 0.15, 1, "ck2", "t1a", "ap"),
     dev("xr1a", NF, SW, 0.15, 1, "rst", "ap", "vcn1"),
-    dev("xs1a4", NF, SW, 0.15, 1, "ck2", "vcn1", "b1a"),
+    dev("xs1a4", NF, SW, 0.15, 1, "ck2", "vcn1", "b1a", esc=1.25),
 ]
 NS_MID = [
     dev("xmnb", NF, 2, 2, 1, "ibias", "vss", "ibias"),
@@ -127,14 +138,14 @@ NS_MID = [
     dev("xick1n", NF, SW, 0.15, 1, "ck1", "vss", "ck1b"),
     dev("xick2n", NF, SW, 0.15, 1, "ck2", "vss", "ck2b"),
     dev("xirstn", NF, SW, 0.15, 1, "rst", "vss", "rstb"),
-    dev("xr2cn", NL, SW, 0.15, 1, "rst", "vbp", "vcp"),
+    dev("xr2cn", NL, SW, 0.15, 1, "rst", "vrep", "vcp"),
 ]
 ROW_NS = NS_A + [GAP] + NS_MID + [GAP] + side_b(NS_A)
 # PMOS switches, bias mirror (mpd diode, tail mpt, cascode bias mpc) and clock inverters
 PS_A = [
     dev("xs2a1p", PL, SW, 0.35, 1, "ck1b", "vcmo", "t2a"),
     dev("xs2a3p", PL, SW, 0.35, 1, "ck2b", "t2a", "spa"),
-    dev("xs2a2p", PL, SW, 0.35, 1, "ck1b", "vbp", "b2a"),
+    dev("xs2a2p", PL, SW, 0.35, 1, "ck1b", "vrep", "b2a"),
     dev("xr2ap", PL, SW, 0.35, 1, "rstb", "vcmo", "spa"),
     dev("xs2a4p", PL, SW, 0.35, 1, "ck2b", "vcp", "b2a"),
     dev("xsoap", PL, 1, 0.35, 1, "rst", "spa", "outp"),
@@ -146,20 +157,20 @@ PS_MID = [
     dev("xmpt", PF, 4, 1, 10, "vbp", "vdd", "tail"),
     dev("xmpc", PF, 4, 1, 1, "vbp", "vdd", "vcasn"),
     dev("xirstp", PF, 0.84, 0.15, 1, "rst", "vdd", "rstb"),
-    dev("xr2cp", PL, SW, 0.35, 1, "rstb", "vbp", "vcp"),
+    dev("xr2cp", PL, SW, 0.35, 1, "rstb", "vrep", "vcp"),
 ]
 ROW_PS = PS_A + [GAP] + PS_MID + [GAP] + side_b(PS_A)
 
 # channel above each row: met3 tracks bottom to top; "x|y" shares one track (x left, y right). Nets that set a
 # common mode (vcn1 with b1a, b1b; vcp with b2a, b2b; tail) lie between DC nets (bias, vcmo, a rail), never
 # beside a clock; the signal nets' a and b halves see the same neighbours.
-CH_N = ["outp", "outn", "ap|an", "fa", "fb", "vcasn", "vcn1"]
+CH_N = ["outp", "outn", "ap|an", "fa", "fb", "vcasn", "vcn1", "vrep"]
 CH_PAIR = ["fa", "fb", "inp", "inn"]
-CH_P = ["vbp", "ap", "an", "outp|outn", "vcp"]
+CH_P = ["vrep", "vbp", "ap", "an", "outp|outn", "vcp"]
 CH_NS = ["ap|an", "t1a|t1b", "outp|outn", "spa|spb", "t2a|t2b", "ck1", "ck2", "rst", "rstb", "ck1b", "ck2b",
-         "ibias", "b1a|b1b", "vbp", "vcn1", "vcasn", "b2a|b2b", "vcmo", "vcp"]
-CH_PS = ["outp|outn", "spa|spb", "t2a|t2b", "ck1", "ck2", "rst", "rstb", "ck1b", "ck2b", "vbp", "b2a|b2b", "vcasn",
-         "vcp", "vcmo", "tail"]
+         "ibias", "b1a|b1b", "vbp", "vrep", "vcn1", "vcasn", "b2a|b2b", "vcmo", "vcp"]
+CH_PS = ["outp|outn", "spa|spb", "t2a|t2b", "ck1", "ck2", "rst", "rstb", "ck1b", "ck2b", "vbp", "vrep", "b2a|b2b",
+         "vcasn", "vcp", "vcmo", "tail"]
 
 
 class Layout:
@@ -236,10 +247,10 @@ class Layout:
                 parts.rect(self.top, "m1", s0.left, s0.top - 0.1, s0.right, g0.top)
             else:
                 if sp["mirror"]:
-                    xe = d.sd[0].center().x - 0.45
+                    xe = d.sd[0].center().x - sp["esc"]
                     parts.rect(self.top, "m1", xe, g0.bottom, g1.right, g0.top)
                 else:
-                    xe = d.sd[-1].center().x + 0.45
+                    xe = d.sd[-1].center().x + sp["esc"]
                     parts.rect(self.top, "m1", g0.left, g0.bottom, xe, g0.top)
                 parts.via_stack(self.top, xe, gy, "m1", "m2", along="v")
                 esc.append((xe, gy, sp["g"]))
@@ -378,7 +389,7 @@ def build(shift=0.0):
     # Miller band on top: rza cca | ccb rzb, mirror images about the axis
     rz_w, rz_l, cc_w, cc_l = COMP
     y_small = y_end + 1.5
-    y_big = y_small + 7.47 + 2.0
+    y_big = y_small + 7.47 + 1.5
     cc_ext = parts.device_size("cap_mim_m3_1", w=cc_w, l=cc_l)[0] + 1.46
     rw = parts.device_size("res_high_po_0p69", w=rz_w, l=rz_l, viagb=100, viagt=0)[0]
     cca = parts.mim(c, cc_w, cc_l, at=(ax - CAP_GAP - cc_ext, y_big))
@@ -412,9 +423,9 @@ def build(shift=0.0):
     xr = ax - CAP_GAP / 2
     for name, w_, top_net, bot_net in half:
         wd = parts.device_size("cap_mim_m3_1", w=w_, l=w_)[0] + 1.46
-        while any(xr - wd - CLEAR - RISER_W / 2 < rx < xr + CLEAR + RISER_W / 2 for rx in passing):
-            xr = min(rx for rx in passing if xr - wd - CLEAR - RISER_W / 2 < rx < xr + CLEAR + RISER_W / 2) \
-                - CLEAR - RISER_W / 2
+        near = lambda rx: xr - wd - CLEAR - RISER_W / 2 < rx < xr + CLEAR + RISER_W / 2 - 1e-6   # noqa: E731
+        while any(near(rx) for rx in passing):
+            xr = min(rx for rx in passing if near(rx)) - CLEAR - RISER_W / 2
         ca = parts.mim(c, w_, w_, at=(xr - wd, y_small))
         cb = parts.mim(c, w_, w_, at=(2 * ax - xr, y_small), mirror=True)
         caps += [(ca, top_net, bot_net), (cb, SIDE.get(top_net, top_net), SIDE.get(bot_net, bot_net))]
@@ -464,6 +475,7 @@ def finish(L, g):
     L.common_riser("vcp", ["ch_p", "ch_ns", "ch_ps"], lo, hi, ax - 4.0, clear=2 * RISER_PITCH)
     L.pair_riser("fa", ["ch_n", "ch_pair"], lo, hi, ax - 6.0)
     for net, chans_ in (("vcasn", ["ch_n", "ch_ns", "ch_ps"]), ("vbp", ["ch_p", "ch_ns", "ch_ps"]),
+                        ("vrep", ["ch_n", "ch_p", "ch_ns", "ch_ps"]),
                         ("vcmo", ["ch_ns", "ch_ps"])):
         L.common_riser(net, chans_, lo, hi, ax - 8.0)
     for net in ("ck1", "ck2", "rst", "rstb", "ck1b", "ck2b"):      # clocks: 1.6 um from any other riser
