@@ -54,10 +54,10 @@ xm5b outn an vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=5 ad=2.9 as=2.9 pd=20.58
 * PMOS loads, 10 units of 8/1 = 100 uA; gate from the output CMFB
 xm7a outp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7b outn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* CMFB reference: a stage-2 replica at 1/5 current, one m5 unit on each of ap and an (their sum follows the
-* stage-2 current) into two m7 units a side as a diode: vrep is the vcp that balances stage 2
-xmnra vrep ap vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnrb vrep an vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* CMFB reference: a stage-2 replica at 1/5 current, two m5 units at vcn1 (the stage-1 output CM, without its
+* switching ripple) into four m7 units as a diode: vrep is the vcp that balances stage 2
+xmnra vrep vcn1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnrb vrep vcn1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpra vrep vrep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmprb vrep vrep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -62,7 +62,7 @@ NF, NL, PF, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
 # stage-1 sinks m3 (A B B A between dummies), cascodes m2, stage 2 m5 (five 10/2 fingers), CMFB replica mnr at the ends
 ROW_N = [
-    dev("mnra", NF, 10, 2, 1, "ap", "vss", "vrep"),
+    dev("mnra", NF, 10, 2, 1, "vcn1", "vss", "vrep"),
     dev("m5a", NF, 10, 2, 5, "ap", "vss", "outp"),
     dev("m2a", NF, 5, 0.5, 1, "vcasn", "fa", "ap"),
     dummy(NF, 10, 2, 1, "vss"),
@@ -73,7 +73,7 @@ ROW_N = [
     dummy(NF, 10, 2, 1, "vss"),
     dev("m2b", NF, 5, 0.5, 1, "vcasn", "fb", "an", mirror=True),
     dev("m5b", NF, 10, 2, 5, "an", "vss", "outn", mirror=True),
-    dev("mnrb", NF, 10, 2, 1, "an", "vss", "vrep", mirror=True),
+    dev("mnrb", NF, 10, 2, 1, "vcn1", "vss", "vrep", mirror=True),
 ]
 # input pair: each 48/0.5 device as four 12 um fingers, A B B A B A A B between dummies (common centroid, and
 # its mirror image with A and B exchanged)
