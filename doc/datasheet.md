@@ -55,33 +55,40 @@ The analog top with its real phases through 9 groups of four cycles of known ste
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| out_cm_mv, extracted core (the bench refuses > 50) | 71.9 | 64.9 | 90.5 | |
-| gain_err_a_pct / gain_err_b_pct, extracted core | none | none | none | within +-2 |
+| out_cm_mv, extracted core (the bench refuses > 50; scratch runs `signoff sim signoff/lawfulresidue.toml BENCH --corner tt,ss_cold,ff_hot` on commit 7c8c16b, opamp and mdac extracted) | 20.2 | 21.5 | 21.3 | |
+| gain_err_a_pct / gain_err_b_pct, extracted core (same runs) | -0.594 / -0.647 | -0.504 / -0.510 | -0.538 / -0.768 | within +-2 |
+| fit_rms_mv / s_a1, extracted core (same runs) | 1.31 / 0.9718 | 0.52 / 0.9683 | 1.45 / 0.9732 | |
 | gain_err_a_pct / gain_err_b_pct, mdac extracted, opamp schematic (scratch runs of the mdac's drawing before 0a2d4d8) | -0.479 / -0.538 | -0.411 / -0.392 | -0.467 / -0.685 | within +-2 |
 | fit_rms_mv, same runs | 1.45 | 0.79 | 1.45 | |
 | gain_err_a_pct / gain_err_b_pct, schematic (same scratch runs) | -0.457 / -0.677 | -0.314 / -0.557 | -0.587 / -0.884 | within +-2 |
 | s_a1, schematic (scratch run at tt) | 0.9758 | | | about 31/32 |
 
+The bench runs one conversion of zero groups after reset before the groups it reads (the converter discards its
+first conversion after reset); without it the CMFBs' settling from reset reached the first samples (245 mV at
+ss_cold).
+
 ## Opamp (benches amp_loop, amp_settle, amp_powerup)
 
-Fully differential two-stage Miller opamp, folded-cascode first stage with PMOS lvt input pair, switched-capacitor
-CMFB with reset precharge, Miller capacitor 550 fF. amp_loop breaks the loop at the opamp output in the MDAC state
-with the real mdac load (pair A amplifying, pair B sampling, mux on the output to the four real comparators with
-their ladder and bias, strobe held low); its operating point is checked on inner nets and by the loop's own DC
-gain (>= 90 dB), so it runs on the extracted core. Opamp and mdac extracted.
+Fully differential two-stage Miller opamp, folded-cascode first stage with PMOS lvt input pair, Miller capacitor
+550 fF with a 7 kohm nulling resistor. Output CMFB: switched capacitors onto the stage-2 loads' gate vcp, referred
+to vrep, the gate voltage of a stage-2 replica (two m5 units at vcn1 into four m7 units as a diode); stage-1 CM from
+its own switched-capacitor averager onto the sinks (vcn1); reset precharges both. amp_loop breaks the loop at the
+opamp output in the MDAC state with the real mdac load (pair A amplifying, pair B sampling, mux on the output to
+the four real comparators with their ladder and bias, strobe held low); its operating point is checked on inner
+nets and by the loop's own DC gain (>= 90 dB), so it runs on the extracted core. Figures: scratch runs `signoff sim signoff/lawfulresidue.toml BENCH --corner tt,ss_cold,ff_hot` on commit 7c8c16b, opamp and mdac extracted.
 
 | figure | tt | ss_cold | ff_hot | limit or budget |
 |---|---|---|---|---|
-| pm_deg | 62.8 | 70.9 | 58.1 | >= 55 (opamp_pm) |
-| ugf_mhz | 29.4 | 33.3 | 25.0 | |
+| pm_deg | 63.0 | 69.7 | 59.8 | >= 55 (opamp_pm) |
+| ugf_mhz | 32.4 | 38.7 | 26.3 | |
 | a0_db / a0_swing_db (+-0.4 V a side) | 102.2 / 100.8 | 104.9 / 103.4 | 97.4 / 95.7 | >= 70 / >= 66 |
-| tau_ns (closed loop, amp_settle) | 4.80 | 5.55 | 5.78 | <= 8 |
-| cm_err_mv 1 us after reset (amp_powerup) | 30.7 | 23.0 | 30.9 | <= 20: **not met** (pending) |
-| power_mw | 0.48 | 0.44 | 0.52 | budget 1.2 |
-| offset sigma, 30 samples (amp_loop) | 1.66 mV | | | <= 2 |
+| tau_ns (closed loop, amp_settle) | 4.99 | 6.07 | 5.45 | <= 8 |
+| cm_err_mv 1 us after reset (amp_powerup) | 10.2 | 9.0 | 14.1 | <= 20 |
+| power_mw | 0.55 | 0.50 | 0.59 | budget 1.2 |
+| offset sigma, 30 samples (amp_loop) | 1.69 to 1.71 mV over the three corners, worst at ss_cold | | | <= 2 |
 
-On the schematic the same benches read 68.9 / 77.4 / 63.8 deg (opamp helper's scratch runs on 92381fd, Cc
-550 fF) and cm_err_mv 4.0 / 4.7 / 1.2 (scratch runs, schematic, Cc 590 fF).
+History of the drawn opamp's common mode (reference, width bins, the stage-1 averager's clock coupling):
+doc/failures.md.
 
 ## Comparators and ladder (benches comp_offset, comp_thresholds, comp_preamp, ladder)
 
@@ -168,18 +175,18 @@ mdac's left edge by the input pins, ladder and bias beside the comparators, the 
 
 The opamp and the mdac, drawn by `layout/core.py` (`make layout`, klayout.db, devices from Magic's generators),
 abut at the summing nodes and outputs; Magic extracts capacitance only, and every bench of
-`signoff/lawfulresidue.toml` simulates the extracted opamp and mdac. Figures: `signoff run signoff/core.toml`
-of the sign-off run named above.
+`signoff/lawfulresidue.toml` simulates the extracted opamp and mdac. Figures: `signoff run signoff/core.toml` on
+commit 7c8c16b (opamp) and of the sign-off run named above (mdac, unchanged since).
 
 | cell | size | area_um2 | wiring_fF | drc (KLayout, Magic) | lvs |
 |---|---|---|---|---|---|
-| opamp | 88.82 x 118.64 um | 10538 | 1018 | no violation | 82 devices, 11 ports match |
+| opamp | 88.82 x 123.54 um | 10973 | 1084 | no violation | 86 devices, 11 ports match |
 | mdac | 205.00 x 69.91 um | 14332 | 1663 | no violation | 122 devices, 64 ports match |
 
 Planted layout fault `tests/faults/mdac_unit_off_plate.patch` (a Cf unit's bottom plate left off its net): caught
 by lvs. The core configuration's row core_pm stands open: its loop bench holds the undrawn comparators, ladder,
-bias and bootstrap, so signoff judges it on the schematic (58.1 deg at its worst corner with the drawn opamp and
-mdac extracted).
+bias and bootstrap, so signoff judges it on the schematic (59.8 deg at its worst corner with the drawn opamp and
+mdac extracted, 7c8c16b).
 
 ![Opamp layout](img/opamp_layout.png) ![Mdac layout](img/mdac_layout.png)
 

@@ -288,19 +288,22 @@ Each entry: what failed, its cause, its fix.
   Two things put it there. (1) m7 is drawn as ten 8/1 fingers and the schematic said twenty 4/1: another width
   bin of the models (schematic with 8/1 fingers: 14 mV instead of 4 mV). (2) The stage-1 averager (cs1 = 25 fF,
   bare NMOS switches) sat 22 mV low against vcn1: about 1 fF of drawn coupling from ck2 to b1a and from ck1 to
-  t1a, each worth about 25 mV of stage-1 CM; that lowers m5's current, and vcp rises to match it.
-- Fix: the CMFB reference is a stage-2 replica, one m5 unit on each of ap and an into a diode of four m7 units
-  (vrep), so vcp = vrep balances stage 2 whatever the stage-1 CM (vcp - vrep -2.5 mV extracted, tt). m7 is 8/1 in
-  the schematic too. Extracted amp_powerup then 14.5 / 13.1 / 17.3 mV.
-- Tried and dropped: (a) the replica's gate on vcn1: stage-1 CM error passes straight through (32 mV). (b) xs1a4
-  turned round so its ck2 escape lies beside vcn1: stage-1 CM +6.7 mV, but ck2 then steps vcn1 each half period
-  and the output CM swings 120 mV within a cycle (-41.7 mV at the 2.2 us reading). (c) transmission gates for the
-  stage-1 switches (PMOS drawn like the NMOS): stage-1 CM +30 mV (overcompensated), powerup 36.5 mV at ss_cold,
-  offset sigma 2.11 mV, and 11035 um2 before squeezing the Miller band. (d) one CMFB on the sinks (vcn1) around
-  both stages: positive feedback (both stages invert), the output latched at vdd.
-- Stage-1 fix: the ck1 and ck2 gate escapes of xs1a0 and xs1a4 (and their b twins) stand 1.25 um from the strip
-  of the floating plate (t1a, b1a) instead of 0.45 um: ck1-t1a 0.96 -> 0.65 fF, ck2-b1a 1.18 -> 0.65 fF; stage-1 CM
-  -2.4 mV from vcn1, amp_powerup 3.3 mV at tt (scratch runs).
-- The replica's gates add about 110 fF to ap and an: PM at ff_hot fell from 58.1 to 55.2 deg before the stage-1
-  fix; the nulling resistor went from 5.6 to 7 kohm (0.69/15): 56.7 deg at ff_hot, tau 6.39 ns at ss_cold
-  (scratch runs before the stage-1 fix).
+  t1a (each switch's gate escape beside its own floating plate's strip), each worth about 25 mV of stage-1 CM;
+  that lowers m5's current, and vcp rises to match it.
+- Fix: (1) the CMFB reference is a stage-2 replica, two m5 units at vcn1 into a diode of four m7 units (vrep), so
+  vcp = vrep balances stage 2 (m7 is 8/1 in the schematic too); (2) the gate escapes of xs1a0 and xs1a4 (and
+  twins) stand 1.25 um from the floating plate's strip instead of 0.45 um: ck1-t1a 0.96 -> 0.65 fF, ck2-b1a
+  1.18 -> 0.65 fF, stage-1 CM -2.4 mV from vcn1 (scratch run, tt).
+- Tried and dropped on the way: (a) the replica's gates on ap and an (their sum follows stage 2 at any stage-1
+  CM): met amp_powerup at tt before the stage-1 fix, but its 110 fF a side on ap cost 3 deg of PM, and it carries
+  the stage-1 CM's switching ripple into vrep: the residue bench's output CM swung +-40 mV each half period at
+  ff_hot; vcn1 does not ripple. (b) xs1a4 turned round so its ck2 escape lies beside vcn1: stage-1 CM +6.7 mV,
+  but ck2 then steps vcn1 each half period and the output CM swings 120 mV within a cycle. (c) transmission gates
+  for the stage-1 switches (PMOS drawn like the NMOS): stage-1 CM +30 mV (overcompensated), offset sigma 2.11 mV,
+  11035 um2. (d) one CMFB on the sinks (vcn1) around both stages: positive feedback (both stages invert), the
+  output latched at vdd.
+- The nulling resistor went from 5.6 to 7 kohm (0.69/15) while the replica loaded ap (PM at ff_hot 55.2 -> 56.7
+  deg); kept.
+- The residue bench's output CM check read the CMFBs' settling from reset: its first samples came 0.25 us after
+  reset (ss_cold 245 mV, ff_hot 72 mV, then within 20 mV). The converter discards its first conversion after
+  reset; the bench now runs one conversion of zero groups first and reads the groups after it.
