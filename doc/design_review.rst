@@ -70,7 +70,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - high
      - Reset precharges the CMFB; valid off for the first conversion.
      - amp_powerup (opamp_powerup_cm), logic_tb, converter_dc output CM check
-     - fixed
+     - fixed; extracted core 10.2 / 9.0 / 14.1 mV (amp_powerup, tt / ss_cold / ff_hot, scratch runs of 7c8c16b)
    * - DR10
      - amp_loop and .noise on a failed operating point print passing figures.
      - high
@@ -107,7 +107,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - high
      - Pair A fitted from step 3 (samples the output), step 1 apart with its scale s (figure s_a1).
      - residue (benches/residue_fit.py)
-     - fixed; residue prints s_a1 (0.9758 at tt, schematic, scratch run of 0a2d4d8); on the extracted core the bench refuses its figures (output CM), pending
+     - fixed; residue prints s_a1: 0.9718 / 0.9683 / 0.9732 (tt / ss_cold / ff_hot, extracted core, scratch runs of 7c8c16b)
    * - DR15
      - Device probes are ngspice errors on an extracted netlist and void amp_loop.
      - high

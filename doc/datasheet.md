@@ -30,22 +30,22 @@ Eight DC levels x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1 (design
 transient from a vdd ramp and reset, the logic through d_cosim with weights a_A = h_B/(h_A g_B),
 a_B = h_A/(h_B g_A) from the residue bench at the same corner, calibration held.
 
-On the extracted core the bench gave no figure at any corner: its residue step refused its own figures (output
-common mode beyond 50 mV, see below), so dc_levels and power stand on `signoff/pending`. On the schematics
-(scratch runs `signoff sim signoff/lawfulresidue.toml converter_dc --schematic` before commit 0a2d4d8, cells
-without wire loads, with the deck's former step control, 1 ns and xtrtol 7, which read the gain on an output
-sample about 0.7 % high):
+Opamp and mdac extracted, the sign-off run `make test` of commit 9073020 on a clean clone (README); at tt the
+same figures came from a scratch run `signoff sim ... converter_dc --corner tt` on 7c8c16b (62 minutes on a
+loaded machine: residue step 16, transient 46).
 
-| figure | tt | ff_hot | limit |
-|---|---|---|---|
-| max_err_lsb | 2.269 | 2.197 | <= 3 (dc_levels) |
-| codes at the eight levels | 13 170 299 426 595 725 854 1011 | 13 170 298 425 595 726 854 1011 | |
-| power_mw | 0.969 | 1.446 | <= 4 at tt (power) |
-| out_cm_mv | 9.3 | 10.2 | the bench refuses > 50 |
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| max_err_lsb | 0.748 | 0.679 | 0.778 | <= 3 (dc_levels; dc_levels_tt at tt) |
+| codes at the eight levels | 17 171 300 427 598 725 852 1007 | 15 171 299 426 598 726 853 1008 | 16 170 299 427 597 724 852 1006 | |
+| power_mw | 1.030 | 0.712 | 1.536 | <= 4 at tt (power) |
+| out_cm_mv | 18.9 | 27.0 | 19.7 | the bench refuses > 50 |
+| a_A / a_B (weights from its own residue step) | 0.50394 / 0.50230 | 0.50426 / 0.50084 | 0.50323 / 0.50334 | |
 
-Rebuilt offline from the ff_hot run's own injections with g and h fitted from that transient itself, the codes
-read 16 171 299 427 597 725 853 1008 (0.28 LSB): the bend came from the step control, not the stage
-(doc/failures.md). The deck now takes the residue deck's step control.
+On the schematics (scratch runs before commit 0a2d4d8, with the deck's former step control, 1 ns and xtrtol 7,
+which read the gain on an output sample about 0.7 % high) the same bench read 2.27 LSB at tt and 2.20 at ff_hot;
+rebuilt offline from the ff_hot run's own injections with g and h fitted from that transient itself, 0.28 LSB: the
+bend came from the step control, not the stage (doc/failures.md).
 
 ## MDAC steps (bench residue)
 
