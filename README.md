@@ -72,7 +72,7 @@ specification, and `signoff/core.toml` (kind analog: the drawn opamp and mdac, d
 ## Commands
 
 - `make demo`: converts the eight DC levels at the typical corner (the converter_dc bench through `signoff sim`,
-  about half an hour) and prints the codes.
+  about an hour on the extracted core) and prints the codes.
 - `make test`: `make layout`, then the sign-off of both configurations (`signoff run signoff/core.toml`, then
   `signoff run signoff/lawfulresidue.toml`: every bench at every corner, the logic bench); reports in
   `build/signoff/core/` and `build/signoff/lawfulresidue/report.json`.
