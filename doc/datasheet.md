@@ -135,14 +135,14 @@ cycle 0 at the same pins all four trip.
 ## Over-range (bench overrange)
 
 The converter deck at +1.15, -0.43, -1.15, +0.43 VREF (one conversion a level after a warm-up), weights 1/2;
-ideal code of an in-range level 512 + 496 x.
+ideal code of an in-range level 512 + 496 x. Figures: the sign-off run of commit 9073020 (README).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| code at +1.15 / at -1.15 | 1023 / 275 | 1023 / 416 | 1023 / 269 | >= 1000 / <= 24 |
-| code of -0.43 after +1.15 / of +0.43 after -1.15 | 512 / 726 | 448 / 960 | 512 / 724 | about 299 / 725 |
+| code at +1.15 / at -1.15 | 1023 / 287 | 1023 / 416 | 1023 / 296 | >= 1000 / <= 24 |
+| code of -0.43 after +1.15 / of +0.43 after -1.15 | 512 / 725 | 448 / 960 | 512 / 723 | about 299 / 725 |
 | recover_err_lsb | 213 | 235 | 213 | <= 3: **not met** (pending, design review R9) |
-| recover_cm_mv (output CM in those conversions) | 329 | 465 | 359 | |
+| recover_cm_mv (output CM in those conversions) | 341 | 532 | 134 | |
 
 ## Logic (bench logic_tb)
 
@@ -223,12 +223,12 @@ gain figures. The bootstrap's stress margin is negative at every crossing, as at
 ## Mismatch (make mismatch, outside CI)
 
 `make mismatch` (`sweeps/mismatch.toml`: converter_dc with 3 samples, residue with 5, at tt) has no recorded
-result yet: its one start ran on a commit whose cycle-0 reset was later withdrawn and was stopped. The mismatch
+result yet: its starts ran on cells that changed afterwards (a withdrawn cycle-0 reset; the opamp's CMFB
+reference) and were stopped. The mismatch
 runs in CI stand: comp_offset (50 samples) and amp_loop's opamp offset (30 samples).
 
 ## Not met or not built
 
-See `signoff/pending`: on the extracted core the output common mode (amp_powerup, residue, and so gain_err_a/b,
-dc_levels, power); the bootstrap's device stress; over-range recovery (R9); the crossed-corner failures above;
+See `signoff/pending`: the bootstrap's device stress; over-range recovery (R9); the crossed-corner failures above;
 the model (SNDR, INL, model_match), the logic's flow and power, the correlator and test port, the 12 MHz stretch
 bench, design review DR12's model case and DR13; the planted model, logic and Icarus cases.
