@@ -100,7 +100,7 @@ clean:
 # Sweeps outside CI (design review DR16); their tables land in build/sweeps/*/spec/table.md and values.csv.
 SWEEP_CORES ?= 4
 CROSSINGS := sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ff_hot_low,ss_cold_high,ss_cold_rclow,ff_hot_rchigh
-mismatch:
+mismatch: layout
 	signoff sim sweeps/mismatch.toml residue converter_dc --corner tt -j $(SWEEP_CORES) --out build/sweeps/mismatch
 
 crossings:
