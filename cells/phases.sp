@@ -66,7 +66,8 @@ xsa3 sta_x sta_nn vdd vss ph_inv
 xsa4 sta_nn sta vdd vss ph_inv4
 xsb1 ampa q stb_n vdd vss ph_nand2
 xsb2 stb_n stb_x vdd vss ph_inv
-xsb3 stb_x stb_nn vdd vss ph_inv
+* stb also carries the over-range flush (fl, below)
+xsb3 stb_x fl stb_nn vdd vss ph_nor2
 xsb4 stb_nn stb vdd vss ph_inv4
 * bottom plates: the same phase, its falling edge about 1 ns later (OR of the phase and its delayed copy)
 xba1 sta_x bd1 vdd vss ph_inv
@@ -86,6 +87,12 @@ xsl1 sba isb slab vdd vss ph_nand2
 xsl2 slab sla vdd vss ph_inv
 xsz1 sba in_sample slzb vdd vss ph_nand2
 xsz2 slzb slz vdd vss ph_inv
+
+* ---- over-range flush: from the strobe that ends cycle 0 until pair A amplifies step 1, pair B's top plates go to
+* vcmi while still on the summing nodes, so step 1 starts from vcmi whatever the spare step left there ----
+xfl0 in_sample stb4 c0 c0b vdd vss ph_dff
+xfl1 c0 ampab flb vdd vss ph_nand2
+xfl2 flb fl vdd vss ph_inv
 
 * ---- DAC gates: bit AND amplify phase; vcm when neither bit of the capacitor is set ----
 xga1 da0 da1 ampa a1p a1pb a1m a1mb a1z a1zb vdd vss ph_dacgate
