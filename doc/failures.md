@@ -257,14 +257,33 @@ Each entry: what failed, its cause, its fix.
   315, 0, 734 at ff_hot (16.3) and 704, 320, 192, 832 at ss_cold (scratch signoff sim runs, schematics, working tree
   on 0a2d4d8 with the switches); at ss_cold the tied loop could not slew out of the rails within cycle 0 (ap rises
   on its top device's 15 uA into the Miller capacitor while the cascode is cut off). Without any reset, ss_cold read
-  1023, 512, 480, 1023 (0a2d4d8). Next: a reset that empties the summing nodes and pair B without moving the
-  opamp's input common mode, or a stage-1 clamp inside the opamp (its owner's).
+  1023, 512, 480, 1023 (0a2d4d8).
+- Attempt 2 (kept): the flush. From the strobe that ends cycle 0 until pair A goes into feedback for step 1, pair
+  B's top-plate sampling switches (stb) close while its top plates are still on the summing nodes, so step 1
+  starts from summing nodes at vcmi whatever the spare step left there (phases only: a flip-flop on in_sample at
+  the strobe, gated with NOT ampa, ORed into stb). Overrange bench, schematics, scratch runs on 16df10a with the
+  flush: tt 1023, 296, 0, 728 (recover_err_lsb 2.72, met); ff_hot 1023, 298, 0, 726 (0.72, met); ss_cold 1023,
+  416, 336, 512 (213, missed). Without it the same runs read 1023, 512, 260, 727 at tt. Residue bench at tt
+  with and without it: g and h of both pairs equal to 4 digits, s_a1 0.9754 against 0.9757. What is left: the
+  output common mode still collapses when the opamp leaves the rails (0.22 V at the end of step 1 at tt, 0.25 V
+  at ss_cold, where step 1 no longer settles), and recovers over four to six steps. A scratch variant with the
+  stage-1 averager's ap/an switches as transmission gates read 768 against 725 at tt (worse), and was dropped.
+  Next: find what pulls the output CM down on leaving the rails (the replica's vcn1 gate, the CMFB's stored
+  levels), or a stage-1 clamp inside the opamp.
 
 ## Comparator
 
 - comparator, first cut: the SR output latch was driven straight from the StrongARM's o1 and o2, which then carried
   a gate load that depended on the held state; that imbalance outweighed 30 mV of input and the comparator toggled
   every cycle. Fix: equal inverters on o1 and o2 drive the SR latch (state-independent loads).
+- Crossed corners (sf, fs and ss at 1.9 V and -40 C, schematic): comp_thresholds printed no t_decide_ns, since the
+  +3/8 comparator stayed low for 1 mV, 2 mV and 5 mV above its measured trip (20 mV decided). Its decisions on the
+  slow ramp were not monotonic: 1 from 5.5 mV below the threshold to 0.5 mV above, 0 from 1 to 6.5 mV above, 1
+  beyond (scratch runs at sf, 1.9 V, -40 C, on 16df10a). Cause: the bench's strobe rises in 1 ns; the reset PMOS
+  (fast at sf) still conduct while the slow tail turns on, and the decision inverts within 6 mV of the threshold.
+  With a 0.2 ns strobe edge the transfer is monotonic. Fix: a two-inverter strobe buffer inside the comparator,
+  so the latch's edge no longer depends on the strobe's slope (monotonic with the 1 ns edge, trip 0.25 mV above
+  the ideal, same scratch run).
 
 ## Opamp benches (amp_loop, amp_settle, amp_powerup)
 
