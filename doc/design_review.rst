@@ -183,7 +183,9 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
    * - R9
      - Over-range input breaks the conversions after it.
      - high
-     - Not found yet: the summing nodes and pair A take about 225 fC of stray differential charge from the railed
-       stage (doc/failures.md).
+     - The flush: from the strobe that ends cycle 0 until step 1, pair B's top plates go to vcmi while still on the
+       summing nodes, which held about 225 fC of stray differential charge from the railed stage (phases).
      - overrange
-     - not fixed: one attempt (cycle-0 output reset) missed at ss_cold and ff_hot and was withdrawn (doc/failures.md); overrange rows pending
+     - partly: met at tt and ff_hot on the schematics (recover_err_lsb 2.72 and 0.72), missed at ss_cold (213), where
+       the output CM collapses on leaving the rails (scratch runs on 16df10a with the flush); second of three
+       attempts (failure notes, Over-range recovery); overrange rows pending

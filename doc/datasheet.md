@@ -101,7 +101,9 @@ doc/failures.md.
 | power a comparator, uW | 95 | 86 | 103 | budget 120 |
 | ladder current, uA | 25.0 | 22.7 | 27.9 | <= 40 |
 
-The threshold sweep steps by 0.5 mV, so the trips read within a quarter millivolt of ideal. Planted fault
+The threshold sweep steps by 0.5 mV, so the trips read within a quarter millivolt of ideal. The latch has its own
+strobe buffer (two inverters, 5b8d03b): with the bench's 1 ns strobe edge and no buffer, decisions at 1.9 V and
+-40 C (sf, fs, ss) inverted within 6 mV of the threshold. Planted fault
 `tests/faults/ladder_tap_moved.patch` (the +3/8 tap one unit up): comp_thresholds must fail (signoff's faults
 check; see the run's verdict).
 
@@ -143,6 +145,11 @@ ideal code of an in-range level 512 + 496 x. Figures: the sign-off run of commit
 | code of -0.43 after +1.15 / of +0.43 after -1.15 | 512 / 725 | 448 / 960 | 512 / 723 | about 299 / 725 |
 | recover_err_lsb | 213 | 235 | 213 | <= 3: **not met** (pending, design review R9) |
 | recover_cm_mv (output CM in those conversions) | 341 | 532 | 134 | |
+
+Since then (5b8d03b) phases flush the summing nodes before step 1: from the strobe that ends cycle 0 until pair A
+amplifies, pair B's top plates go to vcmi while still on the summing nodes. Scratch `signoff sim ... overrange
+--schematic` runs (16df10a with the flush): recover_err_lsb 2.72 / 213 / 0.72 (tt / ss_cold / ff_hot); at ss_cold
+the output CM collapses to 0.25 V on leaving the rails and step 1 does not settle.
 
 ## Logic (bench logic_tb)
 
@@ -222,10 +229,25 @@ gain figures. The bootstrap's stress margin is negative at every crossing, as at
 
 ## Mismatch (make mismatch, outside CI)
 
-`make mismatch` (`sweeps/mismatch.toml`: converter_dc with 3 samples, residue with 5, at tt) has no recorded
-result yet: its starts ran on cells that changed afterwards (a withdrawn cycle-0 reset; the opamp's CMFB
-reference) and were stopped. The mismatch
-runs in CI stand: comp_offset (50 samples) and amp_loop's opamp offset (30 samples).
+`make mismatch SWEEP_CORES=5` on commit 16df10a (before the over-range flush and the comparator's strobe buffer),
+86 minutes on 8 cores shared with other runs: `signoff sim sweeps/mismatch.toml residue converter_dc --corner tt
+-j 5`, extracted opamp and mdac, fixed-seed mismatch, each converter_dc sample with the weights of its own residue
+run.
+
+| sample | g_a | g_b | gain_err_a % | gain_err_b % | c_a (VREF) | fit_rms_mv | codes at -1, -0.172, +0.172, +1 | max_err_lsb |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 1.9881 | 1.9871 | -0.594 | -0.647 | -0.0004 | 1.31 | 17, 427, 598, 1007 | 0.748 |
+| 1 | 1.9895 | 1.9877 | -0.527 | -0.616 | +0.0074 | 24.1 | 31, 436, 596, 1003 | **4.887** |
+| 2 | 1.9897 | 1.9875 | -0.515 | -0.626 | +0.0068 | 1.10 | 19, 431, 601, 1012 | 0.945 |
+| 3 | 1.9881 | 1.9870 | -0.597 | -0.648 | -0.0018 | 1.21 | 16, 427, 596, 1008 | 1.432 |
+| 4 | 1.9885 | 1.9877 | -0.575 | -0.615 | -0.0002 | 1.19 | (residue only) | |
+| 5 | 1.9889 | 1.9869 | -0.553 | -0.653 | -0.0040 | 1.09 | (residue only) | |
+
+Rows: dc_levels_mismatch **missed** (4.887 LSB at sample 1, limit 3; 0.945 and 1.432 at samples 2 and 3);
+gain_err_a_mismatch and gain_err_b_mismatch met (-0.597..-0.515 % and -0.653..-0.615 %). Sample 1's residue run
+fits its steps with 24 mV rms misfit (the others 1.1 to 1.3 mV) and an offset c of +0.0074 VREF a step; its
+cause is not analysed yet (listed on `signoff/pending`). The mismatch runs in CI stand: comp_offset (50 samples)
+and amp_loop's opamp offset (30 samples).
 
 ## Not met or not built
 
