@@ -241,7 +241,7 @@ def converter_deck(env, so, netlist_text):
     L.append("+ cmp0 cmp1 cmp2 cmp3 dclk vdd 0 adc")
     L.append(".save v(valid) v(codev) v(xadc.outp) v(xadc.outn) i(vvdd) i(vrefp) i(vrefn)")
     L.append("* Step control as in the residue deck (0.5 ns ceiling, trtol 1 under XSPICE), so that its weights fit this")
-    L.append("* transient; 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high (doc/failures.md).")
+    L.append("* transient; 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high (failure notes).")
     L.append(".options klu")
     L.append(".control")
     L.append("tran 0.5n %.3fn" % tstop)

@@ -106,7 +106,7 @@ def main():
     lines.append("+ cmp0 cmp1 cmp2 cmp3 dclk vdd 0 adc")
     lines.append(".save v(xadc.outp) v(xadc.outn) v(clk) v(vdd) i(vdd) i(vrp) i(vrn)")
     lines.append("* KLU: about 15 % faster than the sparse solver. The step ceiling stays at 0.5 ns: with 5 ns the phase")
-    lines.append("* generator's flip-flop flipped state inside one long step (doc/failures.md).")
+    lines.append("* generator's flip-flop flipped state inside one long step (failure notes).")
     lines.append(".options klu")
     lines.append(f".tran 0.5n {stop:.1f}n")
     lines.append(".control")

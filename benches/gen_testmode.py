@@ -103,7 +103,7 @@ def main():
     lines.append("+ cmp0 cmp1 cmp2 cmp3 dclk vdd 0 adc")
     lines.append(".save v(xadc.outp) v(xadc.outn) v(xadc.cinp) v(xadc.cinn) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(vdd)")
     lines.append("* KLU as in the residue bench; the step ceiling stays at 0.5 ns (with 5 ns the phase generator's")
-    lines.append("* flip-flop flipped state inside one long step: doc/failures.md).")
+    lines.append("* flip-flop flipped state inside one long step: failure notes).")
     lines.append(".options klu")
     lines.append(f".tran 0.5n {stop:.1f}n")
     lines.append(".control")

@@ -119,7 +119,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - One run per row and corner in CI; sweeps are make targets with recorded results.
      - ``make mismatch``, ``make crossings``; CI's duration
-     - make mismatch and make crossings; crossings recorded in the datasheet (commit 0a2d4d8); mismatch not recorded yet
+     - make mismatch recorded in the datasheet (16df10a: dc_levels_mismatch missed at one of three samples, listed); make crossings recorded in the datasheet
    * - DR17
      - model_match with the adverse cases moves every code by 7 to 10 LSB.
      - medium
@@ -165,7 +165,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
    * - R6
      - Cell comments carry history and rejected alternatives.
      - low
-     - Reasons beside sizes; history in doc/failures.md.
+     - Reasons beside sizes; history in the failure notes.
      - reading cells/
      - fixed for every cell
    * - R7

@@ -28,7 +28,7 @@ top is not a cell of the configuration: a listed parent would hide its children'
    (its sampling edge), with a 10 ns ramp. The run ends half a cycle after the valid of conversion 8 (at cycle 0 of
    conversion 10). `tran 0.5n` with KLU and trtol 1 (ngspice's
    setting under XSPICE devices), the residue deck's step control, so that its weights fit this transient; the
-   former 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high (doc/failures.md).
+   former 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high (failure notes).
 4. Figures, from the saved valid, code (a weighted sum of the ten code bits), outp, outn and the three supply
    currents:
    - out_cm_mv: worst |(outp + outn)/2 - 0.9 V| at the start of each clk rise of the measured conversions. Above
@@ -54,5 +54,5 @@ The sign-off figures of this bench at every corner (codes, max_err_lsb, power_mw
 results table and in doc/datasheet.md, each with the run that made it. The first runs, before the ladder and the
 comparator existed, used behavioural stand-ins kept out of the product files; they showed the chain working and
 are not figures of the converter. One of them, at ss_cold, went out of range in one step; the cause was the
-regular-Vt switches of the mdac at mid-rail (doc/failures.md), since replaced by low-Vt ones, and the sign-off
+regular-Vt switches of the mdac at mid-rail (failure notes), since replaced by low-Vt ones, and the sign-off
 run converts at ss_cold.

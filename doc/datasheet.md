@@ -45,7 +45,7 @@ loaded machine: residue step 16, transient 46).
 On the schematics (scratch runs before commit 0a2d4d8, with the deck's former step control, 1 ns and xtrtol 7,
 which read the gain on an output sample about 0.7 % high) the same bench read 2.27 LSB at tt and 2.20 at ff_hot;
 rebuilt offline from the ff_hot run's own injections with g and h fitted from that transient itself, 0.28 LSB: the
-bend came from the step control, not the stage (doc/failures.md).
+bend came from the step control, not the stage (failure notes).
 
 ## MDAC steps (bench residue)
 
@@ -87,8 +87,8 @@ nets and by the loop's own DC gain (>= 90 dB), so it runs on the extracted core.
 | power_mw | 0.55 | 0.50 | 0.59 | budget 1.2 |
 | offset sigma, 30 samples (amp_loop) | 1.69 to 1.71 mV over the three corners, worst at ss_cold | | | <= 2 |
 
-History of the drawn opamp's common mode (reference, width bins, the stage-1 averager's clock coupling):
-doc/failures.md.
+History of the drawn opamp's common mode (reference, width bins, the stage-1 averager's clock coupling): failure
+notes, Drawn core in the benches.
 
 ## Comparators and ladder (benches comp_offset, comp_thresholds, comp_preamp, ladder)
 
