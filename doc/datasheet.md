@@ -200,9 +200,10 @@ mdac extracted, 7c8c16b).
 ## Crossed corners (make crossings, outside CI)
 
 Each block's shortest bench at the crossings that the specification's ranges allow (`sweeps/crossings.toml`),
-on the schematics, commit 0a2d4d8 (before the opamp's Cc went from 500 fF to 550 fF for the drawn core), command
-`signoff sim sweeps/crossings.toml bias ladder bootstrap phases comp_thresholds amp_loop residue --corner ...
---samples 0 -j 3 --schematic` (the `make crossings` target). "none": the bench printed no figure.
+on the schematics, commit ca9e1b1 (the flush and the comparator's strobe buffer in), command `make crossings
+SWEEP_CORES=3`: `signoff sim sweeps/crossings.toml bias ladder bootstrap phases comp_thresholds amp_loop residue
+--corner ... --samples 0 -j 3 --schematic`, 79 minutes on 8 cores shared with other runs. "none": the bench
+printed no figure.
 
 | block | figure (unit, limit) | sf 1.7 V 105 C | fs 1.7 V 105 C | sf 1.9 V -40 C | fs 1.9 V -40 C | ff 1.7 V 105 C | ss 1.9 V -40 C | ss 1.7 V -40 C, RC low | ff 1.9 V 105 C, RC high |
 |---|---|---|---|---|---|---|---|---|---|
@@ -210,22 +211,26 @@ on the schematics, commit 0a2d4d8 (before the opamp's Cc went from 500 fF to 550
 | ladder | ladder_ua (<= 40) | 23.9 | 23.9 | 25.7 | 25.7 | 23.8 | 25.8 | 30.2 | 21.0 |
 | bootstrap | ron_max_ohm (<= 200) | 142 | 159 | 83 | 92 | 144 | 99 | 115 | 130 |
 | bootstrap | stress_margin_v (>= 0) | -0.205 | -0.310 | -0.031 | -0.164 | -0.214 | -0.182 | -0.315 | -0.009 |
-| phases | dclk_ns (<= 10) | 5.50 | 7.18 | 4.57 | 5.85 | 6.12 | 5.37 | 4.88 | 7.26 |
-| phases | swap_ns (>= 6) | 8.29 | 7.61 | 6.95 | 7.79 | 8.57 | 7.98 | 7.05 | 10.8 |
-| phases | nonoverlap_ns (>= 1) | 2.12 | 1.91 | 1.51 | 1.32 | 1.71 | 1.59 | 2.19 | 1.39 |
+| phases | dclk_ns (<= 10) | 5.51 | 7.19 | 4.57 | 5.84 | 6.12 | 5.38 | 4.88 | 7.26 |
+| phases | swap_ns (>= 6) | 8.29 | 7.60 | 6.95 | 7.79 | 8.57 | 7.99 | 7.06 | 10.8 |
+| phases | nonoverlap_ns (>= 1) | 2.11 | 1.92 | 1.51 | 1.33 | 1.71 | 1.59 | 2.19 | 1.39 |
 | phases | settle_ns (>= 145) | 149 | 146 | 150 | 150 | 149 | 151 | 152 | 147 |
-| comparator | max_threshold_err_mv (<= 25) | 0.22 | 0.22 | 0.28 | 0.28 | 0.22 | 0.28 | 0.22 | 0.22 |
-| comparator | t_decide_ns (<= 4) | 0.82 | 0.97 | none | none | 0.77 | none | 0.98 | 0.62 |
-| opamp | pm_deg (>= 55) | 69.8 | 71.7 | 70.5 | 72.3 | 71.4 | 71.4 | 69.0 | 74.5 |
-| opamp | a0_swing_db (>= 66) | 94.7 | 94.2 | 105 | 104 | 93.9 | 105 | 103 | 96.0 |
-| mdac | gain_err_a_pct (+-2) | -0.45 | -0.56 | -0.23 | -0.48 | -0.58 | -0.26 | none | -0.64 |
-| mdac | gain_err_b_pct (+-2) | -0.67 | -0.71 | -0.43 | -0.69 | -0.74 | -0.48 | none | -0.64 |
-| mdac | residue out_cm_mv (bench refuses > 50) | 14.4 | 42.2 | 13.8 | 29.0 | 17.6 | 13.9 | 59.7 | 12.2 |
+| phases | bottom_lag_ns (>= 0.5) | 1.04 | 1.00 | 0.70 | 0.65 | 0.87 | 0.77 | 1.04 | 0.71 |
+| phases | strobe_lag_ns (>= 0.2) | 0.74 | 0.57 | 0.47 | 0.35 | 0.57 | 0.42 | 0.62 | 0.45 |
+| comparator | max_threshold_err_mv (<= 25) | 0.22 | 0.22 | 0.28 | 0.27 | 0.22 | 1.27 | 1.26 | 0.22 |
+| comparator | t_decide_ns (<= 4) | 0.97 | 1.24 | 0.60 | **none** | 1.02 | 0.74 | **none** | 0.68 |
+| opamp | pm_deg (>= 55) | 68.4 | 71.9 | 60.9 | 66.2 | 70.2 | 65.0 | 69.6 | 68.0 |
+| opamp | a0_swing_db (>= 66) | 94.9 | 94.5 | 104 | 104 | 94.1 | 105 | 103 | 95.8 |
+| mdac | gain_err_a_pct (+-2) | -0.44 | -0.59 | -0.19 | -0.46 | -0.60 | -0.22 | -0.10 | -0.61 |
+| mdac | gain_err_b_pct (+-2) | -0.68 | -0.71 | -0.46 | -0.66 | -0.76 | -0.48 | -0.74 | -0.62 |
+| mdac | residue out_cm_mv (bench refuses > 50) | 6.8 | 4.2 | 9.5 | 7.1 | 5.2 | 8.5 | 11.1 | 2.7 |
 
-Failed there, listed on `signoff/pending` and not mended yet: at 1.9 V and -40 C (sf, fs, ss) the +3/8 comparator
-made no decision for 1 mV of overdrive within the bench's window (thresholds still within 0.28 mV); at ss,
-1.7 V, -40 C with R and C low the residue bench's output common mode sat 59.7 mV from 0.9 V and the bench gave no
-gain figures. The bootstrap's stress margin is negative at every crossing, as at the locked corners (pending).
+Failed there, listed on `signoff/pending` (crossing_comp_decide) and not mended yet: at fs, 1.9 V, -40 C and at ss,
+1.7 V, -40 C with R and C low the +3/8 comparator made no decision for 1 mV over its trip within the bench's
+window. Mended since the run on 0a2d4d8: the comparator at sf and ss, 1.9 V, -40 C (strobe buffer; it had
+inverted decisions within 6 mV of the threshold), and the residue bench's output CM at ss, 1.7 V, -40 C, RC low
+(59.7 mV then, 11.1 mV now, with the CMFB's replica reference). The bootstrap's stress margin is negative at
+every crossing, as at the locked corners (pending).
 
 ## Mismatch (make mismatch, outside CI)
 

@@ -268,8 +268,23 @@ Each entry: what failed, its cause, its fix.
   output common mode still collapses when the opamp leaves the rails (0.22 V at the end of step 1 at tt, 0.25 V
   at ss_cold, where step 1 no longer settles), and recovers over four to six steps. A scratch variant with the
   stage-1 averager's ap/an switches as transmission gates read 768 against 725 at tt (worse), and was dropped.
-  Next: find what pulls the output CM down on leaving the rails (the replica's vcn1 gate, the CMFB's stored
-  levels), or a stage-1 clamp inside the opamp.
+  Extracted opamp and mdac (scratch `signoff sim ... overrange` runs on 16df10a with the flush): tt 1023, 302, 0,
+  723 (3.28); ss_cold 1023, 416, 368, 928 (203); ff_hot 1023, 303, 0, 722 (4.28).
+- Mechanism at ss_cold (scratch run of the deck with inner nets saved, schematics, flush): after the over-range
+  conversion the summing nodes sit 430 mV apart, stage 1 is railed (an 1.70 V, ap 0.53 V) and so is the output
+  (1.70 V, 0.01 V). The flush window (strobe to swap, about 13 ns) brings the summing nodes within 12 mV. In step 1
+  an then falls at about 3 mV/ns (1.70 to 1.31 V in 160 ns) while ap rises, so stage 1's common mode stays near
+  1.1 V against vcn1's 0.73 V, both m5 conduct, outn stays near 0.06 V and the output CM ends step 1 at 0.25 V:
+  stage 1 leaves its rail too slowly for step 1 to settle.
+- Attempt 3 (withdrawn): the opamp's rst (stage-1 loads diode-connected to vcn1, CMFB capacitors precharged) also
+  ran during the flush window. Overrange bench, schematics, scratch runs on ca9e1b1 with it: tt 1023, 299, 0, 725
+  (recover_err_lsb 0.28); ff_hot 1023, 300, 0, 728 (2.72); ss_cold 1023, 352, 352, 864 (139), the output still
+  ending step 1 with its CM at 0.27 V. But the residue bench at tt refused its figures: the output CM sat 62.6 mV
+  off in normal steps (rst leaves the outputs' CM without feedback for the window in every conversion).
+  Three attempts recorded; the flush alone stays. ss_cold is out of reach with a recovery inside one step (stage 1
+  railed at ss_cold needs more than one step); the rows stay pending with the flush's figures until the whole
+  specification is built. Next: a stage-1 clamp inside the opamp, or a second spare step after an over-range
+  conversion.
 
 ## Comparator
 
