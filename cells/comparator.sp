@@ -34,7 +34,7 @@ xtc  tc ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 xryn vdd yn vss sky130_fd_pr__res_high_po w=1.41 l=259.4
 xryp vdd yp vss sky130_fd_pr__res_high_po w=1.41 l=259.4
 * --- StrongARM latch. yp high (inp wins) -> xl1 pulls d1/o1 down first -> o1 low -> s high sets q.
-* strobe buffer: the latch gets a sharp edge whatever the strobe's slope
+* strobe buffer: the latch gets a sharp edge whatever the strobe's slope; first inverter minimum (one gate load)
 xsi1_p stn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsi1_n stn strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 2/1 um: drives the tail and the four reset gates (about 10 fF) in under 0.1 ns

@@ -30,36 +30,35 @@ correction with preset weights); `sim/lawfulresidue_cosim.v` wraps it for ngspic
 
 ## Results
 
-All figures: the sign-off run `make test` of commit 9073020 on a clean clone (`.ci/run`, CI=true, empty HOME;
-81 min 59 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
+All figures: the sign-off run `make test` of commit 893866c on a clean clone (`.ci/run`, CI=true, empty HOME;
+81 min 32 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
 loads, at the corner named. Verdict of that run: core OPEN, lawfulresidue SIGNOFF OPEN (every failure on
-`signoff/pending`). The commits after it raise two run-time ceilings (converter_dc 75 -> 100 minutes, overrange
-30 -> 60) and change documents and `signoff/pending`'s figures only. More figures in
+`signoff/pending`). Commits after it change documents and one cell comment only. More figures in
 `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | opamp_pm (>= 55 deg, extracted) | amp_loop.pm_deg | 63.0 | 69.7 | 59.8 | met |
-| comp_offset_sigma (<= 6 mV, 50 samples) | comp_offset.offset_mv | 2.87 | | | met |
-| gain_err_a (+-2 %, extracted) | residue.gain_err_a_pct | -0.594 | -0.504 | -0.538 | met |
-| gain_err_b (+-2 %, extracted) | residue.gain_err_b_pct | -0.647 | -0.510 | -0.768 | met |
-| dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.748 | 0.679 | 0.778 | met |
+| comp_offset_sigma (<= 6 mV, 50 samples) | comp_offset.offset_mv | 3.04 | | | met |
+| gain_err_a (+-2 %, extracted) | residue.gain_err_a_pct | -0.594 | -0.503 | -0.537 | met |
+| gain_err_b (+-2 %, extracted) | residue.gain_err_b_pct | -0.644 | -0.506 | -0.767 | met |
+| dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.776 | 0.481 | 0.882 | met |
 | power (<= 4 mW at tt) | converter_dc.power_mw | 1.03 | | | met |
 | model_match, sndr, inl, total_power_mw | | | | | not built (model, logic flow) |
 | opamp_offset_sigma (<= 2 mV, 30 samples) | amp_loop.offset_mv | 1.69 | | | met |
 | opamp_tau (<= 8 ns) | amp_settle.tau_ns | 4.99 | 6.07 | 5.45 | met |
 | opamp_powerup_cm (<= 20 mV) | amp_powerup.cm_err_mv | 10.2 | 9.0 | 14.1 | met |
 | comp_thresholds (<= 25 mV) | comp_thresholds.max_threshold_err_mv | 0.22 | 0.22 | 0.22 | met |
-| phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.46, 1.71, 150.3 | 7.39, 10.66, 2.19, 145.1 | 4.50, 6.81, 1.39, 153.5 | met |
-| testmode rows | testmode.* | met | met | met | met (first-step output 2.07 mV at worst) |
+| phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.64, 8.47, 1.71, 150.3 | 7.39, 10.69, 2.20, 145.03 | 4.50, 6.81, 1.39, 153.5 | met |
+| testmode rows | testmode.* | met | met | met | met (first-step output 1.60 mV at worst) |
 | overrange_clip_high (>= 1000 at +1.15) | overrange.code_over_p | 1023 | 1023 | 1023 | met |
-| overrange_clip_low (<= 24 at -1.15), overrange_recovery (<= 3 LSB) | overrange.code_over_m, recover_err_lsb | 287, 213 | 416, 235 | 296, 213 | pending (design review R9) |
+| overrange_clip_low (<= 24 at -1.15), overrange_recovery (<= 3 LSB) | overrange.code_over_m, recover_err_lsb | 0, 3.28 | 368, 203 | 0, 4.28 | pending (design review R9) |
 | bootstrap_stress (margin >= 0 V) | bootstrap.stress_margin_v | -0.20 | -0.34 | +0.02 | pending |
 | logic_tests (0 failures) | logic_tb.failures | 0 | | | met |
 | core: drc, lvs, pex (signoff/core.toml) | | clean | | | met; core_pm judged on the schematic only (pending) |
 
 Codes of converter_dc at tt (same run) for x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1:
-17 171 300 427 598 725 852 1007.
+17 171 298 426 597 725 852 1008.
 
 ## Sign-off
 

@@ -7,7 +7,7 @@ extracted netlists. Weight learning (the correlator), the test port and the real
 (`signoff/pending`).
 
 Unless a section names another run, every figure below comes from **the sign-off run `make test` of commit
-49fa2a5 on a clean clone** (`.ci/run`), at the corner named in its column, with the opamp and the mdac extracted
+893866c on a clean clone** (`.ci/run`), at the corner named in its column, with the opamp and the mdac extracted
 (capacitance) and the other blocks' schematics with their estimated wire loads. The bench that printed each
 figure is named in its section. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff,
 1.9 V, 105 C, R and C low).
@@ -30,17 +30,15 @@ Eight DC levels x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1 (design
 transient from a vdd ramp and reset, the logic through d_cosim with weights a_A = h_B/(h_A g_B),
 a_B = h_A/(h_B g_A) from the residue bench at the same corner, calibration held.
 
-Opamp and mdac extracted, the sign-off run `make test` of commit 9073020 on a clean clone (README); at tt the
-same figures came from a scratch run `signoff sim ... converter_dc --corner tt` on 7c8c16b (62 minutes on a
-loaded machine: residue step 16, transient 46).
+Opamp and mdac extracted, the sign-off run `make test` of commit 893866c on a clean clone (README).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| max_err_lsb | 0.748 | 0.679 | 0.778 | <= 3 (dc_levels; dc_levels_tt at tt) |
-| codes at the eight levels | 17 171 300 427 598 725 852 1007 | 15 171 299 426 598 726 853 1008 | 16 170 299 427 597 724 852 1006 | |
-| power_mw | 1.030 | 0.712 | 1.536 | <= 4 at tt (power) |
-| out_cm_mv | 18.9 | 27.0 | 19.7 | the bench refuses > 50 |
-| a_A / a_B (weights from its own residue step) | 0.50394 / 0.50230 | 0.50426 / 0.50084 | 0.50323 / 0.50334 | |
+| max_err_lsb | 0.776 | 0.481 | 0.882 | <= 3 (dc_levels; dc_levels_tt at tt) |
+| codes at the eight levels | 17 171 298 426 597 725 852 1008 | 16 171 298 426 597 725 853 1008 | 17 171 300 426 598 725 853 1006 | |
+| power_mw | 1.031 | 0.713 | 1.539 | <= 4 at tt (power) |
+| out_cm_mv | 22.3 | 18.3 | 19.6 | the bench refuses > 50 |
+| a_A / a_B (weights from its own residue step) | 0.50392 / 0.50230 | 0.50424 / 0.50083 | 0.50322 / 0.50335 | |
 
 On the schematics (scratch runs before commit 0a2d4d8, with the deck's former step control, 1 ns and xtrtol 7,
 which read the gain on an output sample about 0.7 % high) the same bench read 2.27 LSB at tt and 2.20 at ff_hot;
@@ -55,9 +53,9 @@ The analog top with its real phases through 9 groups of four cycles of known ste
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| out_cm_mv, extracted core (the bench refuses > 50; scratch runs `signoff sim signoff/lawfulresidue.toml BENCH --corner tt,ss_cold,ff_hot` on commit 7c8c16b, opamp and mdac extracted) | 20.2 | 21.5 | 21.3 | |
-| gain_err_a_pct / gain_err_b_pct, extracted core (same runs) | -0.594 / -0.647 | -0.504 / -0.510 | -0.538 / -0.768 | within +-2 |
-| fit_rms_mv / s_a1, extracted core (same runs) | 1.31 / 0.9718 | 0.52 / 0.9683 | 1.45 / 0.9732 | |
+| out_cm_mv, extracted core (the bench refuses > 50; the sign-off run of 893866c) | 20.5 | 21.9 | 21.2 | |
+| gain_err_a_pct / gain_err_b_pct, extracted core (same run) | -0.594 / -0.644 | -0.503 / -0.506 | -0.537 / -0.767 | within +-2 |
+| fit_rms_mv / s_a1, extracted core (same run) | 0.97 / 0.9718 | 0.44 / 0.9682 | 1.08 / 0.9732 | |
 | gain_err_a_pct / gain_err_b_pct, mdac extracted, opamp schematic (scratch runs of the mdac's drawing before 0a2d4d8) | -0.479 / -0.538 | -0.411 / -0.392 | -0.467 / -0.685 | within +-2 |
 | fit_rms_mv, same runs | 1.45 | 0.79 | 1.45 | |
 | gain_err_a_pct / gain_err_b_pct, schematic (same scratch runs) | -0.457 / -0.677 | -0.314 / -0.557 | -0.587 / -0.884 | within +-2 |
@@ -94,11 +92,11 @@ notes, Drawn core in the benches.
 
 | figure | tt | ss_cold | ff_hot | limit or budget |
 |---|---|---|---|---|
-| offset sigma at +3/8, 50 samples | 2.87 mV | | | <= 6 (comp_offset_sigma) |
+| offset sigma at +3/8, 50 samples | 3.04 mV | | | <= 6 (comp_offset_sigma) |
 | trips (mV) at -3/8, -1/8, +1/8, +3/8 | -299.78, -99.78, 100.22, 300.22 | -299.78, -99.78, 100.22, 300.22 | -299.78, -99.78, 100.22, 300.22 | worst error <= 25 |
-| t_decide_ns (about 1 mV overdrive) | 0.68 | 0.95 | 0.63 | <= 4 |
+| t_decide_ns (about 1 mV overdrive) | 0.76 | 0.99 | 0.73 | <= 4 |
 | preamp gain at 0.35 V over gain at 0 V (DR7) | 0.90 | 0.91 | 0.88 | >= 0.5 |
-| power a comparator, uW | 95 | 86 | 103 | budget 120 |
+| power a comparator, uW | 95 | 86 | 104 | budget 120 |
 | ladder current, uA | 25.0 | 22.7 | 27.9 | <= 40 |
 
 The threshold sweep steps by 0.5 mV, so the trips read within a quarter millivolt of ideal. The latch has its own
@@ -111,18 +109,18 @@ check; see the run's verdict).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| dclk_ns (clk to dclk) | 5.63 | 7.39 | 4.50 | <= 10 |
-| swap_ns (dclk to the swap) | 8.46 | 10.66 | 6.81 | >= 6 |
-| nonoverlap_ns | 1.71 | 2.19 | 1.39 | >= 1 |
-| settle_ns (new pair in feedback to the next clk) | 150.3 | 145.06 | 153.5 | >= 145 |
-| bottom_lag_ns (bottom plates after top plates) | 0.86 | 1.07 | 0.73 | >= 0.5 |
-| strobe_lag_ns (comparators after the top plates) | 0.52 | 0.62 | 0.43 | >= 0.2 |
+| dclk_ns (clk to dclk) | 5.64 | 7.39 | 4.50 | <= 10 |
+| swap_ns (dclk to the swap) | 8.47 | 10.69 | 6.81 | >= 6 |
+| nonoverlap_ns | 1.71 | 2.20 | 1.39 | >= 1 |
+| settle_ns (new pair in feedback to the next clk) | 150.3 | 145.03 | 153.5 | >= 145 |
+| bottom_lag_ns (bottom plates after top plates) | 0.84 | 1.04 | 0.71 | >= 0.5 |
+| strobe_lag_ns (comparators after the top plates) | 0.53 | 0.64 | 0.45 | >= 0.2 |
 | bootstrap ron_max_ohm over 0.5..1.3 V | 115 | 113 | 132 | <= 200 |
 | bootstrap stress margin (vdd + 0.1 V - largest device voltage) | -0.20 V | -0.34 V | +0.02 V | >= 0: **not met** (pending) |
 | bias output current, uA (start within 2 us: start_us) | 5.16 (0) | 3.64 (0) | 7.35 (0) | start <= 2 us |
 | bias power, uW | 66 | 44 | 100 | |
 
-settle_ns at ss_cold keeps 0.06 ns over its limit.
+settle_ns at ss_cold keeps 0.03 ns over its limit.
 
 ## Test mode's cycle 0 (bench testmode)
 
@@ -132,24 +130,24 @@ cycle 0 at the same pins all four trip.
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | testmode_ok, normal_ok | 1, 1 | 1, 1 | 1, 1 | 1 |
-| pair A's first step after the test-mode sample, mV | 2.0 | 1.4 | 2.0 | <= 20 |
+| pair A's first step after the test-mode sample, mV | 1.6 | 0.7 | 1.5 | <= 20 |
 
 ## Over-range (bench overrange)
 
 The converter deck at +1.15, -0.43, -1.15, +0.43 VREF (one conversion a level after a warm-up), weights 1/2;
-ideal code of an in-range level 512 + 496 x. Figures: the sign-off run of commit 9073020 (README).
+ideal code of an in-range level 512 + 496 x. Figures: the sign-off run of commit 893866c (README), with the flush.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| code at +1.15 / at -1.15 | 1023 / 287 | 1023 / 416 | 1023 / 296 | >= 1000 / <= 24 |
-| code of -0.43 after +1.15 / of +0.43 after -1.15 | 512 / 725 | 448 / 960 | 512 / 723 | about 299 / 725 |
-| recover_err_lsb | 213 | 235 | 213 | <= 3: **not met** (pending, design review R9) |
-| recover_cm_mv (output CM in those conversions) | 341 | 532 | 134 | |
+| code at +1.15 / at -1.15 | 1023 / 0 | 1023 / 368 | 1023 / 0 | >= 1000 / <= 24: **not met** at ss_cold |
+| code of -0.43 after +1.15 / of +0.43 after -1.15 | 302 / 723 | 416 / 928 | 303 / 722 | about 299 / 725 |
+| recover_err_lsb | 3.28 | 203 | 4.28 | <= 3: **not met** (pending, design review R9) |
+| recover_cm_mv (output CM in those conversions) | 700 | 709 | 151 | |
 
-Since then (5b8d03b) phases flush the summing nodes before step 1: from the strobe that ends cycle 0 until pair A
-amplifies, pair B's top plates go to vcmi while still on the summing nodes. Scratch `signoff sim ... overrange
---schematic` runs (16df10a with the flush): recover_err_lsb 2.72 / 213 / 0.72 (tt / ss_cold / ff_hot); at ss_cold
-the output CM collapses to 0.25 V on leaving the rails and step 1 does not settle.
+The flush (phases, 5b8d03b): from the strobe that ends cycle 0 until pair A amplifies, pair B's top plates go to
+vcmi while still on the summing nodes. Before it (sign-off run of 9073020) recover_err_lsb read 213 / 235 / 213.
+On the schematics (scratch `signoff sim ... overrange --schematic` runs, 16df10a with the flush) 2.72 / 213 /
+0.72. At ss_cold stage 1 leaves its rail too slowly and the output CM ends step 1 near 0.25 V.
 
 ## Logic (bench logic_tb)
 
