@@ -186,6 +186,6 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - The flush: from the strobe that ends cycle 0 until step 1, pair B's top plates go to vcmi while still on the
        summing nodes, which held about 225 fC of stray differential charge from the railed stage (phases).
      - overrange
-     - partly: met at tt and ff_hot on the schematics (recover_err_lsb 2.72 and 0.72), missed at ss_cold (213), where
-       the output CM collapses on leaving the rails (scratch runs on 16df10a with the flush); second of three
-       attempts (failure notes, Over-range recovery); overrange rows pending
+     - partly: recover_err_lsb 3.28 / 203 / 4.28 and -1.15 read 0 / 368 / 0 (tt / ss_cold / ff_hot, extracted core,
+       sign-off run of 893866c); at ss_cold stage 1 leaves its rail too slowly for step 1 to settle; three attempts
+       recorded (failure notes, Over-range recovery); overrange rows pending

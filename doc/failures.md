@@ -299,6 +299,9 @@ Each entry: what failed, its cause, its fix.
   With a 0.2 ns strobe edge the transfer is monotonic. Fix: a two-inverter strobe buffer inside the comparator,
   so the latch's edge no longer depends on the strobe's slope (monotonic with the 1 ns edge, trip 0.25 mV above
   the ideal, same scratch run).
+  Not enough everywhere: `make crossings` on ca9e1b1 still found no decision for 1 mV over the trip at fs, 1.9 V,
+  -40 C and at ss, 1.7 V, -40 C with R and C low (sf and ss at 1.9 V, -40 C now decide). Cause not found yet;
+  listed on signoff/pending.
 
 ## Opamp benches (amp_loop, amp_settle, amp_powerup)
 
