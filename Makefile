@@ -28,7 +28,7 @@ YOSYS     ?= yosys
 RTL := rtl/lawfulresidue_pkg.sv rtl/seq.sv rtl/lfsr.sv rtl/dither.sv rtl/correct.sv rtl/lawfulresidue_logic.sv
 COSIM_TOP := sim/lawfulresidue_cosim.v
 
-.PHONY: lint synth logic_tb cosim cosim_smoke demo clean test sim mismatch crossings layout amp_op
+.PHONY: print-rtl flow lint synth logic_tb cosim cosim_smoke demo clean test sim mismatch crossings layout amp_op
 
 CORNER ?= tt
 
@@ -52,6 +52,13 @@ sim:
 # the opamp's per-device saturation margins in amp_loop's state (device names: schematic only, no row)
 amp_op:
 	signoff sim signoff/lawfulresidue.toml amp_op --schematic --corner $(CORNER)
+
+print-rtl:
+	@echo $(abspath $(RTL))
+
+# The logic's stock OpenROAD flow on sky130hd (flow/): slack at the slow and fast corners, violations, power
+flow:
+	sh flow/run.sh
 
 lint:
 	$(VERILATOR) --lint-only -Wall $(RTL) --top-module lawfulresidue_logic
