@@ -25,8 +25,10 @@ NGSPICE   ?= ngspice
 YOSYS     ?= yosys
 
 # Package first: Verilator reads the files in this order.
-RTL := rtl/lawfulresidue_pkg.sv rtl/seq.sv rtl/lfsr.sv rtl/dither.sv rtl/correct.sv rtl/lawfulresidue_logic.sv
+RTL := rtl/lawfulresidue_pkg.sv rtl/seq.sv rtl/lfsr.sv rtl/dither.sv rtl/correct.sv rtl/correlate.sv \
+  rtl/test_port.sv rtl/lawfulresidue_logic.sv
 COSIM_TOP := sim/lawfulresidue_cosim.v
+LOGIC_TB  := tests/logic_run.sv tests/logic_conv.sv tests/logic_tb.sv
 
 .PHONY: lint synth logic_tb cosim cosim_smoke demo clean test sim mismatch crossings layout amp_op
 
@@ -61,10 +63,10 @@ synth:
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/synth.log -p "read_slang $(RTL); synth -top lawfulresidue_logic; stat"
 
-$(TB_DIR)/Vlogic_tb: $(RTL) tests/logic_run.sv tests/logic_tb.sv
+$(TB_DIR)/Vlogic_tb: $(RTL) $(LOGIC_TB)
 	mkdir -p $(TB_DIR)
 	$(VERILATOR) --binary --timing --timescale 1ns/1ps -j 2 --Mdir $(TB_DIR) -o Vlogic_tb --top-module logic_tb \
-	  $(RTL) tests/logic_run.sv tests/logic_tb.sv > $(TB_DIR)/build.log 2>&1 || (cat $(TB_DIR)/build.log; exit 1)
+	  $(RTL) $(LOGIC_TB) > $(TB_DIR)/build.log 2>&1 || (cat $(TB_DIR)/build.log; exit 1)
 
 logic_tb: $(TB_DIR)/Vlogic_tb
 	$(TB_DIR)/Vlogic_tb +verilator+quiet

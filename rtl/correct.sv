@@ -1,65 +1,53 @@
 // lawfulresidue logic: backward correction and output code.
 //
-// Stage: x(k+1) = g x(k) - h inj(k). With D(k) standing for (g/h) x(k), about 2 x(k):
-//   D12  = xhat12, d12's estimate of 2 x12 = (t - 2)/2, that is -1, -1/2, 0, +1/2, +1 for t = 0..4
-//   D(k) = inj(k) + a_X(k) D(k+1),  k = 11 .. 1,  X(k) = A for odd k, B for even k (ideal a = 1/2)
-//   x1   = D1 / 2,  code = clip(round(512 + 512 x1), 0, 1023); pair A holds x1 = (31/32) x, so +-VREF lands
-//   on 16..1008
-//
-// Schedule (one multiply a cycle): the injections inj(1..11) of conversion n are kept in inj_cur as they are
-// taken (newest first) and copied to inj_pass at the dclk that starts cycle 0 of conversion n+1, where the
-// comparators hold d12 of conversion n and D is loaded with xhat12. The dclks that start cycles j = 1..11 of
-// conversion n+1 then compute D(12-j); step 12-j is odd exactly when j is odd. After cycle 11, D holds D1, and the
-// dclk that starts cycle 0 of conversion n+2 registers the code (seq raises valid at the same edge).
-//
-// Fixed point: D is signed, DW bits with DFRAC fractional bits; the weights are unsigned with WFRAC fractional
-// bits; the product is truncated (floor) to DFRAC fractional bits, an error below 2**-24 a step.
+// During conversion n+1 the stored injections of conversion n run backwards, D(k) = inj(k) + a_X(k) D(k+1) from
+// d12's estimate, one multiply a cycle with the learned weight of step k's pair. D1 gives the code, and each D(k)
+// with its injection goes to the correlator. Schedule and formats: the logic notes, Correction.
 module correct
   import lawfulresidue_pkg::*;
-#(
-  parameter int unsigned A_PRESET = 32'd1 << (WFRAC - 1),   // a_A, WFRAC fractional bits (0.5 = 2**29)
-  parameter int unsigned B_PRESET = 32'd1 << (WFRAC - 1)    // a_B
-) (
-  input  logic              dclk,
-  input  logic              reset,
-  input  logic [3:0]        cyc_next,   // the cycle that the coming dclk rise starts
-  input  logic [2:0]        t,          // decision level held by the comparators at this dclk
-  input  logic signed [2:0] inj2,       // 2 inj of the step taken at this dclk
-  output logic [9:0]        code
+(
+  input  logic                 dclk,
+  input  logic                 reset,
+  input  logic [3:0]           cyc_next,
+  input  logic [2:0]           t,
+  input  logic signed [2:0]    inj2,
+  input  logic [WAF:0]         a_a,
+  input  logic [WAF:0]         a_b,
+  output logic signed [DW-1:0] dk,
+  output logic signed [2:0]    injk,
+  output logic [9:0]           code
 );
 
-  // |D| < 1/(1 - a) needs a < 1 to stay bounded; the integer bits of D cover a up to 0.99.
-  if (64'(A_PRESET) * 100 >= (64'd99 << WFRAC) || 64'(B_PRESET) * 100 >= (64'd99 << WFRAC)) begin : gen_weight_check
-    $error("correct: A_PRESET and B_PRESET must be below 0.99 (2**30 = 1.0)");
-  end
-
-  logic signed [2:0]    inj_cur  [11];  // inj2 of steps 11 .. 1 of the conversion now running (index 0 newest)
-  logic signed [2:0]    inj_pass [11];  // inj2 of steps 11 .. 1 of the conversion whose pass runs now
+  logic signed [2:0]    inj_cur  [11];  // steps 11 .. 1 of the running conversion, index 0 newest
+  logic signed [2:0]    inj_pass [11];  // steps 11 .. 1 of the conversion in the pass, index 0 next
   logic signed [DW-1:0] d;              // D(k), DFRAC fractional bits
 
-  // D(k+1) times the weight of step k, back to DFRAC fractional bits.
-  logic [31:0]             a;
-  logic signed [DW+32:0]   prod;
-  logic signed [DW-1:0]    d_scaled;
-  logic signed [DW-1:0]    d_step;
-  logic signed [DW-1:0]    d12;
+  // D(k+1) times the weight of step k, floored to DFRAC fractional bits (below 2**-24 a step).
+  logic [WAF:0]              a;
+  logic signed [DW+WAF+1:0]  prod;
+  logic signed [DW-1:0]      d_scaled;
+  logic signed [DW-1:0]      d_step;
+  logic signed [DW-1:0]      d12;
 
-  assign a        = cyc_next[0] ? A_PRESET : B_PRESET;
+  assign a        = cyc_next[0] ? a_a : a_b;
   assign prod     = d * $signed({1'b0, a});
-  assign d_scaled = DW'(prod >>> WFRAC);
+  assign d_scaled = DW'(prod >>> WAF);
   assign d_step   = (DW'(inj_pass[0]) <<< (DFRAC - 1)) + d_scaled;
   assign d12      = DW'($signed({1'b0, t}) - 4'sd2) <<< (DFRAC - 1);
 
-  // code = floor(512 + 256 D1 + 1/2), clipped to 0..1023.
-  logic signed [DW+9:0] code_fx;    // 512.5 + 256 D, DFRAC fractional bits
+  // code = floor(512.5 + 256 D1), clipped to 0..1023.
+  logic signed [DW+9:0] code_fx;
   logic signed [DW+9:0] code_int;
 
   assign code_fx  = ((DW+10)'(d) <<< 8) + ((DW+10)'(1025) <<< (DFRAC - 1));
   assign code_int = code_fx >>> DFRAC;
 
+  assign dk = d;
+
   always_ff @(posedge dclk or posedge reset) begin
     if (reset) begin
       d    <= '0;
+      injk <= '0;
       code <= '0;
       for (int i = 0; i < 11; i++) begin
         inj_cur[i]  <= '0;
@@ -72,7 +60,8 @@ module correct
       d <= d12;
       for (int i = 0; i < 11; i++) inj_pass[i] <= inj_cur[i];
     end else begin
-      d <= d_step;
+      d    <= d_step;
+      injk <= inj_pass[0];
       inj_cur[0] <= inj2;
       for (int i = 1; i < 11; i++) inj_cur[i] <= inj_cur[i-1];
       for (int i = 0; i < 10; i++) inj_pass[i] <= inj_pass[i+1];

@@ -1,19 +1,8 @@
 // lawfulresidue logic: top.
 //
-// Clocked by dclk (clk + 6 ns, rising edge); reset asynchronous, active high. Every output is a registered level.
-// Ports:
-//   start    high: convert continuously (valid needs start; the sequencer, the pair alternation and the DAC levels
-//            run whatever start does)
-//   test_en  test mode: pair A samples vcm instead of the input (zero = test_en, loaded at the start of cycle 0; the analog phases
-//            gate it with cycle 0)
-//   cmp[3:0] comparators, latched at clk rise: cmp[0] -3/8, cmp[1] -1/8, cmp[2] +1/8, cmp[3] +3/8, 1 when x is above
-//   pair_b   1: pair B amplifies in this cycle (even cycles), 0: pair A (odd cycles)
-//   in_sample cycle 0: pair A samples, the comparator mux takes the input pins
-//   dacA, dacB DAC bits of each pair, {C2 -, C2 +, C1 -, C1 +}
-//   code, valid 10-bit code; valid is high for one cycle (cycle 0), once a conversion that ran
-//   tdo, tframe serial test port: held at 0 (the port, the weight correlator and the test-mode dithering rules
-//            are not built yet)
-// Parameters A_PRESET, B_PRESET: weights a_A, a_B, unsigned, 30 fractional bits (0.5 = 2**29).
+// Sequencer, PN generator, dither encoder, backward correction, weight correlator and test port of the cyclic
+// stage, all clocked by dclk with registered outputs and an asynchronous reset. Ports, sequence and formats: the
+// logic notes.
 module lawfulresidue_logic
   import lawfulresidue_pkg::*;
 #(
@@ -24,6 +13,7 @@ module lawfulresidue_logic
   input  logic       reset,
   input  logic       start,
   input  logic       test_en,
+  input  logic       hold,
   input  logic [3:0] cmp,
   output logic       pair_b,
   output logic       in_sample,
@@ -36,14 +26,26 @@ module lawfulresidue_logic
   output logic       tframe
 );
 
-  logic [3:0]        cyc_next;
-  logic [2:0]        t;
-  logic              dithers;
-  logic              pn;
-  logic signed [2:0] inj2;
+  logic [3:0]           cyc_next;
+  logic [2:0]           t;
+  logic                 dithers;
+  logic                 pn;
+  logic signed [2:0]    inj2;
+  logic                 ran_now;
+  logic                 ran_pass;
+  logic signed [DW-1:0] dk;
+  logic signed [2:0]    injk;
+  logic [WAF:0]         a_a;
+  logic [WAF:0]         a_b;
+  logic                 upd_a;
+  logic                 upd_b;
+  logic                 restart;
+  logic                 skip1;
+  logic                 first_win;
+  logic                 pass_en;
 
   seq u_seq (
-    .dclk, .reset, .start, .cyc_next, .pair_b, .in_sample, .valid
+    .dclk, .reset, .start, .cyc_next, .pair_b, .in_sample, .valid, .ran_now, .ran_pass
   );
 
   lfsr u_lfsr (
@@ -52,23 +54,31 @@ module lawfulresidue_logic
 
   // The coming cycle's pair: B in even cycles (cycle 0 amplifies the spare step 12), A in odd cycles.
   dither u_dither (
-    .dclk, .reset, .cmp, .pn, .amp_b(~cyc_next[0]), .t, .dithers, .inj2, .dacA, .dacB
+    .dclk, .reset, .cmp, .pn, .amp_b(~cyc_next[0]), .skip(skip1 && cyc_next == 4'd1), .t, .dithers, .inj2,
+    .dacA, .dacB
   );
 
-  correct #(.A_PRESET(A_PRESET), .B_PRESET(B_PRESET)) u_correct (
-    .dclk, .reset, .cyc_next, .t, .inj2, .code
+  correct u_correct (
+    .dclk, .reset, .cyc_next, .t, .inj2, .a_a, .a_b, .dk, .injk, .code
   );
 
-  // Not built yet: test-mode dithering rules and the serial test port.
-  // zero is loaded only at the dclk that starts cycle 0 and held for the whole conversion: a test_en edge in
-  // mid-conversion must not move the zero-input switches or the comparator mux (the phases block gates them
-  // with in_sample and with a delayed copy of it).
+  // A pass updates when its conversion ran (DR9); the test window's first conversion runs the pass of one before it.
+  assign pass_en = ran_pass && !first_win;
+
+  correlate #(.A_PRESET(A_PRESET), .B_PRESET(B_PRESET)) u_correlate (
+    .dclk, .reset, .restart, .hold, .pass_en, .cyc_next, .dithers, .pn, .dk, .injk, .a_a, .a_b, .upd_a, .upd_b
+  );
+
+  test_port u_test_port (
+    .dclk, .reset, .test_en, .zero, .cyc_next, .start, .ran_now, .ran_pass, .cmp, .upd_a, .upd_b, .a_a, .a_b,
+    .restart, .first_win, .skip1, .tdo, .tframe
+  );
+
+  // zero moves only at the dclk that starts cycle 0: a test_en edge in mid-conversion must not reach the
+  // zero-input switches or the comparator mux.
   always_ff @(posedge dclk or posedge reset) begin
-    if (reset)                zero <= 1'b0;
+    if (reset)                 zero <= 1'b0;
     else if (cyc_next == 4'd0) zero <= test_en;
   end
-
-  assign tdo    = 1'b0;
-  assign tframe = 1'b0;
 
 endmodule

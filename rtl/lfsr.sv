@@ -1,8 +1,4 @@
-// lawfulresidue logic: PN bit generator.
-//
-// 31-bit Fibonacci LFSR with the primitive polynomial x^31 + x^28 + 1 (period 2**31 - 1), loaded with a fixed
-// non-zero seed at reset. pn is the oldest bit; it stands for +1 when 1 and -1 when 0. The register advances at a
-// dclk rise only when adv is high, so each step that dithers draws a fresh bit.
+// lawfulresidue logic: PN bit generator, x^31 + x^28 + 1 from a fixed seed; advances only when a step dithers.
 module lfsr
   import lawfulresidue_pkg::*;
 (

@@ -1,28 +1,28 @@
 // lawfulresidue logic: conversion sequencer.
 //
-// A conversion is 12 dclk cycles, cyc = 0..11. The registered outputs change at the dclk rise that starts a cycle:
-//   pair_b    = 1 in even cycles (B amplifies), 0 in odd cycles (A amplifies): the pairs alternate every cycle.
-//   in_sample = 1 in cycle 0 only (pair A samples the input; the comparator mux looks at the input pins).
-//   valid     = 1 during cycle 0 of conversion n+2 when conversion n ran: its code is ready then.
-// A conversion runs when start is high at the dclk that starts its cycle 0. The sequencer itself runs whatever
-// start does. Reset (asynchronous, active high) puts the sequencer in cycle 11, so that the first dclk after reset
-// starts cycle 0 of the first conversion; the backward pass during that conversion covers a conversion that never
-// ran, and gives no valid (DR9). The same holds for the first conversion after start rises.
+// Counts the twelve cycles of a conversion and sets the pair alternation, the sampling cycle and valid. A
+// conversion runs when start is high at its cycle 0; the pass during the first conversion after reset or after
+// start rises covers one that never ran, so it gives no valid and no update (design review DR9).
 module seq
   import lawfulresidue_pkg::*;
 (
   input  logic       dclk,
   input  logic       reset,
   input  logic       start,
-  output logic [3:0] cyc_next,   // the cycle that the coming dclk rise starts (0..11)
+  output logic [3:0] cyc_next,   // the cycle that the coming dclk starts
   output logic       pair_b,
   output logic       in_sample,
-  output logic       valid
+  output logic       valid,
+  output logic       ran_now,    // the conversion now running ran
+  output logic       ran_pass    // the conversion whose backward pass runs now ran
 );
 
   logic [3:0] cyc;        // the cycle now running
-  logic       ran_cur;    // the conversion now running ran (start was high at its cycle 0)
-  logic       ran_prev;   // the conversion before it ran: its backward pass runs now
+  logic       ran_cur;
+  logic       ran_prev;
+
+  assign ran_now  = ran_cur;
+  assign ran_pass = ran_prev;
 
   assign cyc_next = (cyc >= 4'(NCYC - 1)) ? 4'd0 : cyc + 4'd1;
 

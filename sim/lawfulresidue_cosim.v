@@ -5,6 +5,7 @@
 //   din  = {test_en, start, reset, cmp[3:0], dclk}
 //   dout = {tframe, tdo, valid, code[9:0], dacB[3:0], dacA[3:0], zero, in_sample, pair_b}
 // A_PRESET, B_PRESET: the weights a_A, a_B, unsigned, 30 fractional bits (0.5 = 2**29), set with Verilator's -G.
+// hold = 1: transistor benches run with calibration held, the weights stay at the presets (design review DR8).
 module lawfulresidue_cosim #(
   parameter [31:0] A_PRESET = 32'd536870912,
   parameter [31:0] B_PRESET = 32'd536870912
@@ -19,6 +20,7 @@ module lawfulresidue_cosim #(
     .reset     (din[5]),
     .start     (din[6]),
     .test_en   (din[7]),
+    .hold      (1'b1),
     .pair_b    (dout[0]),
     .in_sample (dout[1]),
     .zero      (dout[2]),

@@ -45,14 +45,14 @@ module logic_run
   localparam int      NMAX = 4096;        // conversions the bench can book-keep
   localparam int      NRAMP = 401;
 
-  logic       dclk = 1'b0, reset = 1'b0, start = 1'b0, test_en = 1'b0;
+  logic       dclk = 1'b0, reset = 1'b0, start = 1'b0, test_en = 1'b0, hold = 1'b1;
   logic [3:0] cmp = 4'b0000;
   logic       pair_b, in_sample, zero, valid, tdo, tframe;
   logic [3:0] dacA, dacB;
   logic [9:0] code;
 
   lawfulresidue_logic #(.A_PRESET(A_PRESET), .B_PRESET(B_PRESET)) dut (
-    .dclk, .reset, .start, .test_en, .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo, .tframe
+    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo, .tframe
   );
 
   int failures = 0;
@@ -73,6 +73,8 @@ module logic_run
   logic [30:0] rl;                // reference LFSR
   bit          rhalf_c2;          // reference C1/C2 toggle
   bit          rzero;             // reference zero: test_en loaded at the dclk that starts cycle 0
+  bit          rskip;             // reference: step 1 of this conversion injects 0 undithered (test mode)
+  int          skips;             // test conversions whose step 1 was skipped
   bit          ran[NMAX];         // conversion ran (start high at its cycle 0)
   bit          open_seen[NMAX];   // some decision of the conversion came from the open-loop driver
   real         sampled[NMAX];     // x1 that pair A sampled
@@ -156,6 +158,7 @@ module logic_run
     rl       = LFSR_SEED;
     rhalf_c2 = 1'b0;
     rzero    = 1'b0;
+    rskip    = 1'b0;
   endtask
 
   // Checks after the dclk rise; cmp_e, start_e, test_e: inputs at the edge, pa, pb: DAC bits before it.
@@ -170,22 +173,30 @@ module logic_run
 
     check(pair_b == (cyc % 2 == 0), $sformatf("cycle %0d: pair_b is %0b", cyc, pair_b));
     check(in_sample == (cyc == 0), $sformatf("cycle %0d: in_sample is %0b", cyc, in_sample));
-    if (cyc == 0) rzero = test_e;
+    if (cyc == 0) begin
+      rskip = test_e && rzero && !rskip;
+      rzero = test_e;
+    end
     check(zero == rzero, $sformatf("cycle %0d: zero is %0b, expected %0b (test_en %0b)", cyc, zero, rzero, test_e));
     check(tdo == 1'b0 && tframe == 1'b0, "tdo or tframe is not 0");
 
     // Dither encoder against the table.
     tt  = $countones(cmp_e);
     pnb = rl[30];
-    hit[tt][pnb]++;
-    case (tt)
-      0:       inj2 = -2;
-      1:       inj2 = pnb ? 0 : -2;
-      2:       inj2 = pnb ? 1 : -1;
-      3:       inj2 = pnb ? 2 : 0;
-      default: inj2 = 2;
-    endcase
-    if (tt >= 1 && tt <= 3) rl = {rl[29:0], rl[30] ^ rl[27]};
+    if (cyc == 1 && rskip) begin
+      inj2 = 0;    // test mode, every other conversion: step 1 injects 0 undithered, no PN drawn
+      skips++;
+    end else begin
+      hit[tt][pnb]++;
+      case (tt)
+        0:       inj2 = -2;
+        1:       inj2 = pnb ? 0 : -2;
+        2:       inj2 = pnb ? 1 : -1;
+        3:       inj2 = pnb ? 2 : 0;
+        default: inj2 = 2;
+      endcase
+      if (tt >= 1 && tt <= 3) rl = {rl[29:0], rl[30] ^ rl[27]};
+    end
     want = table_dac(inj2, rhalf_c2);
     if (inj2 == 1 || inj2 == -1) begin
       if (rhalf_c2) half_c2++; else half_c1++;
@@ -277,7 +288,7 @@ module logic_run
 
   initial begin
     x = 0.0; vin = 0.0; cbase = 0; code_checks = 0; worst_err = 0.0;
-    half_c1 = 0; half_c2 = 0;
+    half_c1 = 0; half_c2 = 0; skips = 0;
     for (int i = 0; i < 5; i++) begin hit[i][0] = 0; hit[i][1] = 0; end
     for (int i = 0; i < NMAX; i++) begin ran[i] = 0; open_seen[i] = 0; sampled[i] = 0.0; end
     reference_reset();
@@ -343,6 +354,7 @@ module logic_run
       for (int b = 0; b < 2; b++)
         check(hit[t][b] > 0, $sformatf("dither table entry t %0d, PN bit %0d never exercised", t, b));
     check(half_c1 > 0 && half_c2 > 0, $sformatf("half injections: %0d on C1, %0d on C2", half_c1, half_c2));
+    check(skips >= 2, $sformatf("only %0d test conversions with step 1 skipped", skips));
     check(code_checks >= 200, $sformatf("only %0d codes checked against the ideal stage", code_checks));
 
     $display("%s run: %0d codes checked against the stage, worst code error %0.0f LSB (a_A %0d, a_B %0d)",
