@@ -5,6 +5,7 @@
 #   make lint        Verilator lint (-Wall) of the logic and the cosim wrapper
 #   make synth       Yosys reads the logic (read_slang) and synthesises the top
 #   make logic_tb    builds and runs the command bench; prints failures = N, cases = M
+#   make reset_test  the logic's reset test in Icarus: no output X or Z during or after reset
 #   make cosim       builds the d_cosim shared library $(COSIM_DIR)/lawfulresidue_cosim.so
 #   make cosim_smoke runs sim/cosim_smoke.sp on that library (inside $(COSIM_DIR))
 #   make demo        runs the whole-converter bench converter_dc at tt through signoff and prints the eight codes
@@ -28,9 +29,9 @@ YOSYS     ?= yosys
 RTL := rtl/lawfulresidue_pkg.sv rtl/seq.sv rtl/lfsr.sv rtl/dither.sv rtl/correct.sv rtl/correlate.sv \
   rtl/test_port.sv rtl/lawfulresidue_logic.sv
 COSIM_TOP := sim/lawfulresidue_cosim.v
-LOGIC_TB  := tests/logic_run.sv tests/logic_conv.sv tests/logic_tb.sv
+LOGIC_TB  := tests/logic_run.sv tests/logic_conv.sv tests/logic_test.sv tests/logic_tb.sv
 
-.PHONY: lint synth logic_tb cosim cosim_smoke demo clean test sim mismatch crossings layout amp_op
+.PHONY: lint synth logic_tb reset_test cosim cosim_smoke demo clean test sim mismatch crossings layout amp_op
 
 CORNER ?= tt
 
@@ -70,6 +71,17 @@ $(TB_DIR)/Vlogic_tb: $(RTL) $(LOGIC_TB)
 
 logic_tb: $(TB_DIR)/Vlogic_tb
 	$(TB_DIR)/Vlogic_tb +verilator+quiet
+
+# Icarus reset test: every output 0 or 1 while reset is high (other inputs unknown) and after it; prints
+# failures = N, cases = M. Icarus ignores `unique` with a warning (kept in the build log).
+RESET_DIR ?= $(BUILD)/reset_test
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+reset_test:
+	mkdir -p $(RESET_DIR)
+	$(IVERILOG) -g2012 -o $(RESET_DIR)/sim $(RTL) tests/logic_reset.sv > $(RESET_DIR)/build.log 2>&1 \
+	  || (cat $(RESET_DIR)/build.log; exit 1)
+	$(VVP) -n $(RESET_DIR)/sim
 
 # vlnggen (ngspice's script) builds in the current directory, names the library after the first .v file and
 # passes the remaining arguments to Verilator; '--' keeps ngspice from reading Verilator's options.

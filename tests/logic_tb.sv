@@ -10,11 +10,13 @@ module logic_tb;
   logic_run #(.NAME("skewed"), .GA(1.97), .GB(1.985), .HA(0.99), .HB(1.005)) u_skewed ();
   // Correlator from reset weights on pairs at +2 % and -2 %.
   logic_conv #(.NAME("converge")) u_conv ();
+  // Test mode with zero input: alternate step 1, window, frame.
+  logic_test #(.NAME("test_mode")) u_test ();
 
   initial begin
-    wait (u_ideal.done && u_skewed.done && u_conv.done);
-    $display("failures = %0d", u_ideal.failures + u_skewed.failures + u_conv.failures);
-    $display("cases = %0d", u_ideal.cases + u_skewed.cases + u_conv.cases);
+    wait (u_ideal.done && u_skewed.done && u_conv.done && u_test.done);
+    $display("failures = %0d", u_ideal.failures + u_skewed.failures + u_conv.failures + u_test.failures);
+    $display("cases = %0d", u_ideal.cases + u_skewed.cases + u_conv.cases + u_test.cases);
     $finish(0);
   end
 
