@@ -1,18 +1,19 @@
 # lawfulresidue logic
 
-Synthesisable SystemVerilog in `rtl/`, one module a file: `seq` (cycle counter, pair alternation, sampling, valid
-timing), `lfsr` (31-bit PN generator), `dither` (decision level, PN dither, DAC bits of each pair), `correct`
-(backward recursion, output code), top `lawfulresidue_logic`; constants in `lawfulresidue_pkg`. Not built yet:
-the weight correlator, the serial test port and the test-mode dithering rules; `tdo` and `tframe` are held at 0.
+Synthesisable SystemVerilog in `rtl/`, one module a file: `seq` (cycle counter, pair alternation, sampling, valid),
+`lfsr` (31-bit PN generator), `dither` (decision level, PN dither, DAC bits), `correct` (backward recursion, code),
+`correlate` (learned weights a_A, a_B, d pipeline, gears, hold), `test_port` (test window, counts, frame), top
+`lawfulresidue_logic`; constants in `lawfulresidue_pkg`.
 
 ## Interface
 
 | port | dir | meaning |
 |---|---|---|
 | dclk | in | clk + 6 ns; every register takes the rising edge |
-| reset | in | asynchronous, active high; puts the sequencer in cycle 11, so the first dclk after it starts cycle 0 |
+| reset | in | asynchronous, active high; puts the sequencer in cycle 11, so the first dclk after it starts cycle 0; loads the presets |
 | start | in | high: convert continuously; a conversion runs when start is high at the dclk that starts its cycle 0 |
-| test_en | in | test mode: `zero` takes it at the dclk that starts cycle 0 and holds it for the conversion; pair A samples vcm |
+| test_en | in | test mode: `zero` takes it at the dclk that starts cycle 0; pair A samples vcm; opens the test window |
+| hold | in | 1: a_A and a_B stay as they are (benches on transistors, design review DR8); 0: they learn |
 | cmp[3:0] | in | comparators latched at clk rise: [0] -3/8, [1] -1/8, [2] +1/8, [3] +3/8 (1: x above) |
 | pair_b | out | 1: pair B amplifies (even cycles), 0: pair A (odd cycles) |
 | in_sample | out | cycle 0: pair A samples, the comparator mux looks at the input pins |
@@ -20,51 +21,149 @@ the weight correlator, the serial test port and the test-mode dithering rules; `
 | dacA[3:0], dacB[3:0] | out | {C2 -, C2 +, C1 -, C1 +}; neither bit of a capacitor: vcm; never both |
 | code[9:0] | out | output code, held between valid pulses |
 | valid | out | high for cycle 0 of conversion n+2 when conversion n ran |
-| tdo, tframe | out | 0 (serial test port not yet built) |
+| tdo | out | test frame, one bit a dclk, MSB first; 0 outside a frame |
+| tframe | out | high for the 200 dclks of a frame |
 
-Parameters `A_PRESET`, `B_PRESET`: weights a_A, a_B, unsigned, 30 fractional bits (0.5 = 2^29 = 536870912), at
-most 0.99 (elaboration error above).
+Every output is a register and 0 during reset. Parameters `A_PRESET`, `B_PRESET`: reset weights a_A, a_B, unsigned,
+30 fractional bits (0.5 = 2^29 = 536870912), within 1/4 .. 3/4 (elaboration error outside). The learned weights are
+`u_correlate.a_a`, `u_correlate.a_b`: unsigned, one integer bit, WAF = 32 fractional bits.
+
+Internal signals between the modules:
+
+| signal | from | to | meaning |
+|---|---|---|---|
+| cyc_next | seq | all | the cycle that the coming dclk starts |
+| ran_now, ran_pass | seq | correlate, test_port | the running conversion ran; the conversion in the backward pass ran |
+| t, inj2, dithers, pn | dither, lfsr | correct, correlate | decision level, 2 inj, the step dithers, its PN bit |
+| dk, injk | correct | correlate | D(k) just computed and 2 inj(k) of its step |
+| a_a, a_b | correlate | correct, test_port | learned weights |
+| upd_a, upd_b | correlate | test_port | an update lands at this dclk |
+| restart, first_win, skip1 | test_port | correlate, top, dither | window opens; window's first conversion; step 1 injects 0 |
 
 ## Sequence
 
 A conversion is 12 dclk cycles. Cycle 0: A samples, B amplifies the spare step 12 (it dithers too). Cycle k = 1..11:
 the pair of k's parity amplifies step k (A odd, B even). At the dclk that starts cycle k the comparators hold d(k)
-(d12 at cycle 0); the logic counts the ones (t), draws a PN bit when t = 1..3, and sets the DAC bits of the pair
-that amplifies in cycle k; the other pair's bits stay, as that pair amplifies until the analog swap.
+(d12 at cycle 0); the logic counts the ones (t, bubble-proof), draws a PN bit when t = 1..3, and sets the DAC bits
+of the pair that amplifies in cycle k; the other pair's bits stay, as that pair amplifies until the analog swap.
 
-| t | inj (VREF) | dither | DAC bits |
-|---|---|---|---|
-| 0 | -1 | 0 | C1 -, C2 - |
-| 1 | -1/2 + PN/2 | PN | -1: C1 -, C2 -; 0: vcm |
-| 2 | PN/2 | PN | one capacitor, C1 and C2 in turn (one toggle for both pairs) |
-| 3 | +1/2 + PN/2 | PN | 0: vcm; +1: C1 +, C2 + |
-| 4 | +1 | 0 | C1 +, C2 + |
+| t | inj (VREF) | dither d | inj2 (PN +1 / -1) | DAC bits |
+|---|---|---|---|---|
+| 0 | -1 | 0 | -2 / -2 | C1 -, C2 - |
+| 1 | -1/2 + PN/2 | PN | 0 / -2 | -1: C1 -, C2 -; 0: vcm |
+| 2 | PN/2 | PN | +1 / -1 | one capacitor, C1 and C2 in turn (one toggle for both pairs) |
+| 3 | +1/2 + PN/2 | PN | +2 / 0 | 0: vcm; +1: C1 +, C2 + |
+| 4 | +1 | 0 | +2 / +2 | C1 +, C2 + |
+
+Test mode (design review DR1): on every other test conversion (the second, fourth, ... after test_en is first
+loaded) step 1 injects 0 without dither and draws no PN bit, so x2 = 0 and pair B's steps dither as well.
 
 ## Correction
 
-D12 = (t12 - 2)/2, then D(k) = inj(k) + a_X(k) D(k+1) for k = 11..1, X(k) the pair of step k, one multiply a
-cycle during the next conversion (D: 32 bits, 24 fractional; product truncated). code = clip(floor(512.5 + 256
-D1), 0, 1023), that is round(512 + 512 x1) with x1 = D1/2; pair A holds x1 = (31/32) x, so +-VREF lands on
-16..1008 (design review DR12). Latency: the code of the sample taken in cycle 0 of
-conversion n comes with valid at cycle 0 of conversion n+2 (24 dclk cycles, 4 us at 6 MHz). DR9: no valid for the
-first conversion after reset or after start rises (its backward pass covers a conversion that never ran).
+Stage x(k+1) = g x(k) - h inj(k); with D(k) standing for (g/h) x(k) of step k's pair, about 2 x(k):
 
-Presets for a stage x(k+1) = g x(k) - h inj(k) with gains gA, gB and injection gains hA, hB: the recursion
-reconstructs the stage exactly when D(k) stands for (g/h) x(k) of step k's pair, which needs
-a(k) = h(k+1) / (h(k) g(k+1)), with step k+1 on the other pair:
+| quantity | value |
+|---|---|
+| D12 | xhat12 = (t12 - 2)/2: -1, -1/2, 0, +1/2, +1 for t = 0..4 |
+| D(k), k = 11..1 | inj(k) + a_X(k) D(k+1), X(k) = A for odd k, B for even k |
+| code | clip(floor(512.5 + 256 D1), 0, 1023), that is round(512 + 512 x1) with x1 = D1/2 |
 
-    a_A (odd k)  = hB / (hA gB)        a_B (even k) = hA / (hB gA)
+Schedule (one multiply a cycle): the injections of conversion n fill `inj_cur` as they are taken and move to
+`inj_pass` at the dclk that starts cycle 0 of conversion n+1, where D is loaded with D12. The dclk that starts cycle
+j = 1..11 of conversion n+1 computes D(12-j) with the weight of its pair (A when j is odd); the dclk that starts cycle
+0 of conversion n+2 registers the code, with valid. Formats: D signed, 32 bits, 24 fractional; weights 33 bits, 32
+fractional; the product floored to 24 fractional bits (below 2^-24 a step). Pair A holds x1 = (31/32) x, so +-VREF
+lands on 16..1008 (design review DR12). Latency: 24 dclk cycles, 4 us at 6 MHz. DR9: no valid for the pass during
+the first conversion after reset or after start rises.
 
-Each weight holds the gain of the *other* pair. The code scale is then gA / (2 hA) (the code scale absorbs it).
-For g = 2, h = 1 both are 0.5. A bench that derives presets from block simulations must use these forms.
+Weights that reconstruct a stage with gains gA, gB and injection gains hA, hB exactly:
+
+    a_A (odd k) = 1/rho_A = hB / (hA gB)        a_B (even k) = 1/rho_B = hA / (hB gA)
+
+Each weight holds the gain of the other pair; the code scale is gA / (2 hA). For g = 2, h = 1 both are 0.5.
+
+## Correlator
+
+On each dithered step k <= 7 (four or more decisions behind it) of the conversion whose pass runs:
+
+    a_X(k) += mu d(k) (D(k) - b(k)),   b(k) = inj(k) - d(k)/2, the step's base injection (-1/2, 0, +1/2)
+
+| item | choice |
+|---|---|
+| timing | D(k) computed at the dclk that starts cycle 12-k, the update at the next (cycles 6..11 for k = 7..2, cycle 0 of n+2 for k = 1) |
+| d(k) | {dithered, PN} of steps 1..7 kept in `d_cur` as taken, copied to `d_pass` at cycle 0 (design review R13: the encoder's present PN belongs to the next conversion) |
+| gate | no update when the pass's conversion did not run (first conversion after reset or start, DR9), during the test window's first conversion, or with hold high |
+| arithmetic | d (D - b) is a sign flip; the shift by m - 8 is rounded half up (never floored) to 32 fractional bits (design review R14) |
+| range | a_A, a_B saturate at 1/4 and 3/4 (D stays within its integer bits) |
+| reset | A_PRESET, B_PRESET; entering test mode reloads them |
+
+Why b(k) is taken off: b(k) is set by t(k) before d(k) is drawn, so E[d b] = 0 and the fixed point is unchanged,
+but D(k) alone (|x| < 3/8 on a dithered step) has a variance of about 0.19, while D(k) - b(k) = 2x - b + (error)
+is uniform over +-1/4, about 0.021.
+
+Mean update: E[d (D - b)] = (rho/2)(1/rho - a): restoring rate about mu a step, zero at a = 1/rho.
+
+### Gears
+
+mu = 2^-m, m = floor(log2 n) + 1 clipped to 8..21, n = passes that ran since reset or test entry (stops at 2^20):
+
+| gear | mu | passes n |
+|---|---|---|
+| fast | 2^-8 | 0 .. 255 |
+| ... | 2^-(L+1) | 2^L .. 2^(L+1) - 1, L = 8..19 (halves at each doubling) |
+| fine | 2^-21 | from 2^20 on |
+
+Sizing (scalar model of the recursion: mean and variance through the gears from an error of 0.03, noise variance
+0.021, restoring rho/2 = 1.06 for A and 0.94 for B; updates a conversion measured in logic_tb: A 1.91, B 1.50 on a
+uniform input over full scale):
+
+| figure | pair A | pair B |
+|---|---|---|
+| error sd after 2^20 conversions, these gears | 1.06e-4 | 1.25e-4 |
+| floor of any estimator over those updates, sqrt(var / N) / (rho/2) | 0.97e-4 | 1.23e-4 |
+| the same floor with D(k) alone (variance 0.19) | 2.9e-4 | 3.7e-4 |
+| best single gear change (2^-15 for 2^17 conversions, then 2^-19) | | 1.54e-4 (worse pair) |
+| error sd after N_TEST = 2^16 conversions | 4.2e-4 | 5.0e-4 |
+| mean error left after 2^20 conversions | 2e-8 | 1.6e-6 |
+
+So 2e-4 sits 1.6 to 1.9 sd out after 2^20 conversions: the updates that k <= 7 allows bound it, not the gears. A
+weight error e costs about 512 e LSB at full scale: 0.06 LSB for one sd of pair B. The fine gear's time constant is
+about 2^21 updates, 1.4e6 conversions (2.8 s at 0.5 MS/s); its steady jitter is about 7e-5.
+
+## Test mode and port
+
+Window: opens at a cycle 0 with test_en high, the conversion before it run and this one running (never the first
+conversion after reset or start, DR9); the correlator restarts from the presets with n = 0. The window is N_TEST =
+2^16 conversions m .. m + N_TEST - 1 (start held high); their passes update the weights and count; the pass during
+conversion m (of conversion m - 1) does not. Hits: each comparator's 1 decisions d1..d12 of the window's conversions
+that ran after a conversion that ran. The frame starts at the dclk that starts cycle 1 of conversion m + N_TEST + 1
+(after the window's last update), one bit a dclk, MSB first, tframe high for 200 dclks; then tdo = tframe = 0 until
+test_en falls at a cycle 0 and rises again. With test_en and start high from reset, m = 1 and tframe rises at the
+786457th dclk after reset.
+
+| frame bits | field | format |
+|---|---|---|
+| 0 .. 15 | sync | 0xB4E2 |
+| 16 .. 47 | a_A | unsigned, 30 fractional bits (A_PRESET's format) |
+| 48 .. 79 | a_B | as a_A |
+| 80 .. 99 | updates of pair A | count (at most 4 a conversion) |
+| 100 .. 119 | updates of pair B | count (at most 3 a conversion) |
+| 120 .. 139 | comparator 0 (-3/8) | count of 1 decisions (at most 12 a conversion: 786432 < 2^20) |
+| 140 .. 159 | comparator 1 (-1/8) | as above |
+| 160 .. 179 | comparator 2 (+1/8) | as above |
+| 180 .. 199 | comparator 3 (+3/8) | as above |
+
+tdo and tframe change just after a dclk rise; a tester samples them at the next clk rise.
 
 ## Builds (Makefile)
 
 - `make lint`: `verilator --lint-only -Wall` of the logic and of the cosim wrapper, no waivers.
 - `make synth`: Yosys `read_slang` and `synth -top lawfulresidue_logic` (log in build/synth.log).
-- `make logic_tb`: the command bench (tests/), `verilator --binary --timing`; prints `failures = N`, `cases = M`.
+- `make logic_tb`: the command bench (tests/logic_tb.sv, logic_run.sv, logic_conv.sv, logic_test.sv),
+  `verilator --binary --timing`; prints `failures = N`, `cases = M`.
+- `make reset_test`: Icarus (`iverilog -g2012`, tests/logic_reset.sv); prints `failures = N`, `cases = M`.
 - `make cosim [COSIM_DIR=build/cosim A_PRESET=.. B_PRESET=..]`: the d_cosim library
-  `$(COSIM_DIR)/lawfulresidue_cosim.so` through `ngspice vlnggen`.
+  `$(COSIM_DIR)/lawfulresidue_cosim.so` through `ngspice vlnggen`; the wrapper ties hold = 1.
 - `make cosim_smoke`: sim/cosim_smoke.sp on that library.
 
 The cosim wrapper `sim/lawfulresidue_cosim.v` has one input vector din = {test_en, start, reset, cmp[3:0], dclk}
@@ -72,16 +171,34 @@ and one output vector dout = {tframe, tdo, valid, code, dacB, dacA, zero, in_sam
 each vector most significant bit first: the first node of a d_cosim list is din[7] (test_en) and dout[23]
 (tframe), the last din[0] (dclk) and dout[0] (pair_b).
 
+## Bench cases
+
+| run | stage | checks |
+|---|---|---|
+| ideal, skewed (logic_run) | g = 2, h = 1; gA 1.97, gB 1.985, hA 0.99, hB 1.005; presets, hold high | sequence, dither table, test mode's step 1, valid timing, codes against a reference recursion and within 1 LSB of the stage input |
+| converge (logic_conv) | gA 2.04, hA 1.04, gB 1.96, hB 0.96; reset weights 0.5; uniform input | every update strobe against the book-keeping (dithered steps k <= 7 of passes that ran, none during the first conversion after reset or start, none with hold); hold freezes both weights at every dclk, release moves them; after 2^20 conversions each weight within 2e-4 of 1/rho; the last 4096 codes within 1 LSB |
+| test_mode (logic_test) | as converge, test_en high from reset, zero input | step 1 0000 and no PN on every other test conversion; update strobes; presets when the window opens; tframe 200 dclks at its dclk; every frame field against the book-keeping (sync, weights at the frame's start, within 3e-3 of 1/rho and moved, both update counts non-zero, four hit counts) |
+| logic_reset (Icarus) | none | outputs 0 or 1 while reset is high with other inputs unknown, and over 40 conversions after it |
+
 ## Figures
 
-Command bench logic_tb, corner tt (no corner bears on it), commit fc60db3: failures = 0, cases = 87440; 429
-codes a run checked against the stage input, worst error 0 LSB (ideal stage) and 1 LSB (skewed stage,
-gA 1.97, gB 1.985, hA 0.99, hB 1.005; presets 549123748 and 536911587).
+Command bench logic_tb, corner tt (no corner bears on it), commit 3442596: failures = 0, cases = 14317101; 433
+codes a run checked against the stage (worst 1 LSB) in the ideal and skewed runs; converge: after 2^20 conversions
+a_A 0.4708162 (1/rho_A 0.4709576, error -1.41e-4), a_B 0.5309701 (1/rho_B 0.5310458, error -7.6e-5), updates 1.913
+and 1.501 a conversion, last 4096 codes within 1 LSB; test_mode: frame at dclk 786457, a_A error 6.25e-4, a_B
+-7.26e-4, updates 155569 and 98407, hits 626175 504539 281948 159982. 2 min 4 s wall, 2.5 core-minutes with the
+build (machine shared).
 
-Cosim smoke deck sim/cosim_smoke.sp (ngspice-45, commit fc60db3): pair_b period 333.334 ns, in_sample and valid
+Bench logic_reset, corner tt, commit 3442596: failures = 0, cases = 488 (2.4 s).
+
+Planted slip tests/faults/correlator_d_present.patch (design review R13) applied to a scratch copy of commit
+3442596, `make logic_tb`: failures = 3432756 of 14317101 cases; update strobes off the book-keeping from the
+second conversion on, both weights driven to the 3/4 bound (converge: a_A 0.7499997, a_B 0.7500000; frame a_A
+0.749990, a_B 0.750000), settled codes up to 260 LSB off. 2 min 14 s wall.
+
+Cosim smoke deck sim/cosim_smoke.sp (ngspice-45, RTL of ec7fe7b): pair_b period 333.334 ns, in_sample and valid
 period 2000 ns, valid width 166.667 ns, first valid 24 dclk cycles after the first dclk following reset, output
-0.9 ns after the dclk crossing (adc_bridge 0.1 ns, d_cosim 0.5 ns, dac_bridge half of a 0.5 ns edge).
+0.9 ns after the dclk crossing.
 
-Synthesis (Yosys 0.69, generic cells, commit fc60db3): 982 cells, 158 flip-flops with the default weights 0.5
-(the weight multiply folds to a shift); 4267 cells with the skewed presets above, where the 32 x 33 multiplier is
-real. Not yet mapped to a standard-cell library.
+Synthesis (Yosys, generic cells, RTL of ec7fe7b, default presets): 8895 cells, 624 flip-flops. Not yet mapped to a
+standard-cell library; the 32 x 34 multiply of `correct` is the one multiplier.
