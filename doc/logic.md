@@ -95,7 +95,7 @@ On each dithered step k <= 7 (four or more decisions behind it) of the conversio
 | gate | no update when the pass's conversion did not run (first conversion after reset or start, DR9), during the test window's first conversion, or with hold high |
 | arithmetic | d (D - b) is a sign flip; the shift by m - 8 is rounded half up (never floored) to 32 fractional bits (design review R14) |
 | range | a_A, a_B saturate at 1/4 and 3/4 (D stays within its integer bits) |
-| reset | A_PRESET, B_PRESET; entering test mode reloads them |
+| reset | A_PRESET, B_PRESET; entering test mode reloads them, hold or not |
 
 Why b(k) is taken off: b(k) is set by t(k) before d(k) is drawn, so E[d b] = 0 and the fixed point is unchanged,
 but D(k) alone (|x| < 3/8 on a dithered step) has a variance of about 0.19, while D(k) - b(k) = 2x - b + (error)
