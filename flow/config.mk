@@ -13,6 +13,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# -noabc: adders stay carry-lookahead, not ripple chains
+export SYNTH_ARGS       = -noabc
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.50
 export HOLD_SLACK_MARGIN = 0.15
