@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+"""Command bench model: block simulations at the corner, then the real-number model's SNDR and INL.
+
+signoff runs it once per corner from the project's root with the leaf blocks in `cell`; SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP set. Steps (doc/model.md has the equations):
+ 1. three ngspice runs side by side, one thread each, in $SIGNOFF_DIR/<name>/: the configuration's residue deck and
+    its post script (g, h, c of each pair, s_a1, c_a1), the comp_thresholds deck (trip_*_mv) and
+    benches/model_loop.sp (opamp gain against output, feedback factor, .noise of both sampling states, a poly
+    resistor's noise);
+ 2. the model's Verilator build (model/, the RTL of rtl/), once for each source set;
+ 3. the model's figures with the adverse cases (doc/model.md, Adverse cases) and one run: a full-scale sine at
+    3277/8192 of fs, 2^20 conversions of calibration, 8192 codes for sndr_db, then the weights held and a slow
+    full-scale ramp of 2^17 conversions for inl_lsb and dnl_lsb (code density).
+Prints the block figures it used and the model's figures as name = value. Exits non-zero when a simulation, the
+build or the model fails, or a figure is missing; messages go to stderr without '='.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import stage_run  # noqa: E402
+
+VREF = 0.8
+K_BOLTZ = 1.380649e-23
+CONFIG = "signoff/lawfulresidue.toml"
+NCAL = 1 << 20               # calibrating conversions before the capture
+NCAP = 8192                  # FFT length
+BIN = 3277                   # 3277/8192 of fs: 200.01 kHz at 0.5 MS/s (design review DR6)
+NRAMP = 1 << 17              # ramp conversions: about 130 hits a code
+# adverse cases (design review DR12, DR13; second review R12)
+VOS_3SIGMA = 3 * 2e-3        # opamp input offset, three times the 2 mV sigma
+PAIR_GAIN = (+0.02, -0.02)   # pair A +2 %, pair B -2 % of gain (g - h = 1 kept)
+M_C12 = 0.0025               # C1/C2 mismatch: three sigma of the MIM model, 0.06 % a 7.9 um unit, over two units
+TH_PATTERN_MV = (-18.0, +18.0, -18.0, +18.0)   # -3/8, -1/8, +1/8, +3/8: outer ones outward, inner ones inward
+GAIN_MIN_DB = 60.0           # the opamp's output limit: the last swept level with at least this gain
+SERVO_MV = 20.0              # a swept level counts when the servo reached it within this
+
+
+def die(msg):
+    print("model: " + msg.replace("=", ":"), file=sys.stderr)
+    sys.exit(1)
+
+
+def note(msg):
+    print("model: " + msg.replace("=", ":"), file=sys.stderr)
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+def write_spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+
+
+def deck_of(bench_name):
+    with open(os.path.join(ROOT, CONFIG), "rb") as f:
+        cfg = tomllib.load(f)
+    hits = [b for b in cfg.get("bench", []) if b.get("name") == bench_name]
+    if not hits or "deck" not in hits[0]:
+        die("no deck bench %s in %s" % (bench_name, CONFIG))
+    return hits[0]
+
+
+def strip_cells(lines, netlist_text):
+    """Drops the deck's own includes of the project's cells (the corner's netlist holds them)."""
+    cells_dir = os.path.join(ROOT, "cells")
+    out = []
+    for l in lines:
+        m = re.match(r"^\s*\.include\s+(\S+)", l, re.I)
+        if m:
+            path = m.group(1).strip("'\"").replace("$ROOT", ROOT)
+            if os.path.abspath(path).startswith(cells_dir + os.sep):
+                name = os.path.splitext(os.path.basename(path))[0]
+                if re.search(r"^\.subckt\s+%s\s" % re.escape(name), netlist_text, re.M | re.I):
+                    continue
+        out.append(l.replace("$ROOT", ROOT))
+    return out
+
+
+def start_deck(env, netlist_text, name, deck_path):
+    folder = os.path.join(env["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    write_spiceinit(folder)
+    with open(os.path.join(ROOT, deck_path)) as f:
+        lines = f.read().splitlines()
+    body = [lines[0], ".include " + env["SIGNOFF_HEADER"], ".include " + env["SIGNOFF_NETLIST"]]
+    body += strip_cells(lines[1:], netlist_text)
+    with open(os.path.join(folder, name + ".sp"), "w") as f:
+        f.write("\n".join(body) + "\n")
+    log = open(os.path.join(folder, name + ".log"), "w")
+    p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return dict(name=name, folder=folder, proc=p, log=log, t0=time.time())
+
+
+def finish_deck(run):
+    rc = run["proc"].wait()
+    run["log"].close()
+    secs = time.time() - run["t0"]
+    path = os.path.join(run["folder"], run["name"] + ".log")
+    with open(path) as f:
+        text = f.read()
+    bad = [l for l in text.splitlines() if re.match(r"\s*(error|fatal)\b", l, re.I)
+           or "simulation(s) aborted" in l or "Timestep too small" in l]
+    if rc != 0 or bad:
+        die("ngspice failed on %s (exit %d): %s; log %s" % (run["name"], rc, (bad or ["no error line"])[0], path))
+    note("%s ran in %.0f s" % (run["name"], secs))
+    return text, secs
+
+
+def need(fig, names, what):
+    miss = [n for n in names if n not in fig]
+    if miss:
+        die("%s printed no %s" % (what, ", ".join(miss)))
+
+
+def gain_table(fig):
+    """(y in VREF, eps = 1/(A beta)) of each swept level the servo reached with the gain above GAIN_MIN_DB, and
+    the output limit y_sat (VREF): the smaller of the largest levels reached on either side."""
+    pts = []
+    k = 0
+    while "gain_vod_%d" % k in fig:
+        pts.append((fig["gain_vod_%d" % k], fig.get("gain_a_db_%d" % k)))
+        k += 1
+    if len(pts) < 5:
+        die("model_loop printed %d gain points" % len(pts))
+    targets = [-1.6 + 0.2 * i for i in range(len(pts))]
+    good = [(v, a) for (v, a), t in zip(pts, targets)
+            if a is not None and abs(v - t) * 1e3 < SERVO_MV and a >= GAIN_MIN_DB]
+    if not any(abs(v) < 1e-3 for v, _ in good):
+        die("no valid gain point at zero output")
+    # contiguous around zero
+    good.sort()
+    i0 = min(range(len(good)), key=lambda i: abs(good[i][0]))
+    lo = hi = i0
+    while lo > 0 and abs(good[lo - 1][0] - good[lo][0] - (-0.2)) < 0.05:
+        lo -= 1
+    while hi < len(good) - 1 and abs(good[hi + 1][0] - good[hi][0] - 0.2) < 0.05:
+        hi += 1
+    good = good[lo:hi + 1]
+    beta = fig["beta"]
+    table = [(v / VREF, 1.0 / (10 ** (a / 20.0) * beta)) for v, a in good]
+    y_sat = min(-good[0][0], good[-1][0]) / VREF
+    return table, y_sat
+
+
+def main():
+    env = {}
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if not os.environ.get(k):
+            die("%s is not set: run through signoff (the model command bench)" % k)
+        env[k] = os.environ[k]
+    temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
+    os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
+    with open(env["SIGNOFF_NETLIST"]) as f:
+        netlist_text = f.read()
+    t_start = time.time()
+
+    # 1. block runs side by side, and the model's build beside them
+    res_bench = deck_of("residue")
+    thr_bench = deck_of("comp_thresholds")
+    runs = [start_deck(env, netlist_text, "residue", res_bench["deck"]),
+            start_deck(env, netlist_text, "thresholds", thr_bench["deck"]),
+            start_deck(env, netlist_text, "loop", "benches/model_loop.sp")]
+    t0 = time.time()
+    try:
+        binary = stage_run.build()
+    except stage_run.ModelError as e:
+        for r in runs:
+            r["proc"].kill()
+        die(str(e))
+    build_s = time.time() - t0
+    fig = {}
+    core_s = 0.0
+    for r in runs:
+        text, secs = finish_deck(r)
+        core_s += secs
+        fig.update(figures(text))
+        if r["name"] == "residue" and "post" in res_bench:
+            penv = dict(os.environ, SIGNOFF_DIR=r["folder"])
+            p = subprocess.run(res_bench["post"], shell=True, cwd=ROOT, env=penv, capture_output=True, text=True)
+            with open(os.path.join(r["folder"], "post.log"), "w") as f:
+                f.write(p.stdout + p.stderr)
+            if p.returncode != 0:
+                die("the residue post script failed (exit %d); log %s"
+                    % (p.returncode, os.path.join(r["folder"], "post.log")))
+            fig.update(figures(p.stdout))
+    need(fig, ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1"), "the residue run")
+    need(fig, stage_run.TRIP_NAMES, "the comp_thresholds deck")
+    need(fig, ("beta", "noise_step_uv", "noise_in_uv", "res_chk_ohm", "res_noise_v2hz"), "model_loop")
+    res_ratio = fig["res_noise_v2hz"] / (4 * K_BOLTZ * temp_k * fig["res_chk_ohm"])
+    if not 0.7 < res_ratio < 1.4:
+        die("a res_high_po unit makes %.3f of its thermal noise 4kTR in .noise: the noise figures are not trusted"
+            % res_ratio)
+    table, y_sat = gain_table(fig)
+
+    # 2. the model's figures: block runs plus the adverse cases
+    p = stage_run.base_params(fig, {k: fig[k] for k in stage_run.TRIP_NAMES})
+    for pair, dg in zip(("a", "b"), PAIR_GAIN):
+        d = dg * p["g_" + pair]
+        p["g_" + pair] += d
+        p["h_" + pair] += d
+    sign = 1.0 if fig["c_a"] + fig["c_b"] >= 0 else -1.0
+    p["c_a"] += sign * fig["g_a"] * VOS_3SIGMA / VREF
+    p["c_b"] += sign * fig["g_b"] * VOS_3SIGMA / VREF
+    p["c_a1"] += sign * fig["g_a"] * VOS_3SIGMA / VREF
+    for off, d in zip(stage_run.OFF_NAMES, TH_PATTERN_MV):
+        p[off] += d / 1e3 / VREF
+    p["m_c12"] = M_C12
+    for i, (y, e) in enumerate(table):
+        p["gain_y_%d" % i] = y
+        p["gain_eps_%d" % i] = e
+    p["y_sat"] = y_sat
+    p["sigma_in"] = fig["noise_in_uv"] * 1e-6 / VREF
+    p["sigma_step"] = fig["noise_step_uv"] * 1e-6 / VREF
+    p["seed"] = 20250611
+
+    # 3. the model run: calibration on the sine, capture, held weights, ramp
+    if stage_run.has_correlator():
+        note("weights from reset, learned by the correlator")
+    else:
+        ap, bp = stage_run.presets_of(p)
+        note("no correlator in rtl/: weights preset from the model's own g and h (not calibration)")
+        binary = stage_run.build(ap, bp)
+    t0 = time.time()
+    try:
+        prefix = stage_run.run(binary, p, os.path.join(env["SIGNOFF_DIR"], "model"), "sine",
+                               ["+ncal=%d" % NCAL, "+ncap=%d" % NCAP, "+nramp=%d" % NRAMP, "+bin=%d" % BIN],
+                               comment=["model bench, corner %s, adverse cases on" % os.environ.get("SIGNOFF_CORNER", "?")])
+        codes = stage_run.read_ints(prefix + ".sine")
+        hist = stage_run.read_ints(prefix + ".hist")
+        wts = stage_run.read_figures(prefix + ".txt")
+        if len(codes) != NCAP or len(hist) != 1024:
+            die("the model wrote %d codes and %d histogram bins" % (len(codes), len(hist)))
+        sndr = stage_run.sndr_db(codes, BIN)
+        inl, dnl, mean_hits, least, used = stage_run.inl_dnl(hist)
+    except stage_run.ModelError as e:
+        die(str(e))
+    model_s = time.time() - t0
+
+    for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "gain_err_a_pct", "gain_err_b_pct"):
+        if k in fig:
+            print("%s = %.6f" % (k, fig[k]))
+    for k in stage_run.TRIP_NAMES:
+        print("%s = %.3f" % (k, fig[k]))
+    print("beta = %.4f" % fig["beta"])
+    print("a0_db = %.2f" % (20 * math.log10(1.0 / (table[[abs(y) for y, _ in table].index(min(abs(y) for y, _ in table))][1] * fig["beta"]))))
+    print("y_sat_vref = %.4f" % y_sat)
+    print("noise_in_uv = %.2f" % fig["noise_in_uv"])
+    print("noise_step_uv = %.2f" % fig["noise_step_uv"])
+    print("res_noise_ratio = %.4f" % res_ratio)
+    print("a_a_final = %.9f" % wts["a_a"])
+    print("a_b_final = %.9f" % wts["a_b"])
+    print("sndr_db = %.3f" % sndr)
+    print("inl_lsb = %.4f" % inl)
+    print("dnl_lsb = %.4f" % dnl)
+    print("ramp_hits_mean = %.1f" % mean_hits)
+    print("ramp_hits_least = %d" % least)
+    print("block_core_s = %.0f" % core_s)
+    print("model_build_s = %.0f" % build_s)
+    print("model_run_s = %.1f" % model_s)
+    note("whole bench %.0f s" % (time.time() - t_start))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""lawfulresidue model: codes of converter_dc's eight DC levels on the model (design review DR17, second review R12).
+
+The model runs converter_dc's sequence (reset, start, conversion 0 on the first level as warm-up, then one
+conversion a level), the same RTL and LFSR seed, with calibration held at the presets, noise off, no adverse case:
+g, h, c of each pair, s_a1, c_a1 from converter_dc's own residue run, its presets, and the comparator trips when
+given (else the ideal thresholds). The opamp's gain is the fitted one at every level (no gain table), its output
+limit 1.5 VREF.
+
+    from model_match import model_match
+    codes = model_match(fig, levels, a_preset=None, b_preset=None, trips_mv=None, workdir=None)
+
+fig: dict with g_a h_a c_a g_b h_b c_b s_a1 c_a1 (VREF units, as residue_fit prints them); levels: the inputs in
+VREF (converter_dc's LEVELS); presets: the logic's A_PRESET, B_PRESET (30 fractional bits; default: from g and h,
+as converter_dc derives them); trips_mv: dict trip_m3_mv .. trip_p3_mv. Returns one code a level.
+
+CLI: python3 model/model_match.py --figures FILE [--levels x1,x2,..] [--a-preset N --b-preset N] [--workdir DIR]
+reads name = value lines (a residue run's log or converter_dc's), prints code_<k> = N and exits non-zero on failure.
+"""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import stage_run  # noqa: E402
+
+LEVELS = [-1.0, -0.688, -0.43, -0.172, 0.172, 0.43, 0.688, 1.0]   # converter_dc's
+
+
+def model_match(fig, levels=LEVELS, a_preset=None, b_preset=None, trips_mv=None, workdir=None):
+    if a_preset is None or b_preset is None:
+        a_preset, b_preset = stage_run.presets_of(fig)
+    binary = stage_run.build(int(a_preset), int(b_preset))
+    workdir = workdir or os.path.join(stage_run.ROOT, "build", "model_match")
+    os.makedirs(workdir, exist_ok=True)
+    p = stage_run.base_params(fig, trips_mv)
+    p["y_sat"] = 1.5
+    lev_path = os.path.join(workdir, "levels.txt")
+    with open(lev_path, "w") as f:
+        for x in [levels[0]] + list(levels):          # conversion 0 (warm-up) samples the first level
+            f.write("%.9f\n" % x)
+    prefix = stage_run.run(binary, p, workdir, "levels", ["+levels=" + lev_path],
+                           comment=["model_match: converter_dc's sequence, noise off, no adverse case"])
+    codes = stage_run.read_ints(prefix + ".codes")
+    if len(codes) < len(levels) + 1:
+        raise stage_run.ModelError("the model gave %d codes for %d conversions" % (len(codes), len(levels) + 1))
+    return codes[1:len(levels) + 1]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--figures", required=True, help="file of name = value lines with g_a .. c_a1 (and trip_*_mv)")
+    ap.add_argument("--levels", help="comma-separated inputs in VREF (default: converter_dc's eight)")
+    ap.add_argument("--a-preset", type=int)
+    ap.add_argument("--b-preset", type=int)
+    ap.add_argument("--workdir")
+    args = ap.parse_args()
+    fig = {}
+    with open(args.figures) as f:
+        for line in f:
+            if "=" in line:
+                k, v = line.split("=", 1)
+                try:
+                    fig[k.strip()] = float(v)
+                except ValueError:
+                    pass
+    need = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1")
+    miss = [k for k in need if k not in fig]
+    if miss:
+        print("model_match: %s has no %s" % (args.figures, ", ".join(miss)), file=sys.stderr)
+        return 1
+    trips = None
+    if all(k in fig for k in stage_run.TRIP_NAMES):
+        trips = {k: fig[k] for k in stage_run.TRIP_NAMES}
+    levels = [float(v) for v in args.levels.split(",")] if args.levels else LEVELS
+    try:
+        codes = model_match(fig, levels, args.a_preset, args.b_preset, trips, args.workdir)
+    except stage_run.ModelError as e:
+        print("model_match: %s" % e, file=sys.stderr)
+        return 1
+    for k, c in enumerate(codes):
+        print("code_%d = %d" % (k, c))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+// lawfulresidue model: the logic (rtl/) against the real-number stage, one run a call.
+//
+// Plusargs: +params=FILE (model_pkg's figures), +out=PREFIX, +mode=sine|levels|testmode.
+//   sine:     full-scale sine x = amp sin(2 pi bin c / 8192 + 0.3) at conversion c: ncal conversions (weights
+//             learning), ncap codes (PREFIX.sine), then the weights held and a ramp from -amp to +amp over nramp
+//             conversions (code histogram PREFIX.hist).
+//   levels:   x of conversion c from line c of +levels=FILE; codes of the conversions with valid (PREFIX.codes).
+//   testmode: test_en high, ntest conversions; the weights at the end.
+// PREFIX.txt: the weights at the end (and at the hold), name = value.
+`timescale 1ns / 1ps
+
+module model_tb
+  import lawfulresidue_pkg::*;
+#(
+  parameter int unsigned A_PRESET = 32'd1 << (WFRAC - 1),
+  parameter int unsigned B_PRESET = 32'd1 << (WFRAC - 1)
+);
+  localparam real PI = 3.141592653589793;
+
+  logic       clk = 1'b0, dclk = 1'b0;
+  logic       reset = 1'b1, start = 1'b0, test_en = 1'b0, hold = 1'b0;
+  logic [3:0] cmp;
+  logic       pair_b, in_sample, zero, valid, tdo, tframe;
+  logic [3:0] dacA, dacB;
+  logic [9:0] code;
+  real        x = 0.0;
+
+  lawfulresidue_logic #(.A_PRESET(A_PRESET), .B_PRESET(B_PRESET)) dut (
+    .dclk, .reset, .start, .test_en,
+`ifdef LR_CORRELATOR
+    .hold,
+`endif
+    .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo, .tframe
+  );
+
+  stage u_stage (.clk, .pair_b, .in_sample, .zero, .dacA, .dacB, .x, .cmp);
+
+  // ---------------------------------------------------------------- run settings
+  string params_path, out, mode, levels_path;
+  int    ncal = 0, ncap = 8192, nramp = 0, ntest = 0, bin = 3277;
+  real   amp = 1.0;
+  real   lev [$];
+  int    nconv_total;
+
+  // ---------------------------------------------------------------- results
+  int    sine_codes [$];
+  int    hist [1024];
+  int    level_codes [$];
+  int    nc = 0;            // conversions whose cycle 0 has begun
+  int    fd;
+
+  function automatic real weight_a();
+`ifdef LR_CORRELATOR
+    return real'(dut.u_correlate.a_a) / (2.0 ** WAF);
+`else
+    return real'(A_PRESET) / (2.0 ** WFRAC);
+`endif
+  endfunction
+
+  function automatic real weight_b();
+`ifdef LR_CORRELATOR
+    return real'(dut.u_correlate.a_b) / (2.0 ** WAF);
+`else
+    return real'(B_PRESET) / (2.0 ** WFRAC);
+`endif
+  endfunction
+
+  function automatic real stimulus(int c);
+    case (mode)
+      "sine":
+        if (c < ncal + ncap + 4) return amp * $sin(2.0 * PI * real'(bin) * real'(c) / 8192.0 + 0.3);
+        else return -amp + 2.0 * amp * (real'(c - (ncal + ncap + 4)) + 0.5) / real'(nramp);
+      "levels":
+        return (c < lev.size()) ? lev[c] : lev[lev.size() - 1];
+      default:
+        return 0.0;
+    endcase
+  endfunction
+
+  // ---------------------------------------------------------------- clocks: clk rise, dclk 1 ns later
+  always begin
+    clk = 1'b1;
+    #1 dclk = 1'b1;
+    #5 clk = 1'b0;
+    #1 dclk = 1'b0;
+    #5;
+  end
+
+  // the input of conversion nc, set in the middle of its cycle 0 (the clk rise that ends cycle 0 samples it)
+  always @(negedge clk) begin
+    if (!reset && in_sample) begin
+      x  = stimulus(nc);
+      nc = nc + 1;
+      if (mode == "sine" && nc == ncal + ncap + 4) hold = 1'b1;   // weights held for the ramp
+    end
+  end
+
+  // codes: valid during cycle 0 of conversion n + 2 carries conversion n's
+  always @(posedge clk) begin
+    if (!reset && in_sample && valid) begin
+      int n;
+      n = nc - 1 - 2;
+      if (mode == "levels") level_codes.push_back(int'(code));
+      else if (mode == "sine") begin
+        if (n >= ncal && n < ncal + ncap) sine_codes.push_back(int'(code));
+        else if (n >= ncal + ncap + 4) hist[code]++;
+      end
+    end
+  end
+
+  initial begin
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model_tb: no +params=FILE");
+    if (!$value$plusargs("out=%s", out)) $fatal(1, "model_tb: no +out=PREFIX");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=");
+    void'($value$plusargs("ncal=%d", ncal));
+    void'($value$plusargs("ncap=%d", ncap));
+    void'($value$plusargs("nramp=%d", nramp));
+    void'($value$plusargs("ntest=%d", ntest));
+    void'($value$plusargs("bin=%d", bin));
+    void'($value$plusargs("amp=%f", amp));
+    model_pkg::load(params_path);
+    case (mode)
+      "sine":     nconv_total = ncal + ncap + 4 + nramp + 3;
+      "levels": begin
+        string line;
+        real v;
+        if (!$value$plusargs("levels=%s", levels_path)) $fatal(1, "model_tb: levels mode needs +levels=FILE");
+        fd = $fopen(levels_path, "r");
+        if (fd == 0) $fatal(1, "model_tb: cannot open %s", levels_path);
+        while ($fgets(line, fd) > 0) if ($sscanf(line, "%f", v) == 1) lev.push_back(v);
+        $fclose(fd);
+        if (lev.size() == 0) $fatal(1, "model_tb: no levels in %s", levels_path);
+        nconv_total = lev.size() + 2;
+      end
+      "testmode": begin
+        test_en = 1'b1;
+        nconv_total = ntest + 3;
+      end
+      default: $fatal(1, "model_tb: unknown mode %s", mode);
+    endcase
+    foreach (hist[i]) hist[i] = 0;
+    // reset through several cycles (the stage runs), released 3 ns after a dclk rise, start high
+    repeat (8) @(posedge dclk);
+    #3 reset = 1'b0;
+    start = 1'b1;
+    wait (nc == nconv_total);
+    @(posedge clk);
+    #2;
+    fd = $fopen({out, ".txt"}, "w");
+    $fwrite(fd, "a_a = %.9f\na_b = %.9f\nconversions = %0d\n", weight_a(), weight_b(), nc);
+    $fclose(fd);
+    if (mode == "sine") begin
+      fd = $fopen({out, ".sine"}, "w");
+      foreach (sine_codes[i]) $fwrite(fd, "%0d\n", sine_codes[i]);
+      $fclose(fd);
+      fd = $fopen({out, ".hist"}, "w");
+      foreach (hist[i]) $fwrite(fd, "%0d\n", hist[i]);
+      $fclose(fd);
+    end
+    if (mode == "levels") begin
+      fd = $fopen({out, ".codes"}, "w");
+      foreach (level_codes[i]) $fwrite(fd, "%0d\n", level_codes[i]);
+      $fclose(fd);
+    end
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,182 @@
+"""lawfulresidue model: Verilator build, parameter file, runs and figures (SNDR, INL) of the real-number model."""
+import cmath
+import fcntl
+import hashlib
+import math
+import os
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RTL = ["rtl/lawfulresidue_pkg.sv", "rtl/seq.sv", "rtl/lfsr.sv", "rtl/dither.sv", "rtl/correct.sv",
+       "rtl/lawfulresidue_logic.sv"]
+MODEL = ["model/model_pkg.sv", "model/injection.sv", "model/residue.sv", "model/opamp_gain.sv",
+         "model/thresholds.sv", "model/noise.sv", "model/stage.sv", "model/model_tb.sv"]
+VREF = 0.8
+WFRAC = 30
+THRESHOLDS_MV = (-300.0, -100.0, 100.0, 300.0)     # the stage arithmetic's -3/8, -1/8, +1/8, +3/8 of VREF
+TRIP_NAMES = ("trip_m3_mv", "trip_m1_mv", "trip_p1_mv", "trip_p3_mv")
+OFF_NAMES = ("th_off_m3", "th_off_m1", "th_off_p1", "th_off_p3")
+
+
+class ModelError(Exception):
+    pass
+
+
+def rtl_files():
+    """The RTL as it stands (the correlator's file when there is one), package first."""
+    files = list(RTL)
+    extra = sorted(f for f in os.listdir(os.path.join(ROOT, "rtl"))
+                   if f.endswith(".sv") and "rtl/" + f not in files)
+    return files[:1] + ["rtl/" + f for f in extra] + files[1:]
+
+
+def has_correlator():
+    return os.path.isfile(os.path.join(ROOT, "rtl", "correlate.sv"))
+
+
+def presets_of(gh):
+    """Weights that reconstruct a stage with these g and h (doc/logic.md, Correction), 30 fractional bits."""
+    a_a = gh["h_b"] / (gh["h_a"] * gh["g_b"])
+    a_b = gh["h_a"] / (gh["h_b"] * gh["g_a"])
+    return int(round(a_a * (1 << WFRAC))), int(round(a_b * (1 << WFRAC)))
+
+
+def build(a_preset=1 << (WFRAC - 1), b_preset=1 << (WFRAC - 1), build_root=None):
+    """Builds (once for each source set and preset pair) and returns the model's binary."""
+    build_root = build_root or os.path.join(ROOT, "build", "model")
+    files = rtl_files() + MODEL
+    defines = ["+define+LR_CORRELATOR"] if has_correlator() else []
+    h = hashlib.sha256()
+    for f in files:
+        with open(os.path.join(ROOT, f), "rb") as fh:
+            h.update(f.encode() + b"\0" + fh.read())
+    h.update(("%d %d %s" % (a_preset, b_preset, defines)).encode())
+    key = h.hexdigest()[:16]
+    os.makedirs(build_root, exist_ok=True)
+    folder = os.path.join(build_root, key)
+    binary = os.path.join(folder, "Vmodel_tb")
+    with open(os.path.join(build_root, ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isfile(binary):
+            os.makedirs(folder, exist_ok=True)
+            cmd = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-O3", "-j", "1",
+                   "--Mdir", folder, "-o", "Vmodel_tb", "--top-module", "model_tb", "-Wno-fatal",
+                   "-GA_PRESET=%d" % a_preset, "-GB_PRESET=%d" % b_preset] + defines + \
+                  [os.path.join(ROOT, f) for f in files]
+            p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+            with open(os.path.join(folder, "build.log"), "w") as f:
+                f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
+            if p.returncode != 0 or not os.path.isfile(binary):
+                raise ModelError("the model's Verilator build failed; log %s" % os.path.join(folder, "build.log"))
+    return binary
+
+
+def write_params(path, p, comment=()):
+    with open(path, "w") as f:
+        for c in comment:
+            f.write("# %s\n" % c)
+        for k, v in p.items():
+            f.write("%s = %.12g\n" % (k, v))
+
+
+def base_params(fig, trips_mv=None):
+    """Model figures from the block runs: g, h, c of each pair, s_a1, c_a1 (VREF units) and the comparators'
+    offsets (simulated trip less the stage arithmetic's threshold; none given: ideal)."""
+    p = {k: fig[k] for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1")}
+    for name, ideal, off in zip(TRIP_NAMES, THRESHOLDS_MV, OFF_NAMES):
+        p[off] = 0.0 if trips_mv is None else (trips_mv[name] - ideal) / 1e3 / VREF
+    return p
+
+
+def run(binary, params, folder, mode, extra=(), comment=()):
+    """One model run; returns the output prefix."""
+    os.makedirs(folder, exist_ok=True)
+    ppath = os.path.join(folder, mode + ".params")
+    write_params(ppath, params, comment)
+    prefix = os.path.join(folder, mode)
+    cmd = [binary, "+verilator+quiet", "+params=" + ppath, "+out=" + prefix, "+mode=" + mode] + list(extra)
+    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    with open(prefix + ".log", "w") as f:
+        f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
+    if p.returncode != 0 or not os.path.isfile(prefix + ".txt"):
+        raise ModelError("the model run %s failed (exit %d); log %s" % (mode, p.returncode, prefix + ".log"))
+    return prefix
+
+
+def read_ints(path):
+    with open(path) as f:
+        return [int(t) for t in f.read().split()]
+
+
+def read_figures(path):
+    out = {}
+    with open(path) as f:
+        for line in f:
+            if "=" in line:
+                k, v = line.split("=", 1)
+                out[k.strip()] = float(v)
+    return out
+
+
+def fft(a):
+    """Radix-2 FFT of a list of complex numbers (length a power of two)."""
+    n = len(a)
+    a = list(a)
+    j = 0
+    for i in range(1, n):
+        bit = n >> 1
+        while j & bit:
+            j ^= bit
+            bit >>= 1
+        j |= bit
+        if i < j:
+            a[i], a[j] = a[j], a[i]
+    size = 2
+    while size <= n:
+        w = cmath.exp(-2j * math.pi / size)
+        half = size // 2
+        for start in range(0, n, size):
+            wk = 1.0
+            for k in range(half):
+                u = a[start + k]
+                v = a[start + k + half] * wk
+                a[start + k] = u + v
+                a[start + k + half] = u - v
+                wk *= w
+        size <<= 1
+    return a
+
+
+def sndr_db(codes, sig_bin):
+    """Coherent sine, no window: signal bin against every other bin but DC."""
+    n = len(codes)
+    if n & (n - 1):
+        raise ModelError("%d codes: the FFT needs a power of two" % n)
+    mean = sum(codes) / n
+    spec = fft([complex(c - mean) for c in codes])
+    power = [abs(spec[k]) ** 2 for k in range(1, n // 2)]
+    sig = power[sig_bin - 1]
+    rest = sum(power) - sig
+    if rest <= 0:
+        raise ModelError("no noise or distortion in the spectrum: the codes are not a converter's")
+    return 10.0 * math.log10(sig / rest)
+
+
+def inl_dnl(hist, min_mean=64):
+    """Code density of a ramp: the first and last codes hit are partial and left out. DNL from each code's hits
+    over the mean; INL at each transition, the running sum of DNL (end-point line). Returns (inl_lsb, dnl_lsb,
+    mean hits, least hits, codes used)."""
+    used = [k for k, h in enumerate(hist) if h > 0]
+    if len(used) < 3:
+        raise ModelError("the ramp hit %d codes" % len(used))
+    lo, hi = used[0] + 1, used[-1] - 1
+    inner = hist[lo:hi + 1]
+    mean = sum(inner) / len(inner)
+    if mean < min_mean:
+        raise ModelError("%.1f hits a code on average: the ramp is too short (at least %d)" % (mean, min_mean))
+    dnl = [h / mean - 1.0 for h in inner]
+    inl, acc = [0.0], 0.0
+    for d in dnl:
+        acc += d
+        inl.append(acc)
+    return max(abs(v) for v in inl), max(abs(v) for v in dnl), mean, min(inner), len(inner)
