@@ -6,9 +6,14 @@ module thresholds
   input  real        v,
   output logic [3:0] cmp
 );
-  // taps (units above refn) of -3/8, -1/8, +1/8, +3/8: t075 5, t085 7, t095 9, t105 11
-  localparam int TAP_P [4] = '{5, 7, 9, 11};
-  localparam int TAP_N [4] = '{11, 9, 7, 5};
+  // taps, units above refn (cells/ladder.sp)
+  localparam int T075 = 5;
+  localparam int T085 = 7;
+  localparam int T095 = 9;
+  localparam int T105 = 11;
+  // comparators -3/8, -1/8, +1/8, +3/8: (thp, thn)
+  localparam int TAP_P [4] = '{T075, T085, T095, T105};
+  localparam int TAP_N [4] = '{T105, T095, T085, T075};
 
   for (genvar i = 0; i < 4; i++) begin : g_cmp
     assign cmp[i] = v > (real'(TAP_P[i] - TAP_N[i]) / 16.0 + th_off[i]);
