@@ -3,8 +3,8 @@
 
 signoff runs it once per corner from the project's root with the leaf blocks in `cell`; SIGNOFF_DIR,
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP set. Steps (doc/model.md has the equations):
- 1. three ngspice runs side by side, one thread each, in $SIGNOFF_DIR/<name>/: the configuration's residue deck and
-    its post script (g, h, c of each pair, s_a1, c_a1), the comp_thresholds deck (trip_*_mv) and
+ 1. ngspice runs, two side by side, one thread each, in $SIGNOFF_DIR/<name>/: the configuration's residue deck
+    and its post script (g, h, c of each pair, s_a1, c_a1), beside the comp_thresholds deck (trip_*_mv) and then
     benches/model_loop.sp (opamp gain against output, feedback factor, .noise of both sampling states, a poly
     resistor's noise);
  2. the model's Verilator build (model/, the RTL of rtl/), once for each source set;
@@ -42,8 +42,14 @@ GAIN_MIN_DB = 60.0           # the opamp's output limit: the last swept level wi
 SERVO_MV = 20.0              # a swept level counts when the servo reached it within this
 
 
+LIVE = []                    # ngspice processes still running (ended on failure)
+
+
 def die(msg):
     print("model: " + msg.replace("=", ":"), file=sys.stderr)
+    for p in LIVE:
+        if p.poll() is None:
+            p.kill()
     sys.exit(1)
 
 
@@ -105,6 +111,7 @@ def start_deck(env, netlist_text, name, deck_path):
         f.write("\n".join(body) + "\n")
     log = open(os.path.join(folder, name + ".log"), "w")
     p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    LIVE.append(p)
     return dict(name=name, folder=folder, proc=p, log=log, t0=time.time())
 
 
@@ -174,32 +181,32 @@ def main():
     # 1. block runs side by side, and the model's build beside them
     res_bench = deck_of("residue")
     thr_bench = deck_of("comp_thresholds")
-    runs = [start_deck(env, netlist_text, "residue", res_bench["deck"]),
-            start_deck(env, netlist_text, "thresholds", thr_bench["deck"]),
-            start_deck(env, netlist_text, "loop", "benches/model_loop.sp")]
+    # two ngspice processes at a time: the residue deck (the longest) beside the other two in turn
+    res_run = start_deck(env, netlist_text, "residue", res_bench["deck"])
+    fig = {}
+    core_s = 0.0
+    for name, deck in (("thresholds", thr_bench["deck"]), ("loop", "benches/model_loop.sp")):
+        text, secs = finish_deck(start_deck(env, netlist_text, name, deck))
+        core_s += secs
+        fig.update(figures(text))
     t0 = time.time()
     try:
         binary = stage_run.build()
     except stage_run.ModelError as e:
-        for r in runs:
-            r["proc"].kill()
         die(str(e))
     build_s = time.time() - t0
-    fig = {}
-    core_s = 0.0
-    for r in runs:
-        text, secs = finish_deck(r)
-        core_s += secs
-        fig.update(figures(text))
-        if r["name"] == "residue" and "post" in res_bench:
-            penv = dict(os.environ, SIGNOFF_DIR=r["folder"])
-            p = subprocess.run(res_bench["post"], shell=True, cwd=ROOT, env=penv, capture_output=True, text=True)
-            with open(os.path.join(r["folder"], "post.log"), "w") as f:
-                f.write(p.stdout + p.stderr)
-            if p.returncode != 0:
-                die("the residue post script failed (exit %d); log %s"
-                    % (p.returncode, os.path.join(r["folder"], "post.log")))
-            fig.update(figures(p.stdout))
+    text, secs = finish_deck(res_run)
+    core_s += secs
+    fig.update(figures(text))
+    if "post" in res_bench:
+        penv = dict(os.environ, SIGNOFF_DIR=res_run["folder"])
+        p = subprocess.run(res_bench["post"], shell=True, cwd=ROOT, env=penv, capture_output=True, text=True)
+        with open(os.path.join(res_run["folder"], "post.log"), "w") as f:
+            f.write(p.stdout + p.stderr)
+        if p.returncode != 0:
+            die("the residue post script failed (exit %d); log %s"
+                % (p.returncode, os.path.join(res_run["folder"], "post.log")))
+        fig.update(figures(p.stdout))
     need(fig, ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1"), "the residue run")
     need(fig, stage_run.TRIP_NAMES, "the comp_thresholds deck")
     need(fig, ("beta", "noise_step_uv", "noise_in_uv", "res_chk_ohm", "res_noise_v2hz"), "model_loop")
@@ -259,7 +266,7 @@ def main():
     for k in stage_run.TRIP_NAMES:
         print("%s = %.3f" % (k, fig[k]))
     print("beta = %.4f" % fig["beta"])
-    print("a0_db = %.2f" % (20 * math.log10(1.0 / (table[[abs(y) for y, _ in table].index(min(abs(y) for y, _ in table))][1] * fig["beta"]))))
+    print("a0_db = %.2f" % (-20 * math.log10(dict(table)[min((y for y, _ in table), key=abs)] * fig["beta"])))
     print("y_sat_vref = %.4f" % y_sat)
     print("noise_in_uv = %.2f" % fig["noise_in_uv"])
     print("noise_step_uv = %.2f" % fig["noise_step_uv"])

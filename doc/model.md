@@ -1,0 +1,86 @@
+# Real-number model
+
+SystemVerilog in `model/`, one block a module, run under Verilator with the logic of `rtl/` as it stands. The
+stage's figures come from a text file at run time (`name = value` lines), so one build serves every corner and run;
+the weights' presets are the only build parameters (`-GA_PRESET`, `-GB_PRESET`). Python: `model/stage_run.py`
+(build, parameter file, runs, SNDR, INL), `model/model_match.py` (converter_dc's eight levels), `benches/model.py`
+(the command bench `model`).
+
+## Blocks
+
+| module | block | equation |
+|---|---|---|
+| residue | one residue line | y = g x - h inj + c (VREF units) |
+| injection | DAC bits of a pair to its injection | inj = (D1 (1 + m/2) + D2 (1 - m/2)) / 2; D = +1, -1, 0 (vcm) |
+| opamp_gain | gain against output, output limit | y = y_lin (1 - (eps(y_lin) - eps(0))), eps = 1/(A(y) beta); clip at +-y_sat |
+| thresholds | four comparators | cmp_i = v > (tap_p,i - tap_n,i)/16 + off_i |
+| noise | one noise source | a fresh normal draw of rms sigma at each clk rise (xorshift64*, Box-Muller, fixed seed) |
+| stage | one opamp, pairs A and B, comparators | below |
+| model_tb | logic against stage; runs | sine, levels, test mode |
+| model_pkg | the figures, loader, noise generator | |
+
+Stage, at each clk rise (the levels of the cycle now ending):
+
+| cycle | amplifies | output | sampled by | comparators see |
+|---|---|---|---|---|
+| 0 (in_sample) | B, spare step | not used | A: x (0 when zero) + n_in | x (mux on the pins) |
+| 1 | A, step 1 | y1 = s_a1 g_A xA - h_A inj_A + c_a1 | B | y1 + n_step |
+| even k | B | y = g_B xB - h_B inj_B + c_B | A | y + n_step |
+| odd k >= 3 | A | y = g_A xA - h_A inj_A + c_A | B | y + n_step |
+
+Each output goes through opamp_gain before it is sampled. The fitted line already holds the gain error at zero
+output, so only its change with the output level is added. inj comes from the RTL's DAC bits of the amplifying pair,
+so a C1/C2 mismatch acts on the half injections the logic alternates between C1 and C2.
+
+## Parameters and their sources
+
+| name | meaning | source (bench model, at its corner) |
+|---|---|---|
+| g_a h_a c_a g_b h_b c_b | residue line of each pair | residue deck and residue_fit.py (steps that sample the output) |
+| s_a1 c_a1 | step 1's scale and offset | same run, step 1 fitted apart |
+| th_off_m3 .. th_off_p3 | comparator offsets | comp_thresholds deck: trip_*_mv less -300, -100, +100, +300 mV |
+| gain_y_k gain_eps_k | eps = 1/(A beta) against output | benches/model_loop.sp: A at 17 operating points, vod -1.6 .. +1.6 V (10 Hz AC, DC servo); beta at 100 kHz |
+| y_sat | output limit | the widest swept level reached on both sides with A >= 60 dB |
+| sigma_in | input sample | model_loop.sp .noise, pair A sampling vcm (test-mode path) |
+| sigma_step | each output sample | model_loop.sp .noise, pair B sampling the output while A amplifies (opamp, switches) |
+| m_c12 | C1/C2 mismatch | adverse case |
+| seed | noise generator | fixed |
+
+Noise is an estimate from .noise: ngspice has no periodic noise. The figure is the rms of the voltage that the
+sampling pair keeps (top plate less its capacitance-weighted bottom plates, differential), 1 kHz to 10 GHz, in
+the state that the sample is taken in. Capacitor-only nodes have 1 GH DC paths (summing nodes through the DC servo,
+the opamp's vcn1 and vcp), and each state's operating point is checked before its figure: summing nodes and the
+sampling pair's top plates within 20 mV of vcmi, output CM within 20 mV of vcm, pair A's bus at vcm, loop DC gain
+>= 90 dB (design review DR10). No KLU. A lone res_high_po unit on 10 uA is checked against 4kTR (res_noise_ratio;
+the bench fails outside 0.7 .. 1.4). The input sample's figure comes from the test-mode path (bus on vcm through its
+switch), not the bootstrap switch.
+
+## Adverse cases (sndr and inl runs only)
+
+| case | value | review |
+|---|---|---|
+| opamp offset | 3 x 2 mV at the input; g_X x 6 mV / VREF added to c_a, c_b and c_a1, with the sign of c_a + c_b (the side whose headroom it eats at full scale) | DR5, DR12 |
+| pair gains | pair A +2 %, pair B -2 % of g: g += 0.02 g, h += the same (g - h kept) | DR13 |
+| C1/C2 mismatch | m = 0.25 % (three sigma of the kit's sign-off MIM model: 0.06 % a 7.9 um unit) | DR13 |
+| thresholds | simulated trips moved by -18, +18, -18, +18 mV (-3/8, -1/8, +1/8, +3/8: outer ones outward, inner ones inward) | DR7, R15 |
+| weights | from reset, learned by the correlator (until the correlator is in rtl/: preset from the model's own g and h) | DR13 |
+| step 1 | the fitted s_a1 | R12 |
+
+model_match adds none of these (DR17): noise off, the fitted figures of converter_dc's own residue run, its presets,
+calibration held.
+
+## Runs
+
+| run | sequence | figures |
+|---|---|---|
+| sine (bench model) | x = sin(2 pi 3277 c / 8192 + 0.3) at conversion c; 2^20 conversions of calibration, 8192 codes, then the weights held and a ramp -1 .. +1 over 2^17 conversions | sndr_db (no window, coherent, every bin but DC and the signal); inl_lsb, dnl_lsb (code density; the first and last codes hit left out; INL at each transition, end-point line) |
+| levels (model_match) | converter_dc's: reset, start, conversion 0 on the first level, then one conversion a level | codes |
+| testmode | test_en high, N conversions | the weights (needs the correlator) |
+
+model_match: `model_match(fig, levels, a_preset, b_preset, trips_mv, workdir)` in `model/model_match.py`, or
+`python3 model/model_match.py --figures FILE` (name = value lines with g_a .. c_a1, trip_*_mv optional).
+
+## Planted fault
+
+`tests/faults/model_tap_off.patch`: the model's tap t105 at 14 units, not 11; both +-3/8 thresholds 150 mV out,
+past the redundancy's VREF/8. The model's sndr must fail (signoff's faults check).
