@@ -108,3 +108,18 @@ mismatch: layout
 crossings:
 	signoff sim sweeps/crossings.toml bias ladder bootstrap phases comp_thresholds amp_loop residue \
 	  --corner $(CROSSINGS) --samples 0 -j $(SWEEP_CORES) --schematic --out build/sweeps/crossings
+
+# ---- the real-number model (model/, doc/model.md)
+#   make model           the model bench at one corner through signoff (block runs, then sndr_db, inl_lsb)
+#   make model_testmode  test mode on the model from reset weights: both weights after N_TEST conversions
+#   make model_match FIGURES=FILE   converter_dc's eight levels on the model with the figures of FILE
+.PHONY: model model_testmode model_match
+model: layout
+	signoff sim signoff/lawfulresidue.toml model --corner $(CORNER)
+
+model_testmode:
+	python3 model/testmode.py
+
+model_match:
+	@test -n "$(FIGURES)" || (echo "model_match: FIGURES=FILE (name = value lines, g_a .. c_a1)"; exit 1)
+	python3 model/model_match.py --figures $(FIGURES)

@@ -4,7 +4,8 @@
 //   sine:     full-scale sine x = amp sin(2 pi bin c / 8192 + 0.3) at conversion c: ncal conversions (weights
 //             learning), ncap codes (PREFIX.sine), then the weights held and a ramp from -amp to +amp over nramp
 //             conversions (code histogram PREFIX.hist).
-//   levels:   x of conversion c from line c of +levels=FILE; codes of the conversions with valid (PREFIX.codes).
+//   levels:   x of conversion c from line c of +levels=FILE; codes of the conversions with valid (PREFIX.codes);
+//             calibration held.
 //   testmode: test_en high, ntest conversions; the weights at the end.
 // PREFIX.txt: the weights at the end (and at the hold), name = value.
 `timescale 1ns / 1ps
@@ -131,6 +132,7 @@ module model_tb
         $fclose(fd);
         if (lev.size() == 0) $fatal(1, "model_tb: no levels in %s", levels_path);
         nconv_total = lev.size() + 2;
+        hold = 1'b1;                          // calibration held at the presets, as in the transistor runs
       end
       "testmode": begin
         test_en = 1'b1;

@@ -7,8 +7,6 @@ import os
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RTL = ["rtl/lawfulresidue_pkg.sv", "rtl/seq.sv", "rtl/lfsr.sv", "rtl/dither.sv", "rtl/correct.sv",
-       "rtl/lawfulresidue_logic.sv"]
 MODEL = ["model/model_pkg.sv", "model/injection.sv", "model/residue.sv", "model/opamp_gain.sv",
          "model/thresholds.sv", "model/noise.sv", "model/stage.sv", "model/model_tb.sv"]
 VREF = 0.8
@@ -23,11 +21,12 @@ class ModelError(Exception):
 
 
 def rtl_files():
-    """The RTL as it stands (the correlator's file when there is one), package first."""
-    files = list(RTL)
-    extra = sorted(f for f in os.listdir(os.path.join(ROOT, "rtl"))
-                   if f.endswith(".sv") and "rtl/" + f not in files)
-    return files[:1] + ["rtl/" + f for f in extra] + files[1:]
+    """The RTL as it stands, package first."""
+    names = sorted(f for f in os.listdir(os.path.join(ROOT, "rtl")) if f.endswith(".sv"))
+    pkg = "lawfulresidue_pkg.sv"
+    if pkg not in names:
+        raise ModelError("rtl/%s is missing" % pkg)
+    return ["rtl/" + pkg] + ["rtl/" + f for f in names if f != pkg]
 
 
 def has_correlator():
