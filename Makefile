@@ -113,7 +113,13 @@ crossings:
 #   make model           the model bench at one corner through signoff (block runs, then sndr_db, inl_lsb)
 #   make model_testmode  test mode on the model from reset weights: both weights after N_TEST conversions
 #   make model_match FIGURES=FILE   converter_dc's eight levels on the model with the figures of FILE
-.PHONY: model model_testmode model_match
+#   make model_lint      Verilator lint (-Wall) of the model with the logic
+.PHONY: model model_testmode model_match model_lint
+MODEL_SV := model/model_pkg.sv model/injection.sv model/residue.sv model/opamp_gain.sv model/thresholds.sv \
+  model/noise.sv model/stage.sv model/model_tb.sv
+model_lint:
+	$(VERILATOR) --lint-only -Wall --timing --timescale 1ns/1ps +define+LR_CORRELATOR $(RTL) $(MODEL_SV) --top-module model_tb
+
 model: layout
 	signoff sim signoff/lawfulresidue.toml model --corner $(CORNER)
 

@@ -10,6 +10,12 @@
 // PREFIX.txt: the weights at the end (and at the hold), name = value.
 `timescale 1ns / 1ps
 
+// a testbench: blocking stimulus in clocked processes, unread test-port outputs
+/* verilator lint_off BLKSEQ */
+/* verilator lint_off PROCASSINIT */
+/* verilator lint_off UNUSEDSIGNAL */
+/* verilator lint_off SYNCASYNCNET */
+
 module model_tb
   import lawfulresidue_pkg::*;
 #(
