@@ -118,7 +118,7 @@ crossings:
 MODEL_SV := model/model_pkg.sv model/injection.sv model/residue.sv model/opamp_gain.sv model/thresholds.sv \
   model/noise.sv model/stage.sv model/model_tb.sv
 model_lint:
-	$(VERILATOR) --lint-only -Wall --timing --timescale 1ns/1ps +define+LR_CORRELATOR $(RTL) $(MODEL_SV) --top-module model_tb
+	$(VERILATOR) --lint-only -Wall --timing --timescale 1ns/1ps $(RTL) $(MODEL_SV) --top-module model_tb
 
 model: layout
 	signoff sim signoff/lawfulresidue.toml model --corner $(CORNER)

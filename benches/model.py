@@ -238,12 +238,7 @@ def main():
     p["seed"] = 20250611
 
     # 3. the model run: calibration on the sine, capture, held weights, ramp
-    if stage_run.has_correlator():
-        note("weights from reset, learned by the correlator")
-    else:
-        ap, bp = stage_run.presets_of(p)
-        note("no correlator in rtl/: weights preset from the model's own g and h (not calibration)")
-        binary = stage_run.build(ap, bp)
+    note("weights from reset (0.5), learned by the correlator on the sine")
     t0 = time.time()
     try:
         prefix = stage_run.run(binary, p, os.path.join(env["SIGNOFF_DIR"], "model"), "sine",

@@ -33,11 +33,7 @@ module model_tb
   real        x = 0.0;
 
   lawfulresidue_logic #(.A_PRESET(A_PRESET), .B_PRESET(B_PRESET)) dut (
-    .dclk, .reset, .start, .test_en,
-`ifdef LR_CORRELATOR
-    .hold,
-`endif
-    .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo, .tframe
+    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo, .tframe
   );
 
   stage u_stage (.clk, .pair_b, .in_sample, .zero, .dacA, .dacB, .x, .cmp);
@@ -56,20 +52,13 @@ module model_tb
   int    nc = 0;            // conversions whose cycle 0 has begun
   int    fd;
 
+  // the learned weights (unsigned, WAF fractional bits)
   function automatic real weight_a();
-`ifdef LR_CORRELATOR
     return real'(dut.u_correlate.a_a) / (2.0 ** WAF);
-`else
-    return real'(A_PRESET) / (2.0 ** WFRAC);
-`endif
   endfunction
 
   function automatic real weight_b();
-`ifdef LR_CORRELATOR
     return real'(dut.u_correlate.a_b) / (2.0 ** WAF);
-`else
-    return real'(B_PRESET) / (2.0 ** WFRAC);
-`endif
   endfunction
 
   function automatic real stimulus(int c);

@@ -29,10 +29,6 @@ def rtl_files():
     return ["rtl/" + pkg] + ["rtl/" + f for f in names if f != pkg]
 
 
-def has_correlator():
-    return os.path.isfile(os.path.join(ROOT, "rtl", "correlate.sv"))
-
-
 def presets_of(gh):
     """Weights that reconstruct a stage with these g and h (doc/logic.md, Correction), 30 fractional bits."""
     a_a = gh["h_b"] / (gh["h_a"] * gh["g_b"])
@@ -44,12 +40,11 @@ def build(a_preset=1 << (WFRAC - 1), b_preset=1 << (WFRAC - 1), build_root=None)
     """Builds (once for each source set and preset pair) and returns the model's binary."""
     build_root = build_root or os.path.join(ROOT, "build", "model")
     files = rtl_files() + MODEL
-    defines = ["+define+LR_CORRELATOR"] if has_correlator() else []
     h = hashlib.sha256()
     for f in files:
         with open(os.path.join(ROOT, f), "rb") as fh:
             h.update(f.encode() + b"\0" + fh.read())
-    h.update(("%d %d %s" % (a_preset, b_preset, defines)).encode())
+    h.update(("%d %d" % (a_preset, b_preset)).encode())
     key = h.hexdigest()[:16]
     os.makedirs(build_root, exist_ok=True)
     folder = os.path.join(build_root, key)
@@ -60,7 +55,7 @@ def build(a_preset=1 << (WFRAC - 1), b_preset=1 << (WFRAC - 1), build_root=None)
             os.makedirs(folder, exist_ok=True)
             cmd = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-O3", "-j", "1",
                    "--Mdir", folder, "-o", "Vmodel_tb", "--top-module", "model_tb", "-Wno-fatal",
-                   "-GA_PRESET=%d" % a_preset, "-GB_PRESET=%d" % b_preset] + defines + \
+                   "-GA_PRESET=%d" % a_preset, "-GB_PRESET=%d" % b_preset] + \
                   [os.path.join(ROOT, f) for f in files]
             p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
             with open(os.path.join(folder, "build.log"), "w") as f:

@@ -30,9 +30,6 @@ def main():
         d = dg * p["g_" + pair]
         p["g_" + pair] += d
         p["h_" + pair] += d
-    if not stage_run.has_correlator():
-        print("testmode: no correlator in rtl/", file=sys.stderr)
-        return 1
     try:
         binary = stage_run.build()
         prefix = stage_run.run(binary, p, args.workdir, "testmode", ["+ntest=%d" % args.conversions],

@@ -63,7 +63,7 @@ switch), not the bootstrap switch.
 | pair gains | pair A +2 %, pair B -2 % of g: g += 0.02 g, h += the same (g - h kept) | DR13 |
 | C1/C2 mismatch | m = 0.25 % (three sigma of the kit's sign-off MIM model: 0.06 % a 7.9 um unit) | DR13 |
 | thresholds | simulated trips moved by -18, +18, -18, +18 mV (-3/8, -1/8, +1/8, +3/8: outer ones outward, inner ones inward) | DR7, R15 |
-| weights | from reset, learned by the correlator (until the correlator is in rtl/: preset from the model's own g and h) | DR13 |
+| weights | from reset (0.5 each), learned by the correlator on the same sine | DR13 |
 | step 1 | the fitted s_a1 | R12 |
 
 model_match adds none of these (DR17): noise off, the fitted figures of converter_dc's own residue run, its presets,
