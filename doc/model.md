@@ -52,7 +52,8 @@ the state that the sample is taken in. Capacitor-only nodes have 1 GH DC paths (
 the opamp's vcn1 and vcp), and each state's operating point is checked before its figure: summing nodes and the
 sampling pair's top plates within 20 mV of vcmi, output CM within 20 mV of vcm, pair A's bus at vcm, loop DC gain
 >= 90 dB (design review DR10). No KLU. A lone res_high_po unit on 10 uA is checked against 4kTR (res_noise_ratio;
-the bench fails outside 0.7 .. 1.4). The input sample's figure comes from the test-mode path (bus on vcm through its
+the bench fails outside 0.7 .. 1.4). ngspice's onoise_total is already an rms voltage: the lone unit's total over
+1 .. 2 MHz reads sqrt(4kTR x 1 MHz). The input sample's figure comes from the test-mode path (bus on vcm through its
 switch), not the bootstrap switch.
 
 ## Adverse cases (sndr and inl runs only)
