@@ -166,6 +166,30 @@ def gain_table(fig):
     return table, y_sat
 
 
+def model_params(fig, table, y_sat):
+    """The model's parameter set: the block figures with the adverse cases (doc/model.md)."""
+    p = stage_run.base_params(fig, {k: fig[k] for k in stage_run.TRIP_NAMES})
+    for pair, dg in zip(("a", "b"), PAIR_GAIN):
+        d = dg * p["g_" + pair]
+        p["g_" + pair] += d
+        p["h_" + pair] += d
+    sign = 1.0 if fig["c_a"] + fig["c_b"] >= 0 else -1.0
+    p["c_a"] += sign * fig["g_a"] * VOS_3SIGMA / VREF
+    p["c_b"] += sign * fig["g_b"] * VOS_3SIGMA / VREF
+    p["c_a1"] += sign * fig["g_a"] * VOS_3SIGMA / VREF
+    for off, d in zip(stage_run.OFF_NAMES, TH_PATTERN_MV):
+        p[off] += d / 1e3 / VREF
+    p["m_c12"] = M_C12
+    for i, (y, e) in enumerate(table):
+        p["gain_y_%d" % i] = y
+        p["gain_eps_%d" % i] = e
+    p["y_sat"] = y_sat
+    p["sigma_in"] = fig["noise_in_uv"] * 1e-6 / VREF
+    p["sigma_step"] = fig["noise_step_uv"] * 1e-6 / VREF
+    p["seed"] = 20250611
+    return p
+
+
 def main():
     env = {}
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
@@ -217,25 +241,7 @@ def main():
     table, y_sat = gain_table(fig)
 
     # 2. the model's figures: block runs plus the adverse cases
-    p = stage_run.base_params(fig, {k: fig[k] for k in stage_run.TRIP_NAMES})
-    for pair, dg in zip(("a", "b"), PAIR_GAIN):
-        d = dg * p["g_" + pair]
-        p["g_" + pair] += d
-        p["h_" + pair] += d
-    sign = 1.0 if fig["c_a"] + fig["c_b"] >= 0 else -1.0
-    p["c_a"] += sign * fig["g_a"] * VOS_3SIGMA / VREF
-    p["c_b"] += sign * fig["g_b"] * VOS_3SIGMA / VREF
-    p["c_a1"] += sign * fig["g_a"] * VOS_3SIGMA / VREF
-    for off, d in zip(stage_run.OFF_NAMES, TH_PATTERN_MV):
-        p[off] += d / 1e3 / VREF
-    p["m_c12"] = M_C12
-    for i, (y, e) in enumerate(table):
-        p["gain_y_%d" % i] = y
-        p["gain_eps_%d" % i] = e
-    p["y_sat"] = y_sat
-    p["sigma_in"] = fig["noise_in_uv"] * 1e-6 / VREF
-    p["sigma_step"] = fig["noise_step_uv"] * 1e-6 / VREF
-    p["seed"] = 20250611
+    p = model_params(fig, table, y_sat)
 
     # 3. the model run: calibration on the sine, capture, held weights, ramp
     note("weights from reset (0.5), learned by the correlator on the sine")
