@@ -85,3 +85,39 @@ model_match: `model_match(fig, levels, a_preset, b_preset, trips_mv, workdir)` i
 
 `tests/faults/model_tap_off.patch`: the model's tap t105 at 14 units, not 11; both +-3/8 thresholds 150 mV out,
 past the redundancy's VREF/8. The model's sndr must fail (signoff's faults check).
+
+## Figures
+
+Bench model at tt, `signoff sim signoff/lawfulresidue.toml model --corner tt`, extracted opamp and mdac, on the
+model sources of commit 43d4f8d (the bench script of 24c8726, which differs only in a message); rerun of the model
+step alone on commit bb4a2e9+ with the same block figures: the same sndr_db and inl_lsb.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db | 59.999 | | |
+| inl_lsb / dnl_lsb | 0.142 / 0.143 | | |
+| a_a_final / a_b_final (ideal 0.474814 / 0.533310 at tt) | 0.474712 / 0.533242 | | |
+| g_a h_a c_a | 1.988124 0.997364 -0.000430 | | |
+| g_b h_b c_b | 1.987122 0.998720 -0.000668 | | |
+| s_a1 c_a1 | 0.971774 0.000036 | | |
+| trips (mV) | -299.778 -99.778 100.222 300.222 | | |
+| beta, a0_db, y_sat_vref | 0.2839, 102.23, 2.00 | | |
+| noise_in_uv / noise_step_uv | 111.74 / 460.96 | | |
+| res_noise_ratio | 1.000 | | |
+| ramp hits a code (mean / least) | 134.7 / 119 | | |
+
+Costs at tt, eight cores shared with other runs: residue deck 1135 s, comp_thresholds deck 525 s, model_loop 64 s
+(28.7 core-minutes of ngspice), Verilator build 23 s, model run 59.7 s (1 187 847 conversions: 2^20 of
+calibration, 8192 captured, 2^17 of ramp); whole bench 20 min wall.
+
+Without the correlator's work (weights held at 0.5 with the same adverse pairs) the same sine reads 38.1 dB and
+INL 7.0 LSB (scratch run, tt-like figures): the adverse mismatch needs the learned weights (design review DR13).
+Planted fault on a scratch copy (tt-like figures): sndr 37.3 dB.
+
+Test mode (`make model_testmode`, ideal stage with pairs A +2 %, B -2 %, no noise): after 65 540 conversions from
+0.5, a_a 0.471581 (value 0.470958), a_b 0.530320 (value 0.531046). With the tt figures above
+(`python3 model/testmode.py --figures FILE`): a_a 0.474999 (0.474817), a_b 0.533737 (0.533310).
+
+model_match at tt with the residue figures above, presets from them (0.50393 / 0.50230), ideal thresholds:
+16 171 299 427 597 725 853 1008 against the transistors' 17 171 298 426 597 725 852 1008 (converter_dc, sign-off
+run of 893866c): worst difference 1 LSB.
