@@ -110,9 +110,10 @@ Costs at tt, eight cores shared with other runs: residue deck 1135 s, comp_thres
 (28.7 core-minutes of ngspice), Verilator build 23 s, model run 59.7 s (1 187 847 conversions: 2^20 of
 calibration, 8192 captured, 2^17 of ramp); whole bench 20 min wall.
 
-Without the correlator's work (weights held at 0.5 with the same adverse pairs) the same sine reads 38.1 dB and
-INL 7.0 LSB (scratch run, tt-like figures): the adverse mismatch needs the learned weights (design review DR13).
-Planted fault on a scratch copy (tt-like figures): sndr 37.3 dB.
+Without weight learning (the RTL before the correlator, weights 0.5, the same adverse pairs; scratch run with the
+datasheet's g and s_a1 at tt, h = g - 1, c = 0) the same sine read 38.1 dB and INL 7.0 LSB: the adverse mismatch
+needs the learned weights (design review DR13). Planted fault on a scratch copy of bb4a2e9 with the tt block figures
+above: sndr 38.68 dB, INL 21.7 LSB (the model step alone; signoff's faults check reruns the whole bench).
 
 Test mode (`make model_testmode`, ideal stage with pairs A +2 %, B -2 %, no noise): after 65 540 conversions from
 0.5, a_a 0.471581 (value 0.470958), a_b 0.530320 (value 0.531046). With the tt figures above
