@@ -88,27 +88,29 @@ past the redundancy's VREF/8. The model's sndr must fail (signoff's faults check
 
 ## Figures
 
-Bench model at tt, `signoff sim signoff/lawfulresidue.toml model --corner tt`, extracted opamp and mdac, on the
-model sources of commit 43d4f8d (the bench script of 24c8726, which differs only in a message); rerun of the model
-step alone on commit bb4a2e9+ with the same block figures: the same sndr_db and inl_lsb.
+Bench model, `signoff sim signoff/lawfulresidue.toml model --corner C`, extracted opamp and mdac. tt: the model
+sources of commit 43d4f8d (the bench script of 24c8726, which differs only in a message), and a rerun of the model
+step alone on bb4a2e9 with the same block figures gave the same sndr_db and inl_lsb. ss_cold and ff_hot: commit
+bb4a2e9 (`--corner ss_cold,ff_hot -j 1`).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 59.999 | | |
-| inl_lsb / dnl_lsb | 0.142 / 0.143 | | |
-| a_a_final / a_b_final (ideal 0.474814 / 0.533310 at tt) | 0.474712 / 0.533242 | | |
-| g_a h_a c_a | 1.988124 0.997364 -0.000430 | | |
-| g_b h_b c_b | 1.987122 0.998720 -0.000668 | | |
-| s_a1 c_a1 | 0.971774 0.000036 | | |
-| trips (mV) | -299.778 -99.778 100.222 300.222 | | |
-| beta, a0_db, y_sat_vref | 0.2839, 102.23, 2.00 | | |
-| noise_in_uv / noise_step_uv | 111.74 / 460.96 | | |
-| res_noise_ratio | 1.000 | | |
-| ramp hits a code (mean / least) | 134.7 / 119 | | |
+| sndr_db | 59.999 | | 59.411 |
+| inl_lsb / dnl_lsb | 0.142 / 0.143 | | 0.119 / 0.146 |
+| a_a_final / a_b_final (ideal 0.474814 / 0.533310 at tt) | 0.474712 / 0.533242 | | 0.474331 / 0.534186 |
+| g_a h_a c_a | 1.988124 0.997364 -0.000430 | | 1.989262 0.999497 -0.000380 |
+| g_b h_b c_b | 1.987122 0.998720 -0.000668 | | 1.984659 0.998208 0.000348 |
+| s_a1 c_a1 | 0.971774 0.000036 | | 0.973198 -0.000190 |
+| trips (mV) | -299.778 -99.778 100.222 300.222 | | -299.781 -99.781 100.219 300.219 |
+| beta, a0_db, y_sat_vref | 0.2839, 102.23, 2.00 | | 0.2558, 97.44, 2.00 |
+| noise_in_uv / noise_step_uv | 111.74 / 460.96 | | 134.71 / 568.44 |
+| res_noise_ratio | 1.000 | | 1.000 |
+| ramp hits a code (mean / least) | 134.7 / 119 | | 134.7 / 115 |
 
-Costs at tt, eight cores shared with other runs: residue deck 1135 s, comp_thresholds deck 525 s, model_loop 64 s
-(28.7 core-minutes of ngspice), Verilator build 23 s, model run 59.7 s (1 187 847 conversions: 2^20 of
-calibration, 8192 captured, 2^17 of ramp); whole bench 20 min wall.
+Costs, eight cores shared with other runs (residue deck / comp_thresholds deck / model_loop, seconds): tt 1135 / 525
+/ 64 (28.7 core-minutes of ngspice), ff_hot 1193 / 572 / 129 (31.6); Verilator build 23 s (once for each source
+set), model run 59.7 s at tt and 62.0 s at ff_hot on one core (1 187 847 conversions: 2^20 of calibration, 8192
+captured, 2^17 of ramp); whole bench 20 min (tt) and 21 min (ff_hot) wall.
 
 Without weight learning (the RTL before the correlator, weights 0.5, the same adverse pairs; scratch run with the
 datasheet's g and s_a1 at tt, h = g - 1, c = 0) the same sine read 38.1 dB and INL 7.0 LSB: the adverse mismatch
