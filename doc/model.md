@@ -37,7 +37,7 @@ so a C1/C2 mismatch acts on the half injections the logic alternates between C1 
 | name | meaning | source (bench model, at its corner) |
 |---|---|---|
 | g_a h_a c_a g_b h_b c_b | residue line of each pair | residue deck and residue_fit.py (steps that sample the output) |
-| s_a1 c_a1 | step 1's scale and offset | same run, step 1 fitted apart |
+| s_a1 c_a1 | step 1's scale and offset | 0.968228 0.000151 |
 | th_off_m3 .. th_off_p3 | comparator offsets | comp_thresholds deck: trip_*_mv less -300, -100, +100, +300 mV |
 | gain_y_k gain_eps_k | eps = 1/(A beta) against output | benches/model_loop.sp: A at 17 operating points, vod -1.6 .. +1.6 V (10 Hz AC, DC servo); beta at 100 kHz |
 | y_sat | output limit | the widest swept level reached on both sides with A >= 60 dB |
@@ -95,22 +95,23 @@ bb4a2e9 (`--corner ss_cold,ff_hot -j 1`).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 59.999 | | 59.411 |
-| inl_lsb / dnl_lsb | 0.142 / 0.143 | | 0.119 / 0.146 |
-| a_a_final / a_b_final (ideal 0.474814 / 0.533310 at tt) | 0.474712 / 0.533242 | | 0.474331 / 0.534186 |
-| g_a h_a c_a | 1.988124 0.997364 -0.000430 | | 1.989262 0.999497 -0.000380 |
-| g_b h_b c_b | 1.987122 0.998720 -0.000668 | | 1.984659 0.998208 0.000348 |
-| s_a1 c_a1 | 0.971774 0.000036 | | 0.973198 -0.000190 |
-| trips (mV) | -299.778 -99.778 100.222 300.222 | | -299.781 -99.781 100.219 300.219 |
-| beta, a0_db, y_sat_vref | 0.2839, 102.23, 2.00 | | 0.2558, 97.44, 2.00 |
-| noise_in_uv / noise_step_uv | 111.74 / 460.96 | | 134.71 / 568.44 |
-| res_noise_ratio | 1.000 | | 1.000 |
-| ramp hits a code (mean / least) | 134.7 / 119 | | 134.7 / 115 |
+| sndr_db | 59.999 | 60.416 | 59.411 |
+| inl_lsb / dnl_lsb | 0.142 / 0.143 | 0.129 / 0.113 | 0.119 / 0.146 |
+| a_a_final / a_b_final (ideal 0.474814 / 0.533310 at tt) | 0.474712 / 0.533242 | 0.474881 / 0.531914 | 0.474331 / 0.534186 |
+| g_a h_a c_a | 1.988124 0.997364 -0.000430 | 1.989943 0.994925 -0.000092 | 1.989262 0.999497 -0.000380 |
+| g_b h_b c_b | 1.987122 0.998720 -0.000668 | 1.989890 0.998290 -0.000385 | 1.984659 0.998208 0.000348 |
+| s_a1 c_a1 | 0.971774 0.000036 | 0.968228 0.000151 | 0.973198 -0.000190 |
+| trips (mV) | -299.778 -99.778 100.222 300.222 | -300.268 -100.268 99.732 299.732 | -299.781 -99.781 100.219 300.219 |
+| beta, a0_db, y_sat_vref | 0.2839, 102.23, 2.00 | 0.3076, 104.90, 1.75 | 0.2558, 97.44, 2.00 |
+| noise_in_uv / noise_step_uv | 111.74 / 460.96 | 87.24 / 327.92 | 134.71 / 568.44 |
+| res_noise_ratio | 1.000 | 1.000 | 1.000 |
+| ramp hits a code (mean / least) | 134.7 / 119 | 134.8 / 121 | 134.7 / 115 |
 
 Costs, eight cores shared with other runs (residue deck / comp_thresholds deck / model_loop, seconds): tt 1135 / 525
-/ 64 (28.7 core-minutes of ngspice), ff_hot 1193 / 572 / 129 (31.6); Verilator build 23 s (once for each source
-set), model run 59.7 s at tt and 62.0 s at ff_hot on one core (1 187 847 conversions: 2^20 of calibration, 8192
-captured, 2^17 of ramp); whole bench 20 min (tt) and 21 min (ff_hot) wall.
+/ 64 (28.7 core-minutes of ngspice), ss_cold 1228 / 606 / 98 (32.2), ff_hot 1193 / 572 / 129 (31.6); Verilator build 23 s (once for each source
+set), model run 59.7 s at tt, 62.5 s at ss_cold and 62.0 s at ff_hot on one core (1 187 847 conversions: 2^20 of calibration, 8192
+captured, 2^17 of ramp); whole bench 20 min (tt), 21.5 min (ss_cold) and 21 min (ff_hot) wall.
+sndr_fast_db (stretch) is not built: it needs g and h from a 12 MHz residue run, another residue deck a corner.
 
 Without weight learning (the RTL before the correlator, weights 0.5, the same adverse pairs; scratch run with the
 datasheet's g and s_a1 at tt, h = g - 1, c = 0) the same sine read 38.1 dB and INL 7.0 LSB: the adverse mismatch
