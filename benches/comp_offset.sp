@@ -1,54 +1,43 @@
 * comp_offset: input-referred offset of the +3/8 comparator (thp = 1.05 V, thn = 0.75 V, ideal sources).
-* The supply ramps up in 0.5 us and the strobe (6 MHz, 1 ns edges, 50 %) starts at 1 us. From the strobe edge at
-* 1.5 us the differential input (about a 0.9 V common mode) climbs from vstart by one step a strobe period, 50 steps.
-* The 50 decisions are read as the time average of q over those 50 periods (q holds each decision for one period):
-* with J the number of zeros, the trip is vstart + (J - 0.5) steps. Counting rather than taking the first q = 1 keeps
-* a lone decision near the trip from deciding the figure.
-* Coarse run: 275 mV to 325 mV, 1 mV steps. Fine run (same mismatch sample, alterparam): 2.5 mV below the coarse
-* trip to 2.5 mV above it, 0.1 mV steps. offset_mv = trip - 300 mV. If all 50 coarse or fine decisions agree, the
-* trip lies outside the window and nothing is printed (the row fails).
+* Supply ramp 0.5 us; strobe (6 MHz, 1 ns edges, 50 %) from 1 us. From the strobe edge at 1.5 us, nine decisions
+* of a successive-approximation search (benches/sar.sp) over 274.4 .. 325.6 mV, 0.1 mV a code, each registered
+* 40 ns after its strobe edge (q holds it). trip = vd + 0.05 mV (vd: the highest code that decided 0);
+* offset_mv = trip - 300 mV. A search that ends on its lowest or highest code found no trip inside the window:
+* offset_mv is not printed (the row fails).
 * The time step is held to 0.1 ns: the latch resolves within the strobe's 1 ns edge.
-.param vstart=0.275 vstep=0.001
+.include $ROOT/benches/sar.sp
 .param tper=166.6667n
 vsup vdd 0 pwl(0 0 0.5u {vdd})
 vbsup vb 0 pwl(0 0 0.5u {vdd})
 iib vb ibias 5u
 vthp thp 0 1.05
 vthn thn 0 0.75
-vinp inp 0 pwl(0 {0.9+vstart/2} 1.5u {0.9+vstart/2} {1.5u+50*tper} {0.9+(vstart+50*vstep)/2})
-vinn inn 0 pwl(0 {0.9-vstart/2} 1.5u {0.9-vstart/2} {1.5u+50*tper} {0.9-(vstart+50*vstep)/2})
 vstb strobe 0 pulse(0 {vdd} {1u-0.5n} 1n 1n {tper/2-1n} {tper})
+vsck sck 0 pulse(0 {vdd} {1.54u-0.5n} 1n 1n 20n {tper})
+vinit init 0 pwl(0 {vdd} 1.52u {vdd} 1.521u 0)
+xs q sck init vd sar vlo=0.2744 lsb=0.1m
+binp inp 0 v = 0.9 + v(vd)/2
+binn inn 0 v = 0.9 - v(vd)/2
 xc inp inn thp thn strobe q qb ibias vdd 0 comparator
 cq q 0 5f
 cqb qb 0 5f
-.save v(q) v(vdd)
+.save v(q) v(vdd) v(vd)
 .control
-* coarse
-tran 0.1n 9.85u 0 0.1n
-meas tran vdd_v find v(vdd) at=1.45u
-meas tran qavg avg v(q) from=1.51u to=9.84333u
-let nzero = 50*(1 - qavg/vdd_v)
-let trip_c = 0.275 + (nzero - 0.5)*0.001
-echo "comp_offset: coarse zeros $&nzero of 50, trip $&trip_c V"
-if nzero > 0.5 and nzero < 49.5
-  let vs = trip_c - 0.0025
-  set vsv = "$&vs"
-  alterparam vstart = $&vs
-  alterparam vstep = 0.0001
-  reset
-  tran 0.1n 9.85u 0 0.1n
-  meas tran vdd_v2 find v(vdd) at=1.45u
-  meas tran qavg2 avg v(q) from=1.51u to=9.84333u
-  let nzero2 = 50*(1 - qavg2/vdd_v2)
-  echo "comp_offset: fine zeros $&nzero2 of 50"
-  if nzero2 > 0.5 and nzero2 < 49.5
-    let offset_mv = ($vsv + (nzero2 - 0.5)*0.0001 - 0.3)*1000
+tran 0.1n 2.9u 0 0.1n
+let vdv = v(vd)
+let vd_first = vdv[0]
+let vd_end = vdv[length(vdv)-1]
+let code = (vd_end - 0.2744)/0.0001
+echo "comp_offset: first trial $&vd_first V, last code $&code"
+if abs(vd_first - 0.3) > 1e-6
+  echo "comp_offset: the search did not start on its middle code; offset_mv not printed"
+else
+  if code > 0.5 and code < 510.5
+    let offset_mv = (vd_end + 0.00005 - 0.3)*1000
     echo "offset_mv = $&offset_mv"
   else
-    echo "comp_offset: the fine window found no trip; offset_mv not printed"
+    echo "comp_offset: no trip between 274.4 mV and 325.6 mV; offset_mv not printed"
   end
-else
-  echo "comp_offset: no trip between 275 mV and 325 mV; offset_mv not printed"
 end
 .endc
 .end

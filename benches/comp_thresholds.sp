@@ -1,19 +1,19 @@
 * comp_thresholds: the four comparators on one ladder (refp 1.3 V and refn 0.5 V ideal), each with its own ideal
 * 5 uA into ibias: +3/8 on (t105, t075), +1/8 on (t095, t085), -1/8 on (t085, t095), -3/8 on (t075, t105).
-* Each comparator's differential input (0.9 V common mode, 200 ohm a side) climbs slowly through its own ideal
-* threshold, from 40 mV below to 40 mV above it, 0.5 mV a strobe period (160 decisions), all four at once: their
-* inputs differ only by the ideal thresholds, so one 27 us ramp serves all four, and the ladder is shared as in
-* the ADC. The supply ramps up in 0.5 us, the strobe (6 MHz, 1 ns edges) starts at 1 us, the ramps at 1.5 us.
-* A trip is read from the time average of q over the 160 periods (q holds each decision for one period): with J
-* zeros, trip = start + (J - 0.5) steps. Prints trip_m3_mv ... trip_p3_mv, max_threshold_err_mv (worst
-* |trip - ideal| of the four; printed only if all four tripped inside their windows), cmp_uw (the +3/8
-* comparator: its own supply's mean power over 20 periods plus its 5 uA of ibias at vdd, which the bias block
-* spends for it) and ladder_ua. A second run (alterparam) holds the +3/8 comparator 20 mV below its trip, steps it
-* to at most 1 mV above its trip 60 ns before the strobe edge at 2.0 us, and prints t_decide_ns, strobe (50 %) to
-* q (50 %).
+* Each comparator's differential input (0.9 V common mode, 200 ohm a side) comes from its own nine-decision
+* successive-approximation search (benches/sar.sp) over its ideal threshold -128 .. +128 mV, 0.5 mV a code, all four
+* at once on the shared ladder, as in the ADC. Supply ramp 0.5 us; strobe (6 MHz, 1 ns edges) from 1 us; the
+* searches decide at the strobe edges from 1.5 us, each decision registered 40 ns after its edge (q holds it).
+* trip = vd + 0.25 mV (vd: the highest code that decided 0). Prints trip_m3_mv ... trip_p3_mv (a search that ends on
+* its lowest or highest code found no trip: nothing printed for it), max_threshold_err_mv (worst |trip - ideal| of
+* the four; printed only if all four found their trip), cmp_uw (the +3/8 comparator: its own supply's mean power
+* over the eight periods from the first search edge, plus its 5 uA of ibias at vdd, which the bias block spends
+* for it) and ladder_ua. After its search the +3/8 input drops to 19 mV below its last code (decisions 0 at 3.0 and
+* 3.1667 us), then steps to 1 mV above it (at most 1 mV over the trip) 60 ns before the strobe edge at 3.3333 us:
+* t_decide_ns, strobe (50 %) to q (50 %).
 * The time step is held to 0.1 ns: the latch resolves within the strobe's 1 ns edge.
-.param span=0.04 tper=166.6667n dmode=0 vtrip=0.3
-.param tramp={160*tper}
+.include $ROOT/benches/sar.sp
+.param tper=166.6667n
 vsup vdd 0 pwl(0 0 0.5u {vdd})
 vsup3 vdd3 0 pwl(0 0 0.5u {vdd})
 vbsup vb 0 pwl(0 0 0.5u {vdd})
@@ -21,117 +21,134 @@ vrefp refp 0 1.3
 vrefn refn 0 0.5
 xlad refp refn t105 t095 t085 t075 vcm vcmi 0 ladder
 vstb strobe 0 pulse(0 {vdd} {1u-0.5n} 1n 1n {tper/2-1n} {tper})
-vinp_m3 inpx_m3 0 pwl(0 {0.9+(-0.3-span)/2} 1.5u {0.9+(-0.3-span)/2} {1.5u+tramp} {0.9+(-0.3+span)/2})
-vinn_m3 innx_m3 0 pwl(0 {0.9-(-0.3-span)/2} 1.5u {0.9-(-0.3-span)/2} {1.5u+tramp} {0.9-(-0.3+span)/2})
+vsck sck 0 pulse(0 {vdd} {1.54u-0.5n} 1n 1n 20n {tper})
+vinit init 0 pwl(0 {vdd} 1.52u {vdd} 1.521u 0)
+* the +3/8 comparator's decision-time step, added to its search voltage after the search
+vdec dec 0 pwl(0 0 2.879u 0 2.88u -0.019 3.27333u -0.019 3.27433u 0.001)
+xs_m3 q_m3 sck init vd_m3 sar vlo=-0.428 lsb=0.5m
+binp_m3 inpx_m3 0 v = 0.9 + (v(vd_m3))/2
+binn_m3 innx_m3 0 v = 0.9 - (v(vd_m3))/2
 rinp_m3 inpx_m3 inp_m3 200
 rinn_m3 innx_m3 inn_m3 200
 iib_m3 vb ib_m3 5u
 xc_m3 inp_m3 inn_m3 t075 t105 strobe q_m3 qb_m3 ib_m3 vdd 0 comparator
 cq_m3 q_m3 0 5f
 cqb_m3 qb_m3 0 5f
-vinp_m1 inpx_m1 0 pwl(0 {0.9+(-0.1-span)/2} 1.5u {0.9+(-0.1-span)/2} {1.5u+tramp} {0.9+(-0.1+span)/2})
-vinn_m1 innx_m1 0 pwl(0 {0.9-(-0.1-span)/2} 1.5u {0.9-(-0.1-span)/2} {1.5u+tramp} {0.9-(-0.1+span)/2})
+xs_m1 q_m1 sck init vd_m1 sar vlo=-0.228 lsb=0.5m
+binp_m1 inpx_m1 0 v = 0.9 + (v(vd_m1))/2
+binn_m1 innx_m1 0 v = 0.9 - (v(vd_m1))/2
 rinp_m1 inpx_m1 inp_m1 200
 rinn_m1 innx_m1 inn_m1 200
 iib_m1 vb ib_m1 5u
 xc_m1 inp_m1 inn_m1 t085 t095 strobe q_m1 qb_m1 ib_m1 vdd 0 comparator
 cq_m1 q_m1 0 5f
 cqb_m1 qb_m1 0 5f
-vinp_p1 inpx_p1 0 pwl(0 {0.9+(0.1-span)/2} 1.5u {0.9+(0.1-span)/2} {1.5u+tramp} {0.9+(0.1+span)/2})
-vinn_p1 innx_p1 0 pwl(0 {0.9-(0.1-span)/2} 1.5u {0.9-(0.1-span)/2} {1.5u+tramp} {0.9-(0.1+span)/2})
+xs_p1 q_p1 sck init vd_p1 sar vlo=-0.028 lsb=0.5m
+binp_p1 inpx_p1 0 v = 0.9 + (v(vd_p1))/2
+binn_p1 innx_p1 0 v = 0.9 - (v(vd_p1))/2
 rinp_p1 inpx_p1 inp_p1 200
 rinn_p1 innx_p1 inn_p1 200
 iib_p1 vb ib_p1 5u
 xc_p1 inp_p1 inn_p1 t095 t085 strobe q_p1 qb_p1 ib_p1 vdd 0 comparator
 cq_p1 q_p1 0 5f
 cqb_p1 qb_p1 0 5f
-* +3/8: the ramp (dmode = 0), or 20 mV below vtrip, then vtrip from 1.94 us, 60 ns before the edge at 2.0 us (dmode = 1)
-vinp_p3 inpx_p3 0 pwl(0 {0.9+((1-dmode)*(0.3-span)+dmode*(vtrip-0.02))/2} 1.5u {0.9+((1-dmode)*(0.3-span)+dmode*(vtrip-0.02))/2} 1.94u {0.9+((1-dmode)*(0.3-span+0.44u/tramp*2*span)+dmode*(vtrip-0.02))/2} 1.941u {0.9+((1-dmode)*(0.3-span+0.441u/tramp*2*span)+dmode*(vtrip))/2} {1.5u+tramp} {0.9+((1-dmode)*(0.3+span)+dmode*(vtrip))/2})
-vinn_p3 innx_p3 0 pwl(0 {0.9-((1-dmode)*(0.3-span)+dmode*(vtrip-0.02))/2} 1.5u {0.9-((1-dmode)*(0.3-span)+dmode*(vtrip-0.02))/2} 1.94u {0.9-((1-dmode)*(0.3-span+0.44u/tramp*2*span)+dmode*(vtrip-0.02))/2} 1.941u {0.9-((1-dmode)*(0.3-span+0.441u/tramp*2*span)+dmode*(vtrip))/2} {1.5u+tramp} {0.9-((1-dmode)*(0.3+span)+dmode*(vtrip))/2})
+xs_p3 q_p3 sck init vd_p3 sar vlo=0.172 lsb=0.5m
+binp_p3 inpx_p3 0 v = 0.9 + (v(vd_p3) + v(dec))/2
+binn_p3 innx_p3 0 v = 0.9 - (v(vd_p3) + v(dec))/2
 rinp_p3 inpx_p3 inp_p3 200
 rinn_p3 innx_p3 inn_p3 200
 iib_p3 vb ib_p3 5u
 xc_p3 inp_p3 inn_p3 t105 t075 strobe q_p3 qb_p3 ib_p3 vdd3 0 comparator
 cq_p3 q_p3 0 5f
 cqb_p3 qb_p3 0 5f
-.save v(q_m3) v(q_m1) v(q_p1) v(q_p3) v(vdd) v(strobe) i(vsup3) i(vrefp)
+.save v(q_m3) v(q_m1) v(q_p1) v(q_p3) v(vd_m3) v(vd_m1) v(vd_p1) v(vd_p3) v(vdd) v(strobe) i(vsup3) i(vrefp)
 .control
-tran 0.1n 28.25u 0 0.1n
+tran 0.1n 3.4333u 0 0.1n
 meas tran vdd_v find v(vdd) at=1.45u
 let qth = vdd_v/2
 set qthv = "$&qth"
 let nfound = 0
-meas tran qa_m3 avg v(q_m3) from=1.51u to=28.1767u
-let nz_m3 = 160*(1 - qa_m3/vdd_v)
-if nz_m3 > 0.5 and nz_m3 < 159.5
-  let trip_m3_mv = (-0.3 - 0.04)*1000 + (nz_m3 - 0.5)*0.5
+let maxerr = 0
+let found_p3 = 0
+meas tran vde_m3 find v(vd_m3) at=3.2u
+meas tran vdf_m3 find v(vd_m3) at=1.45u
+let code_m3 = (vde_m3 - (-0.428))/0.0005
+if abs(vdf_m3 - (-0.3)) < 1e-6 and code_m3 > 0.5 and code_m3 < 510.5
+  let trip_m3_mv = (vde_m3 + 0.00025)*1000
   let err_m3 = abs(trip_m3_mv - (-0.3*1000))
   echo "trip_m3_mv = $&trip_m3_mv"
   let nfound = nfound + 1
+  if err_m3 > maxerr
+    let maxerr = err_m3
+  end
 else
-  echo "comp_thresholds: comparator m3 made $&nz_m3 zeros of 160, no trip within its +-40 mV window"
+  echo "comp_thresholds: comparator m3 ended on code $&code_m3 of 0 .. 511 (first trial $&vdf_m3 V): no trip within its +-128 mV window"
 end
-meas tran qa_m1 avg v(q_m1) from=1.51u to=28.1767u
-let nz_m1 = 160*(1 - qa_m1/vdd_v)
-if nz_m1 > 0.5 and nz_m1 < 159.5
-  let trip_m1_mv = (-0.1 - 0.04)*1000 + (nz_m1 - 0.5)*0.5
+meas tran vde_m1 find v(vd_m1) at=3.2u
+meas tran vdf_m1 find v(vd_m1) at=1.45u
+let code_m1 = (vde_m1 - (-0.228))/0.0005
+if abs(vdf_m1 - (-0.1)) < 1e-6 and code_m1 > 0.5 and code_m1 < 510.5
+  let trip_m1_mv = (vde_m1 + 0.00025)*1000
   let err_m1 = abs(trip_m1_mv - (-0.1*1000))
   echo "trip_m1_mv = $&trip_m1_mv"
   let nfound = nfound + 1
-else
-  echo "comp_thresholds: comparator m1 made $&nz_m1 zeros of 160, no trip within its +-40 mV window"
-end
-meas tran qa_p1 avg v(q_p1) from=1.51u to=28.1767u
-let nz_p1 = 160*(1 - qa_p1/vdd_v)
-if nz_p1 > 0.5 and nz_p1 < 159.5
-  let trip_p1_mv = (0.1 - 0.04)*1000 + (nz_p1 - 0.5)*0.5
-  let err_p1 = abs(trip_p1_mv - (0.1*1000))
-  echo "trip_p1_mv = $&trip_p1_mv"
-  let nfound = nfound + 1
-else
-  echo "comp_thresholds: comparator p1 made $&nz_p1 zeros of 160, no trip within its +-40 mV window"
-end
-meas tran qa_p3 avg v(q_p3) from=1.51u to=28.1767u
-let nz_p3 = 160*(1 - qa_p3/vdd_v)
-if nz_p3 > 0.5 and nz_p3 < 159.5
-  let trip_p3_mv = (0.3 - 0.04)*1000 + (nz_p3 - 0.5)*0.5
-  let err_p3 = abs(trip_p3_mv - (0.3*1000))
-  echo "trip_p3_mv = $&trip_p3_mv"
-  let nfound = nfound + 1
-else
-  echo "comp_thresholds: comparator p3 made $&nz_p3 zeros of 160, no trip within its +-40 mV window"
-end
-if nfound = 4
-  let maxerr = err_m3
   if err_m1 > maxerr
     let maxerr = err_m1
   end
+else
+  echo "comp_thresholds: comparator m1 ended on code $&code_m1 of 0 .. 511 (first trial $&vdf_m1 V): no trip within its +-128 mV window"
+end
+meas tran vde_p1 find v(vd_p1) at=3.2u
+meas tran vdf_p1 find v(vd_p1) at=1.45u
+let code_p1 = (vde_p1 - (-0.028))/0.0005
+if abs(vdf_p1 - (0.1)) < 1e-6 and code_p1 > 0.5 and code_p1 < 510.5
+  let trip_p1_mv = (vde_p1 + 0.00025)*1000
+  let err_p1 = abs(trip_p1_mv - (0.1*1000))
+  echo "trip_p1_mv = $&trip_p1_mv"
+  let nfound = nfound + 1
   if err_p1 > maxerr
     let maxerr = err_p1
   end
+else
+  echo "comp_thresholds: comparator p1 ended on code $&code_p1 of 0 .. 511 (first trial $&vdf_p1 V): no trip within its +-128 mV window"
+end
+meas tran vde_p3 find v(vd_p3) at=3.2u
+meas tran vdf_p3 find v(vd_p3) at=1.45u
+let code_p3 = (vde_p3 - (0.172))/0.0005
+if abs(vdf_p3 - (0.3)) < 1e-6 and code_p3 > 0.5 and code_p3 < 510.5
+  let trip_p3_mv = (vde_p3 + 0.00025)*1000
+  let err_p3 = abs(trip_p3_mv - (0.3*1000))
+  echo "trip_p3_mv = $&trip_p3_mv"
+  let nfound = nfound + 1
+  let found_p3 = 1
   if err_p3 > maxerr
     let maxerr = err_p3
   end
+else
+  echo "comp_thresholds: comparator p3 ended on code $&code_p3 of 0 .. 511 (first trial $&vdf_p3 V): no trip within its +-128 mV window"
+end
+if nfound = 4
   echo "max_threshold_err_mv = $&maxerr"
 end
-meas tran i3_avg avg i(vsup3) from=5u to=8.333333u
+meas tran i3_avg avg i(vsup3) from=1.49u to=2.823333u
 let cmp_uw = (-i3_avg + 5e-6)*vdd_v*1e6
 echo "cmp_uw = $&cmp_uw"
-meas tran iref avg i(vrefp) from=5u to=8.333333u
+meas tran iref avg i(vrefp) from=1.49u to=2.823333u
 let ladder_ua = -iref*1e6
 echo "ladder_ua = $&ladder_ua"
-if nz_p3 > 0.5 and nz_p3 < 159.5
-  let vtr = (trip_p3_mv - 0.25 + 1)/1000
-  alterparam dmode = 1
-  alterparam vtrip = $&vtr
-  reset
-  tran 0.1n 2.1u 0 0.1n
-  meas tran q_before find v(q_p3) at=1.99u
+if found_p3 = 1
+  meas tran q_before find v(q_p3) at=3.32333u
   if q_before < $qthv
-    meas tran t_stb when v(strobe)=$qthv rise=1 from=1.99u
-    meas tran t_q when v(q_p3)=$qthv rise=1 from=1.99u
-    let t_decide_ns = (t_q - t_stb)*1e9
-    echo "t_decide_ns = $&t_decide_ns"
+    let t_stb = 0
+    let t_q = 0
+    meas tran t_stb when v(strobe)=$qthv rise=1 from=3.32333u
+    meas tran t_q when v(q_p3)=$qthv rise=1 from=3.32333u
+    if t_stb > 3.3u and t_q > t_stb
+      let t_decide_ns = (t_q - t_stb)*1e9
+      echo "t_decide_ns = $&t_decide_ns"
+    else
+      echo "comp_thresholds: q of +3/8 did not rise after the strobe edge at 3.3333 us; t_decide_ns not printed"
+    end
   else
     echo "comp_thresholds: q of +3/8 was not low before the overdrive step; t_decide_ns not printed"
   end
