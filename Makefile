@@ -7,6 +7,7 @@
 #   make logic_tb    builds and runs the command bench; prints failures = N, cases = M
 #   make cosim       builds the d_cosim shared library $(COSIM_DIR)/lawfulresidue_cosim.so
 #   make cosim_smoke runs sim/cosim_smoke.sp on that library (inside $(COSIM_DIR))
+#   make replay      builds the replay of recorded decisions (sim/replay_tb.sv) into $(REPLAY_DIR), for converter_dc
 #   make demo        runs the whole-converter bench converter_dc at tt through signoff and prints the eight codes
 #   make mismatch    outside CI: converter_dc (3 samples) and residue (5 samples) under mismatch at tt
 #   make crossings   outside CI: each block's shortest bench at the crossed corners of sweeps/crossings.toml (schematics)
@@ -28,7 +29,7 @@ YOSYS     ?= yosys
 RTL := rtl/lawfulresidue_pkg.sv rtl/seq.sv rtl/lfsr.sv rtl/dither.sv rtl/correct.sv rtl/lawfulresidue_logic.sv
 COSIM_TOP := sim/lawfulresidue_cosim.v
 
-.PHONY: lint synth logic_tb cosim cosim_smoke demo clean test sim mismatch crossings layout amp_op
+.PHONY: lint synth logic_tb cosim cosim_smoke demo clean test sim mismatch crossings layout amp_op replay
 
 CORNER ?= tt
 
@@ -80,13 +81,24 @@ $(COSIM_DIR)/lawfulresidue_cosim.so: $(RTL) $(COSIM_TOP) Makefile
 
 cosim: $(COSIM_DIR)/lawfulresidue_cosim.so
 
+# Replay of a transistor run's decisions (benches/converter_dc.py, overrange.py): the cosim wrapper twice, with
+# A_PRESET, B_PRESET and with 0.5; built into $(REPLAY_DIR).
+REPLAY_DIR ?= $(BUILD)/replay
+$(REPLAY_DIR)/Vreplay_tb: $(RTL) $(COSIM_TOP) sim/replay_tb.sv Makefile
+	rm -rf $(REPLAY_DIR) && mkdir -p $(REPLAY_DIR)
+	$(VERILATOR) --binary --timing --timescale 1ns/1ps -j 1 --Mdir $(REPLAY_DIR) -o Vreplay_tb --top-module replay_tb \
+	  -GA_PRESET=$(A_PRESET) -GB_PRESET=$(B_PRESET) $(RTL) $(COSIM_TOP) sim/replay_tb.sv > $(REPLAY_DIR)/build.log 2>&1 \
+	  || (cat $(REPLAY_DIR)/build.log; exit 1)
+
+replay: $(REPLAY_DIR)/Vreplay_tb
+
 cosim_smoke: $(COSIM_DIR)/lawfulresidue_cosim.so
 	cd $(COSIM_DIR) && $(NGSPICE) -b $(abspath sim/cosim_smoke.sp) > cosim_smoke.log 2>&1 \
 	  || (cat cosim_smoke.log; exit 1)
 	grep -E '^[a-z_]+ += ' $(COSIM_DIR)/cosim_smoke.log
 
-# The whole converter on transistors at eight DC levels (about 25 minutes at tt: the residue run, then the
-# converter's transient); signoff keeps the run in build/signoff/lawfulresidue.sim.converter_dc/.
+# The whole converter on transistors at eight DC levels (the residue run beside the converter's transient, then
+# the replay; about 35 minutes at tt); signoff keeps the run in build/signoff/lawfulresidue.sim.converter_dc/.
 DEMO_LOG := build/signoff/lawfulresidue.sim.converter_dc/spec/converter_dc/tt/command.log
 demo:
 	rm -f $(DEMO_LOG)

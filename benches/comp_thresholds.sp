@@ -10,7 +10,7 @@
 * over the eight periods from the first search edge, plus its 5 uA of ibias at vdd, which the bias block spends
 * for it) and ladder_ua. After its search the +3/8 input drops to 19 mV below its last code (decisions 0 at 3.0 and
 * 3.1667 us), then steps to 1 mV above it (at most 1 mV over the trip) 60 ns before the strobe edge at 3.3333 us:
-* t_decide_ns, strobe (50 %) to q (50 %).
+* t_decide_ns, strobe (50 %) to q (50 %); the other three sit 40 mV below their last codes meanwhile.
 * The time step is held to 0.1 ns: the latch resolves within the strobe's 1 ns edge.
 .include $ROOT/benches/sar.sp
 .param tper=166.6667n
@@ -23,11 +23,13 @@ xlad refp refn t105 t095 t085 t075 vcm vcmi 0 ladder
 vstb strobe 0 pulse(0 {vdd} {1u-0.5n} 1n 1n {tper/2-1n} {tper})
 vsck sck 0 pulse(0 {vdd} {1.54u-0.5n} 1n 1n 20n {tper})
 vinit init 0 pwl(0 {vdd} 1.52u {vdd} 1.521u 0)
-* the +3/8 comparator's decision-time step, added to its search voltage after the search
+* after the searches: the +3/8 comparator's decision-time step; the other three parked 40 mV below their last codes,
+* as quick decisions (their slow decisions near a trip would kick the shared taps during the +3/8 one)
 vdec dec 0 pwl(0 0 2.879u 0 2.88u -0.019 3.27333u -0.019 3.27433u 0.001)
+vpark park 0 pwl(0 0 2.879u 0 2.88u -0.04)
 xs_m3 q_m3 sck init vd_m3 sar vlo=-0.428 lsb=0.5m
-binp_m3 inpx_m3 0 v = 0.9 + (v(vd_m3))/2
-binn_m3 innx_m3 0 v = 0.9 - (v(vd_m3))/2
+binp_m3 inpx_m3 0 v = 0.9 + (v(vd_m3) + v(park))/2
+binn_m3 innx_m3 0 v = 0.9 - (v(vd_m3) + v(park))/2
 rinp_m3 inpx_m3 inp_m3 200
 rinn_m3 innx_m3 inn_m3 200
 iib_m3 vb ib_m3 5u
@@ -35,8 +37,8 @@ xc_m3 inp_m3 inn_m3 t075 t105 strobe q_m3 qb_m3 ib_m3 vdd 0 comparator
 cq_m3 q_m3 0 5f
 cqb_m3 qb_m3 0 5f
 xs_m1 q_m1 sck init vd_m1 sar vlo=-0.228 lsb=0.5m
-binp_m1 inpx_m1 0 v = 0.9 + (v(vd_m1))/2
-binn_m1 innx_m1 0 v = 0.9 - (v(vd_m1))/2
+binp_m1 inpx_m1 0 v = 0.9 + (v(vd_m1) + v(park))/2
+binn_m1 innx_m1 0 v = 0.9 - (v(vd_m1) + v(park))/2
 rinp_m1 inpx_m1 inp_m1 200
 rinn_m1 innx_m1 inn_m1 200
 iib_m1 vb ib_m1 5u
@@ -44,8 +46,8 @@ xc_m1 inp_m1 inn_m1 t085 t095 strobe q_m1 qb_m1 ib_m1 vdd 0 comparator
 cq_m1 q_m1 0 5f
 cqb_m1 qb_m1 0 5f
 xs_p1 q_p1 sck init vd_p1 sar vlo=-0.028 lsb=0.5m
-binp_p1 inpx_p1 0 v = 0.9 + (v(vd_p1))/2
-binn_p1 innx_p1 0 v = 0.9 - (v(vd_p1))/2
+binp_p1 inpx_p1 0 v = 0.9 + (v(vd_p1) + v(park))/2
+binn_p1 innx_p1 0 v = 0.9 - (v(vd_p1) + v(park))/2
 rinp_p1 inpx_p1 inp_p1 200
 rinn_p1 innx_p1 inn_p1 200
 iib_p1 vb ib_p1 5u

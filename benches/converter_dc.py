@@ -1,33 +1,10 @@
 #!/usr/bin/env python3
-"""Command bench converter_dc: the whole converter on transistors at eight DC levels, one corner a run.
-
-signoff runs it once per corner from the project's root, with the seven leaf blocks in `cell` (so
-$SIGNOFF_NETLIST holds them; the deck includes cells/adc.sp, the analog top that joins them) and SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD set.
-Steps, all in $SIGNOFF_DIR:
- 1. residue: the configuration's bench "residue" (its deck, then its post script if it has one) at this
-    corner, with this corner's header and netlist; reads g_a, h_a, g_b, h_b from what it prints.
- 2. weights: a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (doc/logic.md, "Correction"); builds the d_cosim
-    library of the logic with them as presets (make cosim, 30 fractional bits), calibration held.
- 3. one transient of the analog top (cells/adc.sp) with the logic through d_cosim: vdd ramp 0 -> vdd in 1 us,
-    reset released 45 ns after a clk rise (clear of both dclk edges), start high, test_en low, ideal refp 1.3 V
-    and refn 0.5 V, 6 MHz clk, vinp/vinn = 0.9 V +- 0.4 x V through 200 ohm each; x steps through the eight
-    LEVELS (-1 .. +1, chosen by DR18's rule, checked by dr18_margins), each level held for HOLD conversions and changed 20 ns after the clk rise that ends a
-    conversion's cycle 0 (its sampling), so the next conversion samples the new level.
- 4. figures: out_cm_mv (worst |output CM - 0.9 V| at the clk rises of the measured conversions; beyond 50 mV
-    the run fails and max_err_lsb is not printed), max_err_lsb (worst distance of a code from the least-squares
-    line through all (x, code) points), power_mw (average power delivered by vdd, refp and refn over the
-    measured conversions), a_a, a_b (the weights built in), g_a, h_a, g_b, h_b, and each level's codes
-    (code_m1000 .. code_p1000 for the first conversion of a level, code_m1000_2 .. for the second).
-Exits non-zero when a simulation or a build fails or a check cannot be made. Messages go to stderr and
-never contain '=' (signoff reads 'name = number' lines as figures).
-
---ideal (own tests only, never in signoff's configuration): weights from g = 2, h = 1, no residue run.
---config FILE: the signoff configuration that holds the residue bench (default signoff/lawfulresidue.toml).
-"""
+"""converter_dc: the whole converter on transistors at eight DC levels (steps, options: doc/converter_dc.md)."""
 import argparse
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -39,7 +16,7 @@ CLK_DELAY_NS = 10.0          # first clk rise starts at 10 ns (1 ns edge: 50 % a
 K_RESET = 7                  # reset falls 45 ns after clk rise K_RESET (1.22 us; vdd is up at 1 us)
 K0 = K_RESET + 1             # the dclk after clk rise K0 starts cycle 0 of conversion 0
 NCYC = 12
-HOLD = 1                     # conversions a level (2 would add about 6 minutes a corner: see doc/converter_dc.md)
+HOLD = 1                     # conversions a level
 # Levels over the whole full scale, off the 1/8 grid (design review R8, DR18): each of the first four decisions at
 # least 20 mV from a threshold for either PN value, and x1 = (31/32) x at least 1/64 from a multiple of 1/16.
 LEVELS = [-1.0, -0.688, -0.43, -0.172, 0.172, 0.43, 0.688, 1.0]
@@ -49,12 +26,29 @@ THRESHOLDS = (-0.375, -0.125, 0.125, 0.375)
 DR18_MV, DR18_GRID = 20.0, 1.0 / 64.0
 VREF = 0.8
 WFRAC = 30                   # fractional bits of the presets
+RESET_WEIGHT = 0.5           # the transient's presets (the logic's reset values)
 CM_FAIL_MV = 50.0
+DCLK_MAX_NS = 12.0           # dclk after clk (at most 10 ns at any corner) plus the edge
+LEVEL_READ_NS = 20.0         # the logic's outputs are read this long after the dclk rise (or the valid rise)
+FIT_KEYS = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1")
+# the logic's driven levels, dout[10:0] of sim/lawfulresidue_cosim.v, as analog nodes of the deck
+LEVEL_NODES = ["pair_b", "in_sample", "zero", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3"]
+CMP_NODES = ["cmp0", "cmp1", "cmp2", "cmp3"]
+
+PROG = "converter_dc"
+_children = []
 
 
 def die(msg):
-    print("converter_dc: " + msg, file=sys.stderr)
+    for p in _children:
+        if p.poll() is None:
+            p.kill()
+    print("%s: %s" % (PROG, msg), file=sys.stderr)
     sys.exit(1)
+
+
+def note(msg):
+    print("%s: %s" % (PROG, msg), file=sys.stderr)
 
 
 def dr18_margins(x):
@@ -91,18 +85,35 @@ def write_spiceinit(folder):
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
 
-def run_ngspice(folder, deck_name, log_name):
-    t0 = time.time()
-    with open(os.path.join(folder, log_name), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    with open(os.path.join(folder, log_name)) as f:
+def start_ngspice(folder, deck_name, log_name):
+    """Starts ngspice on a deck in folder; returns the job for finish_ngspice."""
+    log = open(os.path.join(folder, log_name), "w")
+    p = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    _children.append(p)
+    return {"proc": p, "log": log, "folder": folder, "deck": deck_name, "log_name": log_name, "t0": time.time()}
+
+
+def finish_ngspice(job):
+    """Waits for the job; returns (log text, wall seconds, CPU seconds). Any error line fails the bench."""
+    _, status, usage = os.wait4(job["proc"].pid, 0)
+    rc = job["proc"].returncode = os.waitstatus_to_exitcode(status)
+    secs = time.time() - job["t0"]
+    cpu = usage.ru_utime + usage.ru_stime
+    job["log"].close()
+    path = os.path.join(job["folder"], job["log_name"])
+    with open(path) as f:
         text = f.read()
     bad = [l for l in text.splitlines() if re.match(r"\s*(error|fatal)\b", l, re.I)
            or "simulation(s) aborted" in l or "Timestep too small" in l]
     if rc != 0 or bad:
-        die("ngspice failed on %s (exit %d): %s; log %s" % (deck_name, rc, (bad or ["no error line"])[0].replace("=", ":"),
-                                                             os.path.join(folder, log_name)))
-    return text, time.time() - t0
+        die("ngspice failed on %s (exit %d): %s; log %s" % (job["deck"], rc, (bad or ["no error line"])[0].replace("=", ":"),
+                                                             path))
+    return text, secs, cpu
+
+
+def run_ngspice(folder, deck_name, log_name):
+    text, secs, _ = finish_ngspice(start_ngspice(folder, deck_name, log_name))
+    return text, secs
 
 
 def figures(text):
@@ -133,16 +144,21 @@ def strip_cells(lines, netlist_text):
     return out
 
 
-def residue(args, env, netlist_text):
-    with open(os.path.join(ROOT, args.config), "rb") as f:
+# ---------------------------------------------------------------- the residue run (also used by the model bench)
+
+def residue_start(env, netlist_text, folder=None, config="signoff/lawfulresidue.toml"):
+    """Starts the configuration's bench "residue" (its deck) at this corner in folder (default $SIGNOFF_DIR/residue),
+    one ngspice process, one thread. env holds SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST. Returns a job for
+    residue_finish."""
+    with open(os.path.join(ROOT, config), "rb") as f:
         cfg = tomllib.load(f)
     benches = [b for b in cfg.get("bench", []) if b.get("name") == "residue"]
     if not benches or "deck" not in benches[0]:
-        die("no deck bench 'residue' in %s: the weights need the residue simulation" % args.config)
+        die("no deck bench 'residue' in %s: the weights need the residue simulation" % config)
     deck = os.path.join(ROOT, benches[0]["deck"])
     if not os.path.isfile(deck):
         die("%s is missing: the weights need the residue simulation" % benches[0]["deck"])
-    folder = os.path.join(env["SIGNOFF_DIR"], "residue")
+    folder = folder or os.path.join(env["SIGNOFF_DIR"], "residue")
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder)
     with open(deck) as f:
@@ -151,63 +167,148 @@ def residue(args, env, netlist_text):
     body += strip_cells(lines[1:], netlist_text)
     with open(os.path.join(folder, "residue.sp"), "w") as f:
         f.write("\n".join(body) + "\n")
-    text, secs = run_ngspice(folder, "residue.sp", "residue.log")
-    print("converter_dc: residue deck ran in %.0f s" % secs, file=sys.stderr)
+    job = start_ngspice(folder, "residue.sp", "residue.log")
+    job["bench"] = benches[0]
+    return job
+
+
+def residue_finish(job):
+    """Waits for the residue run, runs its post script; returns every figure both printed (g_a, h_a, c_a, g_b, h_b,
+    c_b, s_a1, c_a1, gain_err_a_pct, gain_err_b_pct, fit_rms_mv, out_cm_mv, residue_power_uw) and cpu_s."""
+    text, secs, cpu = finish_ngspice(job)
+    note("residue deck ran in %.0f s (%.0f s of CPU)" % (secs, cpu))
     figs = figures(text)
-    if "post" in benches[0]:
+    folder = job["folder"]
+    if "post" in job["bench"]:
         penv = dict(os.environ, SIGNOFF_DIR=folder)
-        p = subprocess.run(benches[0]["post"], shell=True, cwd=ROOT, env=penv, capture_output=True, text=True)
+        p = subprocess.run(job["bench"]["post"], shell=True, cwd=ROOT, env=penv, capture_output=True, text=True)
         with open(os.path.join(folder, "post.log"), "w") as f:
             f.write(p.stdout + p.stderr)
         if p.returncode != 0:
             die("the residue post script failed (exit %d); log %s" % (p.returncode, os.path.join(folder, "post.log")))
         figs.update(figures(p.stdout))
-    miss = [k for k in ("g_a", "h_a", "g_b", "h_b") if k not in figs]
+    miss = [k for k in FIT_KEYS if k not in figs]
     if miss:
         die("the residue bench printed no %s" % ", ".join(miss))
-    return {k: figs[k] for k in ("g_a", "h_a", "g_b", "h_b")}
+    figs["cpu_s"] = cpu
+    return figs
 
 
-def build_cosim(env, a_a, a_b):
-    presets = []
+def residue(env, netlist_text, folder=None, config="signoff/lawfulresidue.toml"):
+    """The residue run from start to figures (residue_start, residue_finish)."""
+    return residue_finish(residue_start(env, netlist_text, folder, config))
+
+
+def weights(fit):
+    """a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (doc/logic.md, "Correction")."""
+    return fit["h_b"] / (fit["h_a"] * fit["g_b"]), fit["h_a"] / (fit["h_b"] * fit["g_a"])
+
+
+def presets(a_a, a_b):
+    """The weights as the logic's parameters (30 fractional bits); fails outside the logic's range."""
+    out = []
     for a in (a_a, a_b):
         if not 0.25 < a < 0.99:
             die("weight %.6f out of the logic's range (the presets must lie below 0.99)" % a)
-        presets.append(int(round(a * (1 << WFRAC))))
+        out.append(int(round(a * (1 << WFRAC))))
+    return out
+
+
+# ---------------------------------------------------------------- the logic: cosim library and replay
+
+def build_cosim(env, a_a, a_b):
+    p = presets(a_a, a_b)
     folder = os.path.join(env["SIGNOFF_DIR"], "cosim")
+    shutil.rmtree(folder, ignore_errors=True)      # built afresh: make does not see a change of presets
     with open(os.path.join(env["SIGNOFF_DIR"], "cosim_build.log"), "w") as log:
         rc = subprocess.run(["make", "-s", "-C", ROOT, "cosim", "COSIM_DIR=" + folder,
-                             "A_PRESET=%d" % presets[0], "B_PRESET=%d" % presets[1]],
+                             "A_PRESET=%d" % p[0], "B_PRESET=%d" % p[1]],
                             stdout=log, stderr=subprocess.STDOUT).returncode
     so = os.path.join(folder, "lawfulresidue_cosim.so")
     if rc != 0 or not os.path.isfile(so):
         die("the cosim library build failed; log %s" % os.path.join(env["SIGNOFF_DIR"], "cosim_build.log"))
-    return so, [p / float(1 << WFRAC) for p in presets]
+    return so, [x / float(1 << WFRAC) for x in p]
 
 
-def level_of_conversion(c):
-    return 0 if c < 1 else (c - 1) // HOLD
+def replay(folder, decisions, preset_ab, extra):
+    """Replays decisions (one 4-bit cmp[3:0] a dclk rise from the first after reset) through the logic built twice
+    (sim/replay_tb.sv): with preset_ab (30-bit integers) and with the reset presets. Runs extra rises after the
+    last decision (comparators low). Returns [(dout with preset_ab, dout with the reset presets)] a rise."""
+    rdir = os.path.join(folder, "replay")
+    shutil.rmtree(rdir, ignore_errors=True)        # built afresh: make does not see a change of presets
+    with open(os.path.join(folder, "replay_build.log"), "w") as log:
+        rc = subprocess.run(["make", "-s", "-C", ROOT, "replay", "REPLAY_DIR=" + rdir,
+                             "A_PRESET=%d" % preset_ab[0], "B_PRESET=%d" % preset_ab[1]],
+                            stdout=log, stderr=subprocess.STDOUT).returncode
+    exe = os.path.join(rdir, "Vreplay_tb")
+    if rc != 0 or not os.path.isfile(exe):
+        die("the replay build failed; log %s" % os.path.join(folder, "replay_build.log"))
+    dfile = os.path.join(folder, "decisions.txt")
+    with open(dfile, "w") as f:
+        f.write("".join("%x\n" % d for d in decisions))
+    p = subprocess.run([exe, "+decisions=" + dfile, "+extra=%d" % extra, "+verilator+quiet"], cwd=folder,
+                       capture_output=True, text=True)
+    with open(os.path.join(folder, "replay.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0:
+        die("the replay failed (exit %d); log %s" % (p.returncode, os.path.join(folder, "replay.log")))
+    out = []
+    for line in p.stdout.splitlines():
+        m = re.match(r"^edge (\d+) ([0-9a-f]{6}) ([0-9a-f]{6})$", line)
+        if m:
+            if int(m.group(1)) != len(out):
+                die("replay edge %s out of order" % m.group(1))
+            out.append((int(m.group(2), 16), int(m.group(3), 16)))
+    if len(out) != len(decisions) + extra:
+        die("the replay printed %d rises, %d expected; log %s" % (len(out), len(decisions) + extra,
+                                                                 os.path.join(folder, "replay.log")))
+    return out
 
 
-def converter_deck(env, so, netlist_text):
-    nconv = 1 + HOLD * len(LEVELS)          # conversion 0 (warm-up) and the measured ones
-    k_end = K0 + NCYC * (nconv + 1)         # the code of the last conversion comes at cycle 0 two conversions on
-    tstop = t_rise(k_end) + 120.0
+def replay_codes(douts, nconv, which):
+    """Codes of conversions 0 .. nconv-1 from the replay; valid must rise exactly at cycle 0 of conversion c + 2
+    for each conversion c and nowhere else."""
+    codes = {}
+    for e, pair in enumerate(douts):
+        d = pair[which]
+        valid = (d >> 21) & 1
+        c = e // NCYC - 2
+        expect = e % NCYC == 0 and 0 <= c < nconv
+        if valid != expect:
+            die("replay: valid %d at dclk rise %d (cycle %d of conversion %d), %d expected" % (valid, e, e % NCYC,
+                                                                                              e // NCYC, expect))
+        if valid:
+            codes[c] = (d >> 11) & 0x3FF
+    if len(codes) != nconv:
+        die("replay: %d codes, %d expected" % (len(codes), nconv))
+    return codes
+
+
+# ---------------------------------------------------------------- the transient
+
+def converter_deck(env, so, netlist_text, levels=None, title=None, cm_last=True):
+    """The whole converter at levels (one conversion a level after the warm-up conversion 0). Ends once the driven
+    levels after the dclk that registers the last level's twelfth decision are read, or with cm_last at the next
+    clk rise (the output of the last spare step, read by the output CM check)."""
+    levels = LEVELS if levels is None else levels
+    nconv = 1 + HOLD * len(levels)          # conversion 0 (warm-up) and the measured ones
+    k_last = K0 + NCYC * nconv
+    tstop = t_rise(k_last + 1) + 5.0 if cm_last else t_rise(k_last) + DCLK_MAX_NS + LEVEL_READ_NS + 5.0
     t_rel = t_rise(K_RESET) + 45.0
 
     def pwl_x(sign):
-        pts = [(0.0, 0.9 + sign * 0.4 * LEVELS[0])]
+        pts = [(0.0, 0.9 + sign * 0.4 * levels[0])]
         for c in range(1, nconv):
             j_old, j_new = level_of_conversion(c - 1), level_of_conversion(c)
             if j_new != j_old:
                 t = t_rise(K0 + 1 + NCYC * (c - 1)) + 20.0   # 20 ns after the clk rise that ends cycle 0 of c - 1
                 pts.append((t, pts[-1][1]))
-                pts.append((t + 10.0, 0.9 + sign * 0.4 * LEVELS[j_new]))
+                pts.append((t + 10.0, 0.9 + sign * 0.4 * levels[j_new]))
         return " ".join("%.3fn %.6f" % p for p in pts)
 
     bits = " ".join("d_code%d" % i for i in range(9, -1, -1))
     L = []
-    L.append("converter_dc: whole converter on transistors, eight DC levels (written by benches/converter_dc.py)")
+    L.append(title or "converter_dc: whole converter on transistors, eight DC levels (written by benches/converter_dc.py)")
     L.append(".include " + env["SIGNOFF_HEADER"])
     L.append(".include " + env["SIGNOFF_NETLIST"])
     if not re.search(r"^\.subckt\s+adc\s", netlist_text, re.M | re.I):
@@ -239,7 +340,9 @@ def converter_deck(env, so, netlist_text):
     L.append("bcode codev 0 v = " + " + ".join("%d*v(code%d)" % (1 << i, i) for i in range(10)))
     L.append("xadc vinp vinn refp refn clk reset pair_b in_sample zero da0 da1 da2 da3 db0 db1 db2 db3")
     L.append("+ cmp0 cmp1 cmp2 cmp3 dclk vdd 0 adc")
-    L.append(".save v(valid) v(codev) v(xadc.outp) v(xadc.outn) i(vvdd) i(vrefp) i(vrefn)")
+    rec = " ".join("v(%s)" % n for n in ["dclk"] + CMP_NODES + LEVEL_NODES)
+    vecs = "v(valid) v(codev) v(xadc.outp) v(xadc.outn) i(vvdd) i(vrefp) i(vrefn) " + rec
+    L.append(".save " + vecs)
     L.append("* Step control as in the residue deck (0.5 ns ceiling, trtol 1 under XSPICE), so that its weights fit this")
     L.append("* transient; 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high (failure notes).")
     L.append(".options klu")
@@ -249,10 +352,14 @@ def converter_deck(env, so, netlist_text):
     L.append("set wr_singlescale")
     L.append("set wr_vecnames")
     L.append("option numdgt=8")
-    L.append("wrdata converter.dat v(valid) v(codev) v(xadc.outp) v(xadc.outn) i(vvdd) i(vrefp) i(vrefn)")
+    L.append("wrdata converter.dat " + vecs)
     L.append(".endc")
     L.append(".end")
     return "\n".join(L) + "\n", nconv, tstop
+
+
+def level_of_conversion(c):
+    return 0 if c < 1 else (c - 1) // HOLD
 
 
 def read_data(path):
@@ -270,6 +377,22 @@ def read_data(path):
     if cols is None or not rows:
         die("no data in %s" % path)
     return cols, list(map(list, zip(*rows)))
+
+
+def columns(path, names, tstop):
+    """The named vectors of a wrdata file (time first), checked to span the run."""
+    cols, data = read_data(path)
+    out = {}
+    for n in ["time"] + names:
+        alias = (n.lower(), n[2:-1].lower() if n[:2] in ("v(", "i(") else n.lower(),
+                 n[2:-1].lower() + "#branch" if n.startswith("i(") else n.lower())
+        hits = [i for i, c in enumerate(cols) if c.lower() in alias]
+        if not hits:
+            die("column %s missing from %s (has %s)" % (n, path, " ".join(cols)))
+        out[n] = data[hits[0]]
+    if out["time"][-1] < (tstop - 1.0) * 1e-9:
+        die("the transient stopped at %.1f ns, before %.1f ns" % (out["time"][-1] * 1e9, tstop))
+    return out
 
 
 def interp(ts, ys, t):
@@ -310,16 +433,124 @@ def line_fit(xs, ys):
     return my - b * mx, b
 
 
+def crossings(ts, ys, level, t1, t2):
+    """Rising crossings of level between t1 and t2 (s), interpolated."""
+    out = []
+    for i in range(1, len(ts)):
+        if ts[i] <= t1 or ts[i - 1] >= t2:
+            continue
+        if ys[i - 1] < level <= ys[i]:
+            out.append(ts[i - 1] + (level - ys[i - 1]) / (ys[i] - ys[i - 1]) * (ts[i] - ts[i - 1]))
+    return out
+
+
+def logic_level(ts, ys, t, vdd, what, band):
+    """A digital level read on an analog node at t as the adc_bridge reads it (above vdd/2: 1); fails within band x vdd
+    of vdd/2, where the reading could differ from the logic's."""
+    v = interp(ts, ys, t)
+    if abs(v - 0.5 * vdd) < band * vdd:
+        die("%s at %.3f V, %.0f %% of vdd from vdd/2 at %.2f ns: no clear level" % (what, v, 100 * band, t * 1e9))
+    return 1 if v > 0.5 * vdd else 0
+
+
+def record(col, nconv, vdd):
+    """Reads at every dclk rise from the first after reset to the one that registers the last twelfth decision the
+    comparator levels that the logic registers, and LEVEL_READ_NS later the levels that it drove (dout[10:0])."""
+    ts = col["time"]
+    k_last = K0 + NCYC * nconv
+    t_rel = (t_rise(K_RESET) + 45.0) * 1e-9
+    edges = crossings(ts, col["v(dclk)"], 0.5 * vdd, t_rel, (t_rise(k_last) + DCLK_MAX_NS + 1.0) * 1e-9)
+    if len(edges) != NCYC * nconv + 1:
+        die("%d dclk rises after reset, %d expected" % (len(edges), NCYC * nconv + 1))
+    decisions, driven = [], []
+    for e, te in enumerate(edges):
+        tk = t_rise(K0 + e) * 1e-9
+        if not (tk < te < tk + DCLK_MAX_NS * 1e-9):
+            die("dclk rise %d at %.2f ns, not within %.0f ns after clk rise %d (%.2f ns)" % (e, te * 1e9, DCLK_MAX_NS,
+                                                                                          K0 + e, tk * 1e9))
+        d = 0
+        for i, n in enumerate(CMP_NODES):
+            d |= logic_level(ts, col["v(%s)" % n], te, vdd, n, 0.1) << i
+        decisions.append(d)
+        w = 0
+        for i, n in enumerate(LEVEL_NODES):
+            w |= logic_level(ts, col["v(%s)" % n], te + LEVEL_READ_NS * 1e-9, vdd, n, 0.4) << i
+        driven.append(w)
+    return decisions, driven
+
+
+def transient_codes(col, nconv):
+    """The transient's own codes (its presets 0.5): valid at cycle 0 of conversion c + 2 carries conversion c; read
+    LEVEL_READ_NS after valid rises, for the conversions whose valid the run reaches."""
+    ts = col["time"]
+    edges = crossings(ts, col["v(valid)"], 0.5, ts[0], ts[-1])
+    n = nconv - 1                            # valid of conversion nconv - 2 at cycle 0 of conversion nconv
+    if len(edges) != n:
+        die("%d valid pulses in the transient, %d expected" % (len(edges), n))
+    codes = {}
+    for c, te in zip(range(n), edges):
+        t_dclk = t_rise(K0 + NCYC * (c + 2)) * 1e-9
+        if not (t_dclk + 1e-9 < te < t_dclk + 25e-9):
+            die("valid rose at %.2f ns, not just after the dclk of conversion %d (clk rise at %.2f ns)"
+                % (te * 1e9, c + 2, t_dclk * 1e9))
+        tr = te + LEVEL_READ_NS * 1e-9
+        v = interp(ts, col["v(codev)"], tr)
+        if abs(v - round(v)) > 0.05:
+            die("code bits not settled at %.2f ns (%.3f)" % (tr * 1e9, v))
+        codes[c] = int(round(v))
+    return codes
+
+
+def replayed(folder, col, nconv, vdd, preset_ab):
+    """Records the transient's decisions, replays them with preset_ab, checks the replay's driven levels against the
+    transient's and the replay on the reset presets against the transient's own codes; returns the codes."""
+    decisions, driven = record(col, nconv, vdd)
+    douts = replay(folder, decisions, preset_ab, extra=2 * NCYC - 1)
+    for e, (w, (dw, dr)) in enumerate(zip(driven, douts)):
+        for which, d in (("the run's weights", dw), ("the reset presets", dr)):
+            if d & 0x7FF != w:
+                die("replay with %s drove %03x at dclk rise %d (cycle %d of conversion %d); the transient %03x"
+                    % (which, d & 0x7FF, e, e % NCYC, e // NCYC, w))
+    codes = replay_codes(douts, nconv, 0)
+    own = transient_codes(col, nconv)
+    again = replay_codes(douts, nconv, 1)
+    for c, code in own.items():
+        if again[c] != code:
+            die("the replay on the reset presets gives %d for conversion %d, the transient %d" % (again[c], c, code))
+    note("replay: %d decisions, driven levels equal at every dclk rise; reset-preset codes equal the transient's %d"
+         % (len(decisions), len(own)))
+    return codes, decisions
+
+
+def cm_error_mv(col, k_first, k_last):
+    """Worst |output CM - 0.9 V| at the start of clk rises k_first .. k_last (the settled output that is sampled)."""
+    ts, err = col["time"], 0.0
+    for k in range(k_first, k_last + 1):
+        t = (t_rise(k) - 0.5) * 1e-9
+        cm = 0.5 * (interp(ts, col["v(xadc.outp)"], t) + interp(ts, col["v(xadc.outn)"], t))
+        err = max(err, abs(cm - 0.9))
+    return 1e3 * err
+
+
+TRAN_VECTORS = (["v(valid)", "v(codev)", "v(xadc.outp)", "v(xadc.outn)", "i(vvdd)", "i(vrefp)", "i(vrefn)", "v(dclk)"]
+                + ["v(%s)" % n for n in CMP_NODES + LEVEL_NODES])
+
+
+def signoff_env(keys=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")):
+    env = {}
+    for k in keys:
+        if not os.environ.get(k):
+            die("%s is not set: run through signoff (the %s command bench)" % (k, PROG))
+        env[k] = os.environ[k]
+    return env
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--ideal", action="store_true", help="own tests only: g = 2, h = 1, no residue run")
     ap.add_argument("--config", default="signoff/lawfulresidue.toml")
     args = ap.parse_args()
-    env = {}
-    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        if not os.environ.get(k):
-            die("%s is not set: run through signoff (the converter_dc command bench)" % k)
-        env[k] = os.environ[k]
+    env = signoff_env()
     vdd = float(env["SIGNOFF_VDD"])
     for x in LEVELS:
         mv, grid = dr18_margins(x)
@@ -327,68 +558,33 @@ def main():
             die("level %.3f breaks the level rule: %.1f mV from a threshold, %.4f from the 1/16 grid" % (x, mv, grid))
     with open(env["SIGNOFF_NETLIST"]) as f:
         netlist_text = f.read()
-    os.makedirs(env["SIGNOFF_DIR"], exist_ok=True)
-
-    # 1. residue
-    if args.ideal:
-        print("converter_dc: --ideal, weights from g 2 and h 1 (not a sign-off figure)", file=sys.stderr)
-        gh = {"g_a": 2.0, "h_a": 1.0, "g_b": 2.0, "h_b": 1.0}
-    else:
-        gh = residue(args, env, netlist_text)
-    # 2. weights and the cosim library
-    a_a = gh["h_b"] / (gh["h_a"] * gh["g_b"])
-    a_b = gh["h_a"] / (gh["h_b"] * gh["g_a"])
-    so, (a_a_q, a_b_q) = build_cosim(env, a_a, a_b)
-    # 3. whole-converter transient
     folder = env["SIGNOFF_DIR"]
+    os.makedirs(folder, exist_ok=True)
+
+    # the residue deck and the transient side by side, one ngspice each
+    res_job = None if args.ideal else residue_start(env, netlist_text, config=args.config)
+    so, _ = build_cosim(env, RESET_WEIGHT, RESET_WEIGHT)
     write_spiceinit(folder)
     deck, nconv, tstop = converter_deck(env, so, netlist_text)
     with open(os.path.join(folder, "converter.sp"), "w") as f:
         f.write(deck)
-    _, secs = run_ngspice(folder, "converter.sp", "converter.log")
-    print("converter_dc: transient ran in %.0f s" % secs, file=sys.stderr)
-    cols, data = read_data(os.path.join(folder, "converter.dat"))
-    need = ["time", "v(valid)", "v(codev)", "v(xadc.outp)", "v(xadc.outn)", "i(vvdd)", "i(vrefp)", "i(vrefn)"]
-    idx = {}
-    for n in need:
-        hits = [i for i, c in enumerate(cols) if c.lower() in (n, n.replace("v(", "").rstrip(")"),
-                                                                n.replace("i(", "").rstrip(")") + "#branch")]
-        if not hits:
-            die("column %s missing from converter.dat (has %s)" % (n, " ".join(cols)))
-        idx[n] = hits[0]
-    ts = data[idx["time"]]
-    if ts[-1] < (tstop - 1.0) * 1e-9:
-        die("the transient stopped at %.1f ns, before %.1f ns" % (ts[-1] * 1e9, tstop))
+    tran_job = start_ngspice(folder, "converter.sp", "converter.log")
+    if args.ideal:
+        note("--ideal, weights from g 2 and h 1 (not a sign-off figure)")
+        fit = {"g_a": 2.0, "h_a": 1.0, "c_a": 0.0, "g_b": 2.0, "h_b": 1.0, "c_b": 0.0, "s_a1": X1_SCALE, "c_a1": 0.0}
+    else:
+        fit = residue_finish(res_job)
+    _, secs, cpu = finish_ngspice(tran_job)
+    note("transient ran in %.0f s (%.0f s of CPU)" % (secs, cpu))
 
-    # 4. figures: the output common mode at the clk rises of the measured conversions
-    outp, outn = data[idx["v(xadc.outp)"]], data[idx["v(xadc.outn)"]]
-    k_first, k_last = K0 + NCYC + 1, K0 + NCYC * nconv + 1
-    cm_err = 0.0
-    for k in range(k_first, k_last + 1):
-        t = (t_rise(k) - 0.5) * 1e-9     # where the clk edge begins: the settled output that is sampled
-        cm = 0.5 * (interp(ts, outp, t) + interp(ts, outn, t))
-        cm_err = max(cm_err, abs(cm - 0.9))
-    cm_mv = 1e3 * cm_err
+    # the codes: the transient's decisions replayed with the residue run's weights
+    a_a, a_b = weights(fit)
+    p_ab = presets(a_a, a_b)
+    col = columns(os.path.join(folder, "converter.dat"), TRAN_VECTORS, tstop)
+    codes, decisions = replayed(folder, col, nconv, vdd, p_ab)
 
-    # codes at valid: rising edges of valid (0/1 V probe), code read half a cycle later
-    valid, codev = data[idx["v(valid)"]], data[idx["v(codev)"]]
-    edges = []
-    for i in range(1, len(ts)):
-        if valid[i - 1] < 0.5 <= valid[i]:
-            edges.append(ts[i - 1] + (0.5 - valid[i - 1]) / (valid[i] - valid[i - 1]) * (ts[i] - ts[i - 1]))
-    expect = list(range(2, nconv + 2))      # valid at cycle 0 of conversion c carries the code of conversion c - 2
-    if len(edges) != len(expect):
-        die("%d valid pulses, %d expected" % (len(edges), len(expect)))
-    codes = {}
-    for c, te in zip(expect, edges):
-        t_dclk = t_rise(K0 + NCYC * c) * 1e-9
-        if not (t_dclk + 1e-9 < te < t_dclk + 25e-9):
-            die("valid rose at %.2f ns, not just after the dclk of conversion %d (clk rise at %.2f ns)"
-                % (te * 1e9, c, t_dclk * 1e9))
-        v = interp(ts, codev, te + T_NS / 2 * 1e-9)
-        if abs(v - round(v)) > 0.05:
-            die("code bits not settled at %.2f ns (%.3f)" % ((te + T_NS / 2 * 1e-9) * 1e9, v))
-        codes[c - 2] = int(round(v))
+    # the output common mode at the clk rises of the measured conversions
+    cm_mv = cm_error_mv(col, K0 + NCYC + 1, K0 + NCYC * nconv + 1)
     xs, ys = [], []
     per_level = [[] for _ in LEVELS]
     for c in range(1, nconv):
@@ -398,14 +594,21 @@ def main():
         ys.append(codes[c])
 
     # power over the measured conversions (cycle 0 of conversion 1 to cycle 0 of conversion nconv)
+    ts = col["time"]
     t1, t2 = t_rise(K0 + NCYC) * 1e-9, t_rise(K0 + NCYC * nconv) * 1e-9
-    p = -(vdd * average(ts, data[idx["i(vvdd)"]], t1, t2) + 1.3 * average(ts, data[idx["i(vrefp)"]], t1, t2)
-          + 0.5 * average(ts, data[idx["i(vrefn)"]], t1, t2))
+    p = -(vdd * average(ts, col["i(vvdd)"], t1, t2) + 1.3 * average(ts, col["i(vrefp)"], t1, t2)
+          + 0.5 * average(ts, col["i(vrefn)"], t1, t2))
 
-    for k in ("g_a", "h_a", "g_b", "h_b"):
-        print("%s = %.6f" % (k, gh[k]))
-    print("a_a = %.9f" % a_a_q)
-    print("a_b = %.9f" % a_b_q)
+    # hand-on for the model: levels, codes, the fit, the presets and the decisions
+    with open(os.path.join(folder, "converter_dc.json"), "w") as f:
+        json.dump({"levels": LEVELS, "names": NAMES, "hold": HOLD,
+                   "codes": [codes[c] for c in range(nconv)], "fit": {k: fit[k] for k in FIT_KEYS},
+                   "a_preset": p_ab[0], "b_preset": p_ab[1], "decisions": decisions}, f, indent=1)
+
+    for k in FIT_KEYS:
+        print("%s = %.6f" % (k, fit[k]))
+    print("a_a = %.9f" % (p_ab[0] / float(1 << WFRAC)))
+    print("a_b = %.9f" % (p_ab[1] / float(1 << WFRAC)))
     print("out_cm_mv = %.2f" % cm_mv)
     for name, cl in zip(NAMES, per_level):
         for n, code in enumerate(cl):
@@ -416,7 +619,7 @@ def main():
     a, b = line_fit(xs, ys)
     err = max(abs(y - (a + b * x)) for x, y in zip(xs, ys))
     print("max_err_lsb = %.3f" % err)
-    print("converter_dc: line fit code %.2f + %.2f x" % (a, b), file=sys.stderr)
+    note("line fit code %.2f + %.2f x" % (a, b))
     return 0
 
 

@@ -2,7 +2,8 @@
 
 Command bench `benches/converter_dc.py` (Python 3, standard library), declared in signoff/lawfulresidue.toml with
 the seven leaf blocks in `cell`. It serves the rows dc_levels (max_err_lsb), power (power_mw) and, once the real-number model
-exists, model_match (model_diff_lsb, not printed yet: the model is not built yet).
+exists, model_match (model_diff_lsb, not printed yet: the model is not built yet). The over-range bench
+`benches/overrange.py` shares its deck, recorder and replay (below).
 
 ## What $SIGNOFF_NETLIST holds
 
@@ -11,44 +12,92 @@ sub-circuits, and the bench includes `cells/adc.sp` (the analog top, which joins
 top is not a cell of the configuration: a listed parent would hide its children's layouts once they are drawn
 (tool notes of the project). An earlier version named adc in a `[[cell]]` entry; it was dropped for that reason.
 
-## Steps (all in $SIGNOFF_DIR, one ngspice run at a time, one thread)
+## Options
 
-1. Residue: the configuration's bench `residue` (its deck, then its post script if it has one) with this corner's
-   header and netlist; the deck's own includes of cells/ are dropped, as the netlist holds them. Reads g_a, h_a,
-   g_b, h_b. A missing bench, deck or figure fails the run; there is no fallback to ideal values.
-2. Weights: a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (doc/logic.md, "Correction"), rounded to 30 fractional
-   bits; `make cosim COSIM_DIR=$SIGNOFF_DIR/cosim A_PRESET=.. B_PRESET=..` builds the d_cosim library with them.
-   Calibration is held: the presets are fixed parameters of the logic.
-3. One transient: header, netlist, the analog top `adc`, the logic through d_cosim (adc_bridge inputs at vdd/2,
-   0.1 ns; d_cosim 0.5 ns; dac_bridge outputs 0.5 ns edges), vdd ramp 0 to the corner's vdd in 1 us, reset
-   released 45 ns after clk rise 7 (1.22 us, clear of both dclk edges), start high, test_en low, refp 1.3 V and
-   refn 0.5 V ideal, clk 6 MHz with 1 ns edges, vinp/vinn = 0.9 V +- 0.4 x V through 200 ohm. Conversion 0 (the
-   first after reset) is a warm-up and is not measured; conversions 1 to 8 take x = -1, -0.688, -0.43, -0.172, +0.172,
-   +0.43, +0.688, +1 (design review DR18's rule, checked by the bench), one conversion a level. Each level is set 20 ns after the clk rise that ends the previous conversion's cycle 0
-   (its sampling edge), with a 10 ns ramp. The run ends half a cycle after the valid of conversion 8 (at cycle 0 of
-   conversion 10). `tran 0.5n` with KLU and trtol 1 (ngspice's
-   setting under XSPICE devices), the residue deck's step control, so that its weights fit this transient; the
-   former 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high (failure notes).
-4. Figures, from the saved valid, code (a weighted sum of the ten code bits), outp, outn and the three supply
-   currents:
-   - out_cm_mv: worst |(outp + outn)/2 - 0.9 V| at the start of each clk rise of the measured conversions. Above
-     50 mV the run fails and max_err_lsb is not printed.
-   - code_m1000 .. code_p1000: each level's code, read half a cycle after valid rises. Every valid pulse must come just
-     after the dclk of the expected conversion (cycle 0 of conversion n + 2 for conversion n), or the run fails.
-   - max_err_lsb: worst distance of a code from the least-squares line through the eight (x, code) points.
-   - power_mw: average power delivered by vdd, refp and refn (each source's voltage times its current) over the
-     measured conversions (cycle 0 of conversion 1 to cycle 0 of conversion 9). Analog only: the logic is
-     d_cosim and draws nothing.
-   - a_a, a_b (the weights built in), g_a, h_a, g_b, h_b.
+| option | use |
+|---|---|
+| (none) | signoff's run: residue deck, transient, replay |
+| `--ideal` | own tests only, never in signoff's configuration: weights from g = 2, h = 1, no residue run |
+| `--config FILE` | the configuration that holds the residue bench (default signoff/lawfulresidue.toml) |
 
-One conversion a level, not two: the residue run (about 15 minutes at tt, run again here because signoff runs
-each bench alone) and the transient (11 minutes for 22 us at tt on a loaded machine) already take about 26 minutes
-a corner; a second conversion a level would add about 5 minutes.
+Environment (set by signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD. Messages go to stderr and
+never contain '=' (signoff reads 'name = number' lines as figures). Any failed simulation, build or check exits
+non-zero.
 
-`make demo` runs the bench at tt through `signoff sim` and prints the eight codes, max_err_lsb and power_mw.
-`--ideal` (own tests only; signoff's configuration never passes it) takes g = 2, h = 1 and skips the residue run.
+## Steps (all in $SIGNOFF_DIR; two ngspice processes side by side, one thread each)
+
+The weights a_A, a_B steer no switch: they reach only the product in the logic's correction (rtl/correct.sv). The
+transient therefore runs the logic on its reset presets (0.5, 0.5) beside the residue run, and the codes come from
+replaying the transient's decisions through the same RTL with the residue run's weights.
+
+1. Residue, started first: the configuration's bench `residue` (its deck, then its post script) with this
+   corner's header and netlist, in `residue/`; the deck's own includes of cells/ are dropped, as the netlist holds
+   them. Reads g, h, c of each pair and s_a1, c_a1 (the architecture, Stage arithmetic). A missing bench, deck or
+   figure fails the run; there is no fallback to ideal values.
+2. Cosim library: `make cosim COSIM_DIR=$SIGNOFF_DIR/cosim` with the reset presets (0.5 = 2**29), calibration
+   held.
+3. Transient, started beside the residue run: header, netlist, the analog top `adc`, the logic through d_cosim
+   (adc_bridge inputs at vdd/2, 0.1 ns; d_cosim 0.5 ns; dac_bridge outputs 0.5 ns edges), vdd ramp 0 to the
+   corner's vdd in 1 us, reset released 45 ns after clk rise 7 (1.22 us, clear of both dclk edges), start high,
+   test_en low, refp 1.3 V and refn 0.5 V ideal, clk 6 MHz with 1 ns edges, vinp/vinn = 0.9 V +- 0.4 x V through
+   200 ohm. Conversion 0 (the first after reset) is a warm-up and is not measured; conversions 1 to 8 take
+   x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1 (design review DR18's rule, checked by the bench), one
+   conversion a level. Each level is set 20 ns after the clk rise that ends the previous conversion's cycle 0 (its
+   sampling edge), with a 10 ns ramp. The run ends 5 ns after the clk rise that follows the dclk registering
+   conversion 8's twelfth decision (the output of that spare step is read by the output CM check). `tran 0.5n`
+   with KLU and trtol 1 (ngspice's setting under XSPICE devices), the residue deck's step control, so that its
+   weights fit this transient; the former 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high
+   (failure notes).
+4. Record: at every dclk rise from the first after reset (cycle 0 of conversion 0) to the one that registers
+   conversion 8's twelfth decision (109 rises), cmp0..cmp3 at the rise, read as the logic's adc_bridge reads them
+   (above vdd/2: 1), and 20 ns later the eleven levels the logic drove (pair_b, in_sample, zero, da0..da3,
+   db0..db3). A comparator level within 10 % of vdd from vdd/2, a driven level more than 10 % of vdd from its
+   rail, or a dclk rise more than 12 ns after its clk rise fails the run.
+5. Replay: `make replay REPLAY_DIR=$SIGNOFF_DIR/replay A_PRESET=.. B_PRESET=..` builds sim/replay_tb.sv under
+   Verilator: the cosim wrapper twice, one instance with the residue run's weights (30 fractional bits) and one
+   with the reset presets, fed the recorded decisions one dclk rise at a time after a reset, then 23 rises more
+   with the comparators low, so that conversion 8's code comes out.
+6. Checks, each failing the run: both instances drove, at every recorded rise, exactly the levels the transient
+   recorded; in each instance valid rises exactly at cycle 0 of conversion n + 2 for conversions n = 0 .. 8 and
+   nowhere else; the instance on the reset presets gives the transient's own codes (valid and the code bits, read
+   20 ns after each valid rise of the transient, conversions 0 to 7), and each transient valid comes just after
+   the dclk of the expected conversion.
+7. Figures, below. `converter_dc.json` in $SIGNOFF_DIR keeps the levels, the codes, the residue fit, the presets
+   and the decisions for the model's comparison.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| code_m1000 .. code_p1000 | each level's code, from the replay with the residue run's weights |
+| max_err_lsb | worst distance of a code from the least-squares line through the eight (x, code) points |
+| out_cm_mv | worst abs((outp + outn)/2 - 0.9 V) at the start of each clk rise of the measured conversions (transient); above 50 mV the run fails and max_err_lsb is not printed |
+| power_mw | average power of vdd, refp and refn (each source's voltage times its current) from cycle 0 of conversion 1 to cycle 0 of conversion 9; analog only, the logic is d_cosim |
+| a_a, a_b | the replay's weights: a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (doc/logic.md, "Correction"), 30 fractional bits |
+| g_a, h_a, c_a, g_b, h_b, c_b, s_a1, c_a1 | the residue fit of this corner (benches/residue_fit.py) |
+
+One conversion a level, not two: a second conversion a level would add about 3.4 minutes of one core a level.
+
+## overrange
+
+`benches/overrange.py`: the same deck, recorder, replay and checks, levels +1.15 (conversions 0 and 1), -0.43,
+-1.15, +0.43. The transient ends 5 ns after the driven levels of the dclk that registers conversion 4's twelfth
+decision are read. Weights 0.5 (g = 2, h = 1), no residue run, so that the bench takes minutes: the logic's
+correction replayed on the residue bench's g and h of the sign-off run of ce85a0b (a scratch recursion, not a
+bench) puts the codes of +-0.43 within 1.5 LSB of the ideal at the three corners. The ideal code of an in-range
+level is 512 + 496 x (code = 512 + 512 x1, pair A holding x1 = 31/32 x).
+
+| figure | meaning |
+|---|---|
+| code_over_p, code_over_m | codes of +1.15 (conversion 1) and -1.15 (conversion 3): they must clip |
+| code_after_p, code_after_m | codes of -0.43 after +1.15 and of +0.43 after -1.15 |
+| ideal_after_p, ideal_after_m | 512 + 496 x of those two |
+| recover_err_lsb | worst abs(code - (512 + 496 x)) of those two |
+| recover_cm_mv | worst abs(output CM - 0.9 V) at the clk rises that end cycles 1 to 11 of conversions 2 and 4 |
 
 ## Runs
+
+`make demo` runs the bench at tt through `signoff sim` and prints the eight codes, max_err_lsb and power_mw.
 
 The sign-off figures of this bench at every corner (codes, max_err_lsb, power_mw, weights) are in the README's
 results table and in doc/datasheet.md, each with the run that made it. The first runs, before the ladder and the
