@@ -1,9 +1,4 @@
-* comp_offset: input-referred offset of the +3/8 comparator (thp = 1.05 V, thn = 0.75 V, ideal sources).
-* Supply ramp 0.5 us; strobe (6 MHz, 1 ns edges, 50 %) from 1 us. From the strobe edge at 1.5 us, nine decisions
-* of a successive-approximation search (benches/sar.sp) over 274.4 .. 325.6 mV, 0.1 mV a code, each registered
-* 40 ns after its strobe edge (q holds it). trip = vd + 0.05 mV (vd: the highest code that decided 0);
-* offset_mv = trip - 300 mV. A search that ends on its lowest or highest code found no trip inside the window:
-* offset_mv is not printed (the row fails).
+* comp_offset: input-referred offset of the +3/8 comparator, one mismatch sample a run (doc/thresholds.md).
 * The time step is held to 0.1 ns: the latch resolves within the strobe's 1 ns edge.
 .include $ROOT/benches/sar.sp
 .param tper=166.6667n

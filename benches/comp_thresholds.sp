@@ -1,16 +1,4 @@
-* comp_thresholds: the four comparators on one ladder (refp 1.3 V and refn 0.5 V ideal), each with its own ideal
-* 5 uA into ibias: +3/8 on (t105, t075), +1/8 on (t095, t085), -1/8 on (t085, t095), -3/8 on (t075, t105).
-* Each comparator's differential input (0.9 V common mode, 200 ohm a side) comes from its own nine-decision
-* successive-approximation search (benches/sar.sp) over its ideal threshold -128 .. +128 mV, 0.5 mV a code, all four
-* at once on the shared ladder, as in the ADC. Supply ramp 0.5 us; strobe (6 MHz, 1 ns edges) from 1 us; the
-* searches decide at the strobe edges from 1.5 us, each decision registered 40 ns after its edge (q holds it).
-* trip = vd + 0.25 mV (vd: the highest code that decided 0). Prints trip_m3_mv ... trip_p3_mv (a search that ends on
-* its lowest or highest code found no trip: nothing printed for it), max_threshold_err_mv (worst |trip - ideal| of
-* the four; printed only if all four found their trip), cmp_uw (the +3/8 comparator: its own supply's mean power
-* over the eight periods from the first search edge, plus its 5 uA of ibias at vdd, which the bias block spends
-* for it) and ladder_ua. After its search the +3/8 input drops to 19 mV below its last code (decisions 0 at 3.0 and
-* 3.1667 us), then steps to 1 mV above it (at most 1 mV over the trip) 60 ns before the strobe edge at 3.3333 us:
-* t_decide_ns, strobe (50 %) to q (50 %); the other three sit 40 mV below their last codes meanwhile.
+* comp_thresholds: the four comparators' trips on one ladder, and the +3/8 decision time (doc/thresholds.md).
 * The time step is held to 0.1 ns: the latch resolves within the strobe's 1 ns edge.
 .include $ROOT/benches/sar.sp
 .param tper=166.6667n

@@ -1,7 +1,4 @@
-* sar: nine-decision successive-approximation search of a comparator's trip (included by comp_offset, comp_thresholds).
-* Ports: q (comparator output, read at vdd/2), sck (0 to vdd: each rise registers the decision held on q), init
-* (vdd: the first trial, code 256), vd (search voltage vlo + lsb x code). After the ninth rise vd holds the highest
-* code that decided 0, so the trip lies between vd and vd + lsb; later rises change nothing.
+* sar: nine-decision successive-approximation search of a comparator's trip (doc/thresholds.md).
 .model sar_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 .model sar_ff d_dff(clk_delay=0.5n set_delay=0.5n reset_delay=0.5n rise_delay=0.1n fall_delay=0.1n ic=0)
 .model sar_and d_and(rise_delay=0.1n fall_delay=0.1n)

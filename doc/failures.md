@@ -302,6 +302,11 @@ Each entry: what failed, its cause, its fix.
   Not enough everywhere: `make crossings` on ca9e1b1 still found no decision for 1 mV over the trip at fs, 1.9 V,
   -40 C and at ss, 1.7 V, -40 C with R and C low (sf and ss at 1.9 V, -40 C now decide). Cause not found yet;
   listed on signoff/pending.
+- comp_thresholds read t_decide_ns 0.2 ns short: the decision-time run of the former deck (no XSPICE device,
+  ngspice's default trtol 7) gave 0.756 ns at tt, the same run with trtol 1 gave 0.963 ns (scratch runs, schematic,
+  deck of 0e449ee). Cause: trtol 7 under-resolves the latch's regeneration. The search decks (21ba787) carry XSPICE
+  flip-flops, so ngspice runs them at trtol 1: 0.955 ns at tt (comp_thresholds, 21ba787); with xtrtol 7 the same
+  deck reads 0.756 ns again, and its -3/8 trip falls one 0.5 mV code lower.
 
 ## Opamp benches (amp_loop, amp_settle, amp_powerup)
 
