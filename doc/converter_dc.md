@@ -99,6 +99,21 @@ level is 512 + 496 x (code = 512 + 512 x1, pair A holding x1 = 31/32 x).
 
 `make demo` runs the bench at tt through `signoff sim` and prints the eight codes, max_err_lsb and power_mw.
 
+Run time at tt on the extracted core, `signoff sim ... --corner tt`, 8 cores shared with five to seven other runs
+(core-minutes: user and system time of the whole bench):
+
+| bench | commit | residue (CPU min) | transient (CPU min) | core-min | wall min |
+|---|---|---|---|---|---|
+| converter_dc, residue then transient, codes from the transient | 0e449ee | (18.6 wall) | (45.8 wall) | 62.9 | 64.9 |
+| converter_dc, side by side, codes from the replay | 9f80837 | 19.4 | 39.9 | 60.1 | 41.1 |
+| overrange, codes from the transient | 0e449ee | | 27.9 | 28.1 | 28.3 |
+| overrange, codes from the replay | 9f80837 | | 22.9 | 23.8 | 24.3 |
+
+Both converter_dc runs print the same figures: codes 17, 171, 298, 426, 597, 725, 852, 1008 (the sign-off run's
+of 893866c), out_cm_mv 22.29, power_mw 1.0312, max_err_lsb 0.776; the replay's adds c_a -0.000430, c_b -0.000668,
+s_a1 0.971774, c_a1 0.000036. Both overrange runs print 1023, 302, 0, 723 (recover_err_lsb 3.28, recover_cm_mv
+700.05).
+
 The sign-off figures of this bench at every corner (codes, max_err_lsb, power_mw, weights) are in the README's
 results table and in doc/datasheet.md, each with the run that made it. The first runs, before the ladder and the
 comparator existed, used behavioural stand-ins kept out of the product files; they showed the chain working and
