@@ -46,9 +46,15 @@ layout:
 # The sign-off, every configuration in signoff/: the drawn core (core.toml: drc, lvs, pex, its rows and fault),
 # then the converter (lawfulresidue.toml). Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0)
 # means every failure is on signoff/pending. Reports: build/signoff/core/ and build/signoff/lawfulresidue/report.json.
+# Both run at once (the core's drc, lvs and pex mostly on one core); the core's report prints first, the
+# converter's verdict last. Logs: build/signoff/core.log, build/signoff/lawfulresidue.log.
 test: layout
-	signoff run signoff/core.toml
-	signoff run signoff/lawfulresidue.toml
+	mkdir -p build/signoff
+	signoff run signoff/core.toml > build/signoff/core.log 2>&1 & core=$$!; \
+	signoff run signoff/lawfulresidue.toml > build/signoff/lawfulresidue.log 2>&1; lr=$$?; \
+	wait $$core; c=$$?; \
+	cat build/signoff/core.log; echo; cat build/signoff/lawfulresidue.log; \
+	test $$c -eq 0 && test $$lr -eq 0
 
 sim:
 	signoff sim signoff/lawfulresidue.toml $(BENCH) --corner $(CORNER)

@@ -11,6 +11,8 @@ import time
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import model_match  # noqa: E402  (the real-number model on converter_dc's sequence)
 T_NS = 1000.0 / 6.0          # clk period, 6 MHz
 CLK_DELAY_NS = 10.0          # first clk rise starts at 10 ns (1 ns edge: 50 % at 10.5 ns)
 K_RESET = 7                  # reset falls 45 ns after clk rise K_RESET (1.22 us; vdd is up at 1 us)
@@ -620,6 +622,20 @@ def main():
     err = max(abs(y - (a + b * x)) for x, y in zip(xs, ys))
     print("max_err_lsb = %.3f" % err)
     note("line fit code %.2f + %.2f x" % (a, b))
+
+    # model_match: the model on the same levels, fit, presets and LFSR seed; noise off, ideal thresholds (the
+    # levels keep every early decision 20 mV or more from one)
+    try:
+        mcodes = model_match.model_match({k: fit[k] for k in FIT_KEYS}, LEVELS, a_preset=p_ab[0], b_preset=p_ab[1],
+                                         workdir=os.path.join(folder, "model_match"),
+                                         build_root=os.path.join(folder, "model_build"))
+    except model_match.stage_run.ModelError as e:
+        die("the model run failed: %s" % e)
+    if len(mcodes) != len(LEVELS):
+        die("the model gave %d codes for %d levels" % (len(mcodes), len(LEVELS)))
+    for name, m in zip(NAMES, mcodes):
+        print("model_code_%s = %d" % (name, m))
+    print("model_diff_lsb = %d" % max(abs(m - cl[0]) for m, cl in zip(mcodes, per_level)))
     return 0
 
 

@@ -27,10 +27,10 @@ import stage_run  # noqa: E402
 LEVELS = [-1.0, -0.688, -0.43, -0.172, 0.172, 0.43, 0.688, 1.0]   # converter_dc's
 
 
-def model_match(fig, levels=LEVELS, a_preset=None, b_preset=None, trips_mv=None, workdir=None):
+def model_match(fig, levels=LEVELS, a_preset=None, b_preset=None, trips_mv=None, workdir=None, build_root=None):
     if a_preset is None or b_preset is None:
         a_preset, b_preset = stage_run.presets_of(fig)
-    binary = stage_run.build(int(a_preset), int(b_preset))
+    binary = stage_run.build(int(a_preset), int(b_preset), build_root=build_root)
     workdir = workdir or os.path.join(stage_run.ROOT, "build", "model_match")
     os.makedirs(workdir, exist_ok=True)
     p = stage_run.base_params(fig, trips_mv)
