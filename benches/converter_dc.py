@@ -534,6 +534,20 @@ def cm_error_mv(col, k_first, k_last):
     return 1e3 * err
 
 
+def model_codes(fit, p_ab, folder):
+    """The model on the same levels, fit, presets and LFSR seed: noise off, ideal thresholds (the levels keep
+    every early decision 20 mV or more from one)."""
+    try:
+        mcodes = model_match.model_match({k: fit[k] for k in FIT_KEYS}, LEVELS, a_preset=p_ab[0], b_preset=p_ab[1],
+                                         workdir=os.path.join(folder, "model_match"),
+                                         build_root=os.path.join(folder, "model_build"))
+    except model_match.stage_run.ModelError as e:
+        die("the model run failed: %s" % e)
+    if len(mcodes) != len(LEVELS):
+        die("the model gave %d codes for %d levels" % (len(mcodes), len(LEVELS)))
+    return mcodes
+
+
 TRAN_VECTORS = (["v(valid)", "v(codev)", "v(xadc.outp)", "v(xadc.outn)", "i(vvdd)", "i(vrefp)", "i(vrefn)", "v(dclk)"]
                 + ["v(%s)" % n for n in CMP_NODES + LEVEL_NODES])
 
@@ -623,16 +637,7 @@ def main():
     print("max_err_lsb = %.3f" % err)
     note("line fit code %.2f + %.2f x" % (a, b))
 
-    # model_match: the model on the same levels, fit, presets and LFSR seed; noise off, ideal thresholds (the
-    # levels keep every early decision 20 mV or more from one)
-    try:
-        mcodes = model_match.model_match({k: fit[k] for k in FIT_KEYS}, LEVELS, a_preset=p_ab[0], b_preset=p_ab[1],
-                                         workdir=os.path.join(folder, "model_match"),
-                                         build_root=os.path.join(folder, "model_build"))
-    except model_match.stage_run.ModelError as e:
-        die("the model run failed: %s" % e)
-    if len(mcodes) != len(LEVELS):
-        die("the model gave %d codes for %d levels" % (len(mcodes), len(LEVELS)))
+    mcodes = model_codes(fit, p_ab, folder)
     for name, m in zip(NAMES, mcodes):
         print("model_code_%s = %d" % (name, m))
     print("model_diff_lsb = %d" % max(abs(m - cl[0]) for m, cl in zip(mcodes, per_level)))
