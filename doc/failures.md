@@ -349,3 +349,15 @@ Each entry: what failed, its cause, its fix.
 - The residue bench's output CM check read the CMFBs' settling from reset: its first samples came 0.25 us after
   reset (ss_cold 245 mV, ff_hot 72 mV, then within 20 mV). The converter discards its first conversion after
   reset; the bench now runs one conversion of zero groups first and reads the groups after it.
+
+## Whole converter under mismatch (make mismatch)
+
+- dc_levels_mismatch read 4.887 LSB at sample 1 of 3 on 16df10a (limit 3). Cause: step 1 alone. The residue bench
+  at the same sample, rerun on 16df10a and on 0e449ee (tt, extracted core): on 16df10a step 1's points miss the
+  fitted line by up to 45 mV (-23, +14, +5, +11, +3, +5, +45, -17, -45 mV over the nine groups; fit_rms_mv 24.1)
+  while steps 2 and 3 fit within 0.7 mV; on 0e449ee every step fits within 1.2 mV (fit_rms_mv 0.92). Step 1 is the
+  only step that follows pair B's spare step: before the flush (Over-range recovery, attempt 2) pair B's top plates
+  carried the spare step's charge into step 1, a residue that follows the spare step's state rather than x, and this
+  sample's opamp offset (c = +0.0072 VREF a step, the largest of the five) made it large. The flush, added after
+  16df10a, returns those plates to vcmi before step 1. Fix: the flush; sample 1 now reads 0.842 LSB (make mismatch
+  on 0e449ee).
