@@ -3,7 +3,8 @@
 // Plusargs: +params=FILE (model_pkg's figures), +out=PREFIX, +mode=sine|levels|testmode.
 //   sine:     full-scale sine x = amp sin(2 pi bin c / 8192 + 0.3) at conversion c: ncal conversions (weights
 //             learning), ncap codes (PREFIX.sine), then the weights held and a ramp from -amp to +amp over nramp
-//             conversions (code histogram PREFIX.hist).
+//             conversions (code histogram PREFIX.hist); the weights every WSTEP conversions of the
+//             calibration (PREFIX.weights: conversion, a_a, a_b a line).
 //   levels:   x of conversion c from line c of +levels=FILE; codes of the conversions with valid (PREFIX.codes);
 //             calibration held.
 //   testmode: test_en high, ntest conversions; the weights at the end.
@@ -23,6 +24,7 @@ module model_tb
   parameter int unsigned B_PRESET = 32'd1 << (WFRAC - 1)
 );
   localparam real PI = 3.141592653589793;
+  localparam int  WSTEP = 1024;       // the weights' trajectory: one line a WSTEP conversions
 
   logic       clk = 1'b0, dclk = 1'b0;
   logic       reset = 1'b1, start = 1'b0, test_en = 1'b0, hold = 1'b0;
@@ -51,6 +53,7 @@ module model_tb
   int    level_codes [$];
   int    nc = 0;            // conversions whose cycle 0 has begun
   int    fd;
+  int    fdw = 0;           // PREFIX.weights (sine)
 
   // the learned weights (unsigned, WAF fractional bits)
   function automatic real weight_a();
@@ -85,6 +88,8 @@ module model_tb
   // the input of conversion nc, set in the middle of its cycle 0 (the clk rise that ends cycle 0 samples it)
   always @(negedge clk) begin
     if (!reset && in_sample) begin
+      if (fdw != 0 && nc <= ncal && nc % WSTEP == 0)
+        $fwrite(fdw, "%0d %.9f %.9f\n", nc, weight_a(), weight_b());
       x  = stimulus(nc);
       nc = nc + 1;
       if (mode == "sine" && nc == ncal + ncap + 4) hold = 1'b1;   // weights held for the ramp
@@ -116,7 +121,11 @@ module model_tb
     void'($value$plusargs("amp=%f", amp));
     model_pkg::load(params_path);
     case (mode)
-      "sine":     nconv_total = ncal + ncap + 4 + nramp + 3;
+      "sine": begin
+        nconv_total = ncal + ncap + 4 + nramp + 3;
+        fdw = $fopen({out, ".weights"}, "w");
+        if (fdw == 0) $fatal(1, "model_tb: cannot open %s.weights", out);
+      end
       "levels": begin
         string line;
         real v;
@@ -147,6 +156,7 @@ module model_tb
     $fwrite(fd, "a_a = %.9f\na_b = %.9f\nconversions = %0d\n", weight_a(), weight_b(), nc);
     $fclose(fd);
     if (mode == "sine") begin
+      $fclose(fdw);
       fd = $fopen({out, ".sine"}, "w");
       foreach (sine_codes[i]) $fwrite(fd, "%0d\n", sine_codes[i]);
       $fclose(fd);

@@ -94,12 +94,28 @@ def run(binary, params, folder, mode, extra=(), comment=()):
         f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
     if p.returncode != 0 or not os.path.isfile(prefix + ".txt"):
         raise ModelError("the model run %s failed (exit %d); log %s" % (mode, p.returncode, prefix + ".log"))
+    if mode == "sine" and not os.path.isfile(prefix + ".weights"):
+        raise ModelError("the model run sine wrote no %s" % (prefix + ".weights"))
     return prefix
 
 
 def read_ints(path):
     with open(path) as f:
         return [int(t) for t in f.read().split()]
+
+
+def read_weights(path):
+    """The weights' trajectory of a sine run: (conversion, a_a, a_b) a line, from the reset weights."""
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            t = line.split()
+            if len(t) != 3:
+                raise ModelError("%s line %d: not 'conversion a_a a_b'" % (path, n))
+            rows.append((int(t[0]), float(t[1]), float(t[2])))
+    if not rows or rows[0][0] != 0:
+        raise ModelError("%s does not start at conversion 0 (the reset weights)" % path)
+    return rows
 
 
 def read_figures(path):
