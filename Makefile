@@ -160,3 +160,13 @@ model_testmode:
 model_match:
 	@test -n "$(FIGURES)" || (echo "model_match: FIGURES=FILE (name = value lines, g_a .. c_a1)"; exit 1)
 	python3 model/model_match.py --figures $(FIGURES)
+
+# ---- the datasheet's plots (doc/plots.py, matplotlib)
+#   make plots [PLOT_RUN=folder] [PLOTS=spectrum,inl_dnl,weights]   doc/img/*.png from a sign-off run folder
+#   (spec/<bench>/<corner>/ under it: `make test` writes build/signoff/lawfulresidue)
+.PHONY: plots
+PLOT_RUN ?= $(BUILD)/signoff/lawfulresidue
+PLOTS    ?= spectrum,inl_dnl,weights,dc_levels,residue
+plots:
+	python3 -c "import matplotlib, numpy" 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
+	python3 doc/plots.py $(PLOT_RUN) --only $(PLOTS)
