@@ -138,13 +138,12 @@ def plot_inl_dnl(spec, corner, out):
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     ax1.plot(range(lo, hi + 1), dnl, lw=0.6, color="C0")
     ax1.set_ylabel("DNL (LSB)")
-    ax1.set_title("Model, %s: ramp code density over %d codes (%.0f hits a code), end-point line"
-                  % (corner, len(inner), mean), fontsize=10)
-    ax1.text(0.01, 0.9, "DNL %.3f LSB" % dnl_p, transform=ax1.transAxes, fontsize=9, va="top")
+    ax1.set_title("Model, %s: INL %.3f LSB, DNL %.3f LSB (ramp code density, %d codes, %.0f hits a code)"
+                  % (corner, inl_p, dnl_p, len(inner), mean), fontsize=10)
     ax2.plot(range(lo, hi + 2), inl, lw=0.8, color="C1")
     ax2.set_ylabel("INL (LSB)")
     ax2.set_xlabel("code (INL at its lower transition)")
-    ax2.text(0.01, 0.9, "INL %.3f LSB" % inl_p, transform=ax2.transAxes, fontsize=9, va="top")
+    ax2.set_title("INL against the end-point line", fontsize=9)
     for ax in (ax1, ax2):
         ax.grid(True, lw=0.3)
         ax.set_xlim(0, 1023)
