@@ -3,10 +3,10 @@
 
 signoff runs it once per corner from the project's root with the leaf blocks in `cell`; SIGNOFF_DIR,
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP set. Steps (doc/model.md has the equations):
- 1. ngspice runs, two side by side, one thread each, in $SIGNOFF_DIR/<name>/: the configuration's residue deck
-    and its post script (g, h, c of each pair, s_a1, c_a1), beside the comp_thresholds deck (trip_*_mv) and then
-    benches/model_loop.sp (opamp gain against output, feedback factor, .noise of both sampling states, a poly
-    resistor's noise);
+ 1. ngspice runs, two side by side, one thread each, in $SIGNOFF_DIR/<name>/: the compact residue deck
+    benches/residue_model.sp (five groups; g, h, c of each pair, s_a1, c_a1 by residue_fit.fit()), beside the
+    comp_thresholds deck (trip_*_mv) and then benches/model_loop.sp (opamp gain against output, feedback factor,
+    .noise of both sampling states, a poly resistor's noise);
  2. the model's Verilator build (model/, the RTL of rtl/), once for each source set;
  3. the model's figures with the adverse cases (doc/model.md, Adverse cases) and one run: a full-scale sine at
     3277/8192 of fs, 2^20 conversions of calibration, 8192 codes for sndr_db, then the weights held and a slow
@@ -16,19 +16,24 @@ build or the model fails, or a figure is missing; messages go to stderr without 
 """
 import math
 import os
-import re
-import subprocess
 import sys
 import time
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import converter_dc as cdc  # noqa: E402  deck plumbing: strip_cells, spiceinit, ngspice start and finish, figures
+import residue_fit  # noqa: E402
 import stage_run  # noqa: E402
 
+cdc.PROG = "model"
 VREF = 0.8
 K_BOLTZ = 1.380649e-23
 CONFIG = "signoff/lawfulresidue.toml"
+RESIDUE_DECK = "benches/residue_model.sp"          # written by benches/gen_residue.py
+RESIDUE_GROUPS = "benches/residue_model_groups.txt"
+CM_FAIL_MV = 50.0            # residue output common mode: beyond this the samples are not trusted
 NCAL = 1 << 20               # calibrating conversions before the capture
 NCAP = 8192                  # FFT length
 BIN = 3277                   # 3277/8192 of fs: 200.01 kHz at 0.5 MS/s (design review DR6)
@@ -42,36 +47,12 @@ GAIN_MIN_DB = 60.0           # the opamp's output limit: the last swept level wi
 SERVO_MV = 20.0              # a swept level counts when the servo reached it within this
 
 
-LIVE = []                    # ngspice processes still running (ended on failure)
-
-
 def die(msg):
-    print("model: " + msg.replace("=", ":"), file=sys.stderr)
-    for p in LIVE:
-        if p.poll() is None:
-            p.kill()
-    sys.exit(1)
+    cdc.die(msg.replace("=", ":"))           # ends the ngspice runs still going
 
 
 def note(msg):
-    print("model: " + msg.replace("=", ":"), file=sys.stderr)
-
-
-def figures(text):
-    out = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return out
-
-
-def write_spiceinit(folder):
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    cdc.note(msg.replace("=", ":"))
 
 
 def deck_of(bench_name):
@@ -83,51 +64,44 @@ def deck_of(bench_name):
     return hits[0]
 
 
-def strip_cells(lines, netlist_text):
-    """Drops the deck's own includes of the project's cells (the corner's netlist holds them)."""
-    cells_dir = os.path.join(ROOT, "cells")
-    out = []
-    for l in lines:
-        m = re.match(r"^\s*\.include\s+(\S+)", l, re.I)
-        if m:
-            path = m.group(1).strip("'\"").replace("$ROOT", ROOT)
-            if os.path.abspath(path).startswith(cells_dir + os.sep):
-                name = os.path.splitext(os.path.basename(path))[0]
-                if re.search(r"^\.subckt\s+%s\s" % re.escape(name), netlist_text, re.M | re.I):
-                    continue
-        out.append(l.replace("$ROOT", ROOT))
-    return out
-
-
 def start_deck(env, netlist_text, name, deck_path):
     folder = os.path.join(env["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
+    cdc.write_spiceinit(folder)
     with open(os.path.join(ROOT, deck_path)) as f:
         lines = f.read().splitlines()
     body = [lines[0], ".include " + env["SIGNOFF_HEADER"], ".include " + env["SIGNOFF_NETLIST"]]
-    body += strip_cells(lines[1:], netlist_text)
+    body += cdc.strip_cells(lines[1:], netlist_text)
     with open(os.path.join(folder, name + ".sp"), "w") as f:
         f.write("\n".join(body) + "\n")
-    log = open(os.path.join(folder, name + ".log"), "w")
-    p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    LIVE.append(p)
-    return dict(name=name, folder=folder, proc=p, log=log, t0=time.time())
+    job = cdc.start_ngspice(folder, name + ".sp", name + ".log")
+    job["name"] = name
+    return job
 
 
-def finish_deck(run):
-    rc = run["proc"].wait()
-    run["log"].close()
-    secs = time.time() - run["t0"]
-    path = os.path.join(run["folder"], run["name"] + ".log")
-    with open(path) as f:
-        text = f.read()
-    bad = [l for l in text.splitlines() if re.match(r"\s*(error|fatal)\b", l, re.I)
-           or "simulation(s) aborted" in l or "Timestep too small" in l]
-    if rc != 0 or bad:
-        die("ngspice failed on %s (exit %d): %s; log %s" % (run["name"], rc, (bad or ["no error line"])[0], path))
-    note("%s ran in %.0f s" % (run["name"], secs))
-    return text, secs
+def finish_deck(job):
+    """(log text, CPU seconds) of a finished deck; any ngspice error fails the bench."""
+    text, secs, cpu = cdc.finish_ngspice(job)
+    note("%s ran in %.0f s (%.0f s of CPU)" % (job["name"], secs, cpu))
+    return text, cpu
+
+
+def residue_figures(folder):
+    """g, h, c of each pair, s_a1, c_a1 from the compact deck's samples (output CM checked first)."""
+    groups = residue_fit.read_groups(os.path.join(ROOT, RESIDUE_GROUPS))
+    vals = residue_fit.read_floats(os.path.join(folder, "residue.dat"))
+    cms = residue_fit.read_floats(os.path.join(folder, "residue_cm.dat"))
+    if len(cms) != 4 * len(groups) + 1:
+        die("residue_cm.dat holds %d samples, %d expected" % (len(cms), 4 * len(groups) + 1))
+    cm_mv = max(abs(c - 0.9) for c in cms) * 1e3
+    if cm_mv > CM_FAIL_MV:
+        die("residue output common mode off by %.1f mV (over %.0f mV): no residue figures" % (cm_mv, CM_FAIL_MV))
+    try:
+        r = residue_fit.fit(vals, groups)
+    except ValueError as e:
+        die("residue fit: %s" % e)
+    r["residue_cm_mv"] = cm_mv
+    return r
 
 
 def need(fig, names, what):
@@ -203,34 +177,24 @@ def main():
     t_start = time.time()
 
     # 1. block runs side by side, and the model's build beside them
-    res_bench = deck_of("residue")
     thr_bench = deck_of("comp_thresholds")
-    # two ngspice processes at a time: the residue deck (the longest) beside the other two in turn
-    res_run = start_deck(env, netlist_text, "residue", res_bench["deck"])
+    # two ngspice processes at a time: the compact residue deck (the longest) beside the other two in turn
+    res_run = start_deck(env, netlist_text, "residue", RESIDUE_DECK)
     fig = {}
     core_s = 0.0
     for name, deck in (("thresholds", thr_bench["deck"]), ("loop", "benches/model_loop.sp")):
-        text, secs = finish_deck(start_deck(env, netlist_text, name, deck))
-        core_s += secs
-        fig.update(figures(text))
+        text, cpu = finish_deck(start_deck(env, netlist_text, name, deck))
+        core_s += cpu
+        fig.update(cdc.figures(text))
     t0 = time.time()
     try:
         binary = stage_run.build()
     except stage_run.ModelError as e:
         die(str(e))
     build_s = time.time() - t0
-    text, secs = finish_deck(res_run)
-    core_s += secs
-    fig.update(figures(text))
-    if "post" in res_bench:
-        penv = dict(os.environ, SIGNOFF_DIR=res_run["folder"])
-        p = subprocess.run(res_bench["post"], shell=True, cwd=ROOT, env=penv, capture_output=True, text=True)
-        with open(os.path.join(res_run["folder"], "post.log"), "w") as f:
-            f.write(p.stdout + p.stderr)
-        if p.returncode != 0:
-            die("the residue post script failed (exit %d); log %s"
-                % (p.returncode, os.path.join(res_run["folder"], "post.log")))
-        fig.update(figures(p.stdout))
+    _, cpu = finish_deck(res_run)
+    core_s += cpu
+    fig.update(residue_figures(res_run["folder"]))
     need(fig, ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1"), "the residue run")
     need(fig, stage_run.TRIP_NAMES, "the comp_thresholds deck")
     need(fig, ("beta", "noise_step_uv", "noise_in_uv", "res_chk_ohm", "res_noise_v2hz"), "model_loop")
@@ -262,8 +226,9 @@ def main():
     model_s = time.time() - t0
 
     for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "gain_err_a_pct", "gain_err_b_pct"):
-        if k in fig:
-            print("%s = %.6f" % (k, fig[k]))
+        print("%s = %.6f" % (k, fig[k]))
+    print("residue_fit_rms_mv = %.4f" % fig["fit_rms_mv"])
+    print("residue_cm_mv = %.3f" % fig["residue_cm_mv"])
     for k in stage_run.TRIP_NAMES:
         print("%s = %.3f" % (k, fig[k]))
     print("beta = %.4f" % fig["beta"])

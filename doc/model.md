@@ -13,7 +13,7 @@ the weights' presets are the only build parameters (`-GA_PRESET`, `-GB_PRESET`).
 | residue | one residue line | y = g x - h inj + c (VREF units) |
 | injection | DAC bits of a pair to its injection | inj = (D1 (1 + m/2) + D2 (1 - m/2)) / 2; D = +1, -1, 0 (vcm) |
 | opamp_gain | gain against output, output limit | y = y_lin (1 - (eps(y_lin) - eps(0))), eps = 1/(A(y) beta); clip at +-y_sat |
-| thresholds | four comparators | cmp_i = v > (tap_p,i - tap_n,i)/16 + off_i |
+| thresholds | four comparators | cmp_i = v > th_i + off_i; th = -3/8, -1/8, +1/8, +3/8 (the stage arithmetic) |
 | noise | one noise source | a fresh normal draw of rms sigma at each clk rise (xorshift64*, Box-Muller, fixed seed) |
 | stage | one opamp, pairs A and B, comparators | below |
 | model_tb | logic against stage; runs | sine, levels, test mode |
@@ -36,9 +36,9 @@ so a C1/C2 mismatch acts on the half injections the logic alternates between C1 
 
 | name | meaning | source (bench model, at its corner) |
 |---|---|---|
-| g_a h_a c_a g_b h_b c_b | residue line of each pair | residue deck and residue_fit.py (steps that sample the output) |
-| s_a1 c_a1 | step 1's scale and offset | 0.968228 0.000151 |
-| th_off_m3 .. th_off_p3 | comparator offsets | comp_thresholds deck: trip_*_mv less -300, -100, +100, +300 mV |
+| g_a h_a c_a g_b h_b c_b | residue line of each pair | compact residue deck `benches/residue_model.sp`, fitted by residue_fit.fit() (steps that sample the output) |
+| s_a1 c_a1 | step 1's scale and offset | the same run, step 1 apart |
+| th_off_m3 .. th_off_p3 | comparator offsets | comp_thresholds deck on the corner's ladder and comparators: trip_*_mv less -300, -100, +100, +300 mV |
 | gain_y_k gain_eps_k | eps = 1/(A beta) against output | benches/model_loop.sp: A at 17 operating points, vod -1.6 .. +1.6 V (10 Hz AC, DC servo); beta at 100 kHz |
 | y_sat | output limit | the widest swept level reached on both sides with A >= 60 dB |
 | sigma_in | input sample | model_loop.sp .noise, pair A sampling vcm (test-mode path) |
@@ -55,6 +55,16 @@ sampling pair's top plates within 20 mV of vcmi, output CM within 20 mV of vcm, 
 the bench fails outside 0.7 .. 1.4). ngspice's onoise_total is already an rms voltage: the lone unit's total over
 1 .. 2 MHz reads sqrt(4kTR x 1 MHz). The input sample's figure comes from the test-mode path (bus on vcm through its
 switch), not the bootstrap switch.
+
+## Compact residue deck
+
+`benches/residue_model.sp` and `benches/residue_model_groups.txt`, written by `benches/gen_residue.py` beside the
+residue bench's deck: five of its nine groups, (x, injA, injB, inj3) = (+0.49, 0, +1, +1), (-0.49, 0, -1, -1),
+(+0.632, +1, 0, +1), (+0.18, 0, +1, 0), (-0.594, -1, -1, +1); injB and inj3 each at -1, 0 and +1, x of both signs,
+five points for the three unknowns of each pair (two for step 1's). Same run-in (one conversion of zero groups),
+0.5 ns ceiling and KLU as the residue bench. Output common mode checked first (over 50 mV: the bench fails). On the
+nine-group samples behind the tt, ss_cold and ff_hot figures of the table below (their fits give its g, h, c),
+these five groups' least squares lie within 0.026 % of all nine's in g, h and s_a1, and within 3e-4 VREF in c.
 
 ## Adverse cases (sndr and inl runs only)
 
@@ -83,8 +93,9 @@ model_match: `model_match(fig, levels, a_preset, b_preset, trips_mv, workdir)` i
 
 ## Planted fault
 
-`tests/faults/model_tap_off.patch`: the model's tap t105 at 14 units, not 11; both +-3/8 thresholds 150 mV out,
-past the redundancy's VREF/8. The model's sndr must fail (signoff's faults check).
+`tests/faults/ladder_tap_three_up.patch` (design review R15): cells/ladder.sp with the +3/8 tap t105 at 14 units,
+not 11. The bench's comp_thresholds run reads both +-3/8 trips 150 mV out, past the redundancy's VREF/8; the model
+takes them as offsets, and its sndr must fail (signoff's faults check).
 
 ## Figures
 
