@@ -1,10 +1,10 @@
 # comp_offset, comp_thresholds: threshold searches
 
 Both decks find a comparator's trip with a successive-approximation search (`benches/sar.sp`, XSPICE flip-flops
-and a behavioural source) inside one transient: nine decisions (`sar`, comp_offset) or ten (`sar10`, comp_thresholds), one a strobe
-period, each registered 40 ns after its strobe edge (q holds the decision while strobe is low). After the last,
-the search voltage vd holds the highest code that decided 0, so the trip lies between vd and vd + one code; the
-figure is vd + half a code.
+and a behavioural source) inside one transient: nine decisions (`sar`, comp_offset) or ten (`sar10`,
+comp_thresholds), one a strobe period, each registered 40 ns after its strobe edge (q holds the decision while
+strobe is low). After the last, the search voltage vd holds the highest code that decided 0, so the trip lies
+between vd and vd + one code; the figure is vd + half a code.
 
 `.subckt sar q sck init vd vlo=0 lsb=1m`, `.subckt sar10 q sck init vd vlo=0 lsb=1m`:
 
@@ -44,3 +44,16 @@ figure is vd + half a code.
 - A failed measure keeps its old value: the decks preset t_stb and t_q and check that each found its edge.
 - The search assumes a monotonic decision; the crossed corners where the comparator inverts near its threshold
   (failure notes, Comparator) read a wrong trip rather than none.
+
+## Runs of the ten-decision comp_thresholds
+
+`signoff sim signoff/lawfulresidue.toml comp_thresholds --corner tt`, schematic ladder and comparators, commit
+b2fcbef, on copies of the tree:
+
+| copy | trips -3/8, -1/8, +1/8, +3/8 (mV) | max_threshold_err_mv | cmp_uw | t_decide_ns | CPU |
+|---|---|---|---|---|---|
+| clean | -299.75, -99.75, 100.25, 300.25 | 0.25 | 95.678 | 0.955 | 98 s |
+| ladder_tap_moved.patch (t105 one unit up) | -351.75, -99.75, 100.25, 351.75 | 51.75 (fails) | 96.35 | 1.002 | |
+| ladder_tap_three_up.patch (three units up) | -456.25, -99.75, 100.25, 456.25 | 156.25 (fails) | 97.084 | 1.081 | 82 s |
+
+The nine-decision deck of 1531539 read the same four trips inside the model bench at tt (thresholds run, 103 s wall).
