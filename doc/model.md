@@ -126,8 +126,11 @@ sndr_fast_db (stretch) is not built: it needs g and h from a 12 MHz residue run,
 
 Without weight learning (the RTL before the correlator, weights 0.5, the same adverse pairs; scratch run with the
 datasheet's g and s_a1 at tt, h = g - 1, c = 0) the same sine read 38.1 dB and INL 7.0 LSB: the adverse mismatch
-needs the learned weights (design review DR13). Planted fault on a scratch copy of bb4a2e9 with the tt block figures
-above: sndr 38.68 dB, INL 21.7 LSB (the model step alone; signoff's faults check reruns the whole bench).
+needs the learned weights (design review DR13). Planted fault (the ladder's +3/8 tap three units up): the
+ten-decision comp_thresholds deck of b2fcbef on a patched copy read trips -456.25, -99.75, 100.25, 456.25 mV at tt;
+the model step of cd4ba38 alone with those trips, the tt residue figures above and model_loop's tt figures of
+1531539 read sndr 37.461 dB, INL 23.24 LSB (the same step with that run's clean trips: 59.996 dB, 0.160 LSB).
+signoff's faults check reruns the whole bench at every corner.
 
 Test mode (`make model_testmode`, ideal stage with pairs A +2 %, B -2 %, no noise): after 65 540 conversions from
 0.5, a_a 0.471581 (value 0.470958), a_b 0.530320 (value 0.531046). With the tt figures above
