@@ -122,6 +122,13 @@ Costs, eight cores shared with other runs (residue deck / comp_thresholds deck /
 / 64 (28.7 core-minutes of ngspice), ss_cold 1228 / 606 / 98 (32.2), ff_hot 1193 / 572 / 129 (31.6); Verilator build 23 s (once for each source
 set), model run 59.7 s at tt, 62.5 s at ss_cold and 62.0 s at ff_hot on one core (1 187 847 conversions: 2^20 of calibration, 8192
 captured, 2^17 of ramp); whole bench 20 min (tt), 21.5 min (ss_cold) and 21 min (ff_hot) wall.
+With the compact residue deck (bench model at tt, commit db3f29a, extracted opamp and mdac, same machine load as
+the run of 1531539 beside it): g_a h_a c_a 1.988561 0.997451 -0.000467, g_b h_b c_b 1.987511 0.998858 -0.000961,
+s_a1 c_a1 0.971904 0.000176 (residue fit rms 0.93 mV, output CM 20.8 mV off), trips -299.75 -99.75 100.25 300.25 mV,
+sndr_db 59.993, inl_lsb 0.102, dnl_lsb 0.143, a_a_final 0.474784, a_b_final 0.533150. Core time of the whole
+`signoff sim` (user + system): 1451 s on 1531539 (nine-group residue deck 1202 s, comp_thresholds 103 s, model_loop
+127 s, Verilator build 24 s, model run 59 s) against 1009 s on db3f29a (compact deck 802 s, comp_thresholds 75 s,
+model_loop 75 s, build cached, model run 47 s): 24.2 to 16.8 core-minutes a corner.
 sndr_fast_db (stretch) is not built: it needs g and h from a 12 MHz residue run, another residue deck a corner.
 
 Without weight learning (the RTL before the correlator, weights 0.5, the same adverse pairs; scratch run with the
