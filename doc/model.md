@@ -13,7 +13,7 @@ the weights' presets are the only build parameters (`-GA_PRESET`, `-GB_PRESET`).
 | residue | one residue line | y = g x - h inj + c (VREF units) |
 | injection | DAC bits of a pair to its injection | inj = (D1 (1 + m/2) + D2 (1 - m/2)) / 2; D = +1, -1, 0 (vcm) |
 | opamp_gain | gain against output, output limit | y = y_lin (1 - (eps(y_lin) - eps(0))), eps = 1/(A(y) beta); clip at +-y_sat |
-| thresholds | four comparators | cmp_i = v > (tap_p,i - tap_n,i)/16 + off_i |
+| thresholds | four comparators | cmp_i = v > th_i + off_i; th = -3/8, -1/8, +1/8, +3/8 (the stage arithmetic) |
 | noise | one noise source | a fresh normal draw of rms sigma at each clk rise (xorshift64*, Box-Muller, fixed seed) |
 | stage | one opamp, pairs A and B, comparators | below |
 | model_tb | logic against stage; runs | sine, levels, test mode |
@@ -36,9 +36,9 @@ so a C1/C2 mismatch acts on the half injections the logic alternates between C1 
 
 | name | meaning | source (bench model, at its corner) |
 |---|---|---|
-| g_a h_a c_a g_b h_b c_b | residue line of each pair | residue deck and residue_fit.py (steps that sample the output) |
-| s_a1 c_a1 | step 1's scale and offset | 0.968228 0.000151 |
-| th_off_m3 .. th_off_p3 | comparator offsets | comp_thresholds deck: trip_*_mv less -300, -100, +100, +300 mV |
+| g_a h_a c_a g_b h_b c_b | residue line of each pair | compact residue deck `benches/residue_model.sp`, fitted by residue_fit.fit() (steps that sample the output) |
+| s_a1 c_a1 | step 1's scale and offset | the same run, step 1 apart |
+| th_off_m3 .. th_off_p3 | comparator offsets | comp_thresholds deck on the corner's ladder and comparators: trip_*_mv less -300, -100, +100, +300 mV |
 | gain_y_k gain_eps_k | eps = 1/(A beta) against output | benches/model_loop.sp: A at 17 operating points, vod -1.6 .. +1.6 V (10 Hz AC, DC servo); beta at 100 kHz |
 | y_sat | output limit | the widest swept level reached on both sides with A >= 60 dB |
 | sigma_in | input sample | model_loop.sp .noise, pair A sampling vcm (test-mode path) |
@@ -55,6 +55,16 @@ sampling pair's top plates within 20 mV of vcmi, output CM within 20 mV of vcm, 
 the bench fails outside 0.7 .. 1.4). ngspice's onoise_total is already an rms voltage: the lone unit's total over
 1 .. 2 MHz reads sqrt(4kTR x 1 MHz). The input sample's figure comes from the test-mode path (bus on vcm through its
 switch), not the bootstrap switch.
+
+## Compact residue deck
+
+`benches/residue_model.sp` and `benches/residue_model_groups.txt`, written by `benches/gen_residue.py` beside the
+residue bench's deck: five of its nine groups, (x, injA, injB, inj3) = (+0.49, 0, +1, +1), (-0.49, 0, -1, -1),
+(+0.632, +1, 0, +1), (+0.18, 0, +1, 0), (-0.594, -1, -1, +1); injB and inj3 each at -1, 0 and +1, x of both signs,
+five points for the three unknowns of each pair (two for step 1's). Same run-in (one conversion of zero groups),
+0.5 ns ceiling and KLU as the residue bench. Output common mode checked first (over 50 mV: the bench fails). On the
+nine-group samples behind the tt, ss_cold and ff_hot figures of the table below (their fits give its g, h, c),
+these five groups' least squares lie within 0.026 % of all nine's in g, h and s_a1, and within 3e-4 VREF in c.
 
 ## Adverse cases (sndr and inl runs only)
 
@@ -83,8 +93,9 @@ model_match: `model_match(fig, levels, a_preset, b_preset, trips_mv, workdir)` i
 
 ## Planted fault
 
-`tests/faults/model_tap_off.patch`: the model's tap t105 at 14 units, not 11; both +-3/8 thresholds 150 mV out,
-past the redundancy's VREF/8. The model's sndr must fail (signoff's faults check).
+`tests/faults/ladder_tap_three_up.patch` (design review R15): cells/ladder.sp with the +3/8 tap t105 at 14 units,
+not 11. The bench's comp_thresholds run reads both +-3/8 trips 150 mV out, past the redundancy's VREF/8; the model
+takes them as offsets, and its sndr must fail (signoff's faults check).
 
 ## Figures
 
@@ -111,12 +122,22 @@ Costs, eight cores shared with other runs (residue deck / comp_thresholds deck /
 / 64 (28.7 core-minutes of ngspice), ss_cold 1228 / 606 / 98 (32.2), ff_hot 1193 / 572 / 129 (31.6); Verilator build 23 s (once for each source
 set), model run 59.7 s at tt, 62.5 s at ss_cold and 62.0 s at ff_hot on one core (1 187 847 conversions: 2^20 of calibration, 8192
 captured, 2^17 of ramp); whole bench 20 min (tt), 21.5 min (ss_cold) and 21 min (ff_hot) wall.
+With the compact residue deck (bench model at tt, commit db3f29a, extracted opamp and mdac, same machine load as
+the run of 1531539 beside it): g_a h_a c_a 1.988561 0.997451 -0.000467, g_b h_b c_b 1.987511 0.998858 -0.000961,
+s_a1 c_a1 0.971904 0.000176 (residue fit rms 0.93 mV, output CM 20.8 mV off), trips -299.75 -99.75 100.25 300.25 mV,
+sndr_db 59.993, inl_lsb 0.102, dnl_lsb 0.143, a_a_final 0.474784, a_b_final 0.533150. Core time of the whole
+`signoff sim` (user + system): 1451 s on 1531539 (nine-group residue deck 1202 s, comp_thresholds 103 s, model_loop
+127 s, Verilator build 24 s, model run 59 s) against 1009 s on db3f29a (compact deck 802 s, comp_thresholds 75 s,
+model_loop 75 s, build cached, model run 47 s): 24.2 to 16.8 core-minutes a corner.
 sndr_fast_db (stretch) is not built: it needs g and h from a 12 MHz residue run, another residue deck a corner.
 
 Without weight learning (the RTL before the correlator, weights 0.5, the same adverse pairs; scratch run with the
 datasheet's g and s_a1 at tt, h = g - 1, c = 0) the same sine read 38.1 dB and INL 7.0 LSB: the adverse mismatch
-needs the learned weights (design review DR13). Planted fault on a scratch copy of bb4a2e9 with the tt block figures
-above: sndr 38.68 dB, INL 21.7 LSB (the model step alone; signoff's faults check reruns the whole bench).
+needs the learned weights (design review DR13). Planted fault (the ladder's +3/8 tap three units up): the
+ten-decision comp_thresholds deck of b2fcbef on a patched copy read trips -456.25, -99.75, 100.25, 456.25 mV at tt;
+the model step of cd4ba38 alone with those trips, the tt residue figures above and model_loop's tt figures of
+1531539 read sndr 37.461 dB, INL 23.24 LSB (the same step with that run's clean trips: 59.996 dB, 0.160 LSB).
+signoff's faults check reruns the whole bench at every corner.
 
 Test mode (`make model_testmode`, ideal stage with pairs A +2 %, B -2 %, no noise): after 65 540 conversions from
 0.5, a_a 0.471581 (value 0.470958), a_b 0.530320 (value 0.531046). With the tt figures above
