@@ -188,7 +188,7 @@ def main():
         fig.update(cdc.figures(text))
     t0 = time.time()
     try:
-        binary = stage_run.build()
+        binary = stage_run.build(build_root=os.path.join(env["SIGNOFF_DIR"], "model_build"))
     except stage_run.ModelError as e:
         die(str(e))
     build_s = time.time() - t0
@@ -239,6 +239,8 @@ def main():
     print("res_noise_ratio = %.4f" % res_ratio)
     print("a_a_final = %.9f" % wts["a_a"])
     print("a_b_final = %.9f" % wts["a_b"])
+    print("a_a_ideal = %.9f" % (p["h_b"] / (p["h_a"] * p["g_b"])))
+    print("a_b_ideal = %.9f" % (p["h_a"] / (p["h_b"] * p["g_a"])))
     print("sndr_db = %.3f" % sndr)
     print("inl_lsb = %.4f" % inl)
     print("dnl_lsb = %.4f" % dnl)
