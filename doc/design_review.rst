@@ -3,7 +3,8 @@ Design review table
 
 Each finding of the design reviews: the failing case, its severity, the fix (or the reason for none), the test or
 run that covers it, and its state. DR1..DR11: first review of the architecture; DR12..DR18, C3 and R1..R9: second
-review (the first cut read and run, and the revised plan worked through; DR12, DR13 and C3 are its cases 1 to 3). Severity: high (a limit of the
+review (the first cut read and run, and the revised plan worked through; DR12, DR13 and C3 are its cases 1 to 3);
+R10..R16: third review (the drawn core, and the plan of the model, the correlator and CI's budget). Severity: high (a limit of the
 specification fails or a figure is void), medium (a margin or a figure is wrong), low (style or upkeep).
 States name the run that showed them: bench, corner, commit. "Pending" rows stand on ``signoff/pending``.
 
@@ -21,8 +22,11 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - Test mode (input at vcm): step 1 dithers to +-1/2, so pair B never dithers and its weight never moves.
      - high
      - Test mode injects 0 without dither at step 1 on every other conversion; the frame carries update counts.
-     - logic_tb (both weights and counts move); model run of test mode
-     - not built yet (test_port, correlator)
+     - logic_tb (test-mode frame decoded field by field; both weights and both update counts move with zero input);
+       make model_testmode
+     - fixed: step 1 injects 0 undithered on every other test conversion; logic_tb test_mode: updates 155569 and
+       98407, weights within 7.3e-4 (logic_tb, 3442596); model test mode from 0.5 on pairs at +-2 %: both weights
+       within 7.3e-4 after 2^16 conversions (make model_testmode, 2fccd48)
    * - DR2
      - A flip-around hold ran the opamp at twice the MDAC's beta, unmeasured.
      - high
@@ -34,7 +38,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - x1 sampled once, on pair A.
      - model's noise from .noise; sndr row
-     - design done; noise figure not built yet (model)
+     - fixed; the model's noise from .noise (model_loop): input 111.7 / 87.2 / 134.7 uV, each step 461 / 328 / 568
+       uV rms (tt / ss_cold / ff_hot); sndr 59.99 / 60.58 / 59.40 dB (sign-off run of 07a4720)
    * - DR4
      - dclk and swap race at ss_cold; a swap from clk eats settling.
      - high
@@ -46,13 +51,14 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - high
      - Codes 16..1008 for +-VREF; opamp offset sigma <= 2 mV.
      - logic_tb ramp; converter_dc levels; model sine
-     - logic and DC levels covered; model sine not built yet
+     - fixed; model sine at full scale with a three-sigma offset: sndr 59.99 / 60.58 / 59.40 dB (tt / ss_cold /
+       ff_hot, sign-off run of 07a4720)
    * - DR6
      - 200 kHz at 0.5 MS/s gives five distinct samples.
      - medium
      - Coherent tone 3277/8192 fs.
      - model bench
-     - not built yet (model)
+     - fixed; bench model calibrates on the same sine, 3277/8192 of fs, 8192-point FFT (sign-off run of 07a4720)
    * - DR7
      - +-3/8 comparators: a low-offset pair steers fully at 0.3 V and moves the threshold.
      - high
@@ -63,39 +69,46 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - Preset weights drift with a free correlator.
      - medium
      - Calibration hold for benches; presets after reset.
-     - converter_dc prints the weights; logic_tb
-     - preset weights only (no correlator yet)
+     - logic_tb (hold: weights frozen at every dclk, moving on release); converter_dc's replay (presets only in
+       correct.sv's product; driven levels checked against the transistor run)
+     - fixed: hold input; the d_cosim wrapper ties it to 1 (logic_tb, 3442596; converter_dc, sign-off run of
+       07a4720)
    * - DR9
      - Power-up: CMFB capacitors at 0 V; first conversion after start reaches valid.
      - high
      - Reset precharges the CMFB; valid off for the first conversion.
      - amp_powerup (opamp_powerup_cm), logic_tb, converter_dc output CM check
-     - fixed; extracted core 10.2 / 9.0 / 14.1 mV (amp_powerup, tt / ss_cold / ff_hot, scratch runs of 7c8c16b)
+     - fixed; amp_powerup 10.2 / 9.1 / 14.1 mV (tt / ss_cold / ff_hot, sign-off run of 07a4720); logic_tb checks
+       every update strobe, no update, count or valid for the first conversion after reset or start (3442596)
    * - DR10
      - amp_loop and .noise on a failed operating point print passing figures.
      - high
      - DC paths on capacitor-only nodes; operating point checked before any figure.
      - amp_loop; the model's .noise runs
-     - fixed for amp_loop; .noise not built yet
+     - fixed: amp_loop and model_loop (.noise of both sampling states) check the operating point before any figure,
+       extracted core (sign-off run of 07a4720)
    * - DR11
      - CI over 60 minutes.
      - medium
      - One transient a corner, eight levels chained; one ngspice a bench run.
      - ``.ci/run`` prints its duration
-     - CI with the extracted core: 68 min 13 s (sign-off run of 49fa2a5); converter_dc's finer step control still
-       to be timed on a full run
+     - superseded by R10: .ci/run 100 min 46 s (sign-off run of 07a4720)
    * - DR12
      - At x = +1 every residue sits at the range edge; a three-sigma opamp offset makes full-scale inputs diverge.
      - high
      - Pair A samples on 31/32 of its capacitance (Cu/8 slice on vcm in cycle 0); code = 512 + 512 x1.
      - converter_dc at +-1; model sine with a three-sigma offset
-     - fixed in the circuit (slice in cells/mdac.sp, drawn) and the logic (code = 512 + 256 D1); model sine not built yet (headroom_sine)
+     - fixed; converter_dc codes at +-1: 17, 1008 / 16, 1008 / 17, 1006 (tt / ss_cold / ff_hot); the model's sine
+       with a three-sigma offset in the headroom's direction: sndr 59.99 / 60.58 / 59.40 dB (sign-off run of
+       07a4720)
    * - DR13
      - Pairs alike without mismatch: a dead correlator passes SNDR and INL.
      - high
      - The model's sndr and inl runs carry pairs at +2 % and -2 % with a C1/C2 mismatch, from reset weights.
      - model bench
-     - not built yet (adverse_mismatch)
+     - fixed; sndr and inl runs from reset weights with pairs at +2 % and -2 % and C1/C2 at 0.25 %: sndr 59.99 /
+       60.58 / 59.40 dB, inl 0.102 / 0.113 / 0.422 LSB (sign-off run of 07a4720); with the weights held at 0.5 the
+       same sine read 38.1 dB (model step, scratch run of 2fccd48)
    * - C3
      - Second review, case 3: in test mode the first decision followed the input pins, not the held sample.
      - high
@@ -107,25 +120,29 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - high
      - Pair A fitted from step 3 (samples the output), step 1 apart with its scale s (figure s_a1).
      - residue (benches/residue_fit.py)
-     - fixed; residue prints s_a1: 0.9718 / 0.9683 / 0.9732 (tt / ss_cold / ff_hot, extracted core, scratch runs of 7c8c16b)
+     - fixed; residue prints s_a1: 0.9718 / 0.9683 / 0.9732 (tt / ss_cold / ff_hot, extracted core, scratch runs of
+       7c8c16b)
    * - DR15
      - Device probes are ngspice errors on an extracted netlist and void amp_loop.
      - high
      - Sign-off checks by inner nets and the loop's low-frequency gain; device margins in a schematic-only bench.
      - amp_loop on the extracted core
-     - fixed: amp_loop printed pm_deg on the extracted opamp and mdac at every corner (sign-off run of 49fa2a5); device margins in amp_op (schematic only, make amp_op)
+     - fixed: amp_loop printed pm_deg on the extracted opamp and mdac at every corner (sign-off run of 49fa2a5);
+       device margins in amp_op (schematic only, make amp_op)
    * - DR16
      - Mismatch samples, model corners and converter_fast push CI far beyond an hour.
      - medium
      - One run per row and corner in CI; sweeps are make targets with recorded results.
      - ``make mismatch``, ``make crossings``; CI's duration
-     - make mismatch recorded in the datasheet (16df10a: dc_levels_mismatch missed at one of three samples, listed); make crossings recorded in the datasheet
+     - make mismatch rerun on 0e449ee (extracted core, tt): dc_levels_mismatch 0.842 / 0.425 / 0.802 LSB, met; the
+       16df10a miss explained (failure notes, Whole converter under mismatch); make crossings recorded (ca9e1b1);
+       converter_fast not built (pending)
    * - DR17
      - model_match with the adverse cases moves every code by 7 to 10 LSB.
      - medium
      - model_match takes only the transistor run's own figures.
      - converter_dc's model_diff_lsb
-     - not built yet (model)
+     - built; model_diff_lsb 1 / 1 / 2, missed at ff_hot (pending) (tt / ss_cold / ff_hot, sign-off run of 07a4720)
    * - DR18
      - A level near a threshold makes d2 hang on sub-millivolt details.
      - medium
@@ -149,7 +166,9 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - Faults as patches on copies, each with the part it tests.
      - signoff's faults check
-     - ladder tap fault (comp_thresholds) and mdac unit fault (lvs) built; model, logic and Icarus reset cases pending (not built)
+     - fixed: planted faults ladder_tap_moved (comp_thresholds), ladder_tap_three_up (model sndr),
+       correlator_d_present (logic_tb), mdac_unit_off_plate (lvs); Icarus reset test logic_reset (every planted fault caught, sign-off
+       run of 07a4720)
    * - R4
      - Project files speak of issues.
      - low
@@ -186,6 +205,65 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - The flush: from the strobe that ends cycle 0 until step 1, pair B's top plates go to vcmi while still on the
        summing nodes, which held about 225 fC of stray differential charge from the railed stage (phases).
      - overrange
-     - partly: recover_err_lsb 3.28 / 203 / 4.28 and -1.15 read 0 / 368 / 0 (tt / ss_cold / ff_hot, extracted core,
-       sign-off run of 893866c); at ss_cold stage 1 leaves its rail too slowly for step 1 to settle; three attempts
-       recorded (failure notes, Over-range recovery); overrange rows pending
+     - partly: recover_err_lsb 3.28 / 203 / 4.28 and -1.15 read 0 / 368 / 0 (tt / ss_cold / ff_hot, sign-off run of
+       07a4720); at ss_cold stage 1 leaves its rail too slowly for step 1 to settle; three attempts recorded
+       (failure notes, Over-range recovery); overrange rows pending
+   * - R10
+     - CI takes 70 to 82 min (about 410 core-minutes); with the model, its fault, the flow and the Icarus test, 105
+       to 115 min against CI's limit of 120.
+     - high
+     - converter_dc: residue deck beside the transient on the reset presets, codes by replaying the recorded
+       decisions through the RTL with the residue weights, the replay's driven levels checked; overrange on the same
+       replay; ten- and nine-decision threshold searches; a compact five-group residue deck for the model; both
+       configurations run at once; minutes keys.
+     - .ci/run's duration; the core-minute table in the datasheet
+     - CI 100 min 46 s on 8 cores (sign-off run of 07a4720; table in the datasheet, CI's cost): over the 60-minute aim,
+       inside the 120-minute limit; the whole-converter transients, the residue runs and the model's faults hold
+       most of it
+   * - R11
+     - mismatch_dc_levels: one sample of three at 4.9 LSB, cause not analysed (run before the flush).
+     - medium
+     - Rerun on the current design; the old miss's mechanism from both runs' residue samples.
+     - make mismatch; residue at sample 1 on 16df10a and 0e449ee
+     - fixed: 0.842 / 0.425 / 0.802 LSB (make mismatch, tt, extracted core, 0e449ee); on 16df10a step 1 alone misfit
+       by up to 45 mV after the spare step, which the flush cured (failure notes, Whole converter under mismatch)
+   * - R12
+     - A model on exactly 31/32 without offsets misses the transistors by 1.6 LSB at +1 (tt), 2.3 at ff_hot.
+     - high
+     - The model takes g, h, c of each pair and s_a1, c_a1 from its corner's residue run; model_match adds no
+       separate offset; converter_dc prints c_a, c_b, s_a1, c_a1.
+     - converter_dc's model_diff_lsb at every corner
+     - partly: model_diff_lsb 1 / 1 / 2 (tt / ss_cold / ff_hot, sign-off run of 07a4720); ff_hot pending, one
+       attempt recorded (failure notes, Model against transistors)
+   * - R13
+     - The correlator takes d(k) of conversion n during n+1, when the encoder's PN belongs to n+1: no restoring
+       force.
+     - high
+     - d(1..7) pipeline beside the injections; updates gated by DR9's suppression.
+     - logic_tb convergence from reset weights; planted slip correlator_d_present
+     - fixed: converge case a_A -1.41e-4, a_B -7.6e-5 from 1/rho after 2^20 conversions; the slip gives 3432756
+       failures (logic_tb, 3442596); caught in sign-off run of 07a4720
+   * - R14
+     - A floored update at 28 fractional bits biases both weights about 1e-3.
+     - medium
+     - Rounded update, 32 fractional bits; mu from 2^-8 halving at each doubling of the pass count to 2^-21
+       (doc/logic.md); the update correlates d with D(k) less the step's base injection (the same fixed point, less
+       noise).
+     - logic_tb: final weights within 2e-4 of 1/rho
+     - fixed: -1.41e-4 and -7.6e-5 (logic_tb, 3442596); predicted spread after 2^20 conversions 1.06e-4 and 1.25e-4,
+       so 2e-4 is 1.6 to 1.9 sd: another seed may miss it
+   * - R15
+     - A ladder tap one unit off stays inside the redundancy: the model's fault is not caught.
+     - medium
+     - ladder_tap_three_up.patch: t105 three units up (150 mV) in cells/ladder.sp; comp_thresholds searches +-256 mV
+       so the model bench reads the moved trips.
+     - signoff's faults check on spec:sndr (bench model)
+     - fixed: trips +-456.25 mV and the model step's sndr 37.46 dB at tt (scratch runs of b2fcbef, cd4ba38);
+       signoff's faults check in the sign-off run of 07a4720: sndr 37.45 dB at tt with the slip
+   * - R16
+     - Over-range recovery depends on the depth: deeper than the bench's +-1.15 VREF leaves the next code 17 LSB off
+       at tt and folds a positive one back at ss_cold.
+     - medium
+     - After the whole specification stands: a fix that holds at any depth (stage-1 clamp or a spare step).
+     - overrange, and a depth that the bench does not name
+     - open: the over-range rows stay pending and name it

@@ -2,15 +2,18 @@
 
 lawfulresidue is a 10-bit, 0.5 MS/s cyclic (algorithmic) ADC on SKY130 for the baseband of a narrowband radio
 receiver. One fully differential opamp and two alternating capacitor pairs run a dithered 1.5-bit MDAC every clock
-cycle (6 MHz clock, twelve cycles a conversion); linearity is to come from background calibration by
-signal-dependent PN dithering, not from precise parts. Inputs: a differential signal of 1.6 Vpp around 0.9 V
-through 200 ohm, a bench reference of 0.8 V (refp 1.3 V, refn 0.5 V), clk, reset, start and test_en; supply 1.7 to
-1.9 V, -40 to 105 C. Outputs: code[9:0] with a valid strobe (the serial test port is not built yet).
+cycle (6 MHz clock, twelve cycles a conversion); linearity comes from background calibration by signal-dependent PN
+dithering: a shift-and-add correlator learns each pair's weight from the dither, no part is trimmed. Inputs: a
+differential signal of 1.6 Vpp around 0.9 V through 200 ohm, a bench reference of 0.8 V (refp 1.3 V, refn 0.5 V),
+clk, reset, start and test_en; supply 1.7 to 1.9 V, -40 to 105 C. Outputs: code[9:0] with a valid strobe, and a
+serial test port (tdo, tframe) that reports both learned weights, their update counts and each comparator's count of
+ones after a fixed test-mode run.
 
-The whole converter runs on transistors with preset weights derived from block simulations at the same corner;
-the opamp and the mdac are drawn (`layout/`), signed off for DRC, LVS and extraction, and every bench simulates
-their extracted netlists. Weight learning (the correlator), the test port, the real-number model and the logic's
-flow are not built yet; everything not met or not built stands on `signoff/pending`.
+The converter runs on transistors with the opamp and the mdac drawn (`layout/`, signed off for DRC, LVS and
+extraction) and every bench simulating their extracted netlists; the transistor benches hold calibration at weights
+derived from block simulations at the same corner. A real-number SystemVerilog model (`model/`) runs the same logic
+with the block figures of each corner and carries the long calibrating runs (SNDR, INL). The logic goes through the
+kit's OpenROAD flow on sky130hd. Everything not met or not built stands on `signoff/pending`.
 
 ## Block diagram
 
@@ -19,46 +22,45 @@ flow are not built yet; everything not met or not built stands on `signoff/pendi
                                   ^ refp refn vcm vcmi      | cin (vin in cycle 0, out after)
                                   ^ switch gates            v
  clk -> [phases: dclk, swap, non-overlap, drivers] <- levels -- [logic, SystemVerilog] <- cmp[3:0] <- [comparator x4]
-                                                                   -> code, valid                   ^ thresholds
+                                                                   -> code, valid, tdo, tframe      ^ thresholds
  [bias: beta multiplier + start-up] -> opamp, comparators                        [ladder] -----------+ and vcm, vcmi
 ```
 
 Leaf blocks, one hand-written SPICE subcircuit each: `cells/bootstrap.sp`, `cells/opamp.sp`, `cells/mdac.sp`,
 `cells/comparator.sp`, `cells/ladder.sp`, `cells/bias.sp`, `cells/phases.sp`; `cells/adc.sp` is the analog top.
 The logic is synthesisable SystemVerilog in `rtl/` (sequencer, 31-bit LFSR, dither encoder, backward-recursion
-correction with preset weights); `sim/lawfulresidue_cosim.v` wraps it for ngspice's d_cosim (Verilator).
+correction, correlator, test port); `sim/lawfulresidue_cosim.v` wraps it for ngspice's d_cosim (Verilator) with
+calibration held. The model is `model/` (one block a module) with its bench `benches/model.py`; the logic's flow is
+`flow/`.
 
 ## Results
 
-All figures: the sign-off run `make test` of commit 893866c on a clean clone (`.ci/run`, CI=true, empty HOME;
-81 min 32 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
-loads, at the corner named. Verdict of that run: core OPEN, lawfulresidue SIGNOFF OPEN (every failure on
-`signoff/pending`). Commits after it change documents and one cell comment only. More figures in
-`doc/datasheet.md`.
+All figures: the sign-off run `make test` of commit 07a4720 on a clean clone (`.ci/run`, CI=true, empty HOME;
+100 min 46 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
+loads, at the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF OPEN; lawfulresidue SIGNOFF FAIL, its one unlisted failure model_match at ff_hot (2 LSB), since listed on signoff/pending (every other failure was listed). Commits
+after it change documents and signoff/pending only. More figures in `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| opamp_pm (>= 55 deg, extracted) | amp_loop.pm_deg | 63.0 | 69.7 | 59.8 | met |
-| comp_offset_sigma (<= 6 mV, 50 samples) | comp_offset.offset_mv | 3.04 | | | met |
-| gain_err_a (+-2 %, extracted) | residue.gain_err_a_pct | -0.594 | -0.503 | -0.537 | met |
-| gain_err_b (+-2 %, extracted) | residue.gain_err_b_pct | -0.644 | -0.506 | -0.767 | met |
+| sndr (>= 58 dB, model, adverse cases, from reset weights) | model.sndr_db | 59.99 | 60.58 | 59.40 | met |
+| inl (<= 1 LSB, model; stretch 0.5) | model.inl_lsb | 0.102 | 0.113 | 0.422 | met (stretch met) |
 | dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.776 | 0.481 | 0.882 | met |
-| power (<= 4 mW at tt) | converter_dc.power_mw | 1.03 | | | met |
-| model_match, sndr, inl, total_power_mw | | | | | not built (model, logic flow) |
-| opamp_offset_sigma (<= 2 mV, 30 samples) | amp_loop.offset_mv | 1.69 | | | met |
-| opamp_tau (<= 8 ns) | amp_settle.tau_ns | 4.99 | 6.07 | 5.45 | met |
-| opamp_powerup_cm (<= 20 mV) | amp_powerup.cm_err_mv | 10.2 | 9.0 | 14.1 | met |
-| comp_thresholds (<= 25 mV) | comp_thresholds.max_threshold_err_mv | 0.22 | 0.22 | 0.22 | met |
-| phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.64, 8.47, 1.71, 150.3 | 7.39, 10.69, 2.20, 145.03 | 4.50, 6.81, 1.39, 153.5 | met |
-| testmode rows | testmode.* | met | met | met | met (first-step output 1.60 mV at worst) |
-| overrange_clip_high (>= 1000 at +1.15) | overrange.code_over_p | 1023 | 1023 | 1023 | met |
-| overrange_clip_low (<= 24 at -1.15), overrange_recovery (<= 3 LSB) | overrange.code_over_m, recover_err_lsb | 0, 3.28 | 368, 203 | 0, 4.28 | pending (design review R9) |
+| model_match (<= 1 LSB) | converter_dc.model_diff_lsb | 1 | 1 | 2 | pending at ff_hot |
+| power (<= 4 mW at tt) | converter_dc.power_mw | 1.031 | | | met |
+| total_power_mw goal (<= 4 mW) | power + logic_power | 2.253 | | | met |
+| opamp_pm (>= 55 deg, extracted) | amp_loop.pm_deg | 63.0 | 69.7 | 59.8 | met |
+| comp_offset_sigma (<= 6 mV, 50 samples) | comp_offset.offset_mv | 3.00 mV | | | met |
+| gain_err_a / gain_err_b (+-2 %, extracted) | residue.gain_err_*_pct | -0.594 / -0.644 | -0.503 / -0.505 | -0.537 / -0.767 | met |
+| opamp rows (offset 30 samples, tau, power-up CM) | amp_loop, amp_settle, amp_powerup | 1.69 mV; 4.99 ns; 10.2 mV | 6.07 ns; 9.1 mV | 5.45 ns; 14.1 mV | met |
+| comp_thresholds (<= 25 mV), comp_decide (<= 4 ns) | comp_thresholds.* | 0.25, 0.955 | 0.25, 1.148 | 0.25, 0.792 | met |
+| phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.47, 1.71, 150.3 | 7.39, 10.69, 2.20, 145.03 | 4.50, 6.80, 1.39, 153.5 | met |
+| overrange_clip_high, overrange_clip_low, overrange_recovery | overrange.* | 1023, 0, 3.28 | 1023, 368, 203 | 1023, 0, 4.28 | clip_low and recovery pending (R9, R16) |
 | bootstrap_stress (margin >= 0 V) | bootstrap.stress_margin_v | -0.20 | -0.34 | +0.02 | pending |
-| logic_tests (0 failures) | logic_tb.failures | 0 | | | met |
+| logic_tests, logic_reset (0 failures) | logic_tb, logic_reset | 0 of 14317101, 0 of 488 | | | met |
+| logic flow at 12 MHz (slack >= 0 ns, no violation) | logic_flow.* | setup +0.276 / +3.527 ns, hold +0.994 / +0.131 ns (slow / fast library); 0 route, 0 antenna violations | | | met |
+| logic_power (<= 0.3 mW budget) | logic_flow.power_mw | 1.222 | | | pending |
 | core: drc, lvs, pex (signoff/core.toml) | | clean | | | met; core_pm judged on the schematic only (pending) |
-
-Codes of converter_dc at tt (same run) for x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1:
-17 171 298 426 597 725 852 1008.
+| stretch: fast_dc_levels, fast_sndr | | | | | not built (pending) |
 
 ## Sign-off
 
@@ -70,23 +72,29 @@ specification, and `signoff/core.toml` (kind analog: the drawn opamp and mdac, d
 
 ## Commands
 
-- `make demo`: converts the eight DC levels at the typical corner (the converter_dc bench through `signoff sim`,
-  about an hour on the extracted core) and prints the codes.
-- `make test`: `make layout`, then the sign-off of both configurations (`signoff run signoff/core.toml`, then
-  `signoff run signoff/lawfulresidue.toml`: every bench at every corner, the logic bench); reports in
+- `make test`: `make layout`, then the sign-off of both configurations at once (`signoff run signoff/core.toml`
+  and `signoff run signoff/lawfulresidue.toml`: every bench at every corner, the model, the logic's benches and
+  flow, the planted faults); the core's report prints first, the converter's verdict last; reports in
   `build/signoff/core/` and `build/signoff/lawfulresidue/report.json`.
+- `make demo`: converts the eight DC levels at the typical corner (converter_dc through `signoff sim`, about 40
+  minutes on the extracted core) and prints the codes.
+- `make sim BENCH=residue CORNER=tt`: one bench at one corner while designing; `make model` likewise for the model
+  bench.
 - `make layout`: draws the core (`layout/core.py`, klayout.db on `$PYTHON_EXE`) into `build/layout/`.
+- `make flow`: the logic through the stock OpenROAD flow (`flow/run.sh`, results in `build/flow/`).
 - `make crossings`, `make mismatch`: sweeps outside CI (crossed corners, mismatch); results in the datasheet.
+- `make model_testmode`, `make model_match FIGURES=FILE`: test mode on the model; the eight levels on the model.
+- `make plots`: the datasheet's plots from a `make test` run (matplotlib).
 - `make amp_op CORNER=tt`: the opamp's per-device saturation margins (schematic only).
-- `make sim BENCH=residue CORNER=tt`: one bench at one corner while designing.
-- `make lint`, `make synth`, `make logic_tb`, `make cosim`: the logic alone.
+- `make lint`, `make synth`, `make logic_tb`, `make reset_test`, `make cosim`, `make replay`: the logic alone.
 
 `.ci/run` installs what is missing, runs `make test`, prints `signoff/pending` and its own duration.
 
 ## Documents
 
-- `doc/datasheet.md`: the figures of every block and of the converter, with the run that made each.
+- `doc/datasheet.md`: the converter's and every block's figures, with the run that made each, and CI's cost.
 - `doc/design_review.rst`: every design-review finding, its severity, fix, the run that covers it and its state.
 - `doc/failures.md`: each design failure met, its cause and its fix.
-- `doc/logic.md`, `doc/comparator.md`, `doc/converter_dc.md`: notes on the logic, the comparator and the
-  whole-converter bench.
+- `doc/logic.md`, `doc/model.md`, `doc/converter_dc.md`, `doc/thresholds.md`, `doc/comparator.md`: the logic
+  (correlator, test port, flow), the real-number model, the whole-converter bench, the threshold searches, the
+  comparator.

@@ -1,7 +1,9 @@
-# Comparator and reference ladder: datasheet (first cut)
+# Comparator and reference ladder: first-cut figures
 
 Schematic only (cells/comparator.sp, cells/ladder.sp); no layout yet. Every figure below is from
-`signoff sim` on commit 91512ad, bench and corner named beside it.
+`signoff sim` on commit 91512ad, bench and corner named beside it, with the slow-ramp benches of that time; the
+benches now search each trip in ten (comp_thresholds) or nine (comp_offset) decisions (doc/thresholds.md), and the
+sign-off figures are in the datasheet.
 
 ## Comparator
 

@@ -1,8 +1,7 @@
 # converter_dc: the whole converter on transistors at eight DC levels
 
 Command bench `benches/converter_dc.py` (Python 3, standard library), declared in signoff/lawfulresidue.toml with
-the seven leaf blocks in `cell`. It serves the rows dc_levels (max_err_lsb), power (power_mw) and, once the real-number model
-exists, model_match (model_diff_lsb, not printed yet: the model is not built yet). The over-range bench
+the seven leaf blocks in `cell`. It serves the rows dc_levels (max_err_lsb), power (power_mw) and model_match (model_diff_lsb). The over-range bench
 `benches/overrange.py` shares its deck, recorder and replay (below).
 
 ## What $SIGNOFF_NETLIST holds
@@ -62,8 +61,12 @@ replaying the transient's decisions through the same RTL with the residue run's 
    nowhere else; the instance on the reset presets gives the transient's own codes (valid and the code bits, read
    20 ns after each valid rise of the transient, conversions 0 to 7), and each transient valid comes just after
    the dclk of the expected conversion.
-7. Figures, below. `converter_dc.json` in $SIGNOFF_DIR keeps the levels, the codes, the residue fit, the presets
-   and the decisions for the model's comparison.
+7. Model: `model/model_match.py` runs the real-number model on the same sequence (reset, warm-up, one conversion a
+   level), the same RTL, presets and LFSR seed, with this run's residue fit (g, h, c of each pair, s_a1, c_a1),
+   noise off, ideal thresholds and no adverse case (design review DR17); its Verilator build goes into
+   $SIGNOFF_DIR/model_build.
+8. Figures, below. `converter_dc.json` in $SIGNOFF_DIR keeps the levels, the codes, the residue fit, the presets
+   and the decisions.
 
 ## Figures
 
@@ -75,6 +78,8 @@ replaying the transient's decisions through the same RTL with the residue run's 
 | power_mw | average power of vdd, refp and refn (each source's voltage times its current) from cycle 0 of conversion 1 to cycle 0 of conversion 9; analog only, the logic is d_cosim |
 | a_a, a_b | the replay's weights: a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (doc/logic.md, "Correction"), 30 fractional bits |
 | g_a, h_a, c_a, g_b, h_b, c_b, s_a1, c_a1 | the residue fit of this corner (benches/residue_fit.py) |
+| model_code_m1000 .. model_code_p1000 | each level's code on the model |
+| model_diff_lsb | worst abs(model code - transistor code) over the eight levels |
 
 One conversion a level, not two: a second conversion a level would add about 3.4 minutes of one core a level.
 

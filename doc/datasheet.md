@@ -1,16 +1,56 @@
 # lawfulresidue datasheet
 
 10-bit, 0.5 MS/s cyclic ADC on SKY130, one opamp and two alternating capacitor pairs, a dithered 1.5-bit MDAC
-every cycle (6 MHz clock, 12 cycles a conversion). The converter runs on transistors with preset weights derived
-from block simulations at the same corner; the opamp and the mdac are drawn and every bench simulates their
-extracted netlists. Weight learning (the correlator), the test port and the real-number model are not built yet
-(`signoff/pending`).
+every cycle (6 MHz clock, 12 cycles a conversion), each pair's weight learned by a shift-and-add correlator from
+signal-dependent PN dither. The opamp and the mdac are drawn and every bench simulates their extracted netlists;
+the real-number model runs the same logic with each corner's block figures for the long calibrating runs.
 
 Unless a section names another run, every figure below comes from **the sign-off run `make test` of commit
-893866c on a clean clone** (`.ci/run`), at the corner named in its column, with the opamp and the mdac extracted
-(capacitance) and the other blocks' schematics with their estimated wire loads. The bench that printed each
-figure is named in its section. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff,
-1.9 V, 105 C, R and C low).
+07a4720 on a clean clone** (`.ci/run`, 100 min 46 s on 8 cores), at the corner named in its column, with the opamp and
+the mdac extracted (capacitance) and the other blocks' schematics with their estimated wire loads. Each figure says
+whether it comes from the model, the transistors or the logic's flow, and which bench printed it. Corners: tt (1.8
+V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff, 1.9 V, 105 C, R and C low). Min, typ and max are the
+worst, typical and best of the three corners.
+
+## Converter
+
+| figure | source | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| SNDR, full-scale 200.01 kHz sine after calibration from reset weights, dB | model (bench model) | 59.99 | 60.58 | 59.40 | >= 58 (sndr) |
+| INL after 2^20 calibrating conversions, LSB | model | 0.102 | 0.113 | 0.422 | <= 1 (inl; stretch 0.5) |
+| DNL, LSB | model | 0.143 | 0.109 | 0.346 | |
+| eight DC levels: worst distance from a fitted line, LSB | transistors (converter_dc) | 0.776 | 0.481 | 0.882 | <= 3 (dc_levels) |
+| model against transistors on those levels, LSB | model and transistors (converter_dc) | 1 | 1 | 2 (**not met**, pending) | <= 1 (model_match) |
+| analog power (vdd, refp, refn), mW | transistors (converter_dc) | 1.031 | 0.713 | 1.539 | <= 4 at tt (power) |
+| logic power, mW | logic flow (typical library, vectorless) | 1.222 | | | budget 0.3: **not met** (pending) |
+| whole IP at tt, mW | transistors and logic flow | 2.253 | | | <= 4 (total_power_mw) |
+| rate | | 0.5 MS/s: 6 MHz clock, 12 cycles a conversion; code 24 dclk cycles (4 us) after its sample | | | |
+| 1 MS/s (12 MHz) | | not built (converter_fast, model_fast on `signoff/pending`) | | | stretch |
+
+SNDR and INL carry every adverse case at once (design review DR12, DR13): an opamp offset of 3 x 2 mV added to the
+fitted offsets in the direction that eats the headroom at full scale, thresholds moved by 3 x 6 mV outward at
++-3/8 and inward at +-1/8, pair A at +2 % and pair B at -2 % of gain, C1/C2 mismatch 0.25 % (three sigma of the kit's
+sign-off MIM model, 0.47 %um over the square root of the area: 0.06 % for a 7.9 um unit; the tool notes), weights
+from their reset value 0.5. The noise is an estimate from .noise (ngspice has no periodic noise). Min / typ / max
+of SNDR: 59.40 (ff_hot) / 59.99 (tt) / 60.58 (ss_cold) dB; of INL: 0.422 (ff_hot) / 0.102 (tt) / 0.113 (ss_cold) LSB.
+
+![Spectrum at the worst corner](img/spectrum.png) ![INL and DNL](img/inl_dnl.png)
+
+## Calibration and test port
+
+Correlator (rtl/correlate.sv, doc/logic.md): on each dithered step k <= 7, a_X += mu d(k) (D(k) - b(k)), b(k) the
+step's base injection; rounded, 32 fractional bits, weights held within 1/4..3/4; mu = 2^-8 for the first 256
+passes, halving at each doubling of the pass count, 2^-21 from 2^20 on; hold freezes it (the transistor benches hold
+it at presets from the residue run). Weights in the model's sine run (after 2^20 conversions from 0.5, against the adverse stage's 1/rho: a_A 0.474784 against 0.474744, a_B 0.533150 against 0.533170 at tt; 0.474318 against 0.474221 and 0.534405 against 0.534259 at ff_hot); their trajectory:
+
+![Weights converging](img/weights.png)
+
+Test mode (test_en): pair A samples vcm, step 1 injects 0 undithered on every other conversion (DR1), the correlator
+runs 2^16 conversions from the presets, then tdo shifts a 200-bit frame with tframe high, one bit a dclk, MSB first:
+sync 0xB4E2, a_A, a_B (32 bits each, 30 fractional), each pair's update count and each comparator's count of ones (20
+bits each); tframe rises 786457 dclks after reset with test_en and start high (logic_tb, 3442596). On the model, pairs
+at +-2 % from 0.5: both weights within 7.3e-4 of their values after 2^16 test conversions (make model_testmode,
+2fccd48). With a silent input in normal mode pair B's steps never dither and its weight holds its last value.
 
 ## Pins
 
@@ -21,29 +61,54 @@ figure is named in its section. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -
 | clk | digital in | 6 MHz, 1 ns edges, 50 % |
 | reset, start, test_en | digital in | reset asynchronous, active high; start high = convert continuously; test_en: pair A samples vcm |
 | code[9:0], valid | digital out | code = clip(round(512 + 512 x1)), pair A holding x1 = (31/32) x: +-VREF on 16..1008; valid one clock a conversion, none for the first conversion after reset or start |
-| tdo, tframe | digital out | held at 0 (the test port is not built yet) |
+| tdo, tframe | digital out | serial test port: a 200-bit frame after a test-mode run (Calibration and test port) |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-## Whole converter (bench converter_dc)
+## Whole converter on transistors (bench converter_dc)
 
 Eight DC levels x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1 (design review DR18's rule) chained in one
-transient from a vdd ramp and reset, the logic through d_cosim with weights a_A = h_B/(h_A g_B),
-a_B = h_A/(h_B g_A) from the residue bench at the same corner, calibration held.
-
-Opamp and mdac extracted, the sign-off run `make test` of commit 893866c on a clean clone (README).
+transient from a vdd ramp and reset, the logic through d_cosim on its reset presets, calibration held; beside it the
+residue deck of the same corner. The codes come from replaying the transient's decisions through the RTL with the
+weights a_A = h_B/(h_A g_B), a_B = h_A/(h_B g_A) of that residue run (the replay's driven levels checked against the
+transistor run's); the model's codes from the same fit, presets and LFSR seed (doc/converter_dc.md).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | max_err_lsb | 0.776 | 0.481 | 0.882 | <= 3 (dc_levels; dc_levels_tt at tt) |
-| codes at the eight levels | 17 171 298 426 597 725 852 1008 | 16 171 298 426 597 725 853 1008 | 17 171 300 426 598 725 853 1006 | |
+| model_diff_lsb | 1 | 1 | 2 | <= 1 (model_match): **not met** at ff_hot (pending) |
+| codes (transistors) | 17 171 298 426 597 725 852 1008 | 16 171 298 426 597 725 853 1008 | 17 171 300 426 598 725 853 1006 | |
+| codes (model) | 16 171 299 427 597 725 853 1008 | 16 171 299 427 597 725 853 1008 | 16 171 299 427 597 725 853 1008 | |
 | power_mw | 1.031 | 0.713 | 1.539 | <= 4 at tt (power) |
 | out_cm_mv | 22.3 | 18.3 | 19.6 | the bench refuses > 50 |
-| a_A / a_B (weights from its own residue step) | 0.50392 / 0.50230 | 0.50424 / 0.50083 | 0.50322 / 0.50335 | |
+| a_A / a_B (from its residue run) | 0.50392 / 0.50230 | 0.50424 / 0.50083 | 0.50322 / 0.50335 | |
+| c_a / c_b (VREF a step) | -0.00043 / -0.00067 | -0.00009 / -0.00038 | -0.00038 / +0.00035 | |
+| s_a1 / c_a1 | 0.9718 / +0.0000 | 0.9682 / +0.0002 | 0.9732 / -0.0002 | |
 
-On the schematics (scratch runs before commit 0a2d4d8, with the deck's former step control, 1 ns and xtrtol 7,
-which read the gain on an output sample about 0.7 % high) the same bench read 2.27 LSB at tt and 2.20 at ff_hot;
-rebuilt offline from the ff_hot run's own injections with g and h fitted from that transient itself, 0.28 LSB: the
-bend came from the step control, not the stage (failure notes).
+![DC levels](img/dc_levels.png)
+
+## Model (bench model)
+
+Block runs at each corner through the corner's netlist (extracted opamp and mdac), side by side: a compact residue
+deck (five of the residue bench's nine groups), the comp_thresholds deck, model_loop (the opamp's gain against output
+level, the feedback factor, .noise of both sampling states); then the model with the adverse cases (Converter)
+(doc/model.md).
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| sndr_db | 59.99 | 60.58 | 59.40 | >= 58 (sndr) |
+| inl_lsb / dnl_lsb | 0.102 / 0.143 | 0.113 / 0.109 | 0.422 / 0.346 | <= 1 (inl); stretch 0.5 |
+| a_A / a_B learned (2^20 conversions from 0.5) | 0.474784 / 0.533150 | 0.475218 / 0.531690 | 0.474318 / 0.534405 | |
+| a_A / a_B ideal (1/rho of the adverse stage) | 0.474744 / 0.533170 | 0.475103 / 0.531725 | 0.474221 / 0.534259 | |
+| g_a / g_b (compact deck) | 1.9886 / 1.9875 | 1.9900 / 1.9900 | 1.9893 / 1.9849 | |
+| beta / a0_db / y_sat_vref | 0.284 / 102.2 / 2.00 | 0.308 / 104.9 / 1.75 | 0.256 / 97.4 / 2.00 | |
+| noise, input sample / each later sample, uV rms (.noise estimate) | 111.7 / 461.0 | 87.2 / 327.9 | 134.7 / 568.4 | |
+| ramp hits a code, least | 116 | 120 | 88 | >= 64 |
+| block runs (CPU s) / model run (s, one core) | 1022 / 91.7 | 1046 / 97.7 | 1009 / 76.7 | |
+
+The model's 2^20 calibrating conversions plus capture and ramp (1 187 847 conversions) take 77 to 98 s on one core
+in that run (8 cores shared), under two minutes. Planted circuit slip `tests/faults/ladder_tap_three_up.patch`
+(the +3/8 tap three units up, 150 mV): comp_thresholds reads the trips at +-456.25 mV and the model's sndr falls to
+37.46 dB at tt (scratch runs of b2fcbef and cd4ba38); signoff's faults check: caught (sndr 37.45 dB at tt with the slip, sign-off run of 07a4720).
 
 ## MDAC steps (bench residue)
 
@@ -53,9 +118,10 @@ The analog top with its real phases through 9 groups of four cycles of known ste
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| out_cm_mv, extracted core (the bench refuses > 50; the sign-off run of 893866c) | 20.5 | 21.9 | 21.2 | |
-| gain_err_a_pct / gain_err_b_pct, extracted core (same run) | -0.594 / -0.644 | -0.503 / -0.506 | -0.537 / -0.767 | within +-2 |
-| fit_rms_mv / s_a1, extracted core (same run) | 0.97 / 0.9718 | 0.44 / 0.9682 | 1.08 / 0.9732 | |
+| out_cm_mv, extracted core (the bench refuses > 50) | 20.5 | 21.9 | 21.2 | |
+| gain_err_a_pct / gain_err_b_pct, extracted core | -0.594 / -0.644 | -0.503 / -0.505 | -0.537 / -0.767 | within +-2 |
+| fit_rms_mv / s_a1, extracted core | 0.97 / 0.9718 | 0.44 / 0.9682 | 1.08 / 0.9732 | |
+| c_a / c_b / c_a1 (VREF a step), extracted core | -0.00043 / -0.00067 / +0.00004 | -0.00009 / -0.00038 / +0.00015 | -0.00038 / +0.00035 / -0.00019 | |
 | gain_err_a_pct / gain_err_b_pct, mdac extracted, opamp schematic (scratch runs of the mdac's drawing before 0a2d4d8) | -0.479 / -0.538 | -0.411 / -0.392 | -0.467 / -0.685 | within +-2 |
 | fit_rms_mv, same runs | 1.45 | 0.79 | 1.45 | |
 | gain_err_a_pct / gain_err_b_pct, schematic (same scratch runs) | -0.457 / -0.677 | -0.314 / -0.557 | -0.587 / -0.884 | within +-2 |
@@ -73,7 +139,8 @@ to vrep, the gate voltage of a stage-2 replica (two m5 units at vcn1 into four m
 its own switched-capacitor averager onto the sinks (vcn1); reset precharges both. amp_loop breaks the loop at the
 opamp output in the MDAC state with the real mdac load (pair A amplifying, pair B sampling, mux on the output to
 the four real comparators with their ladder and bias, strobe held low); its operating point is checked on inner
-nets and by the loop's own DC gain (>= 90 dB), so it runs on the extracted core. Figures: scratch runs `signoff sim signoff/lawfulresidue.toml BENCH --corner tt,ss_cold,ff_hot` on commit 7c8c16b, opamp and mdac extracted.
+nets and by the loop's own DC gain (>= 90 dB), so it runs on the extracted core. Figures: the sign-off run above,
+opamp and mdac extracted.
 
 | figure | tt | ss_cold | ff_hot | limit or budget |
 |---|---|---|---|---|
@@ -81,9 +148,9 @@ nets and by the loop's own DC gain (>= 90 dB), so it runs on the extracted core.
 | ugf_mhz | 32.4 | 38.7 | 26.3 | |
 | a0_db / a0_swing_db (+-0.4 V a side) | 102.2 / 100.8 | 104.9 / 103.4 | 97.4 / 95.7 | >= 70 / >= 66 |
 | tau_ns (closed loop, amp_settle) | 4.99 | 6.07 | 5.45 | <= 8 |
-| cm_err_mv 1 us after reset (amp_powerup) | 10.2 | 9.0 | 14.1 | <= 20 |
+| cm_err_mv 1 us after reset (amp_powerup) | 10.2 | 9.1 | 14.1 | <= 20 |
 | power_mw | 0.55 | 0.50 | 0.59 | budget 1.2 |
-| offset sigma, 30 samples (amp_loop) | 1.69 to 1.71 mV over the three corners, worst at ss_cold | | | <= 2 |
+| offset sigma, 30 samples (amp_loop, tt) | 1.69 mV | | | <= 2 |
 
 History of the drawn opamp's common mode (reference, width bins, the stage-1 averager's clock coupling): failure
 notes, Drawn core in the benches.
@@ -92,14 +159,17 @@ notes, Drawn core in the benches.
 
 | figure | tt | ss_cold | ff_hot | limit or budget |
 |---|---|---|---|---|
-| offset sigma at +3/8, 50 samples | 3.04 mV | | | <= 6 (comp_offset_sigma) |
-| trips (mV) at -3/8, -1/8, +1/8, +3/8 | -299.78, -99.78, 100.22, 300.22 | -299.78, -99.78, 100.22, 300.22 | -299.78, -99.78, 100.22, 300.22 | worst error <= 25 |
-| t_decide_ns (about 1 mV overdrive) | 0.76 | 0.99 | 0.73 | <= 4 |
+| offset sigma at +3/8, 50 samples | 3.00 mV | | | <= 6 (comp_offset_sigma) |
+| trips (mV) at -3/8, -1/8, +1/8, +3/8 | -299.75, -99.75, 100.25, 300.25 | -299.75, -99.75, 100.25, 300.25 | -299.75, -99.75, 100.25, 300.25 | worst error <= 25 |
+| t_decide_ns (about 1 mV overdrive) | 0.955 | 1.148 | 0.792 | <= 4 |
 | preamp gain at 0.35 V over gain at 0 V (DR7) | 0.90 | 0.91 | 0.88 | >= 0.5 |
-| power a comparator, uW | 95 | 86 | 104 | budget 120 |
+| power a comparator, uW | 95.7 | 86.7 | 104.2 | budget 120 |
 | ladder current, uA | 25.0 | 22.7 | 27.9 | <= 40 |
 
-The threshold sweep steps by 0.5 mV, so the trips read within a quarter millivolt of ideal. The latch has its own
+Both benches search the trip in one transient (doc/thresholds.md): comp_thresholds in ten decisions of 0.5 mV
+over +-256 mV, comp_offset in nine of 0.1 mV, so the trips read within a quarter millivolt of ideal. t_decide_ns now
+runs at ngspice's trtol of 1 under XSPICE devices; the slow-ramp deck before it read 0.76 / 0.99 / 0.73 at a looser
+step (failure notes, Comparator). The latch has its own
 strobe buffer (two inverters, 5b8d03b): with the bench's 1 ns strobe edge and no buffer, decisions at 1.9 V and
 -40 C (sf, fs, ss) inverted within 6 mV of the threshold. Planted fault
 `tests/faults/ladder_tap_moved.patch` (the +3/8 tap one unit up): comp_thresholds must fail (signoff's faults
@@ -109,8 +179,8 @@ check; see the run's verdict).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| dclk_ns (clk to dclk) | 5.64 | 7.39 | 4.50 | <= 10 |
-| swap_ns (dclk to the swap) | 8.47 | 10.69 | 6.81 | >= 6 |
+| dclk_ns (clk to dclk) | 5.63 | 7.39 | 4.50 | <= 10 |
+| swap_ns (dclk to the swap) | 8.47 | 10.69 | 6.80 | >= 6 |
 | nonoverlap_ns | 1.71 | 2.20 | 1.39 | >= 1 |
 | settle_ns (new pair in feedback to the next clk) | 150.3 | 145.03 | 153.5 | >= 145 |
 | bottom_lag_ns (bottom plates after top plates) | 0.84 | 1.04 | 0.71 | >= 0.5 |
@@ -135,13 +205,14 @@ cycle 0 at the same pins all four trip.
 ## Over-range (bench overrange)
 
 The converter deck at +1.15, -0.43, -1.15, +0.43 VREF (one conversion a level after a warm-up), weights 1/2;
-ideal code of an in-range level 512 + 496 x. Figures: the sign-off run of commit 893866c (README), with the flush.
+ideal code of an in-range level 512 + 496 x; the codes from the transient's decisions replayed through the RTL
+(converter_dc's replay). Figures: the sign-off run above (the same as the sign-off run of 893866c).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | code at +1.15 / at -1.15 | 1023 / 0 | 1023 / 368 | 1023 / 0 | >= 1000 / <= 24: **not met** at ss_cold |
 | code of -0.43 after +1.15 / of +0.43 after -1.15 | 302 / 723 | 416 / 928 | 303 / 722 | about 299 / 725 |
-| recover_err_lsb | 3.28 | 203 | 4.28 | <= 3: **not met** (pending, design review R9) |
+| recover_err_lsb | 3.28 | 202.72 | 4.28 | <= 3: **not met** (pending, design review R9, R16) |
 | recover_cm_mv (output CM in those conversions) | 700 | 709 | 151 | |
 
 The flush (phases, 5b8d03b): from the strobe that ends cycle 0 until pair A amplifies, pair B's top plates go to
@@ -149,11 +220,45 @@ vcmi while still on the summing nodes. Before it (sign-off run of 9073020) recov
 On the schematics (scratch `signoff sim ... overrange --schematic` runs, 16df10a with the flush) 2.72 / 213 /
 0.72. At ss_cold stage 1 leaves its rail too slowly and the output CM ends step 1 near 0.25 V.
 
-## Logic (bench logic_tb)
+## Logic (benches logic_tb, logic_reset, logic_flow)
 
-failures = 0 over 88304 cases (sequence, dither table, valid timing, codes within 1 LSB over a ramp of 401
-inputs, reference recursion with unequal presets, test_en edges in mid-conversion). Lint clean (`make lint`);
-Yosys reads and synthesises it (`make synth`).
+| figure | value | limit |
+|---|---|---|
+| logic_tb failures (ideal and skewed stages, convergence from reset weights on pairs at +-2 %, hold, DR9, test mode and its frame) | 0 of 14317101 cases | 0 (logic_tests) |
+| logic_reset failures (Icarus: outputs 0 or 1 during and after reset) | 0 of 488 | 0 |
+| weights after 2^20 conversions, error from 1/rho (logic_tb converge, 3442596) | a_A -1.41e-4, a_B -7.6e-5 | 2e-4 (the bench's own) |
+| setup slack at 12 MHz, slow / fast library, ns | +0.276 / +3.527 | >= 0 |
+| hold slack, slow / fast library, ns | +0.994 / +0.131 | >= 0 |
+| routing / antenna violations | 0 / 0 | 0 |
+| power at 6 MHz, typical library, vectorless, mW | 1.222 | budget 0.3: **not met** (pending) |
+
+Flow settings and the constraints' reasons: doc/logic.md (Flow). Planted slip
+`tests/faults/correlator_d_present.patch` (the correlator takes d from the conversion now running, design review
+R13): logic_tb must fail (3432756 failures in a scratch run of 3442596); signoff's faults check: caught (3 of 3 faults caught in the sign-off run of 07a4720).
+
+## CI's cost
+
+The sign-off run of 07a4720 (`.ci/run` on a clean clone, 8 cores): 100 min 46 s in all. Each bench's runs from their
+run folders (first to last file written: wall minutes on a machine running eight or more jobs at once; for
+converter_dc and model also their ngspice processes' CPU):
+
+| bench | runs | wall minutes, sum / longest | note |
+|---|---|---|---|
+| converter_dc | 3 | 163.5 / 55.2 | residue deck and transient side by side: 178.8 min of ngspice CPU |
+| residue | 3 | 86.1 / 29.5 | |
+| overrange | 3 | 69.3 / 24.0 | 65.2 min of ngspice CPU |
+| model | 3 | 62.2 / 21.9 | compact residue deck, thresholds, model_loop: 51.3 min of ngspice CPU; the model about 1.5 min a corner |
+| logic_flow | 1 | 39.4 / 39.4 | two threads, most of it detailed routing |
+| amp_settle, testmode, amp_loop (33 runs), amp_powerup | | 20.5, 14.9, 13.4, 12.1 | |
+| comp_offset | 50 | 11.7 / 0.3 | |
+| comp_thresholds, logic_tb, phases | | 4.4, 3.2, 2.8 | |
+| the rest (bias, bootstrap, ladder, comp_preamp, logic_reset) | | under 0.3 each | |
+| planted faults: ladder_tap_three_up (model, 3 corners), ladder_tap_moved (comp_thresholds, 3), correlator_d_present (logic_tb) | | 26 min of wall time | after all rows |
+
+About 580 wall minutes of runs in all. The rows ended 74 minutes after the start and the planted faults ran after
+them, the model's slip rerunning the model bench at every corner (26 min of wall time); the core configuration runs beside
+them (about 2 minutes). Over the architecture's 60-minute aim, inside CI's 120-minute limit: the three transistor
+benches of the whole converter (converter_dc, overrange, residue) and the model's block runs hold about 60 % of it.
 
 ## Wire loads
 
@@ -232,28 +337,35 @@ every crossing, as at the locked corners (pending).
 
 ## Mismatch (make mismatch, outside CI)
 
-`make mismatch SWEEP_CORES=5` on commit 16df10a (before the over-range flush and the comparator's strobe buffer),
-86 minutes on 8 cores shared with other runs: `signoff sim sweeps/mismatch.toml residue converter_dc --corner tt
--j 5`, extracted opamp and mdac, fixed-seed mismatch, each converter_dc sample with the weights of its own residue
-run.
+`make mismatch SWEEP_CORES=3` on commit 0e449ee (the flush and the strobe buffer in; the analog design is unchanged
+since), 2 h 13 min on 8 cores shared with other runs: `signoff sim sweeps/mismatch.toml residue converter_dc --corner
+tt -j 3`, extracted opamp and mdac, fixed-seed mismatch, each converter_dc sample with the weights of its own residue
+run (converter_dc as it was before its replay: the same decisions give the same codes).
 
 | sample | g_a | g_b | gain_err_a % | gain_err_b % | c_a (VREF) | fit_rms_mv | codes at -1, -0.172, +0.172, +1 | max_err_lsb |
 |---|---|---|---|---|---|---|---|---|
-| nominal | 1.9881 | 1.9871 | -0.594 | -0.647 | -0.0004 | 1.31 | 17, 427, 598, 1007 | 0.748 |
-| 1 | 1.9895 | 1.9877 | -0.527 | -0.616 | +0.0074 | 24.1 | 31, 436, 596, 1003 | **4.887** |
-| 2 | 1.9897 | 1.9875 | -0.515 | -0.626 | +0.0068 | 1.10 | 19, 431, 601, 1012 | 0.945 |
-| 3 | 1.9881 | 1.9870 | -0.597 | -0.648 | -0.0018 | 1.21 | 16, 427, 596, 1008 | 1.432 |
-| 4 | 1.9885 | 1.9877 | -0.575 | -0.615 | -0.0002 | 1.19 | (residue only) | |
-| 5 | 1.9889 | 1.9869 | -0.553 | -0.653 | -0.0040 | 1.09 | (residue only) | |
+| nominal | 1.9881 | 1.9871 | -0.594 | -0.644 | -0.0004 | 0.97 | 17, 426, 597, 1008 | 0.776 |
+| 1 | 1.9882 | 1.9871 | -0.592 | -0.643 | +0.0072 | 0.92 | 20, 431, 601, 1012 | 0.842 |
+| 2 | 1.9889 | 1.9878 | -0.555 | -0.609 | +0.0069 | 0.78 | 21, 431, 602, 1012 | 0.425 |
+| 3 | 1.9882 | 1.9875 | -0.589 | -0.625 | -0.0016 | 0.92 | 16, 426, 597, 1008 | 0.802 |
+| 4 | 1.9881 | 1.9871 | -0.593 | -0.643 | -0.0001 | 0.86 | (residue only) | |
+| 5 | 1.9886 | 1.9868 | -0.570 | -0.660 | -0.0044 | 0.82 | (residue only) | |
 
-Rows: dc_levels_mismatch **missed** (4.887 LSB at sample 1, limit 3; 0.945 and 1.432 at samples 2 and 3);
-gain_err_a_mismatch and gain_err_b_mismatch met (-0.597..-0.515 % and -0.653..-0.615 %). Sample 1's residue run
-fits its steps with 24 mV rms misfit (the others 1.1 to 1.3 mV) and an offset c of +0.0074 VREF a step; its
-cause is not analysed yet (listed on `signoff/pending`). The mismatch runs in CI stand: comp_offset (50 samples)
-and amp_loop's opamp offset (30 samples).
+Rows: dc_levels_mismatch met (0.425 to 0.842 LSB, limit 3); gain_err_a_mismatch and gain_err_b_mismatch met
+(-0.593..-0.555 % and -0.660..-0.609 %). On 16df10a, before the flush, sample 1 read 4.887 LSB: its step 1 missed the
+fitted line by up to 45 mV after the spare step (failure notes, Whole converter under mismatch). The mismatch runs
+in CI stand: comp_offset (50 samples) and amp_loop's opamp offset (30 samples).
+
+## Plots
+
+Drawn by `doc/plots.py` (`make plots`) from the sign-off run of 07a4720: spectrum, INL and DNL and the weights at
+the model's lowest-SNDR corner (ff_hot), the DC levels of converter_dc at every corner with the model's codes
+beside them, the residue steps at tt.
+
+![Residue steps](img/residue.png)
 
 ## Not met or not built
 
-See `signoff/pending`: the bootstrap's device stress; over-range recovery (R9); the crossed-corner failures above;
-the model (SNDR, INL, model_match), the logic's flow and power, the correlator and test port, the 12 MHz stretch
-bench, design review DR12's model case and DR13; the planted model, logic and Icarus cases.
+See `signoff/pending`: model_match at ff_hot; the logic's power against its budget; the bootstrap's device stress;
+over-range recovery (R9, R16); the crossed-corner comparator failures above; the core's loop row judged on the
+schematic; the 12 MHz stretch bench and the model's 1 MS/s sine.

@@ -361,3 +361,11 @@ Each entry: what failed, its cause, its fix.
   sample's opamp offset (c = +0.0072 VREF a step, the largest of the five) made it large. The flush, added after
   16df10a, returns those plates to vcmi before step 1. Fix: the flush; sample 1 now reads 0.842 LSB (make mismatch
   on 0e449ee).
+
+## Model against transistors (model_match)
+
+- Attempt 1: the model takes g, h, c of each pair and s_a1, c_a1 from converter_dc's own residue run, the run's
+  presets and LFSR seed, noise off, ideal thresholds (design review R12, DR17). Sign-off run of 07a4720:
+  model_diff_lsb 1 / 1 / 2 (tt / ss_cold / ff_hot); the model's codes 16 171 299 427 597 725 853 1008 at every
+  corner, the transistors' 17 171 300 426 598 725 853 1006 at ff_hot. Missed at ff_hot (limit 1) by the code at
+  x = +1. Cause not isolated; listed on signoff/pending.

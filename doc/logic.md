@@ -202,3 +202,28 @@ period 2000 ns, valid width 166.667 ns, first valid 24 dclk cycles after the fir
 
 Synthesis (Yosys, generic cells, RTL of ec7fe7b, default presets): 8895 cells, 624 flip-flops. Not yet mapped to a
 standard-cell library; the 32 x 34 multiply of `correct` is the one multiplier.
+
+## Flow (flow/, bench logic_flow)
+
+`flow/run.sh` (`make flow`; the bench logic_flow in CI) runs the kit's stock OpenROAD flow
+(`$FLOW_HOME/Makefile`, platform sky130hd, `flow/config.mk`) on the RTL list of the Makefile, then reads the routed
+block one library at a time (`flow/report.tcl`).
+
+| setting | value | reason |
+|---|---|---|
+| clock | dclk 83.333 ns (12 MHz) | the stretch rate; 6 MHz in use |
+| derate | 5 % late, 5 % early; 0.25 ns uncertainty | |
+| slow / fast library | ss 1.60 V -40 C / ff 1.95 V -40 C | below the 1.7 V floor / above the 1.9 V top |
+| cmp input, setup | valid 5 ns before dclk | ss_cold: dclk 7.39 ns after clk, a decision 0.99 ns after it (phases, comp_thresholds, sign-off run of 893866c) |
+| cmp input, hold | holds until period - 10 ns after dclk | the comparators keep their decision until the next clk; dclk lags clk by 10 ns at most |
+| switch levels out | settled 6 ns after dclk | the swap comes at least 6 ns after dclk |
+| synthesis | read_slang, -noabc | carry-lookahead adders |
+| utilisation, density | 25 %, 0.50 | |
+| repair margins | setup 0.3 ns, hold 0.15 ns | |
+| power | typical library, dclk 6 MHz, inputs toggling one cycle in ten, vectorless | |
+
+Figures, bench logic_flow in the sign-off run of 07a4720 (the same as a scratch `make flow` on 5940500): setup
+slack +0.276 ns (slow) and +3.527 ns (fast), hold slack +0.994 ns (slow) and +0.131 ns (fast), 0 routing and 0
+antenna violations, power 1.222 mW (combinational 71 %, sequential 16 %, clock 13 %: the weight multiply and the
+correlator's adds every cycle), over the architecture's 0.3 mW budget (pending). 6519 cells after synthesis. The
+flow took 33 min of wall time on 2 threads in that run (8 cores shared), most of it detailed routing.
