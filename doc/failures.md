@@ -369,3 +369,15 @@ Each entry: what failed, its cause, its fix.
   model_diff_lsb 1 / 1 / 2 (tt / ss_cold / ff_hot); the model's codes 16 171 299 427 597 725 853 1008 at every
   corner, the transistors' 17 171 300 426 598 725 853 1006 at ff_hot. Missed at ff_hot (limit 1) by the code at
   x = +1. Cause not isolated; listed on signoff/pending.
+
+## Logic flow (flow/)
+
+- Setup at the slow library missed by 2.3 ns with cmp constrained to arrive 2 ns before dclk (the architecture's
+  nominal 6 ns lag less a 4 ns decision): cmp -> t -> LFSR enable and DAC levels need about 4 ns there. Cause: the
+  constraint took the decision limit, not the measured decision at ss_cold. Fix: cmp valid 5 ns before dclk (ss_cold:
+  dclk 7.39 ns, decision 0.99 ns, 1.4 ns left over); scratch flow runs on the working tree, then the sign-off run of
+  07a4720 (+0.276 ns).
+- Hold missed by 0.11 to 0.2 ns on cmp -> correct's D register with cmp's minimum input delay at 0. Cause: the
+  comparators hold their decision until the next clk, so the change comes at least period - 10 ns after dclk.
+  Fix: that minimum delay; hold +0.994 / +0.131 ns (slow / fast) in the sign-off run of 07a4720.
+- Without -noabc, Yosys's ABC ran more than 9 minutes on the weight multiply before it was stopped. Fix: -noabc.
