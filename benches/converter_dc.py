@@ -32,7 +32,7 @@ RESET_WEIGHT = 0.5           # the transient's presets (the logic's reset values
 CM_FAIL_MV = 50.0
 DCLK_MAX_NS = 12.0           # dclk after clk (at most 10 ns at any corner) plus the edge
 LEVEL_READ_NS = 20.0         # the logic's outputs are read this long after the dclk rise (or the valid rise)
-FIT_KEYS = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1")
+FIT_KEYS = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1")
 # the logic's driven levels, dout[10:0] of sim/lawfulresidue_cosim.v, as analog nodes of the deck
 LEVEL_NODES = ["pair_b", "in_sample", "zero", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3"]
 CMP_NODES = ["cmp0", "cmp1", "cmp2", "cmp3"]
@@ -176,7 +176,7 @@ def residue_start(env, netlist_text, folder=None, config="signoff/lawfulresidue.
 
 def residue_finish(job):
     """Waits for the residue run, runs its post script; returns every figure both printed (g_a, h_a, c_a, g_b, h_b,
-    c_b, s_a1, c_a1, gain_err_a_pct, gain_err_b_pct, fit_rms_mv, out_cm_mv, residue_power_uw) and cpu_s."""
+    c_b, s_a1, c_a1, k_a1, gain_err_a_pct, gain_err_b_pct, fit_rms_mv, out_cm_mv, residue_power_uw) and cpu_s."""
     text, secs, cpu = finish_ngspice(job)
     note("residue deck ran in %.0f s (%.0f s of CPU)" % (secs, cpu))
     figs = figures(text)
@@ -587,7 +587,7 @@ def main():
     tran_job = start_ngspice(folder, "converter.sp", "converter.log")
     if args.ideal:
         note("--ideal, weights from g 2 and h 1 (not a sign-off figure)")
-        fit = {"g_a": 2.0, "h_a": 1.0, "c_a": 0.0, "g_b": 2.0, "h_b": 1.0, "c_b": 0.0, "s_a1": X1_SCALE, "c_a1": 0.0}
+        fit = {"g_a": 2.0, "h_a": 1.0, "c_a": 0.0, "g_b": 2.0, "h_b": 1.0, "c_b": 0.0, "s_a1": X1_SCALE, "c_a1": 0.0, "k_a1": 0.0}
     else:
         fit = residue_finish(res_job)
     _, secs, cpu = finish_ngspice(tran_job)

@@ -87,7 +87,7 @@ def finish_deck(job):
 
 
 def residue_figures(folder):
-    """g, h, c of each pair, s_a1, c_a1 from the compact deck's samples (output CM checked first)."""
+    """g, h, c of each pair, s_a1, c_a1, k_a1 from the compact deck's samples (output CM checked first)."""
     groups = residue_fit.read_groups(os.path.join(ROOT, RESIDUE_GROUPS))
     vals = residue_fit.read_floats(os.path.join(folder, "residue.dat"))
     cms = residue_fit.read_floats(os.path.join(folder, "residue_cm.dat"))
@@ -195,7 +195,7 @@ def main():
     _, cpu = finish_deck(res_run)
     core_s += cpu
     fig.update(residue_figures(res_run["folder"]))
-    need(fig, ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1"), "the residue run")
+    need(fig, ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1"), "the residue run")
     need(fig, stage_run.TRIP_NAMES, "the comp_thresholds deck")
     need(fig, ("beta", "noise_step_uv", "noise_in_uv", "res_chk_ohm", "res_noise_v2hz"), "model_loop")
     res_ratio = fig["res_noise_v2hz"] / (4 * K_BOLTZ * temp_k * fig["res_chk_ohm"])
@@ -225,7 +225,7 @@ def main():
         die(str(e))
     model_s = time.time() - t0
 
-    for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "gain_err_a_pct", "gain_err_b_pct"):
+    for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1", "gain_err_a_pct", "gain_err_b_pct"):
         print("%s = %.6f" % (k, fig[k]))
     print("residue_fit_rms_mv = %.4f" % fig["fit_rms_mv"])
     print("residue_cm_mv = %.3f" % fig["residue_cm_mv"])

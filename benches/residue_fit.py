@@ -4,7 +4,8 @@
 Reads $SIGNOFF_DIR/residue.dat (differential output in volts at every clk rise of the sequence) and
 residue_cm.dat (output common mode), and benches/residue_groups.txt (the sequence). Model of a step:
 y = g x - h inj + c (units of VREF = 0.8 V); pair A from the steps that sample the output, step 1 (the input,
-sampled on 31/32 of pair A) apart with its scale s. Prints g_a, h_a, c_a, g_b, h_b, c_b, s_a1, c_a1, gain_err_a_pct,
+sampled on 31/32 of pair A) apart with its scale s and its share k_a1 of the spare step's output (the opamp's
+output when step 1 starts). Prints g_a, h_a, c_a, g_b, h_b, c_b, s_a1, c_a1, k_a1, gain_err_a_pct,
 gain_err_b_pct (100 (g/2 - 1)), fit_rms_mv (rms misfit of the linear step model) and out_cm_mv (worst
 |output CM - 0.9 V|). The output common mode is checked before any figure is printed: beyond 50 mV the
 samples are not trusted and no gain figure is printed (so the rows fail).
@@ -45,40 +46,55 @@ def lstsq3(rows):
     return g, -hp, c, rms
 
 
-def lstsq2(rows):
-    """Least squares for y = a x + c; rows of (x, y). Returns (a, c, rms)."""
-    n = len(rows)
-    mx = sum(r[0] for r in rows) / n
-    my = sum(r[1] for r in rows) / n
-    sxx = sum((x - mx) ** 2 for x, _ in rows)
-    if sxx < 1e-12:
-        raise ValueError("singular fit: step 1 needs more than one input level")
-    a = sum((x - mx) * (y - my) for x, y in rows) / sxx
-    c = my - a * mx
-    rms = (sum((y - a * x - c) ** 2 for x, y in rows) / n) ** 0.5
-    return a, c, rms
+def lstsq_step1(rows):
+    """Least squares for y = a x + c + k s; rows of (x, s, y). Returns (a, c, k, rms)."""
+    a = [[0.0] * 3 for _ in range(3)]
+    b = [0.0] * 3
+    for x, s, y in rows:
+        v = (x, 1.0, s)
+        for i in range(3):
+            b[i] += v[i] * y
+            for j in range(3):
+                a[i][j] += v[i] * v[j]
+    m = [a[i] + [b[i]] for i in range(3)]
+    for col in range(3):
+        piv = max(range(col, 3), key=lambda r: abs(m[r][col]))
+        m[col], m[piv] = m[piv], m[col]
+        if abs(m[col][col]) < 1e-12:
+            raise ValueError("singular fit: step 1 needs inputs and spare-step outputs that vary apart")
+        for r in range(3):
+            if r != col:
+                f = m[r][col] / m[col][col]
+                for k in range(4):
+                    m[r][k] -= f * m[col][k]
+    sa, c, k = (m[i][3] / m[i][i] for i in range(3))
+    rms = (sum((y - sa * x - c - k * s) ** 2 for x, s, y in rows) / len(rows)) ** 0.5
+    return sa, c, k, rms
 
 
 def fit(vals, groups):
     """vals: differential output (V) at clk rises k = 0..4G of the sequence; groups: (x, injA, injB, inj3).
 
     Pair A from step 3 (samples the output y2), pair B from step 2 (samples y1); step 1 apart:
-    y1 = s g_A x - h_A injA + c_1, with h_A from step 3, so s and c_1 are its only unknowns.
+    y1 = s g_A x - h_A injA + c_1 + k_1 y_sp, with h_A from step 3; y_sp is the spare step's output at the clk
+    rise that ends cycle 0, where the opamp starts step 1 (the other steps start from their own input, which
+    their g holds).
     """
     if len(vals) < 4 * len(groups) + 1:
         raise ValueError("residue.dat holds %d samples, %d expected" % (len(vals), 4 * len(groups) + 1))
     ra, rb, r1 = [], [], []
     for gi, (x, ia, ib, i3) in enumerate(groups):
+        ysp = vals[4 * gi + 1] / VREF
         y1 = vals[4 * gi + 2] / VREF
         y2 = vals[4 * gi + 3] / VREF
         y3 = vals[4 * gi + 4] / VREF
-        r1.append((x, ia, y1))
+        r1.append((x, ia, ysp, y1))
         rb.append((y1, ib, y2))
         ra.append((y2, i3, y3))
     ga, ha, ca, rmsa = lstsq3(ra)
     gb, hb, cb, rmsb = lstsq3(rb)
-    sg, c1, rms1 = lstsq2([(x, y1 + ha * ia) for x, ia, y1 in r1])
-    return dict(g_a=ga, h_a=ha, c_a=ca, g_b=gb, h_b=hb, c_b=cb, s_a1=sg / ga, c_a1=c1,
+    sg, c1, k1, rms1 = lstsq_step1([(x, ysp, y1 + ha * ia) for x, ia, ysp, y1 in r1])
+    return dict(g_a=ga, h_a=ha, c_a=ca, g_b=gb, h_b=hb, c_b=cb, s_a1=sg / ga, c_a1=c1, k_a1=k1,
                 gain_err_a_pct=100 * (ga / 2 - 1), gain_err_b_pct=100 * (gb / 2 - 1),
                 fit_rms_mv=1e3 * VREF * max(rmsa, rmsb, rms1))
 
@@ -111,7 +127,7 @@ def main():
         print("residue: output common mode off by %.1f mV: no gain figures" % cm_err)
         return 1
     r = fit(vals, groups)
-    for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1"):
+    for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1"):
         print("%s = %.6f" % (k, r[k]))
     for k in ("gain_err_a_pct", "gain_err_b_pct", "fit_rms_mv"):
         print("%s = %.4f" % (k, r[k]))

@@ -3,14 +3,14 @@
 
 The model runs converter_dc's sequence (reset, start, conversion 0 on the first level as warm-up, then one
 conversion a level), the same RTL and LFSR seed, with calibration held at the presets, noise off, no adverse case:
-g, h, c of each pair, s_a1, c_a1 from converter_dc's own residue run, its presets, and the comparator trips when
+g, h, c of each pair, s_a1, c_a1, k_a1 from converter_dc's own residue run, its presets, and the comparator trips when
 given (else the ideal thresholds). The opamp's gain is the fitted one at every level (no gain table), its output
 limit 1.5 VREF.
 
     from model_match import model_match
     codes = model_match(fig, levels, a_preset=None, b_preset=None, trips_mv=None, workdir=None)
 
-fig: dict with g_a h_a c_a g_b h_b c_b s_a1 c_a1 (VREF units, as residue_fit prints them); levels: the inputs in
+fig: dict with g_a h_a c_a g_b h_b c_b s_a1 c_a1 k_a1 (VREF units, as residue_fit prints them); levels: the inputs in
 VREF (converter_dc's LEVELS); presets: the logic's A_PRESET, B_PRESET (30 fractional bits; default: from g and h,
 as converter_dc derives them); trips_mv: dict trip_m3_mv .. trip_p3_mv. Returns one code a level.
 
@@ -49,7 +49,7 @@ def model_match(fig, levels=LEVELS, a_preset=None, b_preset=None, trips_mv=None,
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--figures", required=True, help="file of name = value lines with g_a .. c_a1 (and trip_*_mv)")
+    ap.add_argument("--figures", required=True, help="file of name = value lines with g_a .. k_a1 (and trip_*_mv)")
     ap.add_argument("--levels", help="comma-separated inputs in VREF (default: converter_dc's eight)")
     ap.add_argument("--a-preset", type=int)
     ap.add_argument("--b-preset", type=int)
@@ -64,7 +64,7 @@ def main():
                     fig[k.strip()] = float(v)
                 except ValueError:
                     pass
-    need = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1")
+    need = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1")
     miss = [k for k in need if k not in fig]
     if miss:
         print("model_match: %s has no %s" % (args.figures, ", ".join(miss)), file=sys.stderr)

@@ -6,7 +6,8 @@
 //             conversions (code histogram PREFIX.hist); the weights every WSTEP conversions of the
 //             calibration (PREFIX.weights: conversion, a_a, a_b a line).
 //   levels:   x of conversion c from line c of +levels=FILE; codes of the conversions with valid (PREFIX.codes);
-//             calibration held.
+//             calibration held; PREFIX.trace: at every clk rise after reset, pair_b, in_sample, dacA, dacB (hex),
+//             the stage's output y (VREF) that the rise samples and the comparators' decisions (hex).
 //   testmode: test_en high, ntest conversions; the weights at the end.
 // PREFIX.txt: the weights at the end (and at the hold), name = value.
 `timescale 1ns / 1ps
@@ -54,6 +55,7 @@ module model_tb
   int    nc = 0;            // conversions whose cycle 0 has begun
   int    fd;
   int    fdw = 0;           // PREFIX.weights (sine)
+  int    fdt = 0;           // PREFIX.trace (levels)
 
   // the learned weights (unsigned, WAF fractional bits)
   function automatic real weight_a();
@@ -96,6 +98,10 @@ module model_tb
     end
   end
 
+  always @(posedge clk)
+    if (fdt != 0 && !reset)
+      $fwrite(fdt, "%0d %0d %h %h %.6f %h\n", pair_b, in_sample, dacA, dacB, u_stage.y, u_stage.cmp_out);
+
   // codes: valid during cycle 0 of conversion n + 2 carries conversion n's
   always @(posedge clk) begin
     if (!reset && in_sample && valid) begin
@@ -137,6 +143,8 @@ module model_tb
         if (lev.size() == 0) $fatal(1, "model_tb: no levels in %s", levels_path);
         nconv_total = lev.size() + 2;
         hold = 1'b1;                          // calibration held at the presets, as in the transistor runs
+        fdt = $fopen({out, ".trace"}, "w");
+        if (fdt == 0) $fatal(1, "model_tb: cannot open %s.trace", out);
       end
       "testmode": begin
         test_en = 1'b1;
@@ -165,6 +173,7 @@ module model_tb
       $fclose(fd);
     end
     if (mode == "levels") begin
+      $fclose(fdt);
       fd = $fopen({out, ".codes"}, "w");
       foreach (level_codes[i]) $fwrite(fd, "%0d\n", level_codes[i]);
       $fclose(fd);

@@ -74,9 +74,9 @@ def write_params(path, p, comment=()):
 
 
 def base_params(fig, trips_mv=None):
-    """Model figures from the block runs: g, h, c of each pair, s_a1, c_a1 (VREF units) and the comparators'
+    """Model figures from the block runs: g, h, c of each pair, s_a1, c_a1, k_a1 (VREF units) and the comparators'
     offsets (simulated trip less the stage arithmetic's threshold; none given: ideal)."""
-    p = {k: fig[k] for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1")}
+    p = {k: fig[k] for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1")}
     for name, ideal, off in zip(TRIP_NAMES, THRESHOLDS_MV, OFF_NAMES):
         p[off] = 0.0 if trips_mv is None else (trips_mv[name] - ideal) / 1e3 / VREF
     return p

@@ -22,7 +22,7 @@ def main():
     ap.add_argument("--conversions", type=int, default=N_TEST + 4)
     ap.add_argument("--workdir", default=os.path.join(stage_run.ROOT, "build", "model_testmode"))
     args = ap.parse_args()
-    fig = dict(g_a=2.0, h_a=1.0, c_a=0.0, g_b=2.0, h_b=1.0, c_b=0.0, s_a1=31.0 / 32.0, c_a1=0.0)
+    fig = dict(g_a=2.0, h_a=1.0, c_a=0.0, g_b=2.0, h_b=1.0, c_b=0.0, s_a1=31.0 / 32.0, c_a1=0.0, k_a1=0.0)
     if args.figures:
         fig.update(stage_run.read_figures(args.figures))
     p = stage_run.base_params(fig)

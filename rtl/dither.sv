@@ -2,7 +2,8 @@
 //
 // Counts the tripped comparators (bubble-proof), draws a PN bit on the three inner sub-ranges and sets the DAC
 // bits of the pair that amplifies next, alternating C1 and C2 for half injections; skip forces an undithered
-// zero injection (test mode's step 1). Table and DAC coding: the logic notes, Sequence.
+// zero injection (test mode's step 1). The spare step 12 injects (t - 2)/2 without dither: its output, where the
+// opamp starts step 1, stays within about 1/4. Table and DAC coding: the logic notes, Sequence.
 module dither (
   input  logic              dclk,
   input  logic              reset,
@@ -10,6 +11,7 @@ module dither (
   input  logic              pn,
   input  logic              amp_b,
   input  logic              skip,
+  input  logic              spare,
   output logic [2:0]        t,
   output logic              dithers,
   output logic signed [2:0] inj2,
@@ -33,6 +35,10 @@ module dither (
     endcase
     if (skip) begin
       inj2    = 3'sd0;
+      dithers = 1'b0;
+    end
+    if (spare) begin
+      inj2    = 3'($signed({1'b0, t}) - 4'sd2);
       dithers = 1'b0;
     end
   end

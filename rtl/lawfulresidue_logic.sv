@@ -54,7 +54,8 @@ module lawfulresidue_logic
 
   // The coming cycle's pair: B in even cycles (cycle 0 amplifies the spare step 12), A in odd cycles.
   dither u_dither (
-    .dclk, .reset, .cmp, .pn, .amp_b(~cyc_next[0]), .skip(skip1 && cyc_next == 4'd1), .t, .dithers, .inj2,
+    .dclk, .reset, .cmp, .pn, .amp_b(~cyc_next[0]), .skip(skip1 && cyc_next == 4'd1),
+    .spare(cyc_next == 4'd0), .t, .dithers, .inj2,
     .dacA, .dacB
   );
 

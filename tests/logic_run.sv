@@ -7,7 +7,8 @@
 // The run keeps its own reference of the sequence, of the dither encoder (its own LFSR x^31 + x^28 + 1 from the
 // same seed, its own C1/C2 toggle) and of the backward recursion (in real arithmetic), and checks at every dclk:
 //   - pair_b = 1 in even cycles, 0 in odd cycles; in_sample = 1 in cycle 0 only;
-//   - the DAC bits of the amplifying pair against the dither table (t and PN), the other pair's bits unchanged,
+//   - the DAC bits of the amplifying pair against the dither table (t and PN; the spare step 12 injects (t - 2)/2
+//     undithered), the other pair's bits unchanged,
 //     never both bits of one capacitor, and that every (t, PN) entry and both capacitors of a half injection occur;
 //   - valid exactly at cycle 0 of conversion n+2 for each conversion n that ran (start high at its cycle 0), none
 //     for the first conversion after reset or after start rises;
@@ -186,6 +187,8 @@ module logic_run
     if (cyc == 1 && rskip) begin
       inj2 = 0;    // test mode, every other conversion: step 1 injects 0 undithered, no PN drawn
       skips++;
+    end else if (cyc == 0) begin
+      inj2 = tt - 2;   // the spare step 12: undithered, no PN drawn
     end else begin
       hit[tt][pnb]++;
       case (tt)
