@@ -95,8 +95,13 @@ def start_ngspice(folder, deck_name, log_name):
     return {"proc": p, "log": log, "folder": folder, "deck": deck_name, "log_name": log_name, "t0": time.time()}
 
 
-def finish_ngspice(job):
-    """Waits for the job; returns (log text, wall seconds, CPU seconds). Any error line fails the bench."""
+class NgspiceFailed(Exception):
+    pass
+
+
+def finish_ngspice(job, fatal=True):
+    """Waits for the job; returns (log text, wall seconds, CPU seconds). Any error line fails the bench (or, not
+    fatal, raises NgspiceFailed)."""
     _, status, usage = os.wait4(job["proc"].pid, 0)
     rc = job["proc"].returncode = os.waitstatus_to_exitcode(status)
     secs = time.time() - job["t0"]
@@ -108,8 +113,11 @@ def finish_ngspice(job):
     bad = [l for l in text.splitlines() if re.match(r"\s*(error|fatal)\b", l, re.I)
            or "simulation(s) aborted" in l or "Timestep too small" in l]
     if rc != 0 or bad:
-        die("ngspice failed on %s (exit %d): %s; log %s" % (job["deck"], rc, (bad or ["no error line"])[0].replace("=", ":"),
-                                                             path))
+        msg = "ngspice failed on %s (exit %d): %s; log %s" % (job["deck"], rc, (bad or ["no error line"])[0].replace("=", ":"),
+                                                               path)
+        if not fatal:
+            raise NgspiceFailed(msg)
+        die(msg)
     return text, secs, cpu
 
 

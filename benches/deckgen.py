@@ -3,14 +3,15 @@
 Both drive the analog top (cells/adc.sp) with the logic's levels made as the logic makes them: PWL "next
 value" sources, registered by XSPICE flip-flops on the real dclk, out 0.5 ns later with 0.2 ns edges.
 """
+import math
 
 
-def supplies():
-    """Supply ramp, clock, reset and references common to the generated decks."""
+def supplies(period=166.667):
+    """Supply ramp, clock (period in ns, first rise at one period), reset and references of the generated decks."""
     return [
         ".include $ROOT/cells/adc.sp",
         "vdd vdd 0 pwl(0 0 1u {vdd})",
-        "vclk clk 0 pulse(0 {vdd} 166.667n 1n 1n 82.333n 166.667n)",
+        "vclk clk 0 pulse(0 {vdd} %.3fn 1n 1n %.3fn %.3fn)" % (period, math.floor(500.0 * period - 1e3) / 1e3, period),
         "vrst reset 0 pwl(0 {vdd} 1.25u {vdd} 1.2501u 0)",
         "vrp refp 0 1.3",
         "vrn refn 0 0.5",

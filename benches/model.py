@@ -10,13 +10,17 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP set. Steps (doc/model
  2. the model's Verilator build (model/, the RTL of rtl/), once for each source set;
  3. the model's figures with the adverse cases (doc/model.md, Adverse cases) and one run: a full-scale sine at
     3277/8192 of fs, 2^20 conversions of calibration, 8192 codes for sndr_db, then the weights held and a slow
-    full-scale ramp of 2^17 conversions for inl_lsb and dnl_lsb (code density).
+    full-scale ramp of 2^17 conversions for inl_lsb and dnl_lsb (code density);
+ 4. the 1 MS/s stretch beside it: the compact deck at 12 MHz (benches/residue_model_fast.sp, started with the
+    others) gives g, h, c, s_a1, c_a1, k_a1 for the same sine at 1639/8192 of fs (sndr_fast_db). A failure of this
+    part prints no sndr_fast_db and says why (the stretch row fast_sndr then has no figure); it fails nothing else.
 Prints the block figures it used and the model's figures as name = value. Exits non-zero when a simulation, the
 build or the model fails, or a figure is missing; messages go to stderr without '='.
 """
 import math
 import os
 import sys
+import threading
 import time
 import tomllib
 
@@ -32,11 +36,13 @@ VREF = 0.8
 K_BOLTZ = 1.380649e-23
 CONFIG = "signoff/lawfulresidue.toml"
 RESIDUE_DECK = "benches/residue_model.sp"          # written by benches/gen_residue.py
+RESIDUE_FAST_DECK = "benches/residue_model_fast.sp"   # the same at 12 MHz
 RESIDUE_GROUPS = "benches/residue_model_groups.txt"
 CM_FAIL_MV = 50.0            # residue output common mode: beyond this the samples are not trusted
 NCAL = 1 << 20               # calibrating conversions before the capture
 NCAP = 8192                  # FFT length
 BIN = 3277                   # 3277/8192 of fs: 200.01 kHz at 0.5 MS/s (design review DR6)
+BIN_FAST = 1639              # 1639/8192 of fs: 200.07 kHz at 1 MS/s
 NRAMP = 1 << 17              # ramp conversions: about 130 hits a code
 # adverse cases (design review DR12, DR13; second review R12)
 VOS_3SIGMA = 3 * 2e-3        # opamp input offset, three times the 2 mV sigma
@@ -79,27 +85,27 @@ def start_deck(env, netlist_text, name, deck_path):
     return job
 
 
-def finish_deck(job):
-    """(log text, CPU seconds) of a finished deck; any ngspice error fails the bench."""
-    text, secs, cpu = cdc.finish_ngspice(job)
+def finish_deck(job, fatal=True):
+    """(log text, CPU seconds) of a finished deck; any ngspice error fails the bench (not fatal: raises
+    cdc.NgspiceFailed)."""
+    text, secs, cpu = cdc.finish_ngspice(job, fatal)
     note("%s ran in %.0f s (%.0f s of CPU)" % (job["name"], secs, cpu))
     return text, cpu
 
 
 def residue_figures(folder):
-    """g, h, c of each pair, s_a1, c_a1, k_a1 from the compact deck's samples (output CM checked first)."""
+    """g, h, c of each pair, s_a1, c_a1, k_a1 from the compact deck's samples (output CM checked first); raises
+    ValueError."""
     groups = residue_fit.read_groups(os.path.join(ROOT, RESIDUE_GROUPS))
     vals = residue_fit.read_floats(os.path.join(folder, "residue.dat"))
     cms = residue_fit.read_floats(os.path.join(folder, "residue_cm.dat"))
     if len(cms) != 4 * len(groups) + 1:
-        die("residue_cm.dat holds %d samples, %d expected" % (len(cms), 4 * len(groups) + 1))
+        raise ValueError("residue_cm.dat holds %d samples, %d expected" % (len(cms), 4 * len(groups) + 1))
     cm_mv = max(abs(c - 0.9) for c in cms) * 1e3
     if cm_mv > CM_FAIL_MV:
-        die("residue output common mode off by %.1f mV (over %.0f mV): no residue figures" % (cm_mv, CM_FAIL_MV))
-    try:
-        r = residue_fit.fit(vals, groups)
-    except ValueError as e:
-        die("residue fit: %s" % e)
+        raise ValueError("residue output common mode off by %.1f mV (over %.0f mV): no residue figures"
+                         % (cm_mv, CM_FAIL_MV))
+    r = residue_fit.fit(vals, groups)
     r["residue_cm_mv"] = cm_mv
     return r
 
@@ -164,6 +170,27 @@ def model_params(fig, table, y_sat):
     return p
 
 
+FAST_KEYS = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1")
+
+
+def fast_sine(binary, p, env, corner, out):
+    """The 1 MS/s sine (BIN_FAST) on the 12 MHz residue figures, from reset weights, no ramp; fills out['sndr'] and
+    the final weights, or out['why']."""
+    try:
+        prefix = stage_run.run(binary, p, os.path.join(env["SIGNOFF_DIR"], "model_fast"), "sine",
+                               ["+ncal=%d" % NCAL, "+ncap=%d" % NCAP, "+nramp=0", "+bin=%d" % BIN_FAST],
+                               comment=["model bench, corner %s, 1 MS/s (12 MHz residue figures), adverse cases on"
+                                        % corner])
+        codes = stage_run.read_ints(prefix + ".sine")
+        wts = stage_run.read_figures(prefix + ".txt")
+        if len(codes) != NCAP:
+            raise stage_run.ModelError("the 1 MS/s run wrote %d codes" % len(codes))
+        out["sndr"] = stage_run.sndr_db(codes, BIN_FAST)
+        out["a_a_final"], out["a_b_final"] = wts["a_a"], wts["a_b"]
+    except stage_run.ModelError as e:
+        out["why"] = str(e)
+
+
 def main():
     env = {}
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
@@ -178,8 +205,10 @@ def main():
 
     # 1. block runs side by side, and the model's build beside them
     thr_bench = deck_of("comp_thresholds")
-    # two ngspice processes at a time: the compact residue deck (the longest) beside the other two in turn
+    # three ngspice processes at a time: the compact residue deck (the longest) and its 12 MHz twin beside the
+    # other two in turn
     res_run = start_deck(env, netlist_text, "residue", RESIDUE_DECK)
+    fast_run = start_deck(env, netlist_text, "residue_fast", RESIDUE_FAST_DECK)
     fig = {}
     core_s = 0.0
     for name, deck in (("thresholds", thr_bench["deck"]), ("loop", "benches/model_loop.sp")):
@@ -194,7 +223,17 @@ def main():
     build_s = time.time() - t0
     _, cpu = finish_deck(res_run)
     core_s += cpu
-    fig.update(residue_figures(res_run["folder"]))
+    try:
+        fig.update(residue_figures(res_run["folder"]))
+    except ValueError as e:
+        die("the residue run: %s" % e)
+    fast, fast_why = None, ""
+    try:
+        _, cpu = finish_deck(fast_run, fatal=False)
+        core_s += cpu
+        fast = residue_figures(fast_run["folder"])
+    except (cdc.NgspiceFailed, ValueError) as e:
+        fast_why = str(e)
     need(fig, ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1"), "the residue run")
     need(fig, stage_run.TRIP_NAMES, "the comp_thresholds deck")
     need(fig, ("beta", "noise_step_uv", "noise_in_uv", "res_chk_ohm", "res_noise_v2hz"), "model_loop")
@@ -207,13 +246,19 @@ def main():
     # 2. the model's figures: block runs plus the adverse cases
     p = model_params(fig, table, y_sat)
 
-    # 3. the model run: calibration on the sine, capture, held weights, ramp
+    # 3. the model runs, side by side: calibration on the sine, capture, held weights, ramp; and the 1 MS/s sine
     note("weights from reset (0.5), learned by the correlator on the sine")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    fast_job = None
+    if fast is not None:
+        p_fast = model_params(dict(fig, **{k: fast[k] for k in FAST_KEYS}), table, y_sat)
+        fast_job = threading.Thread(target=fast_sine, args=(binary, p_fast, env, corner, fast), daemon=True)
+        fast_job.start()
     t0 = time.time()
     try:
         prefix = stage_run.run(binary, p, os.path.join(env["SIGNOFF_DIR"], "model"), "sine",
                                ["+ncal=%d" % NCAL, "+ncap=%d" % NCAP, "+nramp=%d" % NRAMP, "+bin=%d" % BIN],
-                               comment=["model bench, corner %s, adverse cases on" % os.environ.get("SIGNOFF_CORNER", "?")])
+                               comment=["model bench, corner %s, adverse cases on" % corner])
         codes = stage_run.read_ints(prefix + ".sine")
         hist = stage_run.read_ints(prefix + ".hist")
         wts = stage_run.read_figures(prefix + ".txt")
@@ -249,6 +294,17 @@ def main():
     print("block_core_s = %.0f" % core_s)
     print("model_build_s = %.0f" % build_s)
     print("model_run_s = %.1f" % model_s)
+    if fast_job is not None:
+        fast_job.join()
+        fast_why = fast.get("why", fast_why)
+    if fast is not None and "sndr" in fast:
+        for k in FAST_KEYS:
+            print("%s_fast = %.6f" % (k, fast[k]))
+        print("a_a_fast_final = %.9f" % fast["a_a_final"])
+        print("a_b_fast_final = %.9f" % fast["a_b_final"])
+        print("sndr_fast_db = %.3f" % fast["sndr"])
+    else:
+        note("no sndr_fast_db (the 1 MS/s stretch): %s" % fast_why)
     note("whole bench %.0f s" % (time.time() - t_start))
     return 0
 
