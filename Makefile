@@ -11,6 +11,7 @@
 #   make replay      builds the replay of recorded decisions (sim/replay_tb.sv) into $(REPLAY_DIR), for converter_dc
 #   make demo        runs the whole-converter bench converter_dc at tt through signoff and prints the eight codes
 #   make mismatch    outside CI: converter_dc (3 samples) and residue (5 samples) under mismatch at tt
+#   make converter_fast  outside CI: converter_dc at 12 MHz (1 MS/s) at the three corners (stretch row fast_dc_levels)
 #   make crossings   outside CI: each block's shortest bench at the crossed corners of sweeps/crossings.toml (schematics)
 #   make layout      draws the core (layout/core.py): build/layout/opamp.gds, mdac.gds and core.gds (both abutting)
 #
@@ -32,7 +33,8 @@ RTL := rtl/lawfulresidue_pkg.sv rtl/seq.sv rtl/lfsr.sv rtl/dither.sv rtl/correct
 COSIM_TOP := sim/lawfulresidue_cosim.v
 LOGIC_TB  := tests/logic_run.sv tests/logic_conv.sv tests/logic_test.sv tests/logic_tb.sv
 
-.PHONY: print-rtl flow lint synth logic_tb reset_test cosim cosim_smoke demo clean test sim mismatch crossings layout amp_op replay
+.PHONY: print-rtl flow lint synth logic_tb reset_test cosim cosim_smoke demo clean test sim mismatch crossings layout amp_op replay \
+  converter_fast
 
 CORNER ?= tt
 
@@ -141,6 +143,11 @@ SWEEP_CORES ?= 4
 CROSSINGS := sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ff_hot_low,ss_cold_high,ss_cold_rclow,ff_hot_rchigh
 mismatch: layout
 	signoff sim sweeps/mismatch.toml residue converter_dc --corner tt -j $(SWEEP_CORES) --out build/sweeps/mismatch
+
+# The 1 MS/s stretch on transistors (stretch row fast_dc_levels): converter_dc at 12 MHz, weights from the residue
+# deck at 12 MHz, at the three corners; figures in build/sweeps/fast/spec/converter_fast/*/command.log.
+converter_fast: layout
+	signoff sim sweeps/fast.toml converter_fast --corner tt,ss_cold,ff_hot -j $(SWEEP_CORES) --out build/sweeps/fast
 
 crossings:
 	signoff sim sweeps/crossings.toml bias ladder bootstrap phases comp_thresholds amp_loop residue \

@@ -76,6 +76,14 @@ def dr18_margins(x):
     return 1e3 * VREF * near, min(r, 1.0 - r) / 16.0
 
 
+def set_clock(mhz):
+    """The clk period and the reset's clk rise for a 6 or 12 MHz run (reset still falls at 1.22 us)."""
+    global T_NS, K_RESET, K0
+    T_NS = 1000.0 / mhz
+    K_RESET = round(7 * mhz / 6.0)
+    K0 = K_RESET + 1
+
+
 def t_rise(k):
     """50 % time (ns) of clk rise k."""
     return CLK_DELAY_NS + 0.5 + k * T_NS
@@ -156,15 +164,15 @@ def strip_cells(lines, netlist_text):
 
 # ---------------------------------------------------------------- the residue run (also used by the model bench)
 
-def residue_start(env, netlist_text, folder=None, config="signoff/lawfulresidue.toml"):
-    """Starts the configuration's bench "residue" (its deck) at this corner in folder (default $SIGNOFF_DIR/residue),
+def residue_start(env, netlist_text, folder=None, config="signoff/lawfulresidue.toml", bench="residue"):
+    """Starts the configuration's residue bench (its deck) at this corner in folder (default $SIGNOFF_DIR/residue),
     one ngspice process, one thread. env holds SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST. Returns a job for
     residue_finish."""
     with open(os.path.join(ROOT, config), "rb") as f:
         cfg = tomllib.load(f)
-    benches = [b for b in cfg.get("bench", []) if b.get("name") == "residue"]
+    benches = [b for b in cfg.get("bench", []) if b.get("name") == bench]
     if not benches or "deck" not in benches[0]:
-        die("no deck bench 'residue' in %s: the weights need the residue simulation" % config)
+        die("no deck bench '%s' in %s: the weights need the residue simulation" % (bench, config))
     deck = os.path.join(ROOT, benches[0]["deck"])
     if not os.path.isfile(deck):
         die("%s is missing: the weights need the residue simulation" % benches[0]["deck"])
@@ -573,7 +581,10 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--ideal", action="store_true", help="own tests only: g = 2, h = 1, no residue run")
     ap.add_argument("--config", default="signoff/lawfulresidue.toml")
+    ap.add_argument("--clock-mhz", type=int, choices=(6, 12), default=6, help="12: converter_fast, 1 MS/s")
+    ap.add_argument("--residue-bench", default="residue", help="the configuration's residue bench for the weights")
     args = ap.parse_args()
+    set_clock(args.clock_mhz)
     env = signoff_env()
     vdd = float(env["SIGNOFF_VDD"])
     for x in LEVELS:
@@ -586,7 +597,7 @@ def main():
     os.makedirs(folder, exist_ok=True)
 
     # the residue deck and the transient side by side, one ngspice each
-    res_job = None if args.ideal else residue_start(env, netlist_text, config=args.config)
+    res_job = None if args.ideal else residue_start(env, netlist_text, config=args.config, bench=args.residue_bench)
     so, _ = build_cosim(env, RESET_WEIGHT, RESET_WEIGHT)
     write_spiceinit(folder)
     deck, nconv, tstop = converter_deck(env, so, netlist_text)

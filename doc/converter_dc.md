@@ -18,6 +18,8 @@ top is not a cell of the configuration: a listed parent would hide its children'
 | (none) | signoff's run: residue deck, transient, replay |
 | `--ideal` | own tests only, never in signoff's configuration: weights from g = 2, h = 1, no residue run |
 | `--config FILE` | the configuration that holds the residue bench (default signoff/lawfulresidue.toml) |
+| `--residue-bench NAME` | that bench's name (default residue) |
+| `--clock-mhz 12` | converter_fast (sweeps/fast.toml, `make converter_fast`): clk at 12 MHz, 1 MS/s; reset at clk rise 14 (1.22 us) |
 
 Environment (set by signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD. Messages go to stderr and
 never contain '=' (signoff reads 'name = number' lines as figures). Any failed simulation, build or check exits
