@@ -17,59 +17,37 @@ import sys
 VREF = 0.8
 
 
-def lstsq3(rows):
-    """Least squares for y = g x - h inj + c; rows of (x, inj, y). Returns (g, h, c, rms)."""
-    # normal equations for the unknowns (g, h', c) with y = g x + h' inj + c
-    a = [[0.0] * 3 for _ in range(3)]
-    b = [0.0] * 3
-    for x, inj, y in rows:
-        v = (x, inj, 1.0)
-        for i in range(3):
-            b[i] += v[i] * y
-            for j in range(3):
-                a[i][j] += v[i] * v[j]
-    # Gauss-Jordan
-    m = [a[i] + [b[i]] for i in range(3)]
-    for col in range(3):
-        piv = max(range(col, 3), key=lambda r: abs(m[r][col]))
+def lstsq(vs, ys, what):
+    """Least squares: the coefficients b minimising sum (y - v . b)^2 over rows v of vs (normal equations,
+    Gauss-Jordan). what names the fit in the error of a singular sequence."""
+    n = len(vs[0])
+    m = [[sum(v[i] * v[j] for v in vs) for j in range(n)] + [sum(v[i] * y for v, y in zip(vs, ys))] for i in range(n)]
+    for col in range(n):
+        piv = max(range(col, n), key=lambda r: abs(m[r][col]))
         m[col], m[piv] = m[piv], m[col]
         if abs(m[col][col]) < 1e-12:
-            raise ValueError("singular fit: the sequence does not determine g, h and c")
-        for r in range(3):
+            raise ValueError("singular fit: the sequence does not determine %s" % what)
+        for r in range(n):
             if r != col:
                 f = m[r][col] / m[col][col]
-                for k in range(4):
+                for k in range(n + 1):
                     m[r][k] -= f * m[col][k]
-    g, hp, c = (m[i][3] / m[i][i] for i in range(3))
-    res = [y - (g * x + hp * inj + c) for x, inj, y in rows]
-    rms = (sum(r * r for r in res) / len(res)) ** 0.5
+    b = [m[i][n] / m[i][i] for i in range(n)]
+    rms = (sum((y - sum(bi * vi for bi, vi in zip(b, v))) ** 2 for v, y in zip(vs, ys)) / len(ys)) ** 0.5
+    return b, rms
+
+
+def lstsq3(rows):
+    """Least squares for y = g x - h inj + c; rows of (x, inj, y). Returns (g, h, c, rms)."""
+    (g, hp, c), rms = lstsq([(x, inj, 1.0) for x, inj, _ in rows], [y for _, _, y in rows], "g, h and c")
     return g, -hp, c, rms
 
 
 def lstsq_step1(rows):
     """Least squares for y = a x + c + k s; rows of (x, s, y). Returns (a, c, k, rms)."""
-    a = [[0.0] * 3 for _ in range(3)]
-    b = [0.0] * 3
-    for x, s, y in rows:
-        v = (x, 1.0, s)
-        for i in range(3):
-            b[i] += v[i] * y
-            for j in range(3):
-                a[i][j] += v[i] * v[j]
-    m = [a[i] + [b[i]] for i in range(3)]
-    for col in range(3):
-        piv = max(range(col, 3), key=lambda r: abs(m[r][col]))
-        m[col], m[piv] = m[piv], m[col]
-        if abs(m[col][col]) < 1e-12:
-            raise ValueError("singular fit: step 1 needs inputs and spare-step outputs that vary apart")
-        for r in range(3):
-            if r != col:
-                f = m[r][col] / m[col][col]
-                for k in range(4):
-                    m[r][k] -= f * m[col][k]
-    sa, c, k = (m[i][3] / m[i][i] for i in range(3))
-    rms = (sum((y - sa * x - c - k * s) ** 2 for x, s, y in rows) / len(rows)) ** 0.5
-    return sa, c, k, rms
+    (a, c, k), rms = lstsq([(x, 1.0, s) for x, s, _ in rows], [y for _, _, y in rows],
+                           "step 1 (inputs and spare-step outputs that vary apart)")
+    return a, c, k, rms
 
 
 def fit(vals, groups):

@@ -369,6 +369,18 @@ Each entry: what failed, its cause, its fix.
   model_diff_lsb 1 / 1 / 2 (tt / ss_cold / ff_hot); the model's codes 16 171 299 427 597 725 853 1008 at every
   corner, the transistors' 17 171 300 426 598 725 853 1006 at ff_hot. Missed at ff_hot (limit 1) by the code at
   x = +1. Cause not isolated; listed on signoff/pending.
+- Attempt 2: step by step. converter_dc's transient of 07a4720 read at every clk rise against the one-step
+  prediction of its own residue fit (scratch script on the run folder): steps 2 to 11 within 1.7 mV at every
+  corner, step 1 off by -2.8 to +3.3 mV, and -4.12 mV at ff_hot for x = +1 (about 1.3 LSB at the input). Step 1's
+  error follows the output of pair B's spare step, where the opamp starts step 1: about -5.5, -4.5 and -2.6 mV
+  per VREF of spare output (ff_hot, tt, ss_cold). Every other step starts from its own input, so its share of
+  the starting point sits inside its fitted g; step 1's does not. The residue fit now takes it as k_a1
+  (y1 = s_a1 g_a x - h_a inj + c_a1 + k_a1 y_sp): -0.0049 / -0.0044 / -0.0013 on 07a4720's residue decks, step 1's
+  misfit 1.08 to 0.11 mV rms at ff_hot, 0.97 to 0.19 mV at tt. The model carries it. model_match on 07a4720's
+  figures with k_a1 (model/model_match.py, scratch): ff_hot still 2 (1008 against 1006 at x = +1, 428 against
+  426 at x = -0.172): the spare output before each level comes from the last residue of the conversion before,
+  which the model does not reproduce to the millivolt, so the model's spare output (0.008 VREF at x = +1) is not
+  the transistors' (0.631).
 
 ## Logic flow (flow/)
 

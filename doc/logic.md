@@ -42,7 +42,7 @@ Internal signals between the modules:
 
 ## Sequence
 
-A conversion is 12 dclk cycles. Cycle 0: A samples, B amplifies the spare step 12 (it dithers too). Cycle k = 1..11:
+A conversion is 12 dclk cycles. Cycle 0: A samples, B amplifies the spare step 12. Cycle k = 1..11:
 the pair of k's parity amplifies step k (A odd, B even). At the dclk that starts cycle k the comparators hold d(k)
 (d12 at cycle 0); the logic counts the ones (t, bubble-proof), draws a PN bit when t = 1..3, and sets the DAC bits
 of the pair that amplifies in cycle k; the other pair's bits stay, as that pair amplifies until the analog swap.
@@ -54,6 +54,10 @@ of the pair that amplifies in cycle k; the other pair's bits stay, as that pair 
 | 2 | PN/2 | PN | +1 / -1 | one capacitor, C1 and C2 in turn (one toggle for both pairs) |
 | 3 | +1/2 + PN/2 | PN | +2 / 0 | 0: vcm; +1: C1 +, C2 + |
 | 4 | +1 | 0 | +2 / +2 | C1 +, C2 + |
+
+Spare step 12: inj = (t - 2)/2 (inj2 = t - 2), no dither, no PN bit. Nobody decides its output, and the opamp
+starts step 1 from it: step 1 keeps about 0.5 % of that output (the residue fit's k_a1), so the smallest output
+is the best one; undithered, it stays within about 1/4.
 
 Test mode (design review DR1): on every other test conversion (the second, fourth, ... after test_en is first
 loaded) step 1 injects 0 without dither and draws no PN bit, so x2 = 0 and pair B's steps dither as well.

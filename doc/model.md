@@ -23,8 +23,8 @@ Stage, at each clk rise (the levels of the cycle now ending):
 
 | cycle | amplifies | output | sampled by | comparators see |
 |---|---|---|---|---|
-| 0 (in_sample) | B, spare step | not used | A: x (0 when zero) + n_in | x (mux on the pins) |
-| 1 | A, step 1 | y1 = s_a1 g_A xA - h_A inj_A + c_a1 | B | y1 + n_step |
+| 0 (in_sample) | B, spare step | y_sp, kept for step 1 | A: x (0 when zero) + n_in | x (mux on the pins) |
+| 1 | A, step 1 | y1 = s_a1 g_A xA - h_A inj_A + c_a1 + k_a1 y_sp | B | y1 + n_step |
 | even k | B | y = g_B xB - h_B inj_B + c_B | A | y + n_step |
 | odd k >= 3 | A | y = g_A xA - h_A inj_A + c_A | B | y + n_step |
 
@@ -38,6 +38,8 @@ so a C1/C2 mismatch acts on the half injections the logic alternates between C1 
 |---|---|---|
 | g_a h_a c_a g_b h_b c_b | residue line of each pair | compact residue deck `benches/residue_model.sp`, fitted by residue_fit.fit() (steps that sample the output) |
 | s_a1 c_a1 | step 1's scale and offset | the same run, step 1 apart |
+| k_a1 | step 1's share of the spare step's output (the opamp starts step 1 from it; other steps start from their own input, inside their g) | the same run: the spare output at the clk rise that ends cycle 0 |
+| the same nine at 12 MHz | the 1 MS/s sine (sndr_fast_db) | `benches/residue_model_fast.sp`, the compact deck at 12 MHz |
 | th_off_m3 .. th_off_p3 | comparator offsets | comp_thresholds deck on the corner's ladder and comparators: trip_*_mv less -300, -100, +100, +300 mV |
 | gain_y_k gain_eps_k | eps = 1/(A beta) against output | benches/model_loop.sp: A at 17 operating points, vod -1.6 .. +1.6 V (10 Hz AC, DC servo); beta at 100 kHz |
 | y_sat | output limit | the widest swept level reached on both sides with A >= 60 dB |
@@ -61,7 +63,8 @@ switch), not the bootstrap switch.
 `benches/residue_model.sp` and `benches/residue_model_groups.txt`, written by `benches/gen_residue.py` beside the
 residue bench's deck: five of its nine groups, (x, injA, injB, inj3) = (+0.49, 0, +1, +1), (-0.49, 0, -1, -1),
 (+0.632, +1, 0, +1), (+0.18, 0, +1, 0), (-0.594, -1, -1, +1); injB and inj3 each at -1, 0 and +1, x of both signs,
-five points for the three unknowns of each pair (two for step 1's). Same run-in (one conversion of zero groups),
+five points for the three unknowns of each pair and of step 1 (s_a1, c_a1, k_a1; the spare outputs of the five
+groups span -0.52 .. +0.50). Same run-in (one conversion of zero groups),
 0.5 ns ceiling and KLU as the residue bench. Output common mode checked first (over 50 mV: the bench fails). On the
 nine-group samples behind the tt, ss_cold and ff_hot figures of the table below (their fits give its g, h, c),
 these five groups' least squares lie within 0.026 % of all nine's in g, h and s_a1, and within 3e-4 VREF in c.
@@ -75,7 +78,7 @@ these five groups' least squares lie within 0.026 % of all nine's in g, h and s_
 | C1/C2 mismatch | m = 0.25 % (three sigma of the kit's sign-off MIM model: 0.06 % a 7.9 um unit) | DR13 |
 | thresholds | simulated trips moved by -18, +18, -18, +18 mV (-3/8, -1/8, +1/8, +3/8: outer ones outward, inner ones inward) | DR7, R15 |
 | weights | from reset (0.5 each), learned by the correlator on the same sine | DR13 |
-| step 1 | the fitted s_a1 | R12 |
+| step 1 | the fitted s_a1 and k_a1 | R12 |
 
 model_match adds none of these (DR17): noise off, the fitted figures of converter_dc's own residue run, its presets,
 calibration held.
@@ -85,11 +88,12 @@ calibration held.
 | run | sequence | figures |
 |---|---|---|
 | sine (bench model) | x = sin(2 pi 3277 c / 8192 + 0.3) at conversion c; 2^20 conversions of calibration, 8192 codes, then the weights held and a ramp -1 .. +1 over 2^17 conversions | sndr_db (no window, coherent, every bin but DC and the signal); inl_lsb, dnl_lsb (code density; the first and last codes hit left out; INL at each transition, end-point line) |
-| levels (model_match) | converter_dc's: reset, start, conversion 0 on the first level, then one conversion a level | codes |
+| sine, 1 MS/s (bench model, beside the first) | x = sin(2 pi 1639 c / 8192 + 0.3), the 12 MHz residue figures, the rest as above; 2^20 conversions of calibration, 8192 codes, no ramp | sndr_fast_db (stretch row fast_sndr); none printed, and a note, when the 12 MHz run or its fit fails |
+| levels (model_match) | converter_dc's: reset, start, conversion 0 on the first level, then one conversion a level | codes; PREFIX.trace: each clk rise's levels, output y and decisions |
 | testmode | test_en high, N conversions | the weights (needs the correlator) |
 
 model_match: `model_match(fig, levels, a_preset, b_preset, trips_mv, workdir)` in `model/model_match.py`, or
-`python3 model/model_match.py --figures FILE` (name = value lines with g_a .. c_a1, trip_*_mv optional).
+`python3 model/model_match.py --figures FILE` (name = value lines with g_a .. k_a1, trip_*_mv optional).
 
 ## Planted fault
 
