@@ -381,6 +381,25 @@ Each entry: what failed, its cause, its fix.
   426 at x = -0.172): the spare output before each level comes from the last residue of the conversion before,
   which the model does not reproduce to the millivolt, so the model's spare output (0.008 VREF at x = +1) is not
   the transistors' (0.631).
+- Attempt 3 (kept): the spare step injects (t - 2)/2 without dither (the logic notes, Sequence), so its output, and
+  with it step 1's share, stays within about 1/4 of VREF instead of 3/4. converter_dc on cb950bd (scratch `signoff
+  sim` runs, three corners): model_diff_lsb 1 / 0 / 1 (tt / ss_cold / ff_hot), met; the transistors' codes 16 171
+  299 426 597 725 853 1007 at tt, max_err_lsb 0.515 / 0.277 / 0.435 (0.776 / 0.481 / 0.882 before).
+
+## SNDR at ff_hot: step 1's memory of the spare step
+
+- What failed: with k_a1 in the model (Model against transistors, attempt 2) the model's sndr fell to 58.44 dB at tt
+  (59.99 before) on the model bench of 11b9eac, and to 57.36 dB at ff_hot (limit 58) on the ff_hot block figures of
+  07a4720 with the compact deck's refit (s_a1 0.972529, c_a1 -0.000349, k_a1 -0.005071; scratch model runs). With k_a1
+  = 0 the same runs read 59.94 (tt) and 59.33 dB (ff_hot). Cause: step 1 keeps k_a1 of the spare step's output,
+  which follows the last residue of the conversion before; to the code it is noise of about 0.2 LSB rms at ff_hot.
+  The learned weights move within their usual spread (seeds 11 and 22 at tt: 58.31 and 58.41 dB).
+- Attempt 1 (kept): the spare step injects (t - 2)/2 without dither, so its output stays within about 1/4 instead
+  of 3/4 (the logic notes, Sequence). Same ff_hot figures with the earlier, dithered spare step (the RTL of 2f3137e):
+  54.47 dB; with the undithered one 57.36 dB. Not enough: about 0.6 dB short at ff_hot.
+- Next: a spare step that amplifies zero (pair B sampling vcm in cycle 11, so that the opamp starts step 1 near its
+  offset), or the circuit path that keeps k_a1 (it falls with the corner: -0.0049 ff_hot, -0.0044 tt, -0.0013
+  ss_cold; -0.0059 before the flush; nearly the same at 12 MHz, -0.0038 at tt, so not the settling of the step).
 
 ## Logic flow (flow/)
 
