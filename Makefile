@@ -28,7 +28,7 @@ NGSPICE   ?= ngspice
 YOSYS     ?= yosys
 
 # Package first: Verilator reads the files in this order.
-RTL := rtl/lawfulresidue_pkg.sv rtl/seq.sv rtl/lfsr.sv rtl/dither.sv rtl/correct.sv rtl/correlate.sv \
+RTL := rtl/lawfulresidue_pkg.sv rtl/cgate.sv rtl/seq.sv rtl/lfsr.sv rtl/dither.sv rtl/correct.sv rtl/correlate.sv \
   rtl/test_port.sv rtl/lawfulresidue_logic.sv
 COSIM_TOP := sim/lawfulresidue_cosim.v
 LOGIC_TB  := tests/logic_run.sv tests/logic_conv.sv tests/logic_test.sv tests/logic_tb.sv

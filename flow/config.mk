@@ -15,8 +15,10 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 
 # -noabc: adders stay carry-lookahead, not ripple chains
 export SYNTH_ARGS       = -noabc
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY    = 0.50
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+# clock tree of small buffers: dclk is slow, and the tree's own power counts
+export CTS_BUF_LIST     = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 export SETUP_SLACK_MARGIN = 0.3
 export HOLD_SLACK_MARGIN  = 0.15
 export TNS_END_PERCENT  = 100

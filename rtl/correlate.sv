@@ -88,28 +88,41 @@ module correlate
   assign sum   = $signed({2'b00, (k[0] ? a_a : a_b)}) + (WAF+3)'(inc);
   assign a_new = (sum < $signed({2'b00, WMIN})) ? WMIN : ((sum > $signed({2'b00, WMAX})) ? WMAX : sum[WAF:0]);
 
-  always_ff @(posedge dclk or posedge reset) begin
+  // Gated clocks: each weight on its updates and restarts, the pass count and d_pass at cycle 0, d_cur in cycles
+  // 1..KMAX; the registers take the same values at the same dclks as on dclk itself.
+  logic clk_a, clk_b, clk_pass, clk_cur;
+
+  cgate u_cg_a    (.clk(dclk), .en(upd_a || restart), .gclk(clk_a));
+  cgate u_cg_b    (.clk(dclk), .en(upd_b || restart), .gclk(clk_b));
+  cgate u_cg_pass (.clk(dclk), .en(cyc_next == 4'd0), .gclk(clk_pass));
+  cgate u_cg_cur  (.clk(dclk), .en(cyc_next >= 4'd1 && cyc_next <= 4'(KMAX)), .gclk(clk_cur));
+
+  always_ff @(posedge clk_a or posedge reset) begin
+    if (reset)        a_a <= A_RESET;
+    else if (restart) a_a <= A_RESET;
+    else              a_a <= a_new;
+  end
+
+  always_ff @(posedge clk_b or posedge reset) begin
+    if (reset)        a_b <= B_RESET;
+    else if (restart) a_b <= B_RESET;
+    else              a_b <= a_new;
+  end
+
+  always_ff @(posedge clk_pass or posedge reset) begin
     if (reset) begin
-      a_a    <= A_RESET;
-      a_b    <= B_RESET;
       n_pass <= '0;
-      for (int i = 1; i <= KMAX; i++) begin
-        d_cur[i]  <= 2'b00;
-        d_pass[i] <= 2'b00;
-      end
+      for (int i = 1; i <= KMAX; i++) d_pass[i] <= 2'b00;
     end else begin
-      if (restart) begin
-        a_a    <= A_RESET;
-        a_b    <= B_RESET;
-        n_pass <= '0;
-      end else begin
-        if (upd_a) a_a <= a_new;
-        if (upd_b) a_b <= a_new;
-        if (cyc_next == 4'd0 && pass_en && n_pass != NPW'(1) << (NPW - 1)) n_pass <= n_pass + 1'b1;
-      end
-      if (cyc_next >= 4'd1 && cyc_next <= 4'(KMAX)) d_cur[3'(cyc_next)] <= {dithers, pn};
-      if (cyc_next == 4'd0) for (int i = 1; i <= KMAX; i++) d_pass[i] <= d_cur[i];
+      if (restart)                                      n_pass <= '0;
+      else if (pass_en && n_pass != NPW'(1) << (NPW - 1)) n_pass <= n_pass + 1'b1;
+      for (int i = 1; i <= KMAX; i++) d_pass[i] <= d_cur[i];
     end
+  end
+
+  always_ff @(posedge clk_cur or posedge reset) begin
+    if (reset) for (int i = 1; i <= KMAX; i++) d_cur[i] <= 2'b00;
+    else       d_cur[3'(cyc_next)] <= {dithers, pn};
   end
 
 endmodule

@@ -51,7 +51,12 @@ module test_port
   assign frame = {SYNC, AW'(a_a >> (WAF - WFRAC)), AW'(a_b >> (WAF - WFRAC)), n_upd_a, n_upd_b,
                   n_hit[0], n_hit[1], n_hit[2], n_hit[3]};
 
-  always_ff @(posedge dclk or posedge reset) begin
+  // Gated clock: outside RUN and FRAME the registers move only at the dclk that starts cycle 0.
+  logic tclk;
+
+  cgate u_cg (.clk(dclk), .en(state == RUN || state == FRAME || cyc_next == 4'd0), .gclk(tclk));
+
+  always_ff @(posedge tclk or posedge reset) begin
     if (reset) begin
       state   <= IDLE;
       wcnt    <= '0;
