@@ -11,8 +11,9 @@ module correct
   input  logic [3:0]           cyc_next,
   input  logic [2:0]           t,
   input  logic signed [2:0]    inj2,
-  input  logic [WAF:0]         a_a,
-  input  logic [WAF:0]         a_b,
+  input  logic [WAF-1:0]       a_a,   // the weights' fraction: both lie below 1
+  input  logic [WAF-1:0]       a_b,
+  input  logic                 dk_en,
   output logic signed [DW-1:0] dk,
   output logic signed [2:0]    injk,
   output logic [9:0]           code
@@ -22,15 +23,18 @@ module correct
   logic signed [2:0]    inj_pass [11];  // steps 11 .. 1 of the conversion in the pass, index 0 next
   logic signed [DW-1:0] d;              // D(k), DFRAC fractional bits
 
-  // D(k+1) times the weight of step k, floored to DFRAC fractional bits (below 2**-24 a step).
-  logic [WAF:0]              a;
+  // D(k+1) times the weight of step k, floored to DFRAC fractional bits (below 2**-24 a step). The weights stay
+  // within 1/4 .. 3/4 and |inj|, |D12| <= 1, so |D| < 4: d's top DW - DI bits copy its sign and a's integer bit
+  // is 0, and the multiply takes DI x WAF bits with the same product.
+  localparam int unsigned DI = DFRAC + 3;
+  logic [WAF-1:0]            a;
   logic signed [DW+WAF+1:0]  prod;
   logic signed [DW-1:0]      d_scaled;
   logic signed [DW-1:0]      d_step;
   logic signed [DW-1:0]      d12;
 
   assign a        = cyc_next[0] ? a_a : a_b;
-  assign prod     = d * $signed({1'b0, a});
+  assign prod     = (DW+WAF+2)'($signed(d[DI-1:0]) * $signed({1'b0, a}));
   assign d_scaled = DW'(prod >>> WAF);
   assign d_step   = (DW'(inj_pass[0]) <<< (DFRAC - 1)) + d_scaled;
   assign d12      = DW'($signed({1'b0, t}) - 4'sd2) <<< (DFRAC - 1);
@@ -42,12 +46,25 @@ module correct
   assign code_fx  = ((DW+10)'(d) <<< 8) + ((DW+10)'(1025) <<< (DFRAC - 1));
   assign code_int = code_fx >>> DFRAC;
 
-  assign dk = d;
+  // The correlator's copies of D(k) and 2 inj(k), loaded only for a step that the next dclk may update (dk_en):
+  // its adders stand still in the other cycles.
+  logic clk_k;
+
+  cgate u_cg_k (.clk(dclk), .en(dk_en), .gclk(clk_k));
+
+  always_ff @(posedge clk_k or posedge reset) begin
+    if (reset) begin
+      dk   <= '0;
+      injk <= '0;
+    end else begin
+      dk   <= d_step;
+      injk <= inj_pass[0];
+    end
+  end
 
   always_ff @(posedge dclk or posedge reset) begin
     if (reset) begin
       d    <= '0;
-      injk <= '0;
       code <= '0;
       for (int i = 0; i < 11; i++) begin
         inj_cur[i]  <= '0;
@@ -61,7 +78,6 @@ module correct
       for (int i = 0; i < 11; i++) inj_pass[i] <= inj_cur[i];
     end else begin
       d    <= d_step;
-      injk <= inj_pass[0];
       inj_cur[0] <= inj2;
       for (int i = 1; i < 11; i++) inj_cur[i] <= inj_cur[i-1];
       for (int i = 0; i < 10; i++) inj_pass[i] <= inj_pass[i+1];

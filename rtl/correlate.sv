@@ -23,7 +23,8 @@ module correlate
   output logic [WAF:0]         a_a,
   output logic [WAF:0]         a_b,
   output logic                 upd_a,
-  output logic                 upd_b
+  output logic                 upd_b,
+  output logic                 dk_en
 );
 
   localparam logic [WAF:0] A_RESET = (WAF + 1)'(A_PRESET) << (WAF - WFRAC);
@@ -52,6 +53,11 @@ module correlate
   assign upd      = upd_step && pass_en && dsel[1] && !hold && !restart;
   assign upd_a    = upd && k[0];
   assign upd_b    = upd && !k[0];
+
+  // D(k) that the coming dclk computes (k = 12 - cyc_next) is a dithered step k <= KMAX of the pass.
+  logic [2:0] k_next;
+  assign k_next = 3'(4'd12 - cyc_next);
+  assign dk_en  = (cyc_next >= 4'(NCYC - KMAX)) && (cyc_next <= 4'(NCYC - 1)) && d_pass[k_next][1];
 
   // Gear: m = floor(log2(n)) + 1, clipped to MU_FAST..MU_FINE; the update shifts right by m - (WAF - DFRAC).
   logic [NPW-1:0] n_pass;

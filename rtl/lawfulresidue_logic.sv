@@ -43,6 +43,7 @@ module lawfulresidue_logic
   logic                 skip1;
   logic                 first_win;
   logic                 pass_en;
+  logic                 dk_en;
 
   seq u_seq (
     .dclk, .reset, .start, .cyc_next, .pair_b, .in_sample, .valid, .ran_now, .ran_pass
@@ -60,14 +61,15 @@ module lawfulresidue_logic
   );
 
   correct u_correct (
-    .dclk, .reset, .cyc_next, .t, .inj2, .a_a, .a_b, .dk, .injk, .code
+    .dclk, .reset, .cyc_next, .t, .inj2, .a_a(a_a[WAF-1:0]), .a_b(a_b[WAF-1:0]), .dk_en, .dk, .injk, .code
   );
 
   // A pass updates when its conversion ran (DR9); the test window's first conversion runs the pass of one before it.
   assign pass_en = ran_pass && !first_win;
 
   correlate #(.A_PRESET(A_PRESET), .B_PRESET(B_PRESET)) u_correlate (
-    .dclk, .reset, .restart, .hold, .pass_en, .cyc_next, .dithers, .pn, .dk, .injk, .a_a, .a_b, .upd_a, .upd_b
+    .dclk, .reset, .restart, .hold, .pass_en, .cyc_next, .dithers, .pn, .dk, .injk, .a_a, .a_b, .upd_a, .upd_b,
+    .dk_en
   );
 
   test_port u_test_port (

@@ -2,8 +2,8 @@
 
 Synthesisable SystemVerilog in `rtl/`, one module a file: `seq` (cycle counter, pair alternation, sampling, valid),
 `lfsr` (31-bit PN generator), `dither` (decision level, PN dither, DAC bits), `correct` (backward recursion, code),
-`correlate` (learned weights a_A, a_B, d pipeline, gears, hold), `test_port` (test window, counts, frame), top
-`lawfulresidue_logic`; constants in `lawfulresidue_pkg`.
+`correlate` (learned weights a_A, a_B, d pipeline, gears, hold), `test_port` (test window, counts, frame), `cgate`
+(clock gate: latch on dclk low, AND), top `lawfulresidue_logic`; constants in `lawfulresidue_pkg`.
 
 ## Interface
 
@@ -38,6 +38,7 @@ Internal signals between the modules:
 | dk, injk | correct | correlate | D(k) just computed and 2 inj(k) of its step |
 | a_a, a_b | correlate | correct, test_port | learned weights |
 | upd_a, upd_b | correlate | test_port | an update lands at this dclk |
+| dk_en | correlate | correct | the coming dclk computes D(k) of a dithered step k <= 7: load dk, injk |
 | restart, first_win, skip1 | test_port | correlate, top, dither | window opens; window's first conversion; step 1 injects 0 |
 
 ## Sequence
@@ -129,6 +130,23 @@ uniform input over full scale):
 So 2e-4 sits 1.6 to 1.9 sd out after 2^20 conversions: the updates that k <= 7 allows bound it, not the gears. A
 weight error e costs about 512 e LSB at full scale: 0.06 LSB for one sd of pair B. The fine gear's time constant is
 about 2^21 updates, 1.4e6 conversions (2.8 s at 0.5 MS/s); its steady jitter is about 7e-5.
+
+## Clock gates
+
+Registers that load in few cycles take dclk through `cgate`; each gate opens at every dclk where its registers
+load, so they take the same values at the same dclks as on dclk itself.
+
+| registers | gate open |
+|---|---|
+| a_a / a_b | an update of that pair, or a restart |
+| n_pass, d_pass | cycle 0 |
+| d_cur | cycles 1..7 |
+| dk, injk (correct's copies for the correlator) | dk_en: the D(k) of a dithered step k <= 7 |
+| test port (all) | state RUN or FRAME, or cycle 0 |
+
+Between updates the correlator's adders see a constant dk. The multiply takes d's low 27 bits and the weight's 32
+fractional bits: |D| < 4 (weights within 1/4 .. 3/4, |inj| and |D12| <= 1), so d's top five bits copy its sign,
+and a weight below 1 has a zero integer bit.
 
 ## Test mode and port
 
