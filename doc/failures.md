@@ -381,3 +381,19 @@ Each entry: what failed, its cause, its fix.
   comparators hold their decision until the next clk, so the change comes at least period - 10 ns after dclk.
   Fix: that minimum delay; hold +0.994 / +0.131 ns (slow / fast) in the sign-off run of 07a4720.
 - Without -noabc, Yosys's ABC ran more than 9 minutes on the weight multiply before it was stopped. Fix: -noabc.
+
+## Logic power
+
+The architecture's budget for the logic is 0.3 mW (bench logic_flow, typical library, dclk 6 MHz). Each attempt is
+a full `sh flow/run.sh` on the commit named, 2 threads, 8 cores shared.
+
+- Attempt 1, the activity (0269eff's RTL and flow settings, activity run added): the vectorless figure, 0.1 on the
+  inputs propagated, read 1.179 mW; the activity of the routed netlist in 384 normal conversions read 0.672 mW
+  (sequential 0.168, combinational 0.343, clock 0.161 mW). Missed: sequential and clock alone, 0.329 mW, are over
+  the budget, since every one of the 626 flops took every dclk edge through a tree of 73 clkbuf_16, though more
+  than half of them (the test port's 340) load only in test mode.
+- Attempt 2, the clock (86729a1): clock gates (`cgate`) on the test port, the weights, n_pass and the d pipeline;
+  clock tree of clkbuf_2/4/8; utilisation 40 %, density 0.60. 0.458 mW (sequential 0.068, combinational 0.334,
+  clock 0.056 mW; vectorless 0.537 mW); setup +0.488 / +3.526 ns, hold +0.938 / +0.127 ns (slow / fast), 0 routing
+  and 0 antenna violations. Missed: the combinational part alone, 0.334 mW, is over the budget; the weight multiply
+  runs in 11 of every 12 cycles with both operands new each time (D(k) and the other pair's weight).

@@ -209,17 +209,23 @@ build (machine shared).
 
 Bench logic_reset, corner tt, commit 3442596: failures = 0, cases = 488 (2.4 s).
 
+Command bench logic_tb on 0269eff (before the clock gates), 86729a1 (clock gates) and 17894fb (dk copies, 27 x 33
+multiply): the same output line for line (failures = 0, cases = 14317101; converge a_A error 7.42e-05, a_B
+1.02e-04), and logic_reset failures = 0 of 488 on 86729a1 and 17894fb. The activity run (tests/logic_power.sv) on the
+RTL of 0269eff, 86729a1 and 17894fb: every output, a_a, a_b and n_pass the same at every change over 4611 dclks (VCDs compared
+in a scratch run, not part of a bench).
+
 Planted slip tests/faults/correlator_d_present.patch (design review R13) applied to a scratch copy of commit
 3442596, `make logic_tb`: failures = 3432756 of 14317101 cases; update strobes off the book-keeping from the
 second conversion on, both weights driven to the 3/4 bound (converge: a_A 0.7499997, a_B 0.7500000; frame a_A
-0.749990, a_B 0.750000), settled codes up to 260 LSB off. 2 min 14 s wall.
+0.749990, a_B 0.750000), settled codes up to 260 LSB off. 2 min 14 s wall. On 17894fb: failures = 3433077 of 14317101.
 
 Cosim smoke deck sim/cosim_smoke.sp (ngspice-45, RTL of ec7fe7b): pair_b period 333.334 ns, in_sample and valid
 period 2000 ns, valid width 166.667 ns, first valid 24 dclk cycles after the first dclk following reset, output
 0.9 ns after the dclk crossing.
 
 Synthesis (Yosys, generic cells, RTL of ec7fe7b, default presets): 8895 cells, 624 flip-flops. Not yet mapped to a
-standard-cell library; the 32 x 34 multiply of `correct` is the one multiplier.
+standard-cell library; the 32 x 34 multiply of `correct` is the one multiplier (27 x 33 since 17894fb).
 
 ## Flow (flow/, bench logic_flow)
 
@@ -236,9 +242,12 @@ block one library at a time (`flow/report.tcl`).
 | cmp input, hold | holds until period - 10 ns after dclk | the comparators keep their decision until the next clk; dclk lags clk by 10 ns at most |
 | switch levels out | settled 6 ns after dclk | the swap comes at least 6 ns after dclk |
 | synthesis | read_slang, -noabc | carry-lookahead adders |
-| utilisation, density | 25 %, 0.50 | |
+| utilisation, density | 40 %, 0.60 | shorter wires, fewer repair buffers |
+| clock tree buffers | clkbuf_2, _4, _8 | dclk is slow; the tree's own power counts |
 | repair margins | setup 0.3 ns, hold 0.15 ns | |
-| power | typical library, dclk 6 MHz, inputs toggling one cycle in ten, vectorless | |
+| power_mw | typical library, dclk 6 MHz, activity of the routed netlist in the activity run | |
+| power_vectorless_mw | as power_mw, inputs toggling one cycle in ten, propagated | |
+| activity run | tests/logic_power.sv, Icarus, kit cell models (flops unit delay, gates zero delay, so no glitch power): reset, then 384 conversions (4611 dclks), start high, hold low, test_en low, a 0.95 full-scale sine at 47/384 of fs, the converge run's skewed stage | normal conversions with calibration on; the RTL in the same run must give the same codes |
 
 Figures, bench logic_flow in the sign-off run of 07a4720 (the same as a scratch `make flow` on 5940500): setup
 slack +0.276 ns (slow) and +3.527 ns (fast), hold slack +0.994 ns (slow) and +0.131 ns (fast), 0 routing and 0
