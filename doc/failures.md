@@ -397,3 +397,12 @@ a full `sh flow/run.sh` on the commit named, 2 threads, 8 cores shared.
   clock 0.056 mW; vectorless 0.537 mW); setup +0.488 / +3.526 ns, hold +0.938 / +0.127 ns (slow / fast), 0 routing
   and 0 antenna violations. Missed: the combinational part alone, 0.334 mW, is over the budget; the weight multiply
   runs in 11 of every 12 cycles with both operands new each time (D(k) and the other pair's weight).
+- Attempt 3, the combinational part (17894fb): the correlator's copies of D(k) and 2 inj(k) load only for a
+  dithered step k <= 7, so its adders stand still otherwise; the multiply takes d's low 27 bits and the weight's 32
+  fractional bits (|D| < 4, weights below 1: the same product). 0.394 mW (sequential 0.070, combinational 0.270,
+  clock 0.054 mW; vectorless 0.486 mW); setup +0.273 / +3.586 ns, hold +0.995 / +0.153 ns, 0 routing and 0 antenna
+  violations. Missed by 0.094 mW: the 27 x 33 multiply in 11 of 12 cycles, with the buffers on its operand bits
+  (fan-out 27 to 44), is most of the 0.270 mW left (full adders 0.098, operand buffers 0.088, partial products 0.034
+  mW in attempt 2). Left as a proposal, since it changes the function: a narrower product (the weights' top bits
+  and fewer fractional bits of D), for the architecture to size. Untried and function-preserving: Booth encoding of
+  the multiply (Yosys `synth -booth`: 8169 generic cells against 8594, 17894fb's RTL; no power figure).

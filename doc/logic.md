@@ -211,9 +211,9 @@ Bench logic_reset, corner tt, commit 3442596: failures = 0, cases = 488 (2.4 s).
 
 Command bench logic_tb on 0269eff (before the clock gates), 86729a1 (clock gates) and 17894fb (dk copies, 27 x 33
 multiply): the same output line for line (failures = 0, cases = 14317101; converge a_A error 7.42e-05, a_B
-1.02e-04), and logic_reset failures = 0 of 488 on 86729a1 and 17894fb. The activity run (tests/logic_power.sv) on the
-RTL of 0269eff, 86729a1 and 17894fb: every output, a_a, a_b and n_pass the same at every change over 4611 dclks (VCDs compared
-in a scratch run, not part of a bench).
+1.02e-04); logic_reset failures = 0 of 488 on 86729a1 and 17894fb. The activity run (tests/logic_power.sv) on the
+RTL of the three: every output, a_a, a_b and n_pass the same at every change over 4611 dclks (VCDs compared in a
+scratch run, not part of a bench).
 
 Planted slip tests/faults/correlator_d_present.patch (design review R13) applied to a scratch copy of commit
 3442596, `make logic_tb`: failures = 3432756 of 14317101 cases; update strobes off the book-keeping from the
@@ -249,8 +249,9 @@ block one library at a time (`flow/report.tcl`).
 | power_vectorless_mw | as power_mw, inputs toggling one cycle in ten, propagated | |
 | activity run | tests/logic_power.sv, Icarus, kit cell models (flops unit delay, gates zero delay, so no glitch power): reset, then 384 conversions (4611 dclks), start high, hold low, test_en low, a 0.95 full-scale sine at 47/384 of fs, the converge run's skewed stage | normal conversions with calibration on; the RTL in the same run must give the same codes |
 
-Figures, bench logic_flow in the sign-off run of 07a4720 (the same as a scratch `make flow` on 5940500): setup
-slack +0.276 ns (slow) and +3.527 ns (fast), hold slack +0.994 ns (slow) and +0.131 ns (fast), 0 routing and 0
-antenna violations, power 1.222 mW (combinational 71 %, sequential 16 %, clock 13 %: the weight multiply and the
-correlator's adds every cycle), over the architecture's 0.3 mW budget (pending). 6519 cells after synthesis. The
-flow took 33 min of wall time on 2 threads in that run (8 cores shared), most of it detailed routing.
+Figures, scratch `sh flow/run.sh` on 17894fb (2 threads, 8 cores shared; 30 min for the flow, most of it detailed
+routing, then 4 min for the activity run): setup slack +0.273 ns (slow) and +3.586 ns (fast), hold slack +0.995 ns
+(slow) and +0.153 ns (fast), 0 routing and 0 antenna violations, power 0.394 mW (sequential 0.070, combinational
+0.270, clock 0.054 mW; 23076 pins annotated from the activity run, 2 not), vectorless 0.486 mW; over the
+architecture's 0.3 mW budget (pending; attempts in the failure notes). The sign-off run of 07a4720, before the clock
+gates, read 1.222 mW vectorless.
