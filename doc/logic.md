@@ -2,8 +2,8 @@
 
 Synthesisable SystemVerilog in `rtl/`, one module a file: `seq` (cycle counter, pair alternation, sampling, valid),
 `lfsr` (31-bit PN generator), `dither` (decision level, PN dither, DAC bits), `correct` (backward recursion, code),
-`correlate` (learned weights a_A, a_B, d pipeline, gears, hold), `test_port` (test window, counts, frame), top
-`lawfulresidue_logic`; constants in `lawfulresidue_pkg`.
+`correlate` (learned weights a_A, a_B, d pipeline, gears, hold), `test_port` (test window, counts, frame), `cgate`
+(clock gate: latch on dclk low, AND), top `lawfulresidue_logic`; constants in `lawfulresidue_pkg`.
 
 ## Interface
 
@@ -38,6 +38,7 @@ Internal signals between the modules:
 | dk, injk | correct | correlate | D(k) just computed and 2 inj(k) of its step |
 | a_a, a_b | correlate | correct, test_port | learned weights |
 | upd_a, upd_b | correlate | test_port | an update lands at this dclk |
+| dk_en | correlate | correct | the coming dclk computes D(k) of a dithered step k <= 7: load dk, injk |
 | restart, first_win, skip1 | test_port | correlate, top, dither | window opens; window's first conversion; step 1 injects 0 |
 
 ## Sequence
@@ -134,6 +135,23 @@ So 2e-4 sits 1.6 to 1.9 sd out after 2^20 conversions: the updates that k <= 7 a
 weight error e costs about 512 e LSB at full scale: 0.06 LSB for one sd of pair B. The fine gear's time constant is
 about 2^21 updates, 1.4e6 conversions (2.8 s at 0.5 MS/s); its steady jitter is about 7e-5.
 
+## Clock gates
+
+Registers that load in few cycles take dclk through `cgate`; each gate opens at every dclk where its registers
+load, so they take the same values at the same dclks as on dclk itself.
+
+| registers | gate open |
+|---|---|
+| a_a / a_b | an update of that pair, or a restart |
+| n_pass, d_pass | cycle 0 |
+| d_cur | cycles 1..7 |
+| dk, injk (correct's copies for the correlator) | dk_en: the D(k) of a dithered step k <= 7 |
+| test port (all) | state RUN or FRAME, or cycle 0 |
+
+Between updates the correlator's adders see a constant dk. The multiply takes d's low 27 bits and the weight's 32
+fractional bits: |D| < 4 (weights within 1/4 .. 3/4, |inj| and |D12| <= 1), so d's top five bits copy its sign,
+and a weight below 1 has a zero integer bit.
+
 ## Test mode and port
 
 Window: opens at a cycle 0 with test_en high, the conversion before it run and this one running (never the first
@@ -195,17 +213,23 @@ build (machine shared).
 
 Bench logic_reset, corner tt, commit 3442596: failures = 0, cases = 488 (2.4 s).
 
+Command bench logic_tb on 0269eff (before the clock gates), 86729a1 (clock gates) and 17894fb (dk copies, 27 x 33
+multiply): the same output line for line (failures = 0, cases = 14317101; converge a_A error 7.42e-05, a_B
+1.02e-04); logic_reset failures = 0 of 488 on 86729a1 and 17894fb. The activity run (tests/logic_power.sv) on the
+RTL of the three: every output, a_a, a_b and n_pass the same at every change over 4611 dclks (VCDs compared in a
+scratch run, not part of a bench).
+
 Planted slip tests/faults/correlator_d_present.patch (design review R13) applied to a scratch copy of commit
 3442596, `make logic_tb`: failures = 3432756 of 14317101 cases; update strobes off the book-keeping from the
 second conversion on, both weights driven to the 3/4 bound (converge: a_A 0.7499997, a_B 0.7500000; frame a_A
-0.749990, a_B 0.750000), settled codes up to 260 LSB off. 2 min 14 s wall.
+0.749990, a_B 0.750000), settled codes up to 260 LSB off. 2 min 14 s wall. On 17894fb: failures = 3433077 of 14317101.
 
 Cosim smoke deck sim/cosim_smoke.sp (ngspice-45, RTL of ec7fe7b): pair_b period 333.334 ns, in_sample and valid
 period 2000 ns, valid width 166.667 ns, first valid 24 dclk cycles after the first dclk following reset, output
 0.9 ns after the dclk crossing.
 
 Synthesis (Yosys, generic cells, RTL of ec7fe7b, default presets): 8895 cells, 624 flip-flops. Not yet mapped to a
-standard-cell library; the 32 x 34 multiply of `correct` is the one multiplier.
+standard-cell library; the 32 x 34 multiply of `correct` is the one multiplier (27 x 33 since 17894fb).
 
 ## Flow (flow/, bench logic_flow)
 
@@ -222,12 +246,16 @@ block one library at a time (`flow/report.tcl`).
 | cmp input, hold | holds until period - 10 ns after dclk | the comparators keep their decision until the next clk; dclk lags clk by 10 ns at most |
 | switch levels out | settled 6 ns after dclk | the swap comes at least 6 ns after dclk |
 | synthesis | read_slang, -noabc | carry-lookahead adders |
-| utilisation, density | 25 %, 0.50 | |
+| utilisation, density | 40 %, 0.60 | shorter wires, fewer repair buffers |
+| clock tree buffers | clkbuf_2, _4, _8 | dclk is slow; the tree's own power counts |
 | repair margins | setup 0.3 ns, hold 0.15 ns | |
-| power | typical library, dclk 6 MHz, inputs toggling one cycle in ten, vectorless | |
+| power_mw | typical library, dclk 6 MHz, activity of the routed netlist in the activity run | |
+| power_vectorless_mw | as power_mw, inputs toggling one cycle in ten, propagated | |
+| activity run | tests/logic_power.sv, Icarus, kit cell models (flops unit delay, gates zero delay, so no glitch power): reset, then 384 conversions (4611 dclks), start high, hold low, test_en low, a 0.95 full-scale sine at 47/384 of fs, the converge run's skewed stage | normal conversions with calibration on; the RTL in the same run must give the same codes |
 
-Figures, bench logic_flow in the sign-off run of 07a4720 (the same as a scratch `make flow` on 5940500): setup
-slack +0.276 ns (slow) and +3.527 ns (fast), hold slack +0.994 ns (slow) and +0.131 ns (fast), 0 routing and 0
-antenna violations, power 1.222 mW (combinational 71 %, sequential 16 %, clock 13 %: the weight multiply and the
-correlator's adds every cycle), over the architecture's 0.3 mW budget (pending). 6519 cells after synthesis. The
-flow took 33 min of wall time on 2 threads in that run (8 cores shared), most of it detailed routing.
+Figures, scratch `sh flow/run.sh` on 17894fb (2 threads, 8 cores shared; 30 min for the flow, most of it detailed
+routing, then 4 min for the activity run): setup slack +0.273 ns (slow) and +3.586 ns (fast), hold slack +0.995 ns
+(slow) and +0.153 ns (fast), 0 routing and 0 antenna violations, power 0.394 mW (sequential 0.070, combinational
+0.270, clock 0.054 mW; 23076 pins annotated from the activity run, 2 not), vectorless 0.486 mW; over the
+architecture's 0.3 mW budget (pending; attempts in the failure notes). The sign-off run of 07a4720, before the clock
+gates, read 1.222 mW vectorless.
