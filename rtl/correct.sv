@@ -50,7 +50,7 @@ module correct
   // its adders stand still in the other cycles.
   logic clk_k;
 
-  cgate u_cg_k (.clk(dclk), .en(dk_en), .gclk(clk_k));
+  cgate u_cg_k (.clk(dclk), .rst(reset), .en(dk_en), .gclk(clk_k));
 
   always_ff @(posedge clk_k or posedge reset) begin
     if (reset) begin

@@ -98,10 +98,10 @@ module correlate
   // 1..KMAX; the registers take the same values at the same dclks as on dclk itself.
   logic clk_a, clk_b, clk_pass, clk_cur;
 
-  cgate u_cg_a    (.clk(dclk), .en(upd_a || restart), .gclk(clk_a));
-  cgate u_cg_b    (.clk(dclk), .en(upd_b || restart), .gclk(clk_b));
-  cgate u_cg_pass (.clk(dclk), .en(cyc_next == 4'd0), .gclk(clk_pass));
-  cgate u_cg_cur  (.clk(dclk), .en(cyc_next >= 4'd1 && cyc_next <= 4'(KMAX)), .gclk(clk_cur));
+  cgate u_cg_a    (.clk(dclk), .rst(reset), .en(upd_a || restart), .gclk(clk_a));
+  cgate u_cg_b    (.clk(dclk), .rst(reset), .en(upd_b || restart), .gclk(clk_b));
+  cgate u_cg_pass (.clk(dclk), .rst(reset), .en(cyc_next == 4'd0), .gclk(clk_pass));
+  cgate u_cg_cur  (.clk(dclk), .rst(reset), .en(cyc_next >= 4'd1 && cyc_next <= 4'(KMAX)), .gclk(clk_cur));
 
   always_ff @(posedge clk_a or posedge reset) begin
     if (reset)        a_a <= A_RESET;

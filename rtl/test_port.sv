@@ -54,7 +54,7 @@ module test_port
   // Gated clock: outside RUN and FRAME the registers move only at the dclk that starts cycle 0.
   logic tclk;
 
-  cgate u_cg (.clk(dclk), .en(state == RUN || state == FRAME || cyc_next == 4'd0), .gclk(tclk));
+  cgate u_cg (.clk(dclk), .rst(reset), .en(state == RUN || state == FRAME || cyc_next == 4'd0), .gclk(tclk));
 
   always_ff @(posedge tclk or posedge reset) begin
     if (reset) begin
