@@ -437,3 +437,9 @@ a full `sh flow/run.sh` on the commit named, 2 threads, 8 cores shared.
   mW in attempt 2). Left as a proposal, since it changes the function: a narrower product (the weights' top bits
   and fewer fractional bits of D), for the architecture to size. Untried and function-preserving: Booth encoding of
   the multiply (Yosys `synth -booth`: 8169 generic cells against 8594, 17894fb's RTL; no power figure).
+- Clock gates and reset (after attempt 3): the model's levels run on 17894fb's RTL read codes 256, 512 and 768 only,
+  its weights 0. Cause: the gates stayed shut during reset (their enables low), and the model's testbench holds
+  reset high from time 0, so `posedge reset` never came and no dclk edge reached the weights to load their presets.
+  Fix: a gate opens while reset is high (`cgate`'s rst), so its registers see dclk during reset as ungated ones did;
+  the model's codes and the sine's weights then equal those of the RTL before the gates (scratch runs on 1e8f3b9),
+  logic_tb failures = 0 of 14317101.

@@ -138,7 +138,7 @@ about 2^21 updates, 1.4e6 conversions (2.8 s at 0.5 MS/s); its steady jitter is 
 ## Clock gates
 
 Registers that load in few cycles take dclk through `cgate`; each gate opens at every dclk where its registers
-load, so they take the same values at the same dclks as on dclk itself.
+load, so they take the same values at the same dclks as on dclk itself. Every gate is also open while reset is high.
 
 | registers | gate open |
 |---|---|
