@@ -401,6 +401,14 @@ Each entry: what failed, its cause, its fix.
   offset), or the circuit path that keeps k_a1 (it falls with the corner: -0.0049 ff_hot, -0.0044 tt, -0.0013
   ss_cold; -0.0059 before the flush; nearly the same at 12 MHz, -0.0038 at tt, so not the settling of the step).
 
+## 1 MS/s stretch (make converter_fast)
+
+- converter_fast at ss_cold (12 MHz, scratch `make converter_fast` runs of 361804c): the transient's output common
+  mode sat 430.6 mV off and the codes read 0 at every negative level and 510 at every positive one, so the bench
+  printed no max_err_lsb; its 12 MHz residue deck at the same corner fitted normally (g_a 1.9921, g_b 1.9940). tt and
+  ff_hot converted (max_err_lsb 0.691 and 0.691). Cause not analysed: the stretch row is not binding, and the
+  converter's rows at 6 MHz hold at ss_cold.
+
 ## Logic flow (flow/)
 
 - Setup at the slow library missed by 2.3 ns with cmp constrained to arrive 2 ns before dclk (the architecture's
