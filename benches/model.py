@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench model: block simulations at the corner, then the real-number model's SNDR and INL.
-
-signoff runs it once per corner from the project's root with the leaf blocks in `cell`; SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP set. Steps (doc/model.md has the equations):
- 1. ngspice runs, two side by side, one thread each, in $SIGNOFF_DIR/<name>/: the compact residue deck
-    benches/residue_model.sp (five groups; g, h, c of each pair, s_a1, c_a1 by residue_fit.fit()), beside the
-    comp_thresholds deck (trip_*_mv) and then benches/model_loop.sp (opamp gain against output, feedback factor,
-    .noise of both sampling states, a poly resistor's noise);
- 2. the model's Verilator build (model/, the RTL of rtl/), once for each source set;
- 3. the model's figures with the adverse cases (doc/model.md, Adverse cases) and one run: a full-scale sine at
-    3277/8192 of fs, 2^20 conversions of calibration, 8192 codes for sndr_db, then the weights held and a slow
-    full-scale ramp of 2^17 conversions for inl_lsb and dnl_lsb (code density);
- 4. the 1 MS/s stretch beside it: the compact deck at 12 MHz (benches/residue_model_fast.sp, started with the
-    others) gives g, h, c, s_a1, c_a1, k_a1 for the same sine at 1639/8192 of fs (sndr_fast_db). A failure of this
-    part prints no sndr_fast_db and says why (the stretch row fast_sndr then has no figure); it fails nothing else.
-Prints the block figures it used and the model's figures as name = value. Exits non-zero when a simulation, the
-build or the model fails, or a figure is missing; messages go to stderr without '='.
-"""
+"""Command bench model: block runs at the corner, then the model's SNDR and INL (doc/model.md)."""
 import math
 import os
 import sys

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the residue bench: fits g, h and c of each capacitor pair from the deck's samples.
-
-Reads $SIGNOFF_DIR/residue.dat (differential output in volts at every clk rise of the sequence) and
-residue_cm.dat (output common mode), and benches/residue_groups.txt (the sequence). Model of a step:
-y = g x - h inj + c (units of VREF = 0.8 V); pair A from the steps that sample the output, step 1 (the input,
-sampled on 31/32 of pair A) apart with its scale s and its share k_a1 of the spare step's output (the opamp's
-output when step 1 starts). Prints g_a, h_a, c_a, g_b, h_b, c_b, s_a1, c_a1, k_a1, gain_err_a_pct,
-gain_err_b_pct (100 (g/2 - 1)), fit_rms_mv (rms misfit of the linear step model) and out_cm_mv (worst
-|output CM - 0.9 V|). The output common mode is checked before any figure is printed: beyond 50 mV the
-samples are not trusted and no gain figure is printed (so the rows fail).
-Usable as a module: fit(vals, groups) -> dict.
-"""
+"""Residue bench post script: g, h, c of each pair and step 1's line (doc/model.md, Parameters)."""
 import os
 import sys
 

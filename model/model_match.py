@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""lawfulresidue model: codes of converter_dc's eight DC levels on the model (design review DR17, second review R12).
-
-The model runs converter_dc's sequence (reset, start, conversion 0 on the first level as warm-up, then one
-conversion a level), the same RTL and LFSR seed, with calibration held at the presets, noise off, no adverse case:
-g, h, c of each pair, s_a1, c_a1, k_a1 from converter_dc's own residue run, its presets, and the comparator trips when
-given (else the ideal thresholds). The opamp's gain is the fitted one at every level (no gain table), its output
-limit 1.5 VREF.
-
-    from model_match import model_match
-    codes = model_match(fig, levels, a_preset=None, b_preset=None, trips_mv=None, workdir=None)
-
-fig: dict with g_a h_a c_a g_b h_b c_b s_a1 c_a1 k_a1 (VREF units, as residue_fit prints them); levels: the inputs in
-VREF (converter_dc's LEVELS); presets: the logic's A_PRESET, B_PRESET (30 fractional bits; default: from g and h,
-as converter_dc derives them); trips_mv: dict trip_m3_mv .. trip_p3_mv. Returns one code a level.
-
-CLI: python3 model/model_match.py --figures FILE [--levels x1,x2,..] [--a-preset N --b-preset N] [--workdir DIR]
-reads name = value lines (a residue run's log or converter_dc's), prints code_<k> = N and exits non-zero on failure.
-"""
+"""lawfulresidue model: converter_dc's eight DC levels on the model (doc/model.md, Runs)."""
 import argparse
 import os
 import sys

@@ -1,15 +1,4 @@
-// lawfulresidue model: the logic (rtl/) against the real-number stage, one run a call.
-//
-// Plusargs: +params=FILE (model_pkg's figures), +out=PREFIX, +mode=sine|levels|testmode.
-//   sine:     full-scale sine x = amp sin(2 pi bin c / 8192 + 0.3) at conversion c: ncal conversions (weights
-//             learning), ncap codes (PREFIX.sine), then the weights held and a ramp from -amp to +amp over nramp
-//             conversions (code histogram PREFIX.hist); the weights every WSTEP conversions of the
-//             calibration (PREFIX.weights: conversion, a_a, a_b a line).
-//   levels:   x of conversion c from line c of +levels=FILE; codes of the conversions with valid (PREFIX.codes);
-//             calibration held; PREFIX.trace: at every clk rise after reset, pair_b, in_sample, dacA, dacB (hex),
-//             the stage's output y (VREF) that the rise samples and the comparators' decisions (hex).
-//   testmode: test_en high, ntest conversions; the weights at the end.
-// PREFIX.txt: the weights at the end (and at the hold), name = value.
+// lawfulresidue model: the logic (rtl/) against the real-number stage, one run a call (doc/model.md, Command lines).
 `timescale 1ns / 1ps
 
 // a testbench: blocking stimulus in clocked processes, unread test-port outputs

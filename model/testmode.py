@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""lawfulresidue model: test mode (input at vcm, the logic's alternate undithered step 1) from reset weights.
-
-python3 model/testmode.py [--figures FILE] [--conversions N]: N conversions (default N_TEST = 2^16 and the few
-that open the window) on a stage with g, h, c of FILE (name = value lines; default an ideal stage) and the model
-bench's pair gains (A +2 %, B -2 %); prints each weight at the end, its value 1/rho and the difference.
-Noise, thresholds, offsets: none (the run asks only whether both weights move to their values).
-"""
+"""lawfulresidue model: test mode from reset weights (doc/model.md, Runs)."""
 import argparse
 import os
 import sys

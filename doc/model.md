@@ -95,6 +95,38 @@ calibration held.
 model_match: `model_match(fig, levels, a_preset, b_preset, trips_mv, workdir)` in `model/model_match.py`, or
 `python3 model/model_match.py --figures FILE` (name = value lines with g_a .. k_a1, trip_*_mv optional).
 
+## Bench model, step by step
+
+signoff runs `benches/model.py` once a corner from the project's root, with the seven leaf blocks in `cell` and
+SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP set.
+
+| step | what | where |
+|---|---|---|
+| 1 | ngspice, one thread each, side by side: the compact residue deck and its 12 MHz twin, beside the comp_thresholds deck and then model_loop | `$SIGNOFF_DIR/residue`, `residue_fast`, `thresholds`, `loop` |
+| 2 | the model's Verilator build, once a source set | `$SIGNOFF_DIR/model_build` |
+| 3 | figures with the adverse cases; the sine (sndr_db), held weights, the ramp (inl_lsb, dnl_lsb) | `$SIGNOFF_DIR/model` |
+| 4 | beside step 3: the 1 MS/s sine on the 12 MHz figures (sndr_fast_db); its failure prints no figure and a note, and fails nothing else | `$SIGNOFF_DIR/model_fast` |
+
+Prints the block figures it used and the model's as name = value; exits non-zero when a simulation, the build or
+the model fails or a figure is missing; messages go to stderr without '='.
+
+residue_fit (the residue bench's post script, also a module: `fit(vals, groups)`): reads residue.dat (the
+differential output at every clk rise) and residue_cm.dat; refuses every figure when the output common mode is over
+50 mV from 0.9 V; prints g_a .. k_a1, gain_err_a_pct and gain_err_b_pct (100 (g/2 - 1)), fit_rms_mv (the worst
+step's rms misfit) and out_cm_mv.
+
+## Command lines
+
+| command | what |
+|---|---|
+| `python3 model/model_match.py --figures FILE [--levels x1,x2,..] [--a-preset N --b-preset N] [--workdir DIR]` | converter_dc's levels on FILE's figures (name = value lines, g_a .. k_a1, trip_*_mv optional); prints code_k = N |
+| `python3 model/testmode.py [--figures FILE] [--conversions N]` | test mode from reset weights on FILE's stage (default ideal) with the bench's pair gains; prints each weight, its 1/rho and the difference |
+| `Vmodel_tb +params=FILE +out=PREFIX +mode=sine\|levels\|testmode` | the model's testbench; sine: +ncal, +ncap, +nramp, +bin, +amp; levels: +levels=FILE; testmode: +ntest |
+
+model_tb's outputs: PREFIX.txt (the weights at the end), PREFIX.sine (the captured codes), PREFIX.hist (the ramp's
+code histogram), PREFIX.weights (conversion, a_a, a_b every 1024 conversions of calibration), PREFIX.codes and
+PREFIX.trace (levels).
+
 ## Planted fault
 
 `tests/faults/ladder_tap_three_up.patch` (design review R15): cells/ladder.sp with the +3/8 tap t105 at 14 units,
