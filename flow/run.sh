@@ -6,7 +6,7 @@ work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
 export TMPDIR=/tmp
 rtl=$(make -s -C "$root" print-rtl)
-cores=${FLOW_CORES:-2}
+cores=${FLOW_CORES:-4}   # four threads: detailed routing is most of the time
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_HOME="$FLOW_HOME" \
   RTL_FILES="$rtl" LR_FLOW_DIR="$root/flow" NUM_CORES="$cores" > "$work/flow.log" 2>&1 \
   || { tail -30 "$work/flow.log" | sed 's/=/:/g' >&2; echo "logic_flow: the flow failed; log $work/flow.log" >&2; exit 1; }

@@ -42,25 +42,27 @@ after it change documents and signoff/pending only. More figures in `doc/datashe
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| sndr (>= 58 dB, model, adverse cases, from reset weights) | model.sndr_db | 59.99 | 60.58 | 59.40 | met |
-| inl (<= 1 LSB, model; stretch 0.5) | model.inl_lsb | 0.102 | 0.113 | 0.422 | met (stretch met) |
-| dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.776 | 0.481 | 0.882 | met |
-| model_match (<= 1 LSB) | converter_dc.model_diff_lsb | 1 | 1 | 2 | pending at ff_hot |
-| power (<= 4 mW at tt) | converter_dc.power_mw | 1.031 | | | met |
-| total_power_mw goal (<= 4 mW) | power + logic_power | 2.253 | | | met |
+| sndr (>= 58 dB, model, adverse cases, from reset weights) | model.sndr_db | 58.44 | 60.32 | 57.44 | pending at ff_hot (step 1's memory of the spare step) |
+| inl (<= 1 LSB, model; stretch 0.5) | model.inl_lsb | 0.273 | 0.173 | 0.880 | met (stretch missed at ff_hot) |
+| dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.515 | 0.277 | 0.435 | met |
+| model_match (<= 1 LSB) | converter_dc.model_diff_lsb | 1 | 0 | 1 | met |
+| power (<= 4 mW at tt) | converter_dc.power_mw | 1.032 | | | met |
+| total_power_mw goal (<= 4 mW) | power + logic_power | 1.425 | | | met |
 | opamp_pm (>= 55 deg, extracted) | amp_loop.pm_deg | 63.0 | 69.7 | 59.8 | met |
 | comp_offset_sigma (<= 6 mV, 50 samples) | comp_offset.offset_mv | 3.00 mV | | | met |
 | gain_err_a / gain_err_b (+-2 %, extracted) | residue.gain_err_*_pct | -0.594 / -0.644 | -0.503 / -0.505 | -0.537 / -0.767 | met |
+| step 1's share of the spare output (no row) | residue.k_a1 | -0.0044 | -0.0013 | -0.0049 | |
 | opamp rows (offset 30 samples, tau, power-up CM) | amp_loop, amp_settle, amp_powerup | 1.69 mV; 4.99 ns; 10.2 mV | 6.07 ns; 9.1 mV | 5.45 ns; 14.1 mV | met |
 | comp_thresholds (<= 25 mV), comp_decide (<= 4 ns) | comp_thresholds.* | 0.25, 0.955 | 0.25, 1.148 | 0.25, 0.792 | met |
 | phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.47, 1.71, 150.3 | 7.39, 10.69, 2.20, 145.03 | 4.50, 6.80, 1.39, 153.5 | met |
-| overrange_clip_high, overrange_clip_low, overrange_recovery | overrange.* | 1023, 0, 3.28 | 1023, 368, 203 | 1023, 0, 4.28 | clip_low and recovery pending (R9, R16) |
+| overrange_clip_high, overrange_clip_low, overrange_recovery | overrange.* | 1023, 0, 6.28 | 1023, 376, 202.72 | 1023, 0, 3.28 | clip_low and recovery pending (R9, R16) |
 | bootstrap_stress (margin >= 0 V) | bootstrap.stress_margin_v | -0.20 | -0.34 | +0.02 | pending |
 | logic_tests, logic_reset (0 failures) | logic_tb, logic_reset | 0 of 14317101, 0 of 488 | | | met |
-| logic flow at 12 MHz (slack >= 0 ns, no violation) | logic_flow.* | setup +0.276 / +3.527 ns, hold +0.994 / +0.131 ns (slow / fast library); 0 route, 0 antenna violations | | | met |
-| logic_power (<= 0.3 mW budget) | logic_flow.power_mw | 1.222 | | | pending |
+| logic flow at 12 MHz (slack >= 0 ns, no violation) | logic_flow.* | setup +0.320 / +3.591 ns, hold +0.969 / +0.136 ns (slow / fast library); 0 route, 0 antenna violations | | | met |
+| logic_power (<= 0.3 mW budget) | logic_flow.power_mw | 0.393 (activity of the routed netlist; vectorless 0.738) | | | pending |
 | core: drc, lvs, pex (signoff/core.toml) | | clean | | | met; core_pm judged on the schematic only (pending) |
-| stretch: fast_dc_levels, fast_sndr | | | | | not built (pending) |
+| stretch: fast_sndr (>= 58 dB, model at 1 MS/s) | model.sndr_fast_db | 58.61 | 59.94 | 57.50 | printed, missed at ff_hot |
+| stretch: fast_dc_levels (<= 3 LSB, 12 MHz, `make converter_fast`, 361804c) | converter_fast.max_err_lsb | 0.691 | no figure | 0.691 | outside CI; ss_cold fails (failure notes) |
 
 ## Sign-off
 

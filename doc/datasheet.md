@@ -16,23 +16,38 @@ worst, typical and best of the three corners.
 
 | figure | source | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SNDR, full-scale 200.01 kHz sine after calibration from reset weights, dB | model (bench model) | 59.99 | 60.58 | 59.40 | >= 58 (sndr) |
-| INL after 2^20 calibrating conversions, LSB | model | 0.102 | 0.113 | 0.422 | <= 1 (inl; stretch 0.5) |
-| DNL, LSB | model | 0.143 | 0.109 | 0.346 | |
-| eight DC levels: worst distance from a fitted line, LSB | transistors (converter_dc) | 0.776 | 0.481 | 0.882 | <= 3 (dc_levels) |
-| model against transistors on those levels, LSB | model and transistors (converter_dc) | 1 | 1 | 2 (**not met**, pending) | <= 1 (model_match) |
-| analog power (vdd, refp, refn), mW | transistors (converter_dc) | 1.031 | 0.713 | 1.539 | <= 4 at tt (power) |
-| logic power, mW | logic flow (typical library, vectorless) | 1.222 | | | budget 0.3: **not met** (pending) |
-| whole IP at tt, mW | transistors and logic flow | 2.253 | | | <= 4 (total_power_mw) |
+| SNDR, full-scale 200.01 kHz sine after calibration from reset weights, dB | model (bench model) | 58.44 | 60.32 | 57.44 (**not met**, pending) | >= 58 (sndr) |
+| INL after 2^20 calibrating conversions, LSB | model | 0.273 | 0.173 | 0.880 | <= 1 (inl; stretch 0.5: not met at ff_hot) |
+| DNL, LSB | model | 0.158 | 0.110 | 0.740 | |
+| eight DC levels: worst distance from a fitted line, LSB | transistors (converter_dc) | 0.515 | 0.277 | 0.435 | <= 3 (dc_levels) |
+| model against transistors on those levels, LSB | model and transistors (converter_dc) | 1 | 0 | 1 | <= 1 (model_match) |
+| analog power (vdd, refp, refn), mW | transistors (converter_dc) | 1.032 | 0.714 | 1.539 | <= 4 at tt (power) |
+| logic power, mW | logic flow (typical library, activity of the routed netlist) | 0.393 | | | budget 0.3: **not met** (pending) |
+| whole IP at tt, mW | transistors and logic flow | 1.425 | | | <= 4 (total_power_mw) |
 | rate | | 0.5 MS/s: 6 MHz clock, 12 cycles a conversion; code 24 dclk cycles (4 us) after its sample | | | |
-| 1 MS/s (12 MHz) | | not built (converter_fast, model_fast on `signoff/pending`) | | | stretch |
+| SNDR at 1 MS/s (12 MHz clock), 200.07 kHz sine, dB | model, 12 MHz residue figures | 58.61 | 59.94 | 57.50 | stretch >= 58 (fast_sndr) |
+| eight DC levels at 1 MS/s, LSB | transistors (`make converter_fast`, 361804c) | 0.691 | no figure (output CM 430.6 mV off) | 0.691 | stretch <= 3 (fast_dc_levels) |
+| analog power at 1 MS/s, mW | transistors (same runs) | 1.077 | 0.846 | 1.588 | |
 
 SNDR and INL carry every adverse case at once (design review DR12, DR13): an opamp offset of 3 x 2 mV added to the
 fitted offsets in the direction that eats the headroom at full scale, thresholds moved by 3 x 6 mV outward at
 +-3/8 and inward at +-1/8, pair A at +2 % and pair B at -2 % of gain, C1/C2 mismatch 0.25 % (three sigma of the kit's
 sign-off MIM model, 0.47 %um over the square root of the area: 0.06 % for a 7.9 um unit; the tool notes), weights
-from their reset value 0.5. The noise is an estimate from .noise (ngspice has no periodic noise). Min / typ / max
-of SNDR: 59.40 (ff_hot) / 59.99 (tt) / 60.58 (ss_cold) dB; of INL: 0.422 (ff_hot) / 0.102 (tt) / 0.113 (ss_cold) LSB.
+from their reset value 0.5, and step 1's share k_a1 of the spare step's output (below). The noise is an estimate
+from .noise (ngspice has no periodic noise). Min / typ / max of SNDR: 57.44 (ff_hot) / 58.44 (tt) / 60.32 (ss_cold)
+dB; of INL: 0.880 (ff_hot) / 0.273 (tt) / 0.173 (ss_cold) LSB. INL at ff_hot hangs on the learned weights: with
+ff_hot's figures rounded to six digits the same run learned a_A 0.474210 instead of 0.474379 and read 0.196 LSB
+(scratch model run on 1e8f3b9's build); on a slow ramp consecutive conversions leave nearly the same spare output,
+so step 1's share of it acts as a fine-grained nonlinearity there.
+
+Step 1 and the spare step: the opamp starts step 1 from the output of pair B's spare step, and step 1 keeps a share
+k_a1 of it (residue fit: -0.0044 / -0.0013 / -0.0049 at tt / ss_cold / ff_hot; -0.0038 at tt at 12 MHz, so not the
+settling of the step). Every other step starts from its own input, where its fitted g holds that share. The spare
+output follows the last residue of the conversion before, so to the code it is noise: about 0.2 LSB rms at ff_hot.
+The spare step therefore injects (t - 2)/2 without dither, which keeps its output within about 1/4 of VREF (3/4
+with dither). The model carries k_a1 in every run. On ff_hot's block figures (scratch model runs on 07a4720's
+figures, the compact deck refitted): sndr 54.47 dB with the dithered spare step, 57.36 dB undithered, 59.33 dB with
+k_a1 = 0; the sign-off run's 57.44 dB at ff_hot, 0.56 dB short, is on `signoff/pending` (sndr).
 
 ![Spectrum at the worst corner](img/spectrum.png) ![INL and DNL](img/inl_dnl.png)
 
@@ -41,7 +56,7 @@ of SNDR: 59.40 (ff_hot) / 59.99 (tt) / 60.58 (ss_cold) dB; of INL: 0.422 (ff_hot
 Correlator (rtl/correlate.sv, doc/logic.md): on each dithered step k <= 7, a_X += mu d(k) (D(k) - b(k)), b(k) the
 step's base injection; rounded, 32 fractional bits, weights held within 1/4..3/4; mu = 2^-8 for the first 256
 passes, halving at each doubling of the pass count, 2^-21 from 2^20 on; hold freezes it (the transistor benches hold
-it at presets from the residue run). Weights in the model's sine run (after 2^20 conversions from 0.5, against the adverse stage's 1/rho: a_A 0.474784 against 0.474744, a_B 0.533150 against 0.533170 at tt; 0.474318 against 0.474221 and 0.534405 against 0.534259 at ff_hot); their trajectory:
+it at presets from the residue run). Weights in the model's sine run (after 2^20 conversions from 0.5, against the adverse stage's 1/rho: a_A 0.474948 against 0.474744, a_B 0.532890 against 0.533170 at tt; 0.474379 against 0.474221 and 0.534242 against 0.534259 at ff_hot); their trajectory:
 
 ![Weights converging](img/weights.png)
 
@@ -74,15 +89,18 @@ transistor run's); the model's codes from the same fit, presets and LFSR seed (d
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| max_err_lsb | 0.776 | 0.481 | 0.882 | <= 3 (dc_levels; dc_levels_tt at tt) |
-| model_diff_lsb | 1 | 1 | 2 | <= 1 (model_match): **not met** at ff_hot (pending) |
-| codes (transistors) | 17 171 298 426 597 725 852 1008 | 16 171 298 426 597 725 853 1008 | 17 171 300 426 598 725 853 1006 | |
-| codes (model) | 16 171 299 427 597 725 853 1008 | 16 171 299 427 597 725 853 1008 | 16 171 299 427 597 725 853 1008 | |
-| power_mw | 1.031 | 0.713 | 1.539 | <= 4 at tt (power) |
-| out_cm_mv | 22.3 | 18.3 | 19.6 | the bench refuses > 50 |
+| max_err_lsb | 0.515 | 0.277 | 0.435 | <= 3 (dc_levels; dc_levels_tt at tt) |
+| model_diff_lsb | 1 | 0 | 1 | <= 1 (model_match) |
+| codes (transistors) | 16 171 299 426 597 725 853 1007 | 16 171 299 427 597 725 853 1008 | 17 171 299 427 597 725 852 1007 | |
+| codes (model) | 16 171 299 426 597 725 853 1008 | 16 171 299 427 597 725 853 1008 | 16 171 299 427 597 725 853 1008 | |
+| power_mw | 1.032 | 0.714 | 1.539 | <= 4 at tt (power) |
+| out_cm_mv | 19.1 | 19.7 | 19.2 | the bench refuses > 50 |
 | a_A / a_B (from its residue run) | 0.50392 / 0.50230 | 0.50424 / 0.50083 | 0.50322 / 0.50335 | |
 | c_a / c_b (VREF a step) | -0.00043 / -0.00067 | -0.00009 / -0.00038 | -0.00038 / +0.00035 | |
-| s_a1 / c_a1 | 0.9718 / +0.0000 | 0.9682 / +0.0002 | 0.9732 / -0.0002 | |
+| s_a1 / c_a1 / k_a1 | 0.9713 / -0.0001 / -0.0044 | 0.9681 / +0.0001 / -0.0013 | 0.9727 / -0.0003 / -0.0049 | |
+
+model_diff_lsb read 1 / 1 / 2 on 07a4720, before the model took k_a1 and the spare step its undithered injection
+(failure notes, Model against transistors, attempts 2 and 3).
 
 ![DC levels](img/dc_levels.png)
 
@@ -95,18 +113,21 @@ level, the feedback factor, .noise of both sampling states); then the model with
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| sndr_db | 59.99 | 60.58 | 59.40 | >= 58 (sndr) |
-| inl_lsb / dnl_lsb | 0.102 / 0.143 | 0.113 / 0.109 | 0.422 / 0.346 | <= 1 (inl); stretch 0.5 |
-| a_A / a_B learned (2^20 conversions from 0.5) | 0.474784 / 0.533150 | 0.475218 / 0.531690 | 0.474318 / 0.534405 | |
+| sndr_db | 58.44 | 60.32 | 57.44 | >= 58 (sndr): **not met** at ff_hot (pending) |
+| inl_lsb / dnl_lsb | 0.273 / 0.158 | 0.173 / 0.110 | 0.880 / 0.740 | <= 1 (inl); stretch 0.5 |
+| sndr_fast_db (1 MS/s, 12 MHz residue figures) | 58.61 | 59.94 | 57.50 | stretch >= 58 (fast_sndr) |
+| a_A / a_B learned (2^20 conversions from 0.5) | 0.474948 / 0.532890 | 0.474996 / 0.531491 | 0.474379 / 0.534242 | |
 | a_A / a_B ideal (1/rho of the adverse stage) | 0.474744 / 0.533170 | 0.475103 / 0.531725 | 0.474221 / 0.534259 | |
 | g_a / g_b (compact deck) | 1.9886 / 1.9875 | 1.9900 / 1.9900 | 1.9893 / 1.9849 | |
+| k_a1 (compact deck; at 12 MHz) | -0.00411; -0.00376 | -0.00073; +0.00235 | -0.00507; -0.00504 | |
 | beta / a0_db / y_sat_vref | 0.284 / 102.2 / 2.00 | 0.308 / 104.9 / 1.75 | 0.256 / 97.4 / 2.00 | |
 | noise, input sample / each later sample, uV rms (.noise estimate) | 111.7 / 461.0 | 87.2 / 327.9 | 134.7 / 568.4 | |
-| ramp hits a code, least | 116 | 120 | 88 | >= 64 |
-| block runs (CPU s) / model run (s, one core) | 1022 / 91.7 | 1046 / 97.7 | 1009 / 76.7 | |
+| ramp hits a code, least | 114 | 120 | 35 | the bench's aim 64 (a DNL of -0.74 at ff_hot) |
+| block runs (CPU s) / model run (s, one core) | 1680 / 111.3 | 1712 / 115.6 | 1703 / 78.3 | |
 
-The model's 2^20 calibrating conversions plus capture and ramp (1 187 847 conversions) take 77 to 98 s on one core
-in that run (8 cores shared), under two minutes. Planted circuit slip `tests/faults/ladder_tap_three_up.patch`
+The model's 2^20 calibrating conversions plus capture and ramp (1 187 847 conversions) take 78 to 116 s on one core
+in that run (8 cores shared), under two minutes; the 1 MS/s sine runs beside it; the block runs now include the
+compact deck at 12 MHz. Planted circuit slip `tests/faults/ladder_tap_three_up.patch`
 (the +3/8 tap three units up, 150 mV): comp_thresholds reads the trips at +-456.25 mV and the model's sndr falls to
 37.46 dB at tt (scratch runs of b2fcbef and cd4ba38); signoff's faults check: caught (sndr 37.45 dB at tt with the slip, sign-off run of 07a4720).
 
@@ -120,8 +141,8 @@ The analog top with its real phases through 9 groups of four cycles of known ste
 |---|---|---|---|---|
 | out_cm_mv, extracted core (the bench refuses > 50) | 20.5 | 21.9 | 21.2 | |
 | gain_err_a_pct / gain_err_b_pct, extracted core | -0.594 / -0.644 | -0.503 / -0.505 | -0.537 / -0.767 | within +-2 |
-| fit_rms_mv / s_a1, extracted core | 0.97 / 0.9718 | 0.44 / 0.9682 | 1.08 / 0.9732 | |
-| c_a / c_b / c_a1 (VREF a step), extracted core | -0.00043 / -0.00067 / +0.00004 | -0.00009 / -0.00038 / +0.00015 | -0.00038 / +0.00035 / -0.00019 | |
+| fit_rms_mv / s_a1 / k_a1, extracted core | 0.49 / 0.9713 / -0.0044 | 0.36 / 0.9681 / -0.0013 | 0.37 / 0.9727 / -0.0049 | |
+| c_a / c_b / c_a1 (VREF a step), extracted core | -0.00043 / -0.00067 / -0.00009 | -0.00009 / -0.00038 / +0.00012 | -0.00038 / +0.00035 / -0.00032 | |
 | gain_err_a_pct / gain_err_b_pct, mdac extracted, opamp schematic (scratch runs of the mdac's drawing before 0a2d4d8) | -0.479 / -0.538 | -0.411 / -0.392 | -0.467 / -0.685 | within +-2 |
 | fit_rms_mv, same runs | 1.45 | 0.79 | 1.45 | |
 | gain_err_a_pct / gain_err_b_pct, schematic (same scratch runs) | -0.457 / -0.677 | -0.314 / -0.557 | -0.587 / -0.884 | within +-2 |
@@ -206,14 +227,17 @@ cycle 0 at the same pins all four trip.
 
 The converter deck at +1.15, -0.43, -1.15, +0.43 VREF (one conversion a level after a warm-up), weights 1/2;
 ideal code of an in-range level 512 + 496 x; the codes from the transient's decisions replayed through the RTL
-(converter_dc's replay). Figures: the sign-off run above (the same as the sign-off run of 893866c).
+(converter_dc's replay). Figures: the sign-off run above.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| code at +1.15 / at -1.15 | 1023 / 0 | 1023 / 368 | 1023 / 0 | >= 1000 / <= 24: **not met** at ss_cold |
-| code of -0.43 after +1.15 / of +0.43 after -1.15 | 302 / 723 | 416 / 928 | 303 / 722 | about 299 / 725 |
-| recover_err_lsb | 3.28 | 202.72 | 4.28 | <= 3: **not met** (pending, design review R9, R16) |
-| recover_cm_mv (output CM in those conversions) | 700 | 709 | 151 | |
+| code at +1.15 / at -1.15 | 1023 / 0 | 1023 / 376 | 1023 / 0 | >= 1000 / <= 24: **not met** at ss_cold |
+| code of -0.43 after +1.15 / of +0.43 after -1.15 | 305 / 721 | 384 / 928 | 302 / 722 | about 299 / 725 |
+| recover_err_lsb | 6.28 | 202.72 | 3.28 | <= 3: **not met** (pending, design review R9, R16) |
+| recover_cm_mv (output CM in those conversions) | 700 | 599 | 153 | |
+
+With the spare step dithered (sign-off run of 07a4720) the same rows read 1023 / 0, 1023 / 368, 1023 / 0 and
+recover_err_lsb 3.28 / 202.72 / 4.28.
 
 The flush (phases, 5b8d03b): from the strobe that ends cycle 0 until pair A amplifies, pair B's top plates go to
 vcmi while still on the summing nodes. Before it (sign-off run of 9073020) recover_err_lsb read 213 / 235 / 213.
@@ -226,15 +250,22 @@ On the schematics (scratch `signoff sim ... overrange --schematic` runs, 16df10a
 |---|---|---|
 | logic_tb failures (ideal and skewed stages, convergence from reset weights on pairs at +-2 %, hold, DR9, test mode and its frame) | 0 of 14317101 cases | 0 (logic_tests) |
 | logic_reset failures (Icarus: outputs 0 or 1 during and after reset) | 0 of 488 | 0 |
-| weights after 2^20 conversions, error from 1/rho (logic_tb converge, 3442596) | a_A -1.41e-4, a_B -7.6e-5 | 2e-4 (the bench's own) |
-| setup slack at 12 MHz, slow / fast library, ns | +0.276 / +3.527 | >= 0 |
-| hold slack, slow / fast library, ns | +0.994 / +0.131 | >= 0 |
+| weights after 2^20 conversions, error from 1/rho (logic_tb converge) | a_A +7.4e-5, a_B +1.0e-4 | 2e-4 (the bench's own) |
+| setup slack at 12 MHz, slow / fast library, ns | +0.320 / +3.591 | >= 0 |
+| hold slack, slow / fast library, ns | +0.969 / +0.136 | >= 0 |
 | routing / antenna violations | 0 / 0 | 0 |
-| power at 6 MHz, typical library, vectorless, mW | 1.222 | budget 0.3: **not met** (pending) |
+| power at 6 MHz, typical library, activity of the routed netlist (384 conversions, 4611 dclks, calibration on), mW | 0.393 | budget 0.3: **not met** (pending) |
+| the same, vectorless (0.1 on the inputs, propagated), mW | 0.738 | |
+
+Power: the activity comes from the routed netlist with the kit's cell models in Icarus (flops unit delay, gates zero
+delay, so no glitch power) on a 0.95 full-scale sine against the converge run's skewed stage; the flow stops unless
+its codes equal the RTL's. Clock gates (`cgate`) on the weights, the pass registers, the d pipeline, the correlator's
+copies and the test port, open while reset is high. 1.222 mW vectorless with no gates on 07a4720; three attempts in
+the failure notes (Logic power).
 
 Flow settings and the constraints' reasons: doc/logic.md (Flow). Planted slip
 `tests/faults/correlator_d_present.patch` (the correlator takes d from the conversion now running, design review
-R13): logic_tb must fail (3432756 failures in a scratch run of 3442596); signoff's faults check: caught (3 of 3 faults caught in the sign-off run of 07a4720).
+R13): logic_tb must fail (3433077 failures in a scratch run of 17894fb); signoff's faults check: FAULTS_STATE.
 
 ## CI's cost
 
@@ -366,6 +397,7 @@ beside them, the residue steps at tt.
 
 ## Not met or not built
 
-See `signoff/pending`: model_match at ff_hot; the logic's power against its budget; the bootstrap's device stress;
-over-range recovery (R9, R16); the crossed-corner comparator failures above; the core's loop row judged on the
-schematic; the 12 MHz stretch bench and the model's 1 MS/s sine.
+See `signoff/pending`: sndr at ff_hot (step 1's memory of the spare step); the logic's power against its budget;
+the bootstrap's device stress; over-range recovery (R9, R16); the crossed-corner comparator failures above; the
+core's loop row judged on the schematic. The 1 MS/s stretch: converter_fast fails at ss_cold (no figure; failure
+notes).
