@@ -24,9 +24,9 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - Test mode injects 0 without dither at step 1 on every other conversion; the frame carries update counts.
      - logic_tb (test-mode frame decoded field by field; both weights and both update counts move with zero input);
        make model_testmode
-     - fixed: step 1 injects 0 undithered on every other test conversion; logic_tb test_mode: updates 155569 and
-       98407, weights within 7.3e-4 (logic_tb, 3442596); model test mode from 0.5 on pairs at +-2 %: both weights
-       within 7.3e-4 after 2^16 conversions (make model_testmode, 2fccd48)
+     - fixed: step 1 injects 0 undithered on every other test conversion; logic_tb test_mode: updates 155688 and
+       98269, both weights within 4.9e-4 of their values (logic_tb, 1e8f3b9); model test mode from 0.5 on pairs at
+       +-2 %: both weights within 7.3e-4 after 2^16 conversions (make model_testmode, 2fccd48)
    * - DR2
      - A flip-around hold ran the opamp at twice the MDAC's beta, unmeasured.
      - high
@@ -39,7 +39,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - x1 sampled once, on pair A.
      - model's noise from .noise; sndr row
      - fixed; the model's noise from .noise (model_loop): input 111.7 / 87.2 / 134.7 uV, each step 461 / 328 / 568
-       uV rms (tt / ss_cold / ff_hot); sndr 59.99 / 60.58 / 59.40 dB (sign-off run of 07a4720)
+       uV rms (tt / ss_cold / ff_hot); sndr 58.44 / 60.32 / 57.44 dB with step 1's memory of the spare step (sign-
+       off run of 1e8f3b9; sndr pending at ff_hot)
    * - DR4
      - dclk and swap race at ss_cold; a swap from clk eats settling.
      - high
@@ -58,7 +59,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - Coherent tone 3277/8192 fs.
      - model bench
-     - fixed; bench model calibrates on the same sine, 3277/8192 of fs, 8192-point FFT (sign-off run of 07a4720)
+     - fixed; bench model calibrates on the same sine, 3277/8192 of fs, 8192-point FFT; the 1 MS/s sine at 1639/8192
+       of fs (sign-off run of 1e8f3b9)
    * - DR7
      - +-3/8 comparators: a low-offset pair steers fully at 0.3 V and moves the threshold.
      - high
@@ -92,22 +94,23 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - One transient a corner, eight levels chained; one ngspice a bench run.
      - ``.ci/run`` prints its duration
-     - superseded by R10: .ci/run 100 min 46 s (sign-off run of 07a4720)
+     - superseded by R10: .ci/run 109 min 24 s (sign-off run of 1e8f3b9)
    * - DR12
      - At x = +1 every residue sits at the range edge; a three-sigma opamp offset makes full-scale inputs diverge.
      - high
      - Pair A samples on 31/32 of its capacitance (Cu/8 slice on vcm in cycle 0); code = 512 + 512 x1.
      - converter_dc at +-1; model sine with a three-sigma offset
-     - fixed; converter_dc codes at +-1: 17, 1008 / 16, 1008 / 17, 1006 (tt / ss_cold / ff_hot); the model's sine
-       with a three-sigma offset in the headroom's direction: sndr 59.99 / 60.58 / 59.40 dB (sign-off run of
-       07a4720)
+     - fixed; converter_dc codes at +-1: 16, 1007 / 16, 1008 / 17, 1007 (tt / ss_cold / ff_hot); the model's sine
+       with a three-sigma offset in the headroom's direction: sndr 58.44 / 60.32 / 57.44 dB (sign-off run of
+       1e8f3b9); the ff_hot miss is step 1's share of the spare step's output, not the headroom (59.33 dB without
+       it, scratch model run; failure notes, SNDR at ff_hot)
    * - DR13
      - Pairs alike without mismatch: a dead correlator passes SNDR and INL.
      - high
      - The model's sndr and inl runs carry pairs at +2 % and -2 % with a C1/C2 mismatch, from reset weights.
      - model bench
-     - fixed; sndr and inl runs from reset weights with pairs at +2 % and -2 % and C1/C2 at 0.25 %: sndr 59.99 /
-       60.58 / 59.40 dB, inl 0.102 / 0.113 / 0.422 LSB (sign-off run of 07a4720); with the weights held at 0.5 the
+     - fixed; sndr and inl runs from reset weights with pairs at +2 % and -2 % and C1/C2 at 0.25 %: sndr 58.44 /
+       60.32 / 57.44 dB, inl 0.273 / 0.173 / 0.880 LSB (sign-off run of 1e8f3b9); with the weights held at 0.5 the
        same sine read 38.1 dB (model step, scratch run of 2fccd48)
    * - C3
      - Second review, case 3: in test mode the first decision followed the input pins, not the held sample.
@@ -134,15 +137,17 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - One run per row and corner in CI; sweeps are make targets with recorded results.
      - ``make mismatch``, ``make crossings``; CI's duration
-     - make mismatch rerun on 0e449ee (extracted core, tt): dc_levels_mismatch 0.842 / 0.425 / 0.802 LSB, met; the
-       16df10a miss explained (failure notes, Whole converter under mismatch); make crossings recorded (ca9e1b1);
-       converter_fast not built (pending)
+     - make mismatch rerun on 0e449ee (extracted core, tt): dc_levels_mismatch 0.842 / 0.425 / 0.802 LSB, met; make
+       crossings recorded (ca9e1b1); make converter_fast (361804c): max_err_lsb 0.691 at tt and ff_hot, no figure at
+       ss_cold (failure notes, 1 MS/s stretch)
    * - DR17
      - model_match with the adverse cases moves every code by 7 to 10 LSB.
      - medium
      - model_match takes only the transistor run's own figures.
      - converter_dc's model_diff_lsb
-     - built; model_diff_lsb 1 / 1 / 2, missed at ff_hot (pending) (tt / ss_cold / ff_hot, sign-off run of 07a4720)
+     - met; model_diff_lsb 1 / 0 / 1 (tt / ss_cold / ff_hot, sign-off run of 1e8f3b9) with step 1's share k_a1 of
+       the spare output in the model and the spare step undithered (failure notes, Model against transistors,
+       attempts 2 and 3)
    * - DR18
      - A level near a threshold makes d2 hang on sub-millivolt details.
      - medium
@@ -167,8 +172,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - Faults as patches on copies, each with the part it tests.
      - signoff's faults check
      - fixed: planted faults ladder_tap_moved (comp_thresholds), ladder_tap_three_up (model sndr),
-       correlator_d_present (logic_tb), mdac_unit_off_plate (lvs); Icarus reset test logic_reset (every planted fault caught, sign-off
-       run of 07a4720)
+       correlator_d_present (logic_tb), mdac_unit_off_plate (lvs); Icarus reset test logic_reset (every planted
+       fault caught, sign-off run of 07a4720)
    * - R4
      - Project files speak of issues.
      - low
@@ -205,9 +210,10 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - The flush: from the strobe that ends cycle 0 until step 1, pair B's top plates go to vcmi while still on the
        summing nodes, which held about 225 fC of stray differential charge from the railed stage (phases).
      - overrange
-     - partly: recover_err_lsb 3.28 / 203 / 4.28 and -1.15 read 0 / 368 / 0 (tt / ss_cold / ff_hot, sign-off run of
-       07a4720); at ss_cold stage 1 leaves its rail too slowly for step 1 to settle; three attempts recorded
-       (failure notes, Over-range recovery); overrange rows pending
+     - partly: recover_err_lsb 6.28 / 202.72 / 3.28 and -1.15 read 0 / 376 / 0 (tt / ss_cold / ff_hot, sign-off run
+       of 1e8f3b9, the spare step undithered; 3.28 / 203 / 4.28 and 0 / 368 / 0 on 07a4720); at ss_cold stage 1
+       leaves its rail too slowly for step 1 to settle; three attempts recorded (failure notes, Over-range
+       recovery); overrange rows pending
    * - R10
      - CI takes 70 to 82 min (about 410 core-minutes); with the model, its fault, the flow and the Icarus test, 105
        to 115 min against CI's limit of 120.
@@ -217,9 +223,10 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        replay; ten- and nine-decision threshold searches; a compact five-group residue deck for the model; both
        configurations run at once; minutes keys.
      - .ci/run's duration; the core-minute table in the datasheet
-     - CI 100 min 46 s on 8 cores (sign-off run of 07a4720; table in the datasheet, CI's cost): over the 60-minute aim,
-       inside the 120-minute limit; the whole-converter transients, the residue runs and the model's faults hold
-       most of it
+     - CI 109 min 24 s on 8 cores (sign-off run of 1e8f3b9; table in the datasheet, CI's cost): the rows ended at 82
+       min, held up by the logic's flow (47 min, started at 34), then the model's fault 27 min; over the 60-minute
+       aim, inside the 120-minute limit. Since: the flow on four threads and first among the project's rows
+       (355b9ab; its whole CI not run)
    * - R11
      - mismatch_dc_levels: one sample of three at 4.9 LSB, cause not analysed (run before the flush).
      - medium
@@ -230,11 +237,12 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
    * - R12
      - A model on exactly 31/32 without offsets misses the transistors by 1.6 LSB at +1 (tt), 2.3 at ff_hot.
      - high
-     - The model takes g, h, c of each pair and s_a1, c_a1 from its corner's residue run; model_match adds no
-       separate offset; converter_dc prints c_a, c_b, s_a1, c_a1.
+     - The model takes g, h, c of each pair and s_a1, c_a1 from its corner's residue run, and k_a1, step 1's share
+       of the spare step's output; model_match adds no separate offset; converter_dc prints c_a, c_b, s_a1, c_a1,
+       k_a1; the spare step injects undithered.
      - converter_dc's model_diff_lsb at every corner
-     - partly: model_diff_lsb 1 / 1 / 2 (tt / ss_cold / ff_hot, sign-off run of 07a4720); ff_hot pending, one
-       attempt recorded (failure notes, Model against transistors)
+     - fixed: model_diff_lsb 1 / 0 / 1 (tt / ss_cold / ff_hot, sign-off run of 1e8f3b9); 1 / 1 / 2 on 07a4720 before
+       k_a1 and the undithered spare step (failure notes, Model against transistors)
    * - R13
      - The correlator takes d(k) of conversion n during n+1, when the encoder's PN belongs to n+1: no restoring
        force.
@@ -250,16 +258,17 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        (doc/logic.md); the update correlates d with D(k) less the step's base injection (the same fixed point, less
        noise).
      - logic_tb: final weights within 2e-4 of 1/rho
-     - fixed: -1.41e-4 and -7.6e-5 (logic_tb, 3442596); predicted spread after 2^20 conversions 1.06e-4 and 1.25e-4,
-       so 2e-4 is 1.6 to 1.9 sd: another seed may miss it
+     - fixed: a_A +7.4e-5, a_B +1.0e-4 from 1/rho after 2^20 conversions (logic_tb converge, 1e8f3b9); the spread
+       after 2^20 conversions is about 1.1e-4 and 1.3e-4, so 2e-4 is under two sd: another seed may miss it
    * - R15
      - A ladder tap one unit off stays inside the redundancy: the model's fault is not caught.
      - medium
      - ladder_tap_three_up.patch: t105 three units up (150 mV) in cells/ladder.sp; comp_thresholds searches +-256 mV
        so the model bench reads the moved trips.
      - signoff's faults check on spec:sndr (bench model)
-     - fixed: trips +-456.25 mV and the model step's sndr 37.46 dB at tt (scratch runs of b2fcbef, cd4ba38);
-       signoff's faults check in the sign-off run of 07a4720: sndr 37.45 dB at tt with the slip
+     - fixed, then not judged: trips +-456.25 mV and the model step's sndr 37.46 dB at tt (scratch runs of b2fcbef,
+       cd4ba38); caught in the sign-off run of 07a4720 (sndr 37.45 dB at tt with the slip); in that of 1e8f3b9
+       signoff could not judge it, as sndr fails at ff_hot without the slip (pending until sndr is met)
    * - R16
      - Over-range recovery depends on the depth: deeper than the bench's +-1.15 VREF leaves the next code 17 LSB off
        at tt and folds a positive one back at ss_cold.

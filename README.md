@@ -35,10 +35,13 @@ calibration held. The model is `model/` (one block a module) with its bench `ben
 
 ## Results
 
-All figures: the sign-off run `make test` of commit 07a4720 on a clean clone (`.ci/run`, CI=true, empty HOME;
-100 min 46 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
-loads, at the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF OPEN; lawfulresidue SIGNOFF FAIL, its one unlisted failure model_match at ff_hot (2 LSB), since listed on signoff/pending (every other failure was listed). Commits
-after it change documents and signoff/pending only. More figures in `doc/datasheet.md`.
+All figures: the sign-off run `make test` of commit 1e8f3b9 on a clean clone (`.ci/run`, CI=true, empty HOME;
+109 min 24 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
+loads, at the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF OPEN;
+lawfulresidue SIGNOFF FAIL on one item, the planted fault ladder_tap_three_up, which signoff could not judge since
+its row sndr fails at ff_hot without it; that item is on signoff/pending since (every other failure was listed).
+Commits after it change documents, signoff/pending, the model files' opening lines and the logic flow's threads and
+row order; their whole CI was not run. More figures in `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -84,7 +87,8 @@ specification, and `signoff/core.toml` (kind analog: the drawn opamp and mdac, d
   bench.
 - `make layout`: draws the core (`layout/core.py`, klayout.db on `$PYTHON_EXE`) into `build/layout/`.
 - `make flow`: the logic through the stock OpenROAD flow (`flow/run.sh`, results in `build/flow/`).
-- `make crossings`, `make mismatch`: sweeps outside CI (crossed corners, mismatch); results in the datasheet.
+- `make crossings`, `make mismatch`, `make converter_fast`: outside CI (crossed corners, mismatch, the whole
+  converter at 12 MHz); results in the datasheet.
 - `make model_testmode`, `make model_match FIGURES=FILE`: test mode on the model; the eight levels on the model.
 - `make plots`: the datasheet's plots from a `make test` run (matplotlib).
 - `make amp_op CORNER=tt`: the opamp's per-device saturation margins (schematic only).

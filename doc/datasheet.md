@@ -6,11 +6,14 @@ signal-dependent PN dither. The opamp and the mdac are drawn and every bench sim
 the real-number model runs the same logic with each corner's block figures for the long calibrating runs.
 
 Unless a section names another run, every figure below comes from **the sign-off run `make test` of commit
-07a4720 on a clean clone** (`.ci/run`, 100 min 46 s on 8 cores), at the corner named in its column, with the opamp and
+1e8f3b9 on a clean clone** (`.ci/run`, 109 min 24 s on 8 cores), at the corner named in its column, with the opamp and
 the mdac extracted (capacitance) and the other blocks' schematics with their estimated wire loads. Each figure says
 whether it comes from the model, the transistors or the logic's flow, and which bench printed it. Corners: tt (1.8
 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff, 1.9 V, 105 C, R and C low). Min, typ and max are the
-worst, typical and best of the three corners.
+worst, typical and best of the three corners. That run ended SIGNOFF FAIL on one item only, the planted fault
+ladder_tap_three_up, which signoff could not judge because its row, sndr, fails without it at ff_hot; it is on
+`signoff/pending` since, so the same run reads OPEN. Later commits: documents, `signoff/pending`, the model files'
+opening lines, and the logic flow's threads and place in the row order (CI's cost).
 
 ## Converter
 
@@ -35,10 +38,12 @@ fitted offsets in the direction that eats the headroom at full scale, thresholds
 sign-off MIM model, 0.47 %um over the square root of the area: 0.06 % for a 7.9 um unit; the tool notes), weights
 from their reset value 0.5, and step 1's share k_a1 of the spare step's output (below). The noise is an estimate
 from .noise (ngspice has no periodic noise). Min / typ / max of SNDR: 57.44 (ff_hot) / 58.44 (tt) / 60.32 (ss_cold)
-dB; of INL: 0.880 (ff_hot) / 0.273 (tt) / 0.173 (ss_cold) LSB. INL at ff_hot hangs on the learned weights: with
-ff_hot's figures rounded to six digits the same run learned a_A 0.474210 instead of 0.474379 and read 0.196 LSB
-(scratch model run on 1e8f3b9's build); on a slow ramp consecutive conversions leave nearly the same spare output,
-so step 1's share of it acts as a fine-grained nonlinearity there.
+dB; of INL: 0.880 (ff_hot) / 0.273 (tt) / 0.173 (ss_cold) LSB. INL at ff_hot is the ramp's bottom edge, not the
+converter: code 17 took one stray hit (noise), so the rule "first and last codes hit left out" kept code 18, which
+the ramp covers only in part (35 hits against a mean of 135), and the end-point line hangs on it (plot below).
+Leaving out the outermost codes with at least half the median count instead gives 0.156 / 0.146 / 0.154 LSB INL and
+0.157 / 0.110 / 0.180 LSB DNL from the same run's histograms (tt / ss_cold / ff_hot, scratch computation); the
+bench's rule is not changed yet (failure notes, INL at the ramp's edge).
 
 Step 1 and the spare step: the opamp starts step 1 from the output of pair B's spare step, and step 1 keeps a share
 k_a1 of it (residue fit: -0.0044 / -0.0013 / -0.0049 at tt / ss_cold / ff_hot; -0.0038 at tt at 12 MHz, so not the
@@ -129,7 +134,8 @@ The model's 2^20 calibrating conversions plus capture and ramp (1 187 847 conver
 in that run (8 cores shared), under two minutes; the 1 MS/s sine runs beside it; the block runs now include the
 compact deck at 12 MHz. Planted circuit slip `tests/faults/ladder_tap_three_up.patch`
 (the +3/8 tap three units up, 150 mV): comp_thresholds reads the trips at +-456.25 mV and the model's sndr falls to
-37.46 dB at tt (scratch runs of b2fcbef and cd4ba38); signoff's faults check: caught (sndr 37.45 dB at tt with the slip, sign-off run of 07a4720).
+37.46 dB at tt (scratch runs of b2fcbef and cd4ba38); signoff's faults check caught it in the sign-off run of 07a4720 (sndr 37.45 dB at tt with the slip); in that of
+1e8f3b9 it could not judge it, since sndr fails at ff_hot without the slip (pending until sndr is met).
 
 ## MDAC steps (bench residue)
 
@@ -265,31 +271,34 @@ the failure notes (Logic power).
 
 Flow settings and the constraints' reasons: doc/logic.md (Flow). Planted slip
 `tests/faults/correlator_d_present.patch` (the correlator takes d from the conversion now running, design review
-R13): logic_tb must fail (3433077 failures in a scratch run of 17894fb); signoff's faults check: FAULTS_STATE.
+R13): logic_tb must fail (3433077 failures in a scratch run of 17894fb); signoff's faults check: caught (sign-off run of 1e8f3b9), as were ladder_tap_moved
+(comp_thresholds) and the core's mdac_unit_off_plate (lvs); ladder_tap_three_up could not be judged (Model).
 
 ## CI's cost
 
-The sign-off run of 07a4720 (`.ci/run` on a clean clone, 8 cores): 100 min 46 s in all. Each bench's runs from their
+The sign-off run of 1e8f3b9 (`.ci/run` on a clean clone, 8 cores): 109 min 24 s in all. Each bench's runs from their
 run folders (first to last file written: wall minutes on a machine running eight or more jobs at once; for
-converter_dc and model also their ngspice processes' CPU):
+converter_dc, overrange and model also their ngspice processes' CPU):
 
-| bench | runs | wall minutes, sum / longest | note |
-|---|---|---|---|
-| converter_dc | 3 | 163.5 / 55.2 | residue deck and transient side by side: 178.8 min of ngspice CPU |
-| residue | 3 | 86.1 / 29.5 | |
-| overrange | 3 | 69.3 / 24.0 | 65.2 min of ngspice CPU |
-| model | 3 | 62.2 / 21.9 | compact residue deck, thresholds, model_loop: 51.3 min of ngspice CPU; the model about 1.5 min a corner |
-| logic_flow | 1 | 39.4 / 39.4 | two threads, most of it detailed routing |
-| amp_settle, testmode, amp_loop (33 runs), amp_powerup | | 20.5, 14.9, 13.4, 12.1 | |
-| comp_offset | 50 | 11.7 / 0.3 | |
-| comp_thresholds, logic_tb, phases | | 4.4, 3.2, 2.8 | |
-| the rest (bias, bootstrap, ladder, comp_preamp, logic_reset) | | under 0.3 each | |
-| planted faults: ladder_tap_three_up (model, 3 corners), ladder_tap_moved (comp_thresholds, 3), correlator_d_present (logic_tb) | | 26 min of wall time | after all rows |
+| bench | runs | wall minutes, sum / longest | start / end of its runs, min | note |
+|---|---|---|---|---|
+| converter_dc | 3 | 165.7 / 55.4 | 1.6 / 57.0 | residue deck and transient side by side: 168.4 min of ngspice CPU |
+| residue | 3 | 95.0 / 32.8 | 1.5 / 34.3 | |
+| overrange | 3 | 80.0 / 27.8 | 26.4 / 58.9 | 63.0 min of ngspice CPU |
+| model | 3 | 67.4 / 24.8 | 1.6 / 44.2 | both compact decks, thresholds, model_loop: 84.9 min of ngspice CPU; the model about 1.5 min a corner |
+| logic_flow | 1 | 47.4 / 47.4 | 34.3 / 81.7 | two threads; detailed routing 23 min, then antenna repair and a second pass; the activity run |
+| amp_settle, testmode, amp_loop (33 runs), amp_powerup | | 17.3, 12.5, 11.5, 9.6 | | |
+| comp_offset | 50 | 10.5 / 0.3 | | |
+| comp_thresholds, phases, logic_tb | | 3.9, 2.5, 2.4 | | |
+| the rest (bias, bootstrap, ladder, comp_preamp, logic_reset) | | under 0.3 each | | |
+| planted faults: ladder_tap_three_up (model, 3 corners, two at a time), ladder_tap_moved (comp_thresholds, 3), correlator_d_present (logic_tb) | | 26.7 min of wall time | 81.7 / 108.4 | after all rows |
 
-About 580 wall minutes of runs in all. The rows ended 74 minutes after the start and the planted faults ran after
-them, the model's slip rerunning the model bench at every corner (26 min of wall time); the core configuration runs beside
-them (about 2 minutes). Over the architecture's 60-minute aim, inside CI's 120-minute limit: the three transistor
-benches of the whole converter (converter_dc, overrange, residue) and the model's block runs hold about 60 % of it.
+About 530 wall minutes of runs in all. The rows ended 82 minutes after the start, held up by the logic's flow, which
+started only at 34 minutes (the rows' runs start in the configuration's order, the specification's own rows first);
+the planted faults ran after them, the model's slip rerunning the model bench at every corner two at a time (26.7
+min); the core configuration runs beside them. Over the architecture's 60-minute aim, inside CI's 120-minute limit.
+Since then (355b9ab) the flow runs on four threads and first among the project's rows: a scratch `signoff sim`
+run of the flow on four threads took FLOWTIME; that commit's whole CI was not run.
 
 ## Wire loads
 
@@ -389,7 +398,7 @@ in CI stand: comp_offset (50 samples) and amp_loop's opamp offset (30 samples).
 
 ## Plots
 
-Drawn by `doc/plots.py` (`make plots`) from the sign-off run of 07a4720: spectrum, INL and DNL and the weights at
+Drawn by `doc/plots.py` (`make plots`) from the sign-off run of 1e8f3b9: spectrum, INL and DNL and the weights at
 the model's lowest-SNDR corner (ff_hot), the DC levels of converter_dc at every corner with the model's codes
 beside them, the residue steps at tt.
 

@@ -409,6 +409,15 @@ Each entry: what failed, its cause, its fix.
   ff_hot converted (max_err_lsb 0.691 and 0.691). Cause not analysed: the stretch row is not binding, and the
   converter's rows at 6 MHz hold at ss_cold.
 
+## INL at the ramp's edge
+
+- The model bench's inl_lsb read 0.880 at ff_hot in the sign-off run of 1e8f3b9 (0.273 tt, 0.173 ss_cold), the
+  stretch row inl_half_lsb missed. Cause: the bench leaves out the first and last codes hit as partial; at ff_hot
+  noise put one hit in code 17, so code 18, which the ramp covers only in part (35 hits, mean 135), was used, and the
+  end-point line hangs on it (DNL -0.74 there, INL a straight slope of 0.9 LSB across the range). With the outermost
+  codes holding at least half the median count left out instead, the same histograms read 0.156 / 0.146 / 0.154 LSB
+  (scratch computation). Fix, not yet made: that rule in model/stage_run.py's inl_dnl and doc/plots.py.
+
 ## Logic flow (flow/)
 
 - Setup at the slow library missed by 2.3 ns with cmp constrained to arrive 2 ns before dclk (the architecture's
