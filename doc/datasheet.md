@@ -298,7 +298,9 @@ started only at 34 minutes (the rows' runs start in the configuration's order, t
 the planted faults ran after them, the model's slip rerunning the model bench at every corner two at a time (26.7
 min); the core configuration runs beside them. Over the architecture's 60-minute aim, inside CI's 120-minute limit.
 Since then (355b9ab) the flow runs on four threads and first among the project's rows: a scratch `signoff sim`
-run of the flow on four threads took FLOWTIME; that commit's whole CI was not run.
+run of the flow on four threads (355b9ab, machine nearly idle) took 25.9 min and printed the same figures to the
+last digit (setup +0.320 / +3.591 ns, hold +0.969 / +0.136 ns, 0 violations, power 0.39307 mW); that commit's
+whole CI was not run.
 
 ## Wire loads
 

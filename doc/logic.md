@@ -249,6 +249,7 @@ block one library at a time (`flow/report.tcl`).
 | utilisation, density | 40 %, 0.60 | shorter wires, fewer repair buffers |
 | clock tree buffers | clkbuf_2, _4, _8 | dclk is slow; the tree's own power counts |
 | repair margins | setup 0.3 ns, hold 0.15 ns | |
+| threads | 4 (FLOW_CORES) | detailed routing is most of the flow's time |
 | power_mw | typical library, dclk 6 MHz, activity of the routed netlist in the activity run | |
 | power_vectorless_mw | as power_mw, inputs toggling one cycle in ten, propagated | |
 | activity run | tests/logic_power.sv, Icarus, kit cell models (flops unit delay, gates zero delay, so no glitch power): reset, then 384 conversions (4611 dclks), start high, hold low, test_en low, a 0.95 full-scale sine at 47/384 of fs, the converge run's skewed stage | normal conversions with calibration on; the RTL in the same run must give the same codes |
@@ -258,4 +259,6 @@ routing, then 4 min for the activity run): setup slack +0.273 ns (slow) and +3.5
 (slow) and +0.153 ns (fast), 0 routing and 0 antenna violations, power 0.394 mW (sequential 0.070, combinational
 0.270, clock 0.054 mW; 23076 pins annotated from the activity run, 2 not), vectorless 0.486 mW; over the
 architecture's 0.3 mW budget (pending; attempts in the failure notes). The sign-off run of 07a4720, before the clock
-gates, read 1.222 mW vectorless.
+gates, read 1.222 mW vectorless. Sign-off run of 1e8f3b9 (gates open during reset, 2 threads): +0.320 / +3.591 ns
+setup, +0.969 / +0.136 ns hold, 0 violations, 0.393 mW (vectorless 0.738 mW), 47.4 min on a loaded machine; on 4
+threads (scratch `signoff sim` of 355b9ab) the same figures in 25.9 min.
