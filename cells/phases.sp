@@ -45,8 +45,12 @@ xna2 na2 ampab vdd vss ph_inv4
 xna3 ampab ampa vdd vss ph_inv4
 xnb1 nb nb1 vdd vss ph_inv
 xnb0 nb1 nb2 vdd vss ph_inv
-xnb2 nb2 ampbb vdd vss ph_inv4
-xnb3 ampbb ampb vdd vss ph_inv4
+xnb2 nb2 ampbbi vdd vss ph_inv4
+xnb3 ampbbi ampb vdd vss ph_inv4
+* ampbb (the PMOS gates of pair B's Cf switches) held low: pair B's Cf bottom plates stay on the output in every
+* phase, as pair B samples the output. Released with ampb, they kicked the summing nodes while pair B's top-plate
+* switches still conducted, by about 1 % of the spare step's output into step 1 (failure notes, SNDR at ff_hot)
+xtlb vdd ampbb vdd vss ph_inv
 xfa1 ampa fa1 vdd vss ph_invs
 xfa2 fa1 fa2 vdd vss ph_invs
 xfa3 fa2 fa3 vdd vss ph_invs

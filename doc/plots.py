@@ -121,9 +121,8 @@ def plot_inl_dnl(spec, corner, out):
     hist = stage_run.read_ints(need_file(os.path.join(d, "model", "sine.hist")))
     if len(hist) != 1024:
         raise Missing("%s holds %d bins, not 1024" % (os.path.join(d, "model", "sine.hist"), len(hist)))
-    # code density as the model computes it: first and last codes hit left out, end-point line
-    used = [k for k, h in enumerate(hist) if h > 0]
-    lo, hi = used[0] + 1, used[-1] - 1
+    # code density as the model computes it: edges from the model's rule, end-point line
+    lo, hi = stage_run.ramp_span(hist)
     inner = hist[lo:hi + 1]
     mean = sum(inner) / len(inner)
     dnl = [h / mean - 1.0 for h in inner]

@@ -172,14 +172,24 @@ def sndr_db(codes, sig_bin):
     return 10.0 * math.log10(sig / rest)
 
 
-def inl_dnl(hist, min_mean=64):
-    """Code density of a ramp: the first and last codes hit are partial and left out. DNL from each code's hits
-    over the mean; INL at each transition, the running sum of DNL (end-point line). Returns (inl_lsb, dnl_lsb,
-    mean hits, least hits, codes used)."""
+def ramp_span(hist):
+    """First and last code inside a ramp's histogram (see inl_dnl)."""
     used = [k for k, h in enumerate(hist) if h > 0]
     if len(used) < 3:
         raise ModelError("the ramp hit %d codes" % len(used))
-    lo, hi = used[0] + 1, used[-1] - 1
+    counts = sorted(hist[k] for k in used)
+    full = [k for k in used if hist[k] >= counts[len(counts) // 2] / 2.0]
+    if len(full) < 3:
+        raise ModelError("the ramp filled %d codes" % len(full))
+    return full[0] + 1, full[-1] - 1
+
+
+def inl_dnl(hist, min_mean=64):
+    """Code density of a ramp. Edges: the outermost codes holding at least half the median count may be partial
+    (the ramp starts and ends inside them) and are left out, with any stray hits beyond them. DNL from each code's
+    hits over the mean; INL at each transition, the running sum of DNL (end-point line). Returns (inl_lsb, dnl_lsb,
+    mean hits, least hits, codes used)."""
+    lo, hi = ramp_span(hist)
     inner = hist[lo:hi + 1]
     mean = sum(inner) / len(inner)
     if mean < min_mean:

@@ -397,9 +397,33 @@ Each entry: what failed, its cause, its fix.
 - Attempt 1 (kept): the spare step injects (t - 2)/2 without dither, so its output stays within about 1/4 instead
   of 3/4 (the logic notes, Sequence). Same ff_hot figures with the earlier, dithered spare step (the RTL of 2f3137e):
   54.47 dB; with the undithered one 57.36 dB. Not enough: about 0.6 dB short at ff_hot.
-- Next: a spare step that amplifies zero (pair B sampling vcm in cycle 11, so that the opamp starts step 1 near its
-  offset), or the circuit path that keeps k_a1 (it falls with the corner: -0.0049 ff_hot, -0.0044 tt, -0.0013
-  ss_cold; -0.0059 before the flush; nearly the same at 12 MHz, -0.0038 at tt, so not the settling of the step).
+- Next, after attempt 1: a spare step that amplifies zero (pair B sampling vcm in cycle 11), or the circuit path
+  that keeps k_a1 (it falls with the corner: -0.0049 ff_hot, -0.0044 tt, -0.0013 ss_cold; -0.0059 before the
+  flush; nearly the same at 12 MHz, -0.0038 at tt, so not the settling of the step).
+- Attempt 2 (kept), the path of k_a1. Scratch runs of the model bench's compact residue deck at ff_hot (the cells
+  of the sign-off run of 1e8f3b9, schematics unless named, one change at a time, k_a1): as drawn
+  -0.0113; at 27 C -0.0117 (not leakage); comparators never strobed -0.0113 (not kickback); no flush -0.0148; every
+  transmission gate of the mdac an ideal switch +0.0017; only pair B's Cf switches (xbfp, xbfn) ideal +0.0022, each
+  other group of gates alone within 0.0017 of -0.0113. Cause: pair B's Cf switches open with ampb, together with
+  pair B's top-plate switches, so their charge, which follows the output (the spare step's y_sp), reaches the
+  summing nodes through Cf while the top plates are still on them: the summing nodes kept about 9 mV per VREF of
+  y_sp when ampb fell (3.5 mV at y_sp = 0.40), then joined pair A's top plates. Fix: ampbb held low (cells/phases.sp),
+  so pair B's Cf bottom plates stay on the output in every phase, as they are in both of its phases anyway.
+  k_a1 then read +0.0003 on the schematics and, extracted, +0.0046 / +0.0039 / +0.0038 (ff_hot / tt / ss_cold;
+  -0.0051 / -0.0041 / -0.0007 before): the extracted core's wiring adds a positive share that the switches'
+  negative one had partly hidden. The model on those figures (scratch, the sign-off run's other block figures):
+  sndr 57.68 / 58.54 / 59.03 dB (57.44 / 58.44 / 60.32 before); still short at ff_hot.
+- The wiring's share at ff_hot (extracted, with the fix; scratch runs removing one group of extracted coupling
+  capacitors at a time): opamp inputs to outputs and stage-1 outputs +0.0020, pair A's top plates to pair B's
+  plates +0.0014, the mdac's summing nodes to the outputs +0.0010; all of the mdac's couplings out 0.0024, all of
+  the opamp's out 0.0025.
+- Attempt 3 (withdrawn): outputs to vcm through the bus switches (aout and az, the bootstrap off) from the end of
+  pair A's sampling until pair A amplifies, so that the summing nodes part from pair B at a fixed output. The
+  opamp, still in feedback through pair B, held half its output against the switches (0.42 to 0.21 VREF), and
+  k_a1 read +0.0042 / +0.0041 / +0.0042 (ff_hot / tt / ss_cold, extracted, scratch): the wiring's share does not
+  follow the output at that instant. Three attempts recorded; sndr stays on signoff/pending at ff_hot. Next: the
+  wiring at the opamp's shared edge (its input and output bars sit 4 um apart, each summing node beside its own
+  output), then pair A's top-plate wiring.
 
 ## 1 MS/s stretch (make converter_fast)
 
@@ -416,7 +440,7 @@ Each entry: what failed, its cause, its fix.
   noise put one hit in code 17, so code 18, which the ramp covers only in part (35 hits, mean 135), was used, and the
   end-point line hangs on it (DNL -0.74 there, INL a straight slope of 0.9 LSB across the range). With the outermost
   codes holding at least half the median count left out instead, the same histograms read 0.156 / 0.146 / 0.154 LSB
-  (scratch computation). Fix, not yet made: that rule in model/stage_run.py's inl_dnl and doc/plots.py.
+  (scratch computation). Fix: that rule in model/stage_run.py's inl_dnl (ramp_span), which doc/plots.py shares.
 
 ## Logic flow (flow/)
 

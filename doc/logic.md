@@ -56,9 +56,9 @@ of the pair that amplifies in cycle k; the other pair's bits stay, as that pair 
 | 3 | +1/2 + PN/2 | PN | +2 / 0 | 0: vcm; +1: C1 +, C2 + |
 | 4 | +1 | 0 | +2 / +2 | C1 +, C2 + |
 
-Spare step 12: inj = (t - 2)/2 (inj2 = t - 2), no dither, no PN bit. Nobody decides its output, and the opamp
-starts step 1 from it: step 1 keeps about 0.5 % of that output (the residue fit's k_a1), so the smallest output
-is the best one; undithered, it stays within about 1/4.
+Spare step 12: inj = (t - 2)/2 (inj2 = t - 2), no dither, no PN bit. Nobody decides its output, and step 1
+keeps about 0.4 % of it through the core's wiring (the residue fit's k_a1), so the smallest output is the best
+one; undithered, it stays within about 1/4.
 
 Test mode (design review DR1): on every other test conversion (the second, fourth, ... after test_en is first
 loaded) step 1 injects 0 without dither and draws no PN bit, so x2 = 0 and pair B's steps dither as well.

@@ -38,7 +38,7 @@ so a C1/C2 mismatch acts on the half injections the logic alternates between C1 
 |---|---|---|
 | g_a h_a c_a g_b h_b c_b | residue line of each pair | compact residue deck `benches/residue_model.sp`, fitted by residue_fit.fit() (steps that sample the output) |
 | s_a1 c_a1 | step 1's scale and offset | the same run, step 1 apart |
-| k_a1 | step 1's share of the spare step's output (the opamp starts step 1 from it; other steps start from their own input, inside their g) | the same run: the spare output at the clk rise that ends cycle 0 |
+| k_a1 | step 1's share of the spare step's output (the summing nodes and pair A's top plates part from it through the core's wiring; other steps start from their own input, inside their g) | the same run: the spare output at the clk rise that ends cycle 0 |
 | the same nine at 12 MHz | the 1 MS/s sine (sndr_fast_db) | `benches/residue_model_fast.sp`, the compact deck at 12 MHz |
 | th_off_m3 .. th_off_p3 | comparator offsets | comp_thresholds deck on the corner's ladder and comparators: trip_*_mv less -300, -100, +100, +300 mV |
 | gain_y_k gain_eps_k | eps = 1/(A beta) against output | benches/model_loop.sp: A at 17 operating points, vod -1.6 .. +1.6 V (10 Hz AC, DC servo); beta at 100 kHz |
@@ -87,7 +87,7 @@ calibration held.
 
 | run | sequence | figures |
 |---|---|---|
-| sine (bench model) | x = sin(2 pi 3277 c / 8192 + 0.3) at conversion c; 2^20 conversions of calibration, 8192 codes, then the weights held and a ramp -1 .. +1 over 2^17 conversions | sndr_db (no window, coherent, every bin but DC and the signal); inl_lsb, dnl_lsb (code density; the first and last codes hit left out; INL at each transition, end-point line) |
+| sine (bench model) | x = sin(2 pi 3277 c / 8192 + 0.3) at conversion c; 2^20 conversions of calibration, 8192 codes, then the weights held and a ramp -1 .. +1 over 2^17 conversions | sndr_db (no window, coherent, every bin but DC and the signal); inl_lsb, dnl_lsb (code density; the outermost codes holding at least half the median count, and stray hits beyond them, left out as partial; INL at each transition, end-point line) |
 | sine, 1 MS/s (bench model, beside the first) | x = sin(2 pi 1639 c / 8192 + 0.3), the 12 MHz residue figures, the rest as above; 2^20 conversions of calibration, 8192 codes, no ramp | sndr_fast_db (stretch row fast_sndr); none printed, and a note, when the 12 MHz run or its fit fails |
 | levels (model_match) | converter_dc's: reset, start, conversion 0 on the first level, then one conversion a level | codes; PREFIX.trace: each clk rise's levels, output y and decisions |
 | testmode | test_en high, N conversions | the weights (needs the correlator) |
