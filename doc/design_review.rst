@@ -39,8 +39,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - x1 sampled once, on pair A.
      - model's noise from .noise; sndr row
      - fixed; the model's noise from .noise (model_loop): input 111.7 / 87.2 / 134.7 uV, each step 461 / 328 / 568
-       uV rms (tt / ss_cold / ff_hot); sndr 58.44 / 60.32 / 57.44 dB with step 1's memory of the spare step (sign-
-       off run of 1e8f3b9; sndr pending at ff_hot)
+       uV rms (tt / ss_cold / ff_hot); sndr 58.54 / 59.03 / 57.68 dB with step 1's share of the spare step's
+       output (sign-off run of 5c16ca1; sndr pending at ff_hot)
    * - DR4
      - dclk and swap race at ss_cold; a swap from clk eats settling.
      - high
@@ -60,7 +60,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - Coherent tone 3277/8192 fs.
      - model bench
      - fixed; bench model calibrates on the same sine, 3277/8192 of fs, 8192-point FFT; the 1 MS/s sine at 1639/8192
-       of fs (sign-off run of 1e8f3b9)
+       of fs (sign-off run of 5c16ca1)
    * - DR7
      - +-3/8 comparators: a low-offset pair steers fully at 0.3 V and moves the threshold.
      - high
@@ -100,17 +100,17 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - high
      - Pair A samples on 31/32 of its capacitance (Cu/8 slice on vcm in cycle 0); code = 512 + 512 x1.
      - converter_dc at +-1; model sine with a three-sigma offset
-     - fixed; converter_dc codes at +-1: 16, 1007 / 16, 1008 / 17, 1007 (tt / ss_cold / ff_hot); the model's sine
-       with a three-sigma offset in the headroom's direction: sndr 58.44 / 60.32 / 57.44 dB (sign-off run of
-       1e8f3b9); the ff_hot miss is step 1's share of the spare step's output, not the headroom (59.33 dB without
-       it, scratch model run; failure notes, SNDR at ff_hot)
+     - fixed; converter_dc codes at +-1: 16, 1008 / 16, 1008 / 16, 1007 (tt / ss_cold / ff_hot); the model's sine
+       with a three-sigma offset in the headroom's direction: sndr 58.54 / 59.03 / 57.68 dB (sign-off run of
+       5c16ca1); the ff_hot miss is step 1's share of the spare step's output, not the headroom (59.33 dB without
+       it on 07a4720's figures, scratch model run; failure notes, SNDR at ff_hot)
    * - DR13
      - Pairs alike without mismatch: a dead correlator passes SNDR and INL.
      - high
      - The model's sndr and inl runs carry pairs at +2 % and -2 % with a C1/C2 mismatch, from reset weights.
      - model bench
-     - fixed; sndr and inl runs from reset weights with pairs at +2 % and -2 % and C1/C2 at 0.25 %: sndr 58.44 /
-       60.32 / 57.44 dB, inl 0.273 / 0.173 / 0.880 LSB (sign-off run of 1e8f3b9); with the weights held at 0.5 the
+     - fixed; sndr and inl runs from reset weights with pairs at +2 % and -2 % and C1/C2 at 0.25 %: sndr 58.54 /
+       59.03 / 57.68 dB, inl 0.205 / 0.150 / 0.137 LSB (sign-off run of 5c16ca1); with the weights held at 0.5 the
        same sine read 38.1 dB (model step, scratch run of 2fccd48)
    * - C3
      - Second review, case 3: in test mode the first decision followed the input pins, not the held sample.
@@ -145,7 +145,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - model_match takes only the transistor run's own figures.
      - converter_dc's model_diff_lsb
-     - met; model_diff_lsb 1 / 0 / 1 (tt / ss_cold / ff_hot, sign-off run of 1e8f3b9) with step 1's share k_a1 of
+     - met; model_diff_lsb 1 / 1 / 1 (tt / ss_cold / ff_hot, sign-off run of 5c16ca1) with step 1's share k_a1 of
        the spare output in the model and the spare step undithered (failure notes, Model against transistors,
        attempts 2 and 3)
    * - DR18
@@ -210,8 +210,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - The flush: from the strobe that ends cycle 0 until step 1, pair B's top plates go to vcmi while still on the
        summing nodes, which held about 225 fC of stray differential charge from the railed stage (phases).
      - overrange
-     - partly: recover_err_lsb 6.28 / 202.72 / 3.28 and -1.15 read 0 / 376 / 0 (tt / ss_cold / ff_hot, sign-off run
-       of 1e8f3b9, the spare step undithered; 3.28 / 203 / 4.28 and 0 / 368 / 0 on 07a4720); at ss_cold stage 1
+     - partly: recover_err_lsb 7.28 / 202.72 / 7.28 and -1.15 read 0 / 376 / 0 (tt / ss_cold / ff_hot, sign-off run
+       of 5c16ca1; 6.28 / 202.72 / 3.28 on 1e8f3b9; 3.28 / 203 / 4.28 and 0 / 368 / 0 on 07a4720); at ss_cold stage 1
        leaves its rail too slowly for step 1 to settle; three attempts recorded (failure notes, Over-range
        recovery); overrange rows pending
    * - R10
@@ -223,10 +223,9 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        replay; ten- and nine-decision threshold searches; a compact five-group residue deck for the model; both
        configurations run at once; minutes keys.
      - .ci/run's duration; the core-minute table in the datasheet
-     - CI 109 min 24 s on 8 cores (sign-off run of 1e8f3b9; table in the datasheet, CI's cost): the rows ended at 82
-       min, held up by the logic's flow (47 min, started at 34), then the model's fault 27 min; over the 60-minute
-       aim, inside the 120-minute limit. Since: the flow on four threads and first among the project's rows
-       (355b9ab; its whole CI not run)
+     - CI 101 min 36 s on 8 cores (sign-off run of 5c16ca1; table in the datasheet, CI's cost): the rows ended at 72
+       min (the flow on four threads, 39 min from 27; converter_dc's longest corner 60 min), then the model's fault
+       30 min; over the 60-minute aim, inside the 120-minute limit (109 min 24 s on 1e8f3b9)
    * - R11
      - mismatch_dc_levels: one sample of three at 4.9 LSB, cause not analysed (run before the flush).
      - medium
@@ -241,7 +240,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        of the spare step's output; model_match adds no separate offset; converter_dc prints c_a, c_b, s_a1, c_a1,
        k_a1; the spare step injects undithered.
      - converter_dc's model_diff_lsb at every corner
-     - fixed: model_diff_lsb 1 / 0 / 1 (tt / ss_cold / ff_hot, sign-off run of 1e8f3b9); 1 / 1 / 2 on 07a4720 before
+     - fixed: model_diff_lsb 1 / 1 / 1 (tt / ss_cold / ff_hot, sign-off run of 5c16ca1); 1 / 1 / 2 on 07a4720 before
        k_a1 and the undithered spare step (failure notes, Model against transistors)
    * - R13
      - The correlator takes d(k) of conversion n during n+1, when the encoder's PN belongs to n+1: no restoring
@@ -267,8 +266,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        so the model bench reads the moved trips.
      - signoff's faults check on spec:sndr (bench model)
      - fixed, then not judged: trips +-456.25 mV and the model step's sndr 37.46 dB at tt (scratch runs of b2fcbef,
-       cd4ba38); caught in the sign-off run of 07a4720 (sndr 37.45 dB at tt with the slip); in that of 1e8f3b9
-       signoff could not judge it, as sndr fails at ff_hot without the slip (pending until sndr is met)
+       cd4ba38); caught in the sign-off run of 07a4720 (sndr 37.45 dB at tt with the slip); in those of 1e8f3b9
+       and 5c16ca1 signoff could not judge it, as sndr fails at ff_hot without the slip (pending until sndr is met)
    * - R16
      - Over-range recovery depends on the depth: deeper than the bench's +-1.15 VREF leaves the next code 17 LSB off
        at tt and folds a positive one back at ss_cold.

@@ -35,36 +35,35 @@ calibration held. The model is `model/` (one block a module) with its bench `ben
 
 ## Results
 
-All figures: the sign-off run `make test` of commit 1e8f3b9 on a clean clone (`.ci/run`, CI=true, empty HOME;
-109 min 24 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
-loads, at the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF OPEN;
-lawfulresidue SIGNOFF FAIL on one item, the planted fault ladder_tap_three_up, which signoff could not judge since
-its row sndr fails at ff_hot without it; that item is on signoff/pending since (every other failure was listed).
-Commits after it change documents, signoff/pending, the model files' opening lines and the logic flow's threads and
-row order; their whole CI was not run. More figures in `doc/datasheet.md`.
+All figures: the sign-off run `make test` of commit 5c16ca1 on a clean clone (`.ci/run`, CI=true, empty HOME;
+101 min 36 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
+loads, at the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF OPEN,
+lawfulresidue SIGNOFF OPEN (every failure on signoff/pending, among them the planted fault ladder_tap_three_up,
+which signoff cannot judge while its row sndr fails at ff_hot). Commits after it change documents, plots and
+signoff/pending. More figures in `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| sndr (>= 58 dB, model, adverse cases, from reset weights) | model.sndr_db | 58.44 | 60.32 | 57.44 | pending at ff_hot (step 1's memory of the spare step) |
-| inl (<= 1 LSB, model; stretch 0.5) | model.inl_lsb | 0.273 | 0.173 | 0.880 | met (stretch missed at ff_hot) |
-| dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.515 | 0.277 | 0.435 | met |
-| model_match (<= 1 LSB) | converter_dc.model_diff_lsb | 1 | 0 | 1 | met |
-| power (<= 4 mW at tt) | converter_dc.power_mw | 1.032 | | | met |
-| total_power_mw goal (<= 4 mW) | power + logic_power | 1.425 | | | met |
+| sndr (>= 58 dB, model, adverse cases, from reset weights) | model.sndr_db | 58.54 | 59.03 | 57.68 | pending at ff_hot (step 1's share of the spare output; three attempts) |
+| inl (<= 1 LSB, model; stretch 0.5) | model.inl_lsb | 0.205 | 0.150 | 0.137 | met (stretch met) |
+| dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.842 | 0.277 | 0.976 | met |
+| model_match (<= 1 LSB) | converter_dc.model_diff_lsb | 1 | 1 | 1 | met |
+| power (<= 4 mW at tt) | converter_dc.power_mw | 1.031 | | | met |
+| total_power_mw goal (<= 4 mW) | power + logic_power | 1.424 | | | met |
 | opamp_pm (>= 55 deg, extracted) | amp_loop.pm_deg | 63.0 | 69.7 | 59.8 | met |
 | comp_offset_sigma (<= 6 mV, 50 samples) | comp_offset.offset_mv | 3.00 mV | | | met |
-| gain_err_a / gain_err_b (+-2 %, extracted) | residue.gain_err_*_pct | -0.594 / -0.644 | -0.503 / -0.505 | -0.537 / -0.767 | met |
-| step 1's share of the spare output (no row) | residue.k_a1 | -0.0044 | -0.0013 | -0.0049 | |
+| gain_err_a / gain_err_b (+-2 %, extracted) | residue.gain_err_*_pct | -0.197 / -0.632 | -0.287 / -0.510 | +0.019 / -0.708 | met |
+| step 1's share of the spare output (no row) | residue.k_a1 | +0.0037 | +0.0035 | +0.0042 | |
 | opamp rows (offset 30 samples, tau, power-up CM) | amp_loop, amp_settle, amp_powerup | 1.69 mV; 4.99 ns; 10.2 mV | 6.07 ns; 9.1 mV | 5.45 ns; 14.1 mV | met |
 | comp_thresholds (<= 25 mV), comp_decide (<= 4 ns) | comp_thresholds.* | 0.25, 0.955 | 0.25, 1.148 | 0.25, 0.792 | met |
-| phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.47, 1.71, 150.3 | 7.39, 10.69, 2.20, 145.03 | 4.50, 6.80, 1.39, 153.5 | met |
-| overrange_clip_high, overrange_clip_low, overrange_recovery | overrange.* | 1023, 0, 6.28 | 1023, 376, 202.72 | 1023, 0, 3.28 | clip_low and recovery pending (R9, R16) |
+| phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.47, 1.69, 150.3 | 7.39, 10.67, 2.17, 145.06 | 4.50, 6.79, 1.38, 153.5 | met |
+| overrange_clip_high, overrange_clip_low, overrange_recovery | overrange.* | 1023, 0, 7.28 | 1023, 376, 202.72 | 1023, 0, 7.28 | clip_low and recovery pending (R9, R16) |
 | bootstrap_stress (margin >= 0 V) | bootstrap.stress_margin_v | -0.20 | -0.34 | +0.02 | pending |
 | logic_tests, logic_reset (0 failures) | logic_tb, logic_reset | 0 of 14317101, 0 of 488 | | | met |
 | logic flow at 12 MHz (slack >= 0 ns, no violation) | logic_flow.* | setup +0.320 / +3.591 ns, hold +0.969 / +0.136 ns (slow / fast library); 0 route, 0 antenna violations | | | met |
 | logic_power (<= 0.3 mW budget) | logic_flow.power_mw | 0.393 (activity of the routed netlist; vectorless 0.738) | | | pending |
 | core: drc, lvs, pex (signoff/core.toml) | | clean | | | met; core_pm judged on the schematic only (pending) |
-| stretch: fast_sndr (>= 58 dB, model at 1 MS/s) | model.sndr_fast_db | 58.61 | 59.94 | 57.50 | printed, missed at ff_hot |
+| stretch: fast_sndr (>= 58 dB, model at 1 MS/s) | model.sndr_fast_db | 58.28 | 56.78 | 57.70 | printed, missed at ss_cold and ff_hot |
 | stretch: fast_dc_levels (<= 3 LSB, 12 MHz, `make converter_fast`, 361804c) | converter_fast.max_err_lsb | 0.691 | no figure | 0.691 | outside CI; ss_cold fails (failure notes) |
 
 ## Sign-off

@@ -6,29 +6,28 @@ signal-dependent PN dither. The opamp and the mdac are drawn and every bench sim
 the real-number model runs the same logic with each corner's block figures for the long calibrating runs.
 
 Unless a section names another run, every figure below comes from **the sign-off run `make test` of commit
-1e8f3b9 on a clean clone** (`.ci/run`, 109 min 24 s on 8 cores), at the corner named in its column, with the opamp and
+5c16ca1 on a clean clone** (`.ci/run`, 101 min 36 s on 8 cores), at the corner named in its column, with the opamp and
 the mdac extracted (capacitance) and the other blocks' schematics with their estimated wire loads. Each figure says
 whether it comes from the model, the transistors or the logic's flow, and which bench printed it. Corners: tt (1.8
 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff, 1.9 V, 105 C, R and C low). Min, typ and max are the
-worst, typical and best of the three corners. That run ended SIGNOFF FAIL on one item only, the planted fault
-ladder_tap_three_up, which signoff could not judge because its row, sndr, fails without it at ff_hot; it is on
-`signoff/pending` since, so the same run reads OPEN. Later commits: documents, `signoff/pending`, the model files'
-opening lines, and the logic flow's threads and place in the row order (CI's cost).
+worst, typical and best of the three corners. That run ended SIGNOFF OPEN for both configurations: every failure
+stands on `signoff/pending` with its reason, among them the planted fault ladder_tap_three_up, which signoff cannot
+judge while its row, sndr, fails at ff_hot without it. Later commits: documents, plots and `signoff/pending`.
 
 ## Converter
 
 | figure | source | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SNDR, full-scale 200.01 kHz sine after calibration from reset weights, dB | model (bench model) | 58.44 | 60.32 | 57.44 (**not met**, pending) | >= 58 (sndr) |
-| INL after 2^20 calibrating conversions, LSB | model | 0.273 | 0.173 | 0.880 | <= 1 (inl; stretch 0.5: not met at ff_hot) |
-| DNL, LSB | model | 0.158 | 0.110 | 0.740 | |
-| eight DC levels: worst distance from a fitted line, LSB | transistors (converter_dc) | 0.515 | 0.277 | 0.435 | <= 3 (dc_levels) |
-| model against transistors on those levels, LSB | model and transistors (converter_dc) | 1 | 0 | 1 | <= 1 (model_match) |
-| analog power (vdd, refp, refn), mW | transistors (converter_dc) | 1.032 | 0.714 | 1.539 | <= 4 at tt (power) |
+| SNDR, full-scale 200.01 kHz sine after calibration from reset weights, dB | model (bench model) | 58.54 | 59.03 | 57.68 (**not met**, pending) | >= 58 (sndr) |
+| INL after 2^20 calibrating conversions, LSB | model | 0.205 | 0.150 | 0.137 | <= 1 (inl; stretch 0.5) |
+| DNL, LSB | model | 0.147 | 0.135 | 0.199 | |
+| eight DC levels: worst distance from a fitted line, LSB | transistors (converter_dc) | 0.842 | 0.277 | 0.976 | <= 3 (dc_levels) |
+| model against transistors on those levels, LSB | model and transistors (converter_dc) | 1 | 1 | 1 | <= 1 (model_match) |
+| analog power (vdd, refp, refn), mW | transistors (converter_dc) | 1.031 | 0.713 | 1.539 | <= 4 at tt (power) |
 | logic power, mW | logic flow (typical library, activity of the routed netlist) | 0.393 | | | budget 0.3: **not met** (pending) |
-| whole IP at tt, mW | transistors and logic flow | 1.425 | | | <= 4 (total_power_mw) |
+| whole IP at tt, mW | transistors and logic flow | 1.424 | | | <= 4 (total_power_mw) |
 | rate | | 0.5 MS/s: 6 MHz clock, 12 cycles a conversion; code 24 dclk cycles (4 us) after its sample | | | |
-| SNDR at 1 MS/s (12 MHz clock), 200.07 kHz sine, dB | model, 12 MHz residue figures | 58.61 | 59.94 | 57.50 | stretch >= 58 (fast_sndr) |
+| SNDR at 1 MS/s (12 MHz clock), 200.07 kHz sine, dB | model, 12 MHz residue figures | 58.28 | 56.78 | 57.70 | stretch >= 58 (fast_sndr): not met at ss_cold and ff_hot |
 | eight DC levels at 1 MS/s, LSB | transistors (`make converter_fast`, 361804c) | 0.691 | no figure (output CM 430.6 mV off) | 0.691 | stretch <= 3 (fast_dc_levels) |
 | analog power at 1 MS/s, mW | transistors (same runs) | 1.077 | 0.846 | 1.588 | |
 
@@ -37,22 +36,23 @@ fitted offsets in the direction that eats the headroom at full scale, thresholds
 +-3/8 and inward at +-1/8, pair A at +2 % and pair B at -2 % of gain, C1/C2 mismatch 0.25 % (three sigma of the kit's
 sign-off MIM model, 0.47 %um over the square root of the area: 0.06 % for a 7.9 um unit; the tool notes), weights
 from their reset value 0.5, and step 1's share k_a1 of the spare step's output (below). The noise is an estimate
-from .noise (ngspice has no periodic noise). Min / typ / max of SNDR: 57.44 (ff_hot) / 58.44 (tt) / 60.32 (ss_cold)
-dB; of INL: 0.880 (ff_hot) / 0.273 (tt) / 0.173 (ss_cold) LSB. INL at ff_hot is the ramp's bottom edge, not the
-converter: code 17 took one stray hit (noise), so the rule "first and last codes hit left out" kept code 18, which
-the ramp covers only in part (35 hits against a mean of 135), and the end-point line hangs on it (plot below).
-Leaving out the outermost codes with at least half the median count instead gives 0.156 / 0.146 / 0.154 LSB INL and
-0.157 / 0.110 / 0.180 LSB DNL from the same run's histograms (tt / ss_cold / ff_hot, scratch computation); the
-bench's rule is not changed yet (failure notes, INL at the ramp's edge).
+from .noise (ngspice has no periodic noise). Min / typ / max of SNDR: 57.68 (ff_hot) / 58.54 (tt) / 59.03 (ss_cold)
+dB; of INL: 0.205 (tt) / 0.150 (ss_cold) / 0.137 (ff_hot) LSB. The ramp's edges: the outermost codes holding at
+least half the median count, and any stray hit beyond them, are left out as partial (before 5c16ca1 the first and
+last codes hit were, and one stray hit at ff_hot made INL read 0.880 on the ramp's partial bottom code; failure
+notes, INL at the ramp's edge).
 
-Step 1 and the spare step: the opamp starts step 1 from the output of pair B's spare step, and step 1 keeps a share
-k_a1 of it (residue fit: -0.0044 / -0.0013 / -0.0049 at tt / ss_cold / ff_hot; -0.0038 at tt at 12 MHz, so not the
-settling of the step). Every other step starts from its own input, where its fitted g holds that share. The spare
-output follows the last residue of the conversion before, so to the code it is noise: about 0.2 LSB rms at ff_hot.
-The spare step therefore injects (t - 2)/2 without dither, which keeps its output within about 1/4 of VREF (3/4
-with dither). The model carries k_a1 in every run. On ff_hot's block figures (scratch model runs on 07a4720's
-figures, the compact deck refitted): sndr 54.47 dB with the dithered spare step, 57.36 dB undithered, 59.33 dB with
-k_a1 = 0; the sign-off run's 57.44 dB at ff_hot, 0.56 dB short, is on `signoff/pending` (sndr).
+Step 1 and the spare step: step 1 keeps a share k_a1 of the output of pair B's spare step (residue bench: +0.0037 /
++0.0035 / +0.0042 at tt / ss_cold / ff_hot). Every other step starts from its own input, where its fitted g holds
+that share. The spare output follows the last residue of the conversion before, so to the code it is noise. What is
+left of k_a1 is the extracted core's wiring from the summing nodes and pair A's top plates to nodes that follow the
+output (at ff_hot: opamp inputs to outputs +0.0020, pair A's top plates to pair B's plates +0.0014, summing nodes to
+outputs +0.0010; scratch residue runs with those couplings removed). Until 5c16ca1 pair B's Cf switches opened
+with its top-plate switches and added a larger negative share (-0.0049 / -0.0044 / -0.0013 in all at ff_hot / tt /
+ss_cold; -0.0113 at ff_hot on the schematics); pair B's Cf now stays on the output in every phase (+0.0003 on the
+schematics). The spare step injects (t - 2)/2 without dither, which keeps its output within about 1/4 of VREF. The
+model carries k_a1 in every run: sndr 57.68 dB at ff_hot, 0.32 dB short, on `signoff/pending` (sndr) with three
+attempts recorded (failure notes, SNDR at ff_hot).
 
 ![Spectrum at the worst corner](img/spectrum.png) ![INL and DNL](img/inl_dnl.png)
 
@@ -61,7 +61,8 @@ k_a1 = 0; the sign-off run's 57.44 dB at ff_hot, 0.56 dB short, is on `signoff/p
 Correlator (rtl/correlate.sv, doc/logic.md): on each dithered step k <= 7, a_X += mu d(k) (D(k) - b(k)), b(k) the
 step's base injection; rounded, 32 fractional bits, weights held within 1/4..3/4; mu = 2^-8 for the first 256
 passes, halving at each doubling of the pass count, 2^-21 from 2^20 on; hold freezes it (the transistor benches hold
-it at presets from the residue run). Weights in the model's sine run (after 2^20 conversions from 0.5, against the adverse stage's 1/rho: a_A 0.474948 against 0.474744, a_B 0.532890 against 0.533170 at tt; 0.474379 against 0.474221 and 0.534242 against 0.534259 at ff_hot); their trajectory:
+it at presets from the residue run). Weights in the model's sine run (after 2^20 conversions from 0.5, against the adverse stage's 1/rho: a_A 0.474682 against 0.474649, a_B 0.531354 against 0.531133 at tt; 0.473658 against
+0.473570 and 0.531548 against 0.531593 at ff_hot); their trajectory:
 
 ![Weights converging](img/weights.png)
 
@@ -94,18 +95,19 @@ transistor run's); the model's codes from the same fit, presets and LFSR seed (d
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| max_err_lsb | 0.515 | 0.277 | 0.435 | <= 3 (dc_levels; dc_levels_tt at tt) |
-| model_diff_lsb | 1 | 0 | 1 | <= 1 (model_match) |
-| codes (transistors) | 16 171 299 426 597 725 853 1007 | 16 171 299 427 597 725 853 1008 | 17 171 299 427 597 725 852 1007 | |
-| codes (model) | 16 171 299 426 597 725 853 1008 | 16 171 299 427 597 725 853 1008 | 16 171 299 427 597 725 853 1008 | |
-| power_mw | 1.032 | 0.714 | 1.539 | <= 4 at tt (power) |
-| out_cm_mv | 19.1 | 19.7 | 19.2 | the bench refuses > 50 |
-| a_A / a_B (from its residue run) | 0.50392 / 0.50230 | 0.50424 / 0.50083 | 0.50322 / 0.50335 | |
-| c_a / c_b (VREF a step) | -0.00043 / -0.00067 | -0.00009 / -0.00038 | -0.00038 / +0.00035 | |
-| s_a1 / c_a1 / k_a1 | 0.9713 / -0.0001 / -0.0044 | 0.9681 / +0.0001 / -0.0013 | 0.9727 / -0.0003 / -0.0049 | |
+| max_err_lsb | 0.842 | 0.277 | 0.976 | <= 3 (dc_levels; dc_levels_tt at tt) |
+| model_diff_lsb | 1 | 1 | 1 | <= 1 (model_match) |
+| codes (transistors) | 16 171 299 427 597 725 852 1008 | 16 171 299 427 597 725 853 1008 | 16 172 298 427 597 725 853 1007 | |
+| codes (model) | 16 171 298 427 597 725 853 1007 | 16 171 298 427 598 725 853 1008 | 16 171 299 427 597 725 853 1008 | |
+| power_mw | 1.031 | 0.713 | 1.539 | <= 4 at tt (power) |
+| out_cm_mv | 18.9 | 25.6 | 20.7 | the bench refuses > 50 |
+| a_A / a_B (from its residue run) | 0.50389 / 0.50028 | 0.50435 / 0.49966 | 0.50277 / 0.50070 | |
+| c_a / c_b (VREF a step) | -0.00065 / -0.00044 | -0.00029 / -0.00038 | -0.00063 / +0.00078 | |
+| s_a1 / c_a1 / k_a1 | 0.9674 / -0.0003 / +0.0037 | 0.9658 / -0.0001 / +0.0035 | 0.9674 / -0.0005 / +0.0042 | |
 
 model_diff_lsb read 1 / 1 / 2 on 07a4720, before the model took k_a1 and the spare step its undithered injection
-(failure notes, Model against transistors, attempts 2 and 3).
+(failure notes, Model against transistors, attempts 2 and 3); max_err_lsb 0.515 / 0.277 / 0.435 on 1e8f3b9, before
+pair B's Cf was held on the output.
 
 ![DC levels](img/dc_levels.png)
 
@@ -118,24 +120,26 @@ level, the feedback factor, .noise of both sampling states); then the model with
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| sndr_db | 58.44 | 60.32 | 57.44 | >= 58 (sndr): **not met** at ff_hot (pending) |
-| inl_lsb / dnl_lsb | 0.273 / 0.158 | 0.173 / 0.110 | 0.880 / 0.740 | <= 1 (inl); stretch 0.5 |
-| sndr_fast_db (1 MS/s, 12 MHz residue figures) | 58.61 | 59.94 | 57.50 | stretch >= 58 (fast_sndr) |
-| a_A / a_B learned (2^20 conversions from 0.5) | 0.474948 / 0.532890 | 0.474996 / 0.531491 | 0.474379 / 0.534242 | |
-| a_A / a_B ideal (1/rho of the adverse stage) | 0.474744 / 0.533170 | 0.475103 / 0.531725 | 0.474221 / 0.534259 | |
-| g_a / g_b (compact deck) | 1.9886 / 1.9875 | 1.9900 / 1.9900 | 1.9893 / 1.9849 | |
-| k_a1 (compact deck; at 12 MHz) | -0.00411; -0.00376 | -0.00073; +0.00235 | -0.00507; -0.00504 | |
+| sndr_db | 58.54 | 59.03 | 57.68 | >= 58 (sndr): **not met** at ff_hot (pending) |
+| inl_lsb / dnl_lsb | 0.205 / 0.147 | 0.150 / 0.135 | 0.137 / 0.199 | <= 1 (inl); stretch 0.5 |
+| sndr_fast_db (1 MS/s, 12 MHz residue figures) | 58.28 | 56.78 | 57.70 | stretch >= 58 (fast_sndr) |
+| a_A / a_B learned (2^20 conversions from 0.5) | 0.474682 / 0.531354 | 0.475139 / 0.530400 | 0.473658 / 0.531548 | |
+| a_A / a_B ideal (1/rho of the adverse stage) | 0.474649 / 0.531133 | 0.475175 / 0.530556 | 0.473570 / 0.531593 | |
+| g_a / g_b (compact deck) | 1.9963 / 1.9878 | 1.9942 / 1.9899 | 2.0009 / 1.9861 | |
+| k_a1 (compact deck; at 12 MHz) | +0.00394; +0.00423 | +0.00379; +0.00676 | +0.00457; +0.00455 | |
 | beta / a0_db / y_sat_vref | 0.284 / 102.2 / 2.00 | 0.308 / 104.9 / 1.75 | 0.256 / 97.4 / 2.00 | |
 | noise, input sample / each later sample, uV rms (.noise estimate) | 111.7 / 461.0 | 87.2 / 327.9 | 134.7 / 568.4 | |
-| ramp hits a code, least | 114 | 120 | 35 | the bench's aim 64 (a DNL of -0.74 at ff_hot) |
-| block runs (CPU s) / model run (s, one core) | 1680 / 111.3 | 1712 / 115.6 | 1703 / 78.3 | |
+| ramp hits a code, least | 115 | 117 | 108 | the bench's aim 64 |
+| block runs (CPU s) / model run (s, one core) | 1692 / 128.0 | 1737 / 114.7 | 1569 / 79.0 | |
 
-The model's 2^20 calibrating conversions plus capture and ramp (1 187 847 conversions) take 78 to 116 s on one core
-in that run (8 cores shared), under two minutes; the 1 MS/s sine runs beside it; the block runs now include the
+The model's 2^20 calibrating conversions plus capture and ramp (1 187 847 conversions) take 79 to 128 s on one core
+in that run (8 cores shared); the 2^20 calibrating conversions, 88 % of those, about 70 to 113 s, under two minutes
+(at the rate of the whole run); the 1 MS/s sine runs beside it; the block runs now include the
 compact deck at 12 MHz. Planted circuit slip `tests/faults/ladder_tap_three_up.patch`
 (the +3/8 tap three units up, 150 mV): comp_thresholds reads the trips at +-456.25 mV and the model's sndr falls to
 37.46 dB at tt (scratch runs of b2fcbef and cd4ba38); signoff's faults check caught it in the sign-off run of 07a4720 (sndr 37.45 dB at tt with the slip); in that of
-1e8f3b9 it could not judge it, since sndr fails at ff_hot without the slip (pending until sndr is met).
+1e8f3b9 and of 5c16ca1 it could not judge it, since sndr fails at ff_hot without the slip (pending until sndr is
+met).
 
 ## MDAC steps (bench residue)
 
@@ -145,10 +149,10 @@ The analog top with its real phases through 9 groups of four cycles of known ste
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| out_cm_mv, extracted core (the bench refuses > 50) | 20.5 | 21.9 | 21.2 | |
-| gain_err_a_pct / gain_err_b_pct, extracted core | -0.594 / -0.644 | -0.503 / -0.505 | -0.537 / -0.767 | within +-2 |
-| fit_rms_mv / s_a1 / k_a1, extracted core | 0.49 / 0.9713 / -0.0044 | 0.36 / 0.9681 / -0.0013 | 0.37 / 0.9727 / -0.0049 | |
-| c_a / c_b / c_a1 (VREF a step), extracted core | -0.00043 / -0.00067 / -0.00009 | -0.00009 / -0.00038 / +0.00012 | -0.00038 / +0.00035 / -0.00032 | |
+| out_cm_mv, extracted core (the bench refuses > 50) | 20.3 | 21.8 | 20.8 | |
+| gain_err_a_pct / gain_err_b_pct, extracted core | -0.197 / -0.632 | -0.287 / -0.510 | +0.019 / -0.708 | within +-2 |
+| fit_rms_mv / s_a1 / k_a1, extracted core | 0.32 / 0.9674 / +0.0037 | 0.33 / 0.9658 / +0.0035 | 0.35 / 0.9674 / +0.0042 | |
+| c_a / c_b / c_a1 (VREF a step), extracted core | -0.00065 / -0.00044 / -0.00030 | -0.00029 / -0.00038 / -0.00008 | -0.00063 / +0.00078 / -0.00049 | |
 | gain_err_a_pct / gain_err_b_pct, mdac extracted, opamp schematic (scratch runs of the mdac's drawing before 0a2d4d8) | -0.479 / -0.538 | -0.411 / -0.392 | -0.467 / -0.685 | within +-2 |
 | fit_rms_mv, same runs | 1.45 | 0.79 | 1.45 | |
 | gain_err_a_pct / gain_err_b_pct, schematic (same scratch runs) | -0.457 / -0.677 | -0.314 / -0.557 | -0.587 / -0.884 | within +-2 |
@@ -207,9 +211,9 @@ check; see the run's verdict).
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | dclk_ns (clk to dclk) | 5.63 | 7.39 | 4.50 | <= 10 |
-| swap_ns (dclk to the swap) | 8.47 | 10.69 | 6.80 | >= 6 |
-| nonoverlap_ns | 1.71 | 2.20 | 1.39 | >= 1 |
-| settle_ns (new pair in feedback to the next clk) | 150.3 | 145.03 | 153.5 | >= 145 |
+| swap_ns (dclk to the swap) | 8.47 | 10.67 | 6.79 | >= 6 |
+| nonoverlap_ns | 1.69 | 2.17 | 1.38 | >= 1 |
+| settle_ns (new pair in feedback to the next clk) | 150.3 | 145.06 | 153.5 | >= 145 |
 | bottom_lag_ns (bottom plates after top plates) | 0.84 | 1.04 | 0.71 | >= 0.5 |
 | strobe_lag_ns (comparators after the top plates) | 0.53 | 0.64 | 0.45 | >= 0.2 |
 | bootstrap ron_max_ohm over 0.5..1.3 V | 115 | 113 | 132 | <= 200 |
@@ -217,7 +221,7 @@ check; see the run's verdict).
 | bias output current, uA (start within 2 us: start_us) | 5.16 (0) | 3.64 (0) | 7.35 (0) | start <= 2 us |
 | bias power, uW | 66 | 44 | 100 | |
 
-settle_ns at ss_cold keeps 0.03 ns over its limit.
+settle_ns at ss_cold keeps 0.06 ns over its limit.
 
 ## Test mode's cycle 0 (bench testmode)
 
@@ -227,7 +231,7 @@ cycle 0 at the same pins all four trip.
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | testmode_ok, normal_ok | 1, 1 | 1, 1 | 1, 1 | 1 |
-| pair A's first step after the test-mode sample, mV | 1.6 | 0.7 | 1.5 | <= 20 |
+| pair A's first step after the test-mode sample, mV | 1.6 | 1.3 | 2.0 | <= 20 |
 
 ## Over-range (bench overrange)
 
@@ -238,12 +242,12 @@ ideal code of an in-range level 512 + 496 x; the codes from the transient's deci
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | code at +1.15 / at -1.15 | 1023 / 0 | 1023 / 376 | 1023 / 0 | >= 1000 / <= 24: **not met** at ss_cold |
-| code of -0.43 after +1.15 / of +0.43 after -1.15 | 305 / 721 | 384 / 928 | 302 / 722 | about 299 / 725 |
-| recover_err_lsb | 6.28 | 202.72 | 3.28 | <= 3: **not met** (pending, design review R9, R16) |
-| recover_cm_mv (output CM in those conversions) | 700 | 599 | 153 | |
+| code of -0.43 after +1.15 / of +0.43 after -1.15 | 306 / 719 | 384 / 928 | 306 / 719 | about 299 / 725 |
+| recover_err_lsb | 7.28 | 202.72 | 7.28 | <= 3: **not met** (pending, design review R9, R16) |
+| recover_cm_mv (output CM in those conversions) | 699 | 632 | 151 | |
 
-With the spare step dithered (sign-off run of 07a4720) the same rows read 1023 / 0, 1023 / 368, 1023 / 0 and
-recover_err_lsb 3.28 / 202.72 / 4.28.
+Before pair B's Cf was held on the output (sign-off run of 1e8f3b9) recover_err_lsb read 6.28 / 202.72 / 3.28; with
+the spare step dithered (07a4720) 3.28 / 202.72 / 4.28 and -1.15 read 368 at ss_cold.
 
 The flush (phases, 5b8d03b): from the strobe that ends cycle 0 until pair A amplifies, pair B's top plates go to
 vcmi while still on the summing nodes. Before it (sign-off run of 9073020) recover_err_lsb read 213 / 235 / 213.
@@ -271,36 +275,32 @@ the failure notes (Logic power).
 
 Flow settings and the constraints' reasons: doc/logic.md (Flow). Planted slip
 `tests/faults/correlator_d_present.patch` (the correlator takes d from the conversion now running, design review
-R13): logic_tb must fail (3433077 failures in a scratch run of 17894fb); signoff's faults check: caught (sign-off run of 1e8f3b9), as were ladder_tap_moved
+R13): logic_tb must fail (3433077 failures in a scratch run of 17894fb); signoff's faults check: caught (sign-off run of 5c16ca1), as were ladder_tap_moved
 (comp_thresholds) and the core's mdac_unit_off_plate (lvs); ladder_tap_three_up could not be judged (Model).
 
 ## CI's cost
 
-The sign-off run of 1e8f3b9 (`.ci/run` on a clean clone, 8 cores): 109 min 24 s in all. Each bench's runs from their
+The sign-off run of 5c16ca1 (`.ci/run` on a clean clone, 8 cores): 101 min 36 s in all. Each bench's runs from their
 run folders (first to last file written: wall minutes on a machine running eight or more jobs at once; for
 converter_dc, overrange and model also their ngspice processes' CPU):
 
 | bench | runs | wall minutes, sum / longest | start / end of its runs, min | note |
 |---|---|---|---|---|
-| converter_dc | 3 | 165.7 / 55.4 | 1.6 / 57.0 | residue deck and transient side by side: 168.4 min of ngspice CPU |
-| residue | 3 | 95.0 / 32.8 | 1.5 / 34.3 | |
-| overrange | 3 | 80.0 / 27.8 | 26.4 / 58.9 | 63.0 min of ngspice CPU |
-| model | 3 | 67.4 / 24.8 | 1.6 / 44.2 | both compact decks, thresholds, model_loop: 84.9 min of ngspice CPU; the model about 1.5 min a corner |
-| logic_flow | 1 | 47.4 / 47.4 | 34.3 / 81.7 | two threads; detailed routing 23 min, then antenna repair and a second pass; the activity run |
-| amp_settle, testmode, amp_loop (33 runs), amp_powerup | | 17.3, 12.5, 11.5, 9.6 | | |
-| comp_offset | 50 | 10.5 / 0.3 | | |
-| comp_thresholds, phases, logic_tb | | 3.9, 2.5, 2.4 | | |
+| converter_dc | 3 | 178.3 / 60.2 | 2.5 / 62.7 | residue deck and transient side by side: 167.2 min of ngspice CPU |
+| overrange | 3 | 94.3 / 31.9 | 32.8 / 64.9 | 66.9 min of ngspice CPU |
+| residue | 3 | 92.2 / 31.2 | 2.4 / 33.6 | |
+| model | 3 | 68.5 / 24.9 | 2.5 / 46.2 | both compact decks, thresholds, model_loop: 83.3 min of ngspice CPU; the model about 2 min a corner |
+| logic_flow | 1 | 39.1 / 39.1 | 27.4 / 66.6 | four threads; routing, antenna repair, the activity run |
+| amp_settle, testmode, amp_loop (33 runs), comp_offset (50 runs), amp_powerup | | 19.6, 13.6, 12.8, 10.8, 10.4 | | |
+| comp_thresholds, logic_tb, phases | | 5.2, 3.5, 3.0 | | |
 | the rest (bias, bootstrap, ladder, comp_preamp, logic_reset) | | under 0.3 each | | |
-| planted faults: ladder_tap_three_up (model, 3 corners, two at a time), ladder_tap_moved (comp_thresholds, 3), correlator_d_present (logic_tb) | | 26.7 min of wall time | 81.7 / 108.4 | after all rows |
+| planted faults: ladder_tap_three_up (model, 3 corners), ladder_tap_moved (comp_thresholds, 3), correlator_d_present (logic_tb) | | 29.9 min of wall time | 71.7 / 101.6 | after all rows; the two short ones ended at 74.9 |
 
-About 530 wall minutes of runs in all. The rows ended 82 minutes after the start, held up by the logic's flow, which
-started only at 34 minutes (the rows' runs start in the configuration's order, the specification's own rows first);
-the planted faults ran after them, the model's slip rerunning the model bench at every corner two at a time (26.7
-min); the core configuration runs beside them. Over the architecture's 60-minute aim, inside CI's 120-minute limit.
-Since then (355b9ab) the flow runs on four threads and first among the project's rows: a scratch `signoff sim`
-run of the flow on four threads (355b9ab, machine nearly idle) took 25.9 min and printed the same figures to the
-last digit (setup +0.320 / +3.591 ns, hold +0.969 / +0.136 ns, 0 violations, power 0.39307 mW); that commit's
-whole CI was not run.
+About 550 wall minutes of runs in all. The rows ended 72 minutes after the start (the flow, first among the
+project's rows, started at 27 minutes, when the specification's own rows freed their slots; converter_dc's longest
+corner alone took 60 minutes); the planted faults ran after them, the model's slip rerunning the model bench at
+every corner (29.9 min); the core configuration runs beside them. Over the architecture's 60-minute aim, inside
+CI's 120-minute limit: converter_dc's longest run plus the model's fault rerun are 90 minutes on any number of cores.
 
 ## Wire loads
 
@@ -379,8 +379,8 @@ every crossing, as at the locked corners (pending).
 
 ## Mismatch (make mismatch, outside CI)
 
-`make mismatch SWEEP_CORES=3` on commit 0e449ee (the flush and the strobe buffer in; the analog design is unchanged
-since), 2 h 13 min on 8 cores shared with other runs: `signoff sim sweeps/mismatch.toml residue converter_dc --corner
+`make mismatch SWEEP_CORES=3` on commit 0e449ee (the flush and the strobe buffer in; since then only the phases
+changed, 5c16ca1), 2 h 13 min on 8 cores shared with other runs: `signoff sim sweeps/mismatch.toml residue converter_dc --corner
 tt -j 3`, extracted opamp and mdac, fixed-seed mismatch, each converter_dc sample with the weights of its own residue
 run (converter_dc as it was before its replay: the same decisions give the same codes).
 
@@ -394,13 +394,13 @@ run (converter_dc as it was before its replay: the same decisions give the same 
 | 5 | 1.9886 | 1.9868 | -0.570 | -0.660 | -0.0044 | 0.82 | (residue only) | |
 
 Rows: dc_levels_mismatch met (0.425 to 0.842 LSB, limit 3); gain_err_a_mismatch and gain_err_b_mismatch met
-(-0.593..-0.555 % and -0.660..-0.609 %). On 16df10a, before the flush, sample 1 read 4.887 LSB: its step 1 missed the
+(-0.593..-0.555 % and -0.660..-0.609 %). Not rerun since pair B's Cf is held on the output (5c16ca1). On 16df10a, before the flush, sample 1 read 4.887 LSB: its step 1 missed the
 fitted line by up to 45 mV after the spare step (failure notes, Whole converter under mismatch). The mismatch runs
 in CI stand: comp_offset (50 samples) and amp_loop's opamp offset (30 samples).
 
 ## Plots
 
-Drawn by `doc/plots.py` (`make plots`) from the sign-off run of 1e8f3b9: spectrum, INL and DNL and the weights at
+Drawn by `doc/plots.py` (`make plots`) from the sign-off run of 5c16ca1: spectrum, INL and DNL and the weights at
 the model's lowest-SNDR corner (ff_hot), the DC levels of converter_dc at every corner with the model's codes
 beside them, the residue steps at tt.
 
@@ -408,7 +408,7 @@ beside them, the residue steps at tt.
 
 ## Not met or not built
 
-See `signoff/pending`: sndr at ff_hot (step 1's memory of the spare step); the logic's power against its budget;
+See `signoff/pending`: sndr at ff_hot (step 1's share of the spare step's output through the core's wiring); the logic's power against its budget;
 the bootstrap's device stress; over-range recovery (R9, R16); the crossed-corner comparator failures above; the
 core's loop row judged on the schematic. The 1 MS/s stretch: converter_fast fails at ss_cold (no figure; failure
 notes).

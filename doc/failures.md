@@ -432,6 +432,9 @@ Each entry: what failed, its cause, its fix.
   printed no max_err_lsb; its 12 MHz residue deck at the same corner fitted normally (g_a 1.9921, g_b 1.9940). tt and
   ff_hot converted (max_err_lsb 0.691 and 0.691). Cause not analysed: the stretch row is not binding, and the
   converter's rows at 6 MHz hold at ss_cold.
+- fast_sndr (the model at 1 MS/s) read 56.78 dB at ss_cold in the sign-off run of 5c16ca1 (59.94 on 1e8f3b9), with
+  pair B's Cf held on the output: the 12 MHz residue fit's k_a1 there rose from +0.0024 to +0.0068 (+0.0042 and
+  +0.0046 at tt and ff_hot). Cause not analysed (stretch row, not binding).
 
 ## INL at the ramp's edge
 
