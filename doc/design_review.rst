@@ -94,7 +94,7 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - One transient a corner, eight levels chained; one ngspice a bench run.
      - ``.ci/run`` prints its duration
-     - superseded by R10: .ci/run 109 min 24 s (sign-off run of 1e8f3b9)
+     - superseded by R10: .ci/run 101 min 36 s (sign-off run of 5c16ca1)
    * - DR12
      - At x = +1 every residue sits at the range edge; a three-sigma opamp offset makes full-scale inputs diverge.
      - high

@@ -37,7 +37,7 @@ fitted offsets in the direction that eats the headroom at full scale, thresholds
 sign-off MIM model, 0.47 %um over the square root of the area: 0.06 % for a 7.9 um unit; the tool notes), weights
 from their reset value 0.5, and step 1's share k_a1 of the spare step's output (below). The noise is an estimate
 from .noise (ngspice has no periodic noise). Min / typ / max of SNDR: 57.68 (ff_hot) / 58.54 (tt) / 59.03 (ss_cold)
-dB; of INL: 0.205 (tt) / 0.150 (ss_cold) / 0.137 (ff_hot) LSB. The ramp's edges: the outermost codes holding at
+dB; of INL: 0.205 (tt) / 0.205 (tt) / 0.137 (ff_hot) LSB. The ramp's edges: the outermost codes holding at
 least half the median count, and any stray hit beyond them, are left out as partial (before 5c16ca1 the first and
 last codes hit were, and one stray hit at ff_hot made INL read 0.880 on the ramp's partial bottom code; failure
 notes, INL at the ramp's edge).
@@ -47,12 +47,13 @@ Step 1 and the spare step: step 1 keeps a share k_a1 of the output of pair B's s
 that share. The spare output follows the last residue of the conversion before, so to the code it is noise. What is
 left of k_a1 is the extracted core's wiring from the summing nodes and pair A's top plates to nodes that follow the
 output (at ff_hot: opamp inputs to outputs +0.0020, pair A's top plates to pair B's plates +0.0014, summing nodes to
-outputs +0.0010; scratch residue runs with those couplings removed). Until 5c16ca1 pair B's Cf switches opened
-with its top-plate switches and added a larger negative share (-0.0049 / -0.0044 / -0.0013 in all at ff_hot / tt /
-ss_cold; -0.0113 at ff_hot on the schematics); pair B's Cf now stays on the output in every phase (+0.0003 on the
-schematics). The spare step injects (t - 2)/2 without dither, which keeps its output within about 1/4 of VREF. The
-model carries k_a1 in every run: sndr 57.68 dB at ff_hot, 0.32 dB short, on `signoff/pending` (sndr) with three
-attempts recorded (failure notes, SNDR at ff_hot).
+outputs +0.0010; scratch runs of the compact residue deck on 5c16ca1's netlists, each with one group of extracted
+couplings removed). Until 5c16ca1 pair B's Cf switches opened with its top-plate switches and added a larger
+negative share (-0.0049 / -0.0044 / -0.0013 in all at ff_hot / tt / ss_cold, residue bench, 1e8f3b9; -0.0113 at
+ff_hot on the schematics, scratch); pair B's Cf now stays on the output in every phase (+0.0003 on the schematics).
+The spare step injects (t - 2)/2 without dither, which keeps its output within about 1/4 of VREF. The model carries
+k_a1 in every run: sndr 57.68 dB at ff_hot, 0.32 dB short, on `signoff/pending` (sndr) with three attempts recorded
+(failure notes, SNDR at ff_hot).
 
 ![Spectrum at the worst corner](img/spectrum.png) ![INL and DNL](img/inl_dnl.png)
 
