@@ -65,12 +65,12 @@ iinjn 0 fn dc 0 ac 0 180
 
 * the real mdac; gates: pair A amplifying, pair B sampling the output. Gate order by line: ampa ampab sta sba sbab
 * ampb ampbb stb sbb sbbb / a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb / b1p .. b2zb (all off) /
-* aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
+* aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bz bzb vdd vss
 xmd fp fn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + vdg 0 0 0 vdg 0 vdg vdg vdg 0
 + 0 vdg 0 vdg vdg 0 0 vdg 0 vdg vdg 0
 + 0 vdg 0 vdg 0 vdg 0 vdg 0 vdg 0 vdg
-+ vdg 0 0 vdg vdg 0 0 vdg 0 vdg 0 vdg 0 vdg vdg 0 mdac
++ vdg 0 0 vdg vdg 0 0 vdg 0 vdg 0 vdg 0 vdg 0 vdg vdg 0 mdac
 * bootstrap switches, off, on pair A's bus
 xbsp vinp vsp 0 vdg vdg 0 bootstrap
 xbsn vinn vsn 0 vdg vdg 0 bootstrap

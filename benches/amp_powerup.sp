@@ -58,12 +58,12 @@ xc3 cinp cinn t105 t075 strobe cmp3 cmp3b ibc3 vdd 0 comparator
 xdut sumn sump outp outn vcm ibias ck1 ck2 rst vdd 0 opamp
 
 * gate order by line: ampa ampab sta sba sbab ampb ampbb stb sbb sbbb / a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb
-* a2z a2zb / b1p b1pb b1m b1mb b1z b1zb b2p .. b2zb / aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
+* a2z a2zb / b1p b1pb b1m b1mb b1z b1zb b2p .. b2zb / aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bz bzb vdd vss
 xmd outp outn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + 0 vdd 0 vdd ampa ampab 0 vdd 0 vdd ampa ampab
 + 0 vdd 0 vdd ampb ampbb 0 vdd 0 vdd ampb ampbb
-+ 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sba sbab 0 vdd vdd 0 mdac
++ 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sba sbab 0 vdd 0 vdd vdd 0 mdac
 xbsp vinp vsp 0 vdd vdd 0 bootstrap
 xbsn vinn vsn 0 vdd vdd 0 bootstrap
 

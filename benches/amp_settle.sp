@@ -42,12 +42,12 @@ rinn vis vinn 200
 xdut sumn sump outp outn vcm ibias ck1 ck2 rst vdd 0 opamp
 
 * gate order by line: ampa ampab sta sba sbab ampb ampbb stb sbb sbbb / a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb
-* a2z a2zb / b1p .. b2zb (all off) / aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
+* a2z a2zb / b1p .. b2zb (all off) / aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bz bzb vdd vss
 xmd outp outn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + vdd 0 0 0 vdd 0 vdd vdd vdd 0
 + a1p a1pb 0 vdd a1z a1zb 0 vdd 0 vdd vdd 0
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
-+ vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 mdac
++ vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 mdac
 xbsp vinp vsp 0 vdd vdd 0 bootstrap
 xbsn vinn vsn 0 vdd vdd 0 bootstrap
 * the four comparators on the mux output, as in the analog top; strobe = clk + 1 ns (phases' strobe buffer)

@@ -7,12 +7,15 @@ import re
 import shutil
 import subprocess
 import sys
-import time
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import model_match  # noqa: E402  (the real-number model on converter_dc's sequence)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import ngspice_run as ng  # noqa: E402
+import residue_fit  # noqa: E402
+from ngspice_run import (average, columns, crossings, die, finish_ngspice, interp, note, signoff_env,  # noqa: E402
+                         start_deck, start_ngspice, write_spiceinit)
 T_NS = 1000.0 / 6.0          # clk period, 6 MHz
 CLK_DELAY_NS = 10.0          # first clk rise starts at 10 ns (1 ns edge: 50 % at 10.5 ns)
 K_RESET = 7                  # reset falls 45 ns after clk rise K_RESET (1.22 us; vdd is up at 1 us)
@@ -29,28 +32,17 @@ DR18_MV, DR18_GRID = 20.0, 1.0 / 64.0
 VREF = 0.8
 WFRAC = 30                   # fractional bits of the presets
 RESET_WEIGHT = 0.5           # the transient's presets (the logic's reset values)
-CM_FAIL_MV = 50.0
+CM_FAIL_MV = 50.0            # output common mode of the transient
 DCLK_MAX_NS = 12.0           # dclk after clk (at most 10 ns at any corner) plus the edge
 LEVEL_READ_NS = 20.0         # the logic's outputs are read this long after the dclk rise (or the valid rise)
-FIT_KEYS = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1")
-# the logic's driven levels, dout[10:0] of sim/lawfulresidue_cosim.v, as analog nodes of the deck
-LEVEL_NODES = ["pair_b", "in_sample", "zero", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3"]
+FIT_KEYS = residue_fit.FIT_KEYS
+RESIDUE_DECK = "benches/residue_model.sp"          # the compact residue deck (benches/gen_residue.py), as the model's
+RESIDUE_GROUPS = "benches/residue_model_groups.txt"
+PIECES = 2                   # the levels in pieces side by side, each from its own reset
+# the logic's driven levels, dout[10:0] and dout[24] of sim/lawfulresidue_cosim.v, as analog nodes of the deck
+LEVEL_NODES = ["pair_b", "in_sample", "zero", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3", "bzero"]
 CMP_NODES = ["cmp0", "cmp1", "cmp2", "cmp3"]
 
-PROG = "converter_dc"
-_children = []
-
-
-def die(msg):
-    for p in _children:
-        if p.poll() is None:
-            p.kill()
-    print("%s: %s" % (PROG, msg), file=sys.stderr)
-    sys.exit(1)
-
-
-def note(msg):
-    print("%s: %s" % (PROG, msg), file=sys.stderr)
 
 
 def dr18_margins(x):
@@ -89,132 +81,7 @@ def t_rise(k):
     return CLK_DELAY_NS + 0.5 + k * T_NS
 
 
-def write_spiceinit(folder):
-    # the same settings as signoff's own runs: one thread a run
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-
-
-def start_ngspice(folder, deck_name, log_name):
-    """Starts ngspice on a deck in folder; returns the job for finish_ngspice."""
-    log = open(os.path.join(folder, log_name), "w")
-    p = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    _children.append(p)
-    return {"proc": p, "log": log, "folder": folder, "deck": deck_name, "log_name": log_name, "t0": time.time()}
-
-
-class NgspiceFailed(Exception):
-    pass
-
-
-def finish_ngspice(job, fatal=True):
-    """Waits for the job; returns (log text, wall seconds, CPU seconds). Any error line fails the bench (or, not
-    fatal, raises NgspiceFailed)."""
-    _, status, usage = os.wait4(job["proc"].pid, 0)
-    rc = job["proc"].returncode = os.waitstatus_to_exitcode(status)
-    secs = time.time() - job["t0"]
-    cpu = usage.ru_utime + usage.ru_stime
-    job["log"].close()
-    path = os.path.join(job["folder"], job["log_name"])
-    with open(path) as f:
-        text = f.read()
-    bad = [l for l in text.splitlines() if re.match(r"\s*(error|fatal)\b", l, re.I)
-           or "simulation(s) aborted" in l or "Timestep too small" in l]
-    if rc != 0 or bad:
-        msg = "ngspice failed on %s (exit %d): %s; log %s" % (job["deck"], rc, (bad or ["no error line"])[0].replace("=", ":"),
-                                                               path)
-        if not fatal:
-            raise NgspiceFailed(msg)
-        die(msg)
-    return text, secs, cpu
-
-
-def run_ngspice(folder, deck_name, log_name):
-    text, secs, _ = finish_ngspice(start_ngspice(folder, deck_name, log_name))
-    return text, secs
-
-
-def figures(text):
-    out = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return out
-
-
-def strip_cells(lines, netlist_text):
-    """Drops the deck's own includes of the project's cells (the corner's netlist holds them), as signoff does."""
-    cells_dir = os.path.join(ROOT, "cells")
-    out = []
-    for l in lines:
-        m = re.match(r"^\s*\.include\s+(\S+)", l, re.I)
-        if m:
-            path = m.group(1).strip("'\"").replace("$ROOT", ROOT)
-            if os.path.abspath(path).startswith(cells_dir + os.sep):
-                name = os.path.splitext(os.path.basename(path))[0]
-                if re.search(r"^\.subckt\s+%s\s" % re.escape(name), netlist_text, re.M | re.I):
-                    continue
-        out.append(l.replace("$ROOT", ROOT))
-    return out
-
-
-# ---------------------------------------------------------------- the residue run (also used by the model bench)
-
-def residue_start(env, netlist_text, folder=None, config="signoff/lawfulresidue.toml", bench="residue"):
-    """Starts the configuration's residue bench (its deck) at this corner in folder (default $SIGNOFF_DIR/residue),
-    one ngspice process, one thread. env holds SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST. Returns a job for
-    residue_finish."""
-    with open(os.path.join(ROOT, config), "rb") as f:
-        cfg = tomllib.load(f)
-    benches = [b for b in cfg.get("bench", []) if b.get("name") == bench]
-    if not benches or "deck" not in benches[0]:
-        die("no deck bench '%s' in %s: the weights need the residue simulation" % (bench, config))
-    deck = os.path.join(ROOT, benches[0]["deck"])
-    if not os.path.isfile(deck):
-        die("%s is missing: the weights need the residue simulation" % benches[0]["deck"])
-    folder = folder or os.path.join(env["SIGNOFF_DIR"], "residue")
-    os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
-    with open(deck) as f:
-        lines = f.read().splitlines()
-    body = [lines[0], ".include " + env["SIGNOFF_HEADER"], ".include " + env["SIGNOFF_NETLIST"]]
-    body += strip_cells(lines[1:], netlist_text)
-    with open(os.path.join(folder, "residue.sp"), "w") as f:
-        f.write("\n".join(body) + "\n")
-    job = start_ngspice(folder, "residue.sp", "residue.log")
-    job["bench"] = benches[0]
-    return job
-
-
-def residue_finish(job):
-    """Waits for the residue run, runs its post script; returns every figure both printed (g_a, h_a, c_a, g_b, h_b,
-    c_b, s_a1, c_a1, k_a1, gain_err_a_pct, gain_err_b_pct, fit_rms_mv, out_cm_mv, residue_power_uw) and cpu_s."""
-    text, secs, cpu = finish_ngspice(job)
-    note("residue deck ran in %.0f s (%.0f s of CPU)" % (secs, cpu))
-    figs = figures(text)
-    folder = job["folder"]
-    if "post" in job["bench"]:
-        penv = dict(os.environ, SIGNOFF_DIR=folder)
-        p = subprocess.run(job["bench"]["post"], shell=True, cwd=ROOT, env=penv, capture_output=True, text=True)
-        with open(os.path.join(folder, "post.log"), "w") as f:
-            f.write(p.stdout + p.stderr)
-        if p.returncode != 0:
-            die("the residue post script failed (exit %d); log %s" % (p.returncode, os.path.join(folder, "post.log")))
-        figs.update(figures(p.stdout))
-    miss = [k for k in FIT_KEYS if k not in figs]
-    if miss:
-        die("the residue bench printed no %s" % ", ".join(miss))
-    figs["cpu_s"] = cpu
-    return figs
-
-
-def residue(env, netlist_text, folder=None, config="signoff/lawfulresidue.toml"):
-    """The residue run from start to figures (residue_start, residue_finish)."""
-    return residue_finish(residue_start(env, netlist_text, folder, config))
+# ---------------------------------------------------------------- decks at the corner (also used by the model bench)
 
 
 def weights(fit):
@@ -272,7 +139,7 @@ def replay(folder, decisions, preset_ab, extra):
         die("the replay failed (exit %d); log %s" % (p.returncode, os.path.join(folder, "replay.log")))
     out = []
     for line in p.stdout.splitlines():
-        m = re.match(r"^edge (\d+) ([0-9a-f]{6}) ([0-9a-f]{6})$", line)
+        m = re.match(r"^edge (\d+) ([0-9a-f]{7}) ([0-9a-f]{7})$", line)
         if m:
             if int(m.group(1)) != len(out):
                 die("replay edge %s out of order" % m.group(1))
@@ -348,15 +215,15 @@ def converter_deck(env, so, netlist_text, levels=None, title=None, cm_last=True)
     L.append(".model lr_probe dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=0.5n t_fall=0.5n)")
     L.append(".model lr_logic d_cosim(simulation=\"%s\" delay=0.5n)" % so)
     L.append("ain [test_en start reset cmp3 cmp2 cmp1 cmp0 dclk] [d_test d_start d_reset d_c3 d_c2 d_c1 d_c0 d_dclk] lr_in")
-    L.append("* d_cosim vectors, most significant bit first: din[7:0], dout[23:0] (sim/lawfulresidue_cosim.v)")
+    L.append("* d_cosim vectors, most significant bit first: din[7:0], dout[24:0] (sim/lawfulresidue_cosim.v)")
     L.append("alogic [d_test d_start d_reset d_c3 d_c2 d_c1 d_c0 d_dclk]")
-    L.append("+ [d_tframe d_tdo d_valid %s" % bits)
+    L.append("+ [d_bzero d_tframe d_tdo d_valid %s" % bits)
     L.append("+  d_dacb3 d_dacb2 d_dacb1 d_dacb0 d_daca3 d_daca2 d_daca1 d_daca0 d_zero d_in_sample d_pair_b] lr_logic")
-    L.append("aout [d_pair_b d_in_sample d_zero d_daca0 d_daca1 d_daca2 d_daca3 d_dacb0 d_dacb1 d_dacb2 d_dacb3]")
-    L.append("+ [pair_b in_sample zero da0 da1 da2 da3 db0 db1 db2 db3] lr_out")
+    L.append("aout [d_pair_b d_in_sample d_zero d_daca0 d_daca1 d_daca2 d_daca3 d_dacb0 d_dacb1 d_dacb2 d_dacb3 d_bzero]")
+    L.append("+ [pair_b in_sample zero da0 da1 da2 da3 db0 db1 db2 db3 bzero] lr_out")
     L.append("aprobe [d_valid %s] [valid %s] lr_probe" % (bits, " ".join("code%d" % i for i in range(9, -1, -1))))
     L.append("bcode codev 0 v = " + " + ".join("%d*v(code%d)" % (1 << i, i) for i in range(10)))
-    L.append("xadc vinp vinn refp refn clk reset pair_b in_sample zero da0 da1 da2 da3 db0 db1 db2 db3")
+    L.append("xadc vinp vinn refp refn clk reset pair_b in_sample zero bzero da0 da1 da2 da3 db0 db1 db2 db3")
     L.append("+ cmp0 cmp1 cmp2 cmp3 dclk vdd 0 adc")
     rec = " ".join("v(%s)" % n for n in ["dclk"] + CMP_NODES + LEVEL_NODES)
     vecs = "v(valid) v(codev) v(xadc.outp) v(xadc.outn) i(vvdd) i(vrefp) i(vrefn) " + rec
@@ -380,86 +247,12 @@ def level_of_conversion(c):
     return 0 if c < 1 else (c - 1) // HOLD
 
 
-def read_data(path):
-    cols = None
-    rows = []
-    with open(path) as f:
-        for line in f:
-            parts = line.split()
-            if not parts:
-                continue
-            if cols is None:
-                cols = parts
-                continue
-            rows.append([float(p) for p in parts])
-    if cols is None or not rows:
-        die("no data in %s" % path)
-    return cols, list(map(list, zip(*rows)))
-
-
-def columns(path, names, tstop):
-    """The named vectors of a wrdata file (time first), checked to span the run."""
-    cols, data = read_data(path)
-    out = {}
-    for n in ["time"] + names:
-        alias = (n.lower(), n[2:-1].lower() if n[:2] in ("v(", "i(") else n.lower(),
-                 n[2:-1].lower() + "#branch" if n.startswith("i(") else n.lower())
-        hits = [i for i, c in enumerate(cols) if c.lower() in alias]
-        if not hits:
-            die("column %s missing from %s (has %s)" % (n, path, " ".join(cols)))
-        out[n] = data[hits[0]]
-    if out["time"][-1] < (tstop - 1.0) * 1e-9:
-        die("the transient stopped at %.1f ns, before %.1f ns" % (out["time"][-1] * 1e9, tstop))
-    return out
-
-
-def interp(ts, ys, t):
-    lo, hi = 0, len(ts) - 1
-    if t <= ts[0] or t >= ts[hi]:
-        die("sample time %.3f ns outside the simulated span" % (t * 1e9))
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if ts[mid] <= t:
-            lo = mid
-        else:
-            hi = mid
-    f = (t - ts[lo]) / (ts[hi] - ts[lo])
-    return ys[lo] + f * (ys[hi] - ys[lo])
-
-
-def average(ts, ys, t1, t2):
-    acc = 0.0
-    for i in range(1, len(ts)):
-        a, b = max(ts[i - 1], t1), min(ts[i], t2)
-        if b <= a:
-            continue
-        ya, yb = interp_seg(ts, ys, i, a), interp_seg(ts, ys, i, b)
-        acc += 0.5 * (ya + yb) * (b - a)
-    return acc / (t2 - t1)
-
-
-def interp_seg(ts, ys, i, t):
-    f = (t - ts[i - 1]) / (ts[i] - ts[i - 1])
-    return ys[i - 1] + f * (ys[i] - ys[i - 1])
-
-
 def line_fit(xs, ys):
     n = len(xs)
     mx, my = sum(xs) / n, sum(ys) / n
     sxx = sum((x - mx) ** 2 for x in xs)
     b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
     return my - b * mx, b
-
-
-def crossings(ts, ys, level, t1, t2):
-    """Rising crossings of level between t1 and t2 (s), interpolated."""
-    out = []
-    for i in range(1, len(ts)):
-        if ts[i] <= t1 or ts[i - 1] >= t2:
-            continue
-        if ys[i - 1] < level <= ys[i]:
-            out.append(ts[i - 1] + (level - ys[i - 1]) / (ys[i] - ys[i - 1]) * (ts[i] - ts[i - 1]))
-    return out
 
 
 def logic_level(ts, ys, t, vdd, what, band):
@@ -473,7 +266,7 @@ def logic_level(ts, ys, t, vdd, what, band):
 
 def record(col, nconv, vdd):
     """Reads at every dclk rise from the first after reset to the one that registers the last twelfth decision the
-    comparator levels that the logic registers, and LEVEL_READ_NS later the levels that it drove (dout[10:0])."""
+    comparator levels that the logic registers, and LEVEL_READ_NS later the levels that it drove (driven())."""
     ts = col["time"]
     k_last = K0 + NCYC * nconv
     t_rel = (t_rise(K_RESET) + 45.0) * 1e-9
@@ -519,6 +312,11 @@ def transient_codes(col, nconv):
     return codes
 
 
+def driven_levels(d):
+    """The switch levels of a dout word in LEVEL_NODES' order: dout[10:0], then bzero (dout[24])."""
+    return (d & 0x7FF) | (((d >> 24) & 1) << 11)
+
+
 def replayed(folder, col, nconv, vdd, preset_ab):
     """Records the transient's decisions, replays them with preset_ab, checks the replay's driven levels against the
     transient's and the replay on the reset presets against the transient's own codes; returns the codes."""
@@ -526,9 +324,9 @@ def replayed(folder, col, nconv, vdd, preset_ab):
     douts = replay(folder, decisions, preset_ab, extra=2 * NCYC - 1)
     for e, (w, (dw, dr)) in enumerate(zip(driven, douts)):
         for which, d in (("the run's weights", dw), ("the reset presets", dr)):
-            if d & 0x7FF != w:
+            if driven_levels(d) != w:
                 die("replay with %s drove %03x at dclk rise %d (cycle %d of conversion %d); the transient %03x"
-                    % (which, d & 0x7FF, e, e % NCYC, e // NCYC, w))
+                    % (which, driven_levels(d), e, e % NCYC, e // NCYC, w))
     codes = replay_codes(douts, nconv, 0)
     own = transient_codes(col, nconv)
     again = replay_codes(douts, nconv, 1)
@@ -550,17 +348,17 @@ def cm_error_mv(col, k_first, k_last):
     return 1e3 * err
 
 
-def model_codes(fit, p_ab, folder):
+def model_codes(fit, p_ab, folder, levels, name):
     """The model on the same levels, fit, presets and LFSR seed: noise off, ideal thresholds (the levels keep
     every early decision 20 mV or more from one)."""
     try:
-        mcodes = model_match.model_match({k: fit[k] for k in FIT_KEYS}, LEVELS, a_preset=p_ab[0], b_preset=p_ab[1],
-                                         workdir=os.path.join(folder, "model_match"),
+        mcodes = model_match.model_match({k: fit[k] for k in FIT_KEYS}, levels, a_preset=p_ab[0], b_preset=p_ab[1],
+                                         workdir=os.path.join(folder, name, "model_match"),
                                          build_root=os.path.join(folder, "model_build"))
     except model_match.stage_run.ModelError as e:
         die("the model run failed: %s" % e)
-    if len(mcodes) != len(LEVELS):
-        die("the model gave %d codes for %d levels" % (len(mcodes), len(LEVELS)))
+    if len(mcodes) != len(levels):
+        die("the model gave %d codes for %d levels" % (len(mcodes), len(levels)))
     return mcodes
 
 
@@ -568,80 +366,97 @@ TRAN_VECTORS = (["v(valid)", "v(codev)", "v(xadc.outp)", "v(xadc.outn)", "i(vvdd
                 + ["v(%s)" % n for n in CMP_NODES + LEVEL_NODES])
 
 
-def signoff_env(keys=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")):
-    env = {}
-    for k in keys:
-        if not os.environ.get(k):
-            die("%s is not set: run through signoff (the %s command bench)" % (k, PROG))
-        env[k] = os.environ[k]
-    return env
+def pieces():
+    """The levels in PIECES runs side by side: (name, levels) of each."""
+    n = len(LEVELS) // PIECES
+    return [("piece%d" % (i + 1), LEVELS[n * i:n * (i + 1)]) for i in range(PIECES)]
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--ideal", action="store_true", help="own tests only: g = 2, h = 1, no residue run")
-    ap.add_argument("--config", default="signoff/lawfulresidue.toml")
     ap.add_argument("--clock-mhz", type=int, choices=(6, 12), default=6, help="12: converter_fast, 1 MS/s")
-    ap.add_argument("--residue-bench", default="residue", help="the configuration's residue bench for the weights")
+    ap.add_argument("--residue-deck", default=RESIDUE_DECK, help="the residue deck for the weights")
+    ap.add_argument("--residue-groups", default=RESIDUE_GROUPS, help="its group table")
     args = ap.parse_args()
     set_clock(args.clock_mhz)
+    ng.PROG = "converter_dc"
     env = signoff_env()
     vdd = float(env["SIGNOFF_VDD"])
     for x in LEVELS:
         mv, grid = dr18_margins(x)
         if mv < DR18_MV or grid < DR18_GRID:
             die("level %.3f breaks the level rule: %.1f mV from a threshold, %.4f from the 1/16 grid" % (x, mv, grid))
+    if len(LEVELS) % PIECES:
+        die("%d levels do not split into %d pieces" % (len(LEVELS), PIECES))
     with open(env["SIGNOFF_NETLIST"]) as f:
         netlist_text = f.read()
     folder = env["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
 
-    # the residue deck and the transient side by side, one ngspice each
-    res_job = None if args.ideal else residue_start(env, netlist_text, config=args.config, bench=args.residue_bench)
+    # the residue deck and the transient's pieces side by side, one ngspice each
+    res_job = None if args.ideal else start_deck(env, netlist_text, "residue", args.residue_deck)
     so, _ = build_cosim(env, RESET_WEIGHT, RESET_WEIGHT)
-    write_spiceinit(folder)
-    deck, nconv, tstop = converter_deck(env, so, netlist_text)
-    with open(os.path.join(folder, "converter.sp"), "w") as f:
-        f.write(deck)
-    tran_job = start_ngspice(folder, "converter.sp", "converter.log")
+    runs = []
+    for name, levels in pieces():
+        pdir = os.path.join(folder, name)
+        os.makedirs(pdir, exist_ok=True)
+        write_spiceinit(pdir)
+        deck, nconv, tstop = converter_deck(env, so, netlist_text, levels)
+        with open(os.path.join(pdir, "converter.sp"), "w") as f:
+            f.write(deck)
+        runs.append(dict(name=name, levels=levels, folder=pdir, nconv=nconv, tstop=tstop,
+                         job=start_ngspice(pdir, "converter.sp", "converter.log")))
     if args.ideal:
         note("--ideal, weights from g 2 and h 1 (not a sign-off figure)")
-        fit = {"g_a": 2.0, "h_a": 1.0, "c_a": 0.0, "g_b": 2.0, "h_b": 1.0, "c_b": 0.0, "s_a1": X1_SCALE, "c_a1": 0.0, "k_a1": 0.0}
+        fit = {"g_a": 2.0, "h_a": 1.0, "c_a": 0.0, "g_b": 2.0, "h_b": 1.0, "c_b": 0.0, "s_a1": X1_SCALE, "c_a1": 0.0,
+               "step1_memory_mv": 0.0}
     else:
-        fit = residue_finish(res_job)
-    _, secs, cpu = finish_ngspice(tran_job)
-    note("transient ran in %.0f s (%.0f s of CPU)" % (secs, cpu))
+        _, secs, cpu = finish_ngspice(res_job)
+        note("residue deck ran in %.0f s (%.0f s of CPU)" % (secs, cpu))
+        try:
+            fit = residue_fit.run_figures(res_job["folder"], args.residue_groups)
+        except ValueError as e:
+            die("the residue run: %s" % e)
+    for r in runs:
+        _, secs, cpu = finish_ngspice(r["job"])
+        note("%s of the transient ran in %.0f s (%.0f s of CPU)" % (r["name"], secs, cpu))
 
-    # the codes: the transient's decisions replayed with the residue run's weights
+    # the codes: each piece's decisions replayed with the residue run's weights
     a_a, a_b = weights(fit)
     p_ab = presets(a_a, a_b)
-    col = columns(os.path.join(folder, "converter.dat"), TRAN_VECTORS, tstop)
-    codes, decisions = replayed(folder, col, nconv, vdd, p_ab)
+    xs, ys, per_level, all_codes, all_decisions = [], [], [], [], []
+    cm_mv, p_sum, t_sum = 0.0, 0.0, 0.0
+    for r in runs:
+        nconv = r["nconv"]
+        col = columns(os.path.join(r["folder"], "converter.dat"), TRAN_VECTORS, r["tstop"])
+        codes, decisions = replayed(r["folder"], col, nconv, vdd, p_ab)
+        all_codes.append([codes[c] for c in range(nconv)])
+        all_decisions.append(decisions)
+        # the output common mode at the clk rises of the measured conversions
+        cm_mv = max(cm_mv, cm_error_mv(col, K0 + NCYC + 1, K0 + NCYC * nconv + 1))
+        for j, x in enumerate(r["levels"]):
+            cl = [codes[c] for c in range(1, nconv) if level_of_conversion(c) == j]
+            per_level.append(cl)
+            xs += [x] * len(cl)
+            ys += cl
+        # power over the measured conversions (cycle 0 of conversion 1 to cycle 0 of conversion nconv)
+        ts = col["time"]
+        t1, t2 = t_rise(K0 + NCYC) * 1e-9, t_rise(K0 + NCYC * nconv) * 1e-9
+        p_sum -= (t2 - t1) * (vdd * average(ts, col["i(vvdd)"], t1, t2) + 1.3 * average(ts, col["i(vrefp)"], t1, t2)
+                              + 0.5 * average(ts, col["i(vrefn)"], t1, t2))
+        t_sum += t2 - t1
+    p = p_sum / t_sum
 
-    # the output common mode at the clk rises of the measured conversions
-    cm_mv = cm_error_mv(col, K0 + NCYC + 1, K0 + NCYC * nconv + 1)
-    xs, ys = [], []
-    per_level = [[] for _ in LEVELS]
-    for c in range(1, nconv):
-        j = level_of_conversion(c)
-        per_level[j].append(codes[c])
-        xs.append(LEVELS[j])
-        ys.append(codes[c])
-
-    # power over the measured conversions (cycle 0 of conversion 1 to cycle 0 of conversion nconv)
-    ts = col["time"]
-    t1, t2 = t_rise(K0 + NCYC) * 1e-9, t_rise(K0 + NCYC * nconv) * 1e-9
-    p = -(vdd * average(ts, col["i(vvdd)"], t1, t2) + 1.3 * average(ts, col["i(vrefp)"], t1, t2)
-          + 0.5 * average(ts, col["i(vrefn)"], t1, t2))
-
-    # hand-on for the model: levels, codes, the fit, the presets and the decisions
+    # hand-on for the model: levels, codes, the fit, the presets and the decisions of each piece
     with open(os.path.join(folder, "converter_dc.json"), "w") as f:
-        json.dump({"levels": LEVELS, "names": NAMES, "hold": HOLD,
-                   "codes": [codes[c] for c in range(nconv)], "fit": {k: fit[k] for k in FIT_KEYS},
-                   "a_preset": p_ab[0], "b_preset": p_ab[1], "decisions": decisions}, f, indent=1)
+        json.dump({"levels": LEVELS, "names": NAMES, "hold": HOLD, "pieces": [r["levels"] for r in runs],
+                   "codes": all_codes, "fit": {k: fit[k] for k in FIT_KEYS},
+                   "a_preset": p_ab[0], "b_preset": p_ab[1], "decisions": all_decisions}, f, indent=1)
 
     for k in FIT_KEYS:
         print("%s = %.6f" % (k, fit[k]))
+    print("step1_memory_mv = %.4f" % fit["step1_memory_mv"])
     print("a_a = %.9f" % (p_ab[0] / float(1 << WFRAC)))
     print("a_b = %.9f" % (p_ab[1] / float(1 << WFRAC)))
     print("out_cm_mv = %.2f" % cm_mv)
@@ -656,7 +471,9 @@ def main():
     print("max_err_lsb = %.3f" % err)
     note("line fit code %.2f + %.2f x" % (a, b))
 
-    mcodes = model_codes(fit, p_ab, folder)
+    mcodes = []
+    for r in runs:
+        mcodes += model_codes(fit, p_ab, folder, r["levels"], r["name"])
     for name, m in zip(NAMES, mcodes):
         print("model_code_%s = %d" % (name, m))
     print("model_diff_lsb = %d" % max(abs(m - cl[0]) for m, cl in zip(mcodes, per_level)))

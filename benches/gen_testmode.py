@@ -98,7 +98,9 @@ def main():
     for name, vals in sig.items():
         lines.append(f"vn_{name} n_{name} 0 pwl({pwl(vals)})")
     lines += registers(sig)
-    ports = ["pair_b", "in_sample", "zero"] + [f"da{i}" for i in range(4)] + [f"db{i}" for i in range(4)]
+    # bzero held low: pair B samples the output in cycle -1 so that its step in cycle 0 keeps -0.5 VREF there (a
+    # mux that selected nothing would hold it); the converter's cycle 11 puts pair B on zero instead
+    ports = ["pair_b", "in_sample", "zero", "bzero"] + [f"da{i}" for i in range(4)] + [f"db{i}" for i in range(4)]
     lines.append("xadc vinp vinn refp refn clk reset " + " ".join(p if p in sig else "lo" for p in ports))
     lines.append("+ cmp0 cmp1 cmp2 cmp3 dclk vdd 0 adc")
     lines.append(".save v(xadc.outp) v(xadc.outn) v(xadc.cinp) v(xadc.cinn) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(vdd)")

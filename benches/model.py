@@ -10,18 +10,17 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-import converter_dc as cdc  # noqa: E402  deck plumbing: strip_cells, spiceinit, ngspice start and finish, figures
+import ngspice_run as ng  # noqa: E402
 import residue_fit  # noqa: E402
 import stage_run  # noqa: E402
 
-cdc.PROG = "model"
+ng.PROG = "model"
 VREF = 0.8
 K_BOLTZ = 1.380649e-23
 CONFIG = "signoff/lawfulresidue.toml"
 RESIDUE_DECK = "benches/residue_model.sp"          # written by benches/gen_residue.py
 RESIDUE_FAST_DECK = "benches/residue_model_fast.sp"   # the same at 12 MHz
 RESIDUE_GROUPS = "benches/residue_model_groups.txt"
-CM_FAIL_MV = 50.0            # residue output common mode: beyond this the samples are not trusted
 NCAL = 1 << 20               # calibrating conversions before the capture
 NCAP = 8192                  # FFT length
 BIN = 3277                   # 3277/8192 of fs: 200.01 kHz at 0.5 MS/s (design review DR6)
@@ -37,11 +36,11 @@ SERVO_MV = 20.0              # a swept level counts when the servo reached it wi
 
 
 def die(msg):
-    cdc.die(msg.replace("=", ":"))           # ends the ngspice runs still going
+    ng.die(msg.replace("=", ":"))           # ends the ngspice runs still going
 
 
 def note(msg):
-    cdc.note(msg.replace("=", ":"))
+    ng.note(msg.replace("=", ":"))
 
 
 def deck_of(bench_name):
@@ -53,44 +52,12 @@ def deck_of(bench_name):
     return hits[0]
 
 
-def start_deck(env, netlist_text, name, deck_path):
-    folder = os.path.join(env["SIGNOFF_DIR"], name)
-    os.makedirs(folder, exist_ok=True)
-    cdc.write_spiceinit(folder)
-    with open(os.path.join(ROOT, deck_path)) as f:
-        lines = f.read().splitlines()
-    body = [lines[0], ".include " + env["SIGNOFF_HEADER"], ".include " + env["SIGNOFF_NETLIST"]]
-    body += cdc.strip_cells(lines[1:], netlist_text)
-    with open(os.path.join(folder, name + ".sp"), "w") as f:
-        f.write("\n".join(body) + "\n")
-    job = cdc.start_ngspice(folder, name + ".sp", name + ".log")
-    job["name"] = name
-    return job
-
-
 def finish_deck(job, fatal=True):
     """(log text, CPU seconds) of a finished deck; any ngspice error fails the bench (not fatal: raises
-    cdc.NgspiceFailed)."""
-    text, secs, cpu = cdc.finish_ngspice(job, fatal)
+    ng.NgspiceFailed)."""
+    text, secs, cpu = ng.finish_ngspice(job, fatal)
     note("%s ran in %.0f s (%.0f s of CPU)" % (job["name"], secs, cpu))
     return text, cpu
-
-
-def residue_figures(folder):
-    """g, h, c of each pair, s_a1, c_a1, k_a1 from the compact deck's samples (output CM checked first); raises
-    ValueError."""
-    groups = residue_fit.read_groups(os.path.join(ROOT, RESIDUE_GROUPS))
-    vals = residue_fit.read_floats(os.path.join(folder, "residue.dat"))
-    cms = residue_fit.read_floats(os.path.join(folder, "residue_cm.dat"))
-    if len(cms) != 4 * len(groups) + 1:
-        raise ValueError("residue_cm.dat holds %d samples, %d expected" % (len(cms), 4 * len(groups) + 1))
-    cm_mv = max(abs(c - 0.9) for c in cms) * 1e3
-    if cm_mv > CM_FAIL_MV:
-        raise ValueError("residue output common mode off by %.1f mV (over %.0f mV): no residue figures"
-                         % (cm_mv, CM_FAIL_MV))
-    r = residue_fit.fit(vals, groups)
-    r["residue_cm_mv"] = cm_mv
-    return r
 
 
 def need(fig, names, what):
@@ -153,7 +120,7 @@ def model_params(fig, table, y_sat):
     return p
 
 
-FAST_KEYS = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1")
+FAST_KEYS = residue_fit.FIT_KEYS
 
 
 def fast_sine(binary, p, env, corner, out):
@@ -190,14 +157,14 @@ def main():
     thr_bench = deck_of("comp_thresholds")
     # three ngspice processes at a time: the compact residue deck (the longest) and its 12 MHz twin beside the
     # other two in turn
-    res_run = start_deck(env, netlist_text, "residue", RESIDUE_DECK)
-    fast_run = start_deck(env, netlist_text, "residue_fast", RESIDUE_FAST_DECK)
+    res_run = ng.start_deck(env, netlist_text, "residue", RESIDUE_DECK)
+    fast_run = ng.start_deck(env, netlist_text, "residue_fast", RESIDUE_FAST_DECK)
     fig = {}
     core_s = 0.0
     for name, deck in (("thresholds", thr_bench["deck"]), ("loop", "benches/model_loop.sp")):
-        text, cpu = finish_deck(start_deck(env, netlist_text, name, deck))
+        text, cpu = finish_deck(ng.start_deck(env, netlist_text, name, deck))
         core_s += cpu
-        fig.update(cdc.figures(text))
+        fig.update(ng.figures(text))
     t0 = time.time()
     try:
         binary = stage_run.build(build_root=os.path.join(env["SIGNOFF_DIR"], "model_build"))
@@ -207,17 +174,17 @@ def main():
     _, cpu = finish_deck(res_run)
     core_s += cpu
     try:
-        fig.update(residue_figures(res_run["folder"]))
+        fig.update(residue_fit.run_figures(res_run["folder"], RESIDUE_GROUPS))
     except ValueError as e:
         die("the residue run: %s" % e)
     fast, fast_why = None, ""
     try:
         _, cpu = finish_deck(fast_run, fatal=False)
         core_s += cpu
-        fast = residue_figures(fast_run["folder"])
-    except (cdc.NgspiceFailed, ValueError) as e:
+        fast = residue_fit.run_figures(fast_run["folder"], RESIDUE_GROUPS)
+    except (ng.NgspiceFailed, ValueError) as e:
         fast_why = str(e)
-    need(fig, ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1"), "the residue run")
+    need(fig, residue_fit.FIT_KEYS, "the residue run")
     need(fig, stage_run.TRIP_NAMES, "the comp_thresholds deck")
     need(fig, ("beta", "noise_step_uv", "noise_in_uv", "res_chk_ohm", "res_noise_v2hz"), "model_loop")
     res_ratio = fig["res_noise_v2hz"] / (4 * K_BOLTZ * temp_k * fig["res_chk_ohm"])
@@ -253,9 +220,11 @@ def main():
         die(str(e))
     model_s = time.time() - t0
 
-    for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1", "gain_err_a_pct", "gain_err_b_pct"):
+    for k in residue_fit.FIT_KEYS + ("gain_err_a_pct", "gain_err_b_pct"):
         print("%s = %.6f" % (k, fig[k]))
     print("residue_fit_rms_mv = %.4f" % fig["fit_rms_mv"])
+    print("step1_memory_mv = %.4f" % fig["step1_memory_mv"])
+    print("spare_spread_mv = %.4f" % fig["spare_spread_mv"])
     print("residue_cm_mv = %.3f" % fig["residue_cm_mv"])
     for k in stage_run.TRIP_NAMES:
         print("%s = %.3f" % (k, fig[k]))
@@ -281,7 +250,7 @@ def main():
         fast_job.join()
         fast_why = fast.get("why", fast_why)
     if fast is not None and "sndr" in fast:
-        for k in FAST_KEYS:
+        for k in FAST_KEYS + ("step1_memory_mv",):
             print("%s_fast = %.6f" % (k, fast[k]))
         print("a_a_fast_final = %.9f" % fast["a_a_final"])
         print("a_b_fast_final = %.9f" % fast["a_b_final"])

@@ -65,13 +65,13 @@ vg_bz1 b1z 0 {ps*vdd}
 vg_bz1b b1zb 0 {(1-ps)*vdd}
 
 * the real mdac. Gate order by line: ampa ampab sta sba sbab ampb ampbb stb sbb sbbb / a1p a1pb a1m a1mb a1z a1zb a2p
-* a2pb a2m a2mb a2z a2zb / b1p .. b2zb / aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
+* a2pb a2m a2mb a2z a2zb / b1p .. b2zb / aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bz bzb vdd vss
 * (slice: on the bus off, on vcm as az)
 xmd fp fn sump sumn vsp vsn cinp cinn vinp vinn vcm vcmi refp refn
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + off on1 off on1 a1z a1zb off on1 off on1 a1z a1zb
 + off on1 off on1 b1z b1zb off on1 off on1 b1z b1zb
-+ aout aoutb az azb cmo cmob off on1 cmz cmzb off on1 az azb vdg 0 mdac
++ aout aoutb az azb cmo cmob off on1 cmz cmzb off on1 az azb 0 vdg vdg 0 mdac
 xbsp vinp vsp 0 vdg vdg 0 bootstrap
 xbsn vinn vsn 0 vdg vdg 0 bootstrap
 vdc vdc 0 {vdd}

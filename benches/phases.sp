@@ -6,11 +6,11 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vclk clk 0 pulse(0 {vdd} 1.0001u 1n 1n 82.33n 166.667n)
 vrst reset 0 pwl(0 {vdd} 1.05u {vdd} 1.051u 0)
 vlo lo 0 0
-xph clk reset pair_b lo lo lo lo lo lo lo lo lo lo
+xph clk reset pair_b lo lo lo lo lo lo lo lo lo lo lo
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bsen bsenb
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bz bzb bsen bsenb
 + strobe dclk ck1 ck2 rst vdd 0 phases
 * loads standing in for the MDAC's gates: about 60 fF on each amplify line, 40 fF on each sampling line
 camp1 ampa 0 60f

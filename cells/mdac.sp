@@ -5,7 +5,7 @@
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb vdd vss
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bz bzb vdd vss
 * ---- pair A: capacitors (top plates ta*, bottom plates a1*, a2*, af*) ----
 xca1p tap ba1p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xca2p tap ba2p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
@@ -46,7 +46,7 @@ xsfn basn outn ampa ampab vdd vss mdac_tg
 * DAC of C1 and C2
 xda1 ba1p ba1n refp refn vcm a1p a1pb a1m a1mb a1z a1zb vdd vss mdac_dac
 xda2 ba2p ba2n refp refn vcm a2p a2pb a2m a2mb a2z a2zb vdd vss mdac_dac
-* ---- pair B: the same, its sampling source is the opamp output itself ----
+* ---- pair B: the same, its sampling source is the opamp output itself (vcm in cycle 11) ----
 xcb1p tbp bb1p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xcb2p tbp bb2p sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xcbfp1 tbp bbfp sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
@@ -67,6 +67,10 @@ xsb2n bb2n outn sbb sbbb vdd vss mdac_tg
 xsbfn bbfn outn sbb sbbb vdd vss mdac_tg
 xbfp bbfp outp ampb ampbb vdd vss mdac_tg
 xbfn bbfn outn ampb ampbb vdd vss mdac_tg
+* Cf to vcm in cycle 11, with C1 and C2 (DAC vcm switches): pair B samples zero there, so the spare step in cycle 0
+* amplifies zero (injection 0), not step 11's residue of the conversion before
+xbzp bbfp vcm bz bzb vdd vss mdac_tg
+xbzn bbfn vcm bz bzb vdd vss mdac_tg
 xdb1 bb1p bb1n refp refn vcm b1p b1pb b1m b1mb b1z b1zb vdd vss mdac_dac
 xdb2 bb2p bb2n refp refn vcm b2p b2pb b2m b2mb b2z b2zb vdd vss mdac_dac
 * ---- pair A's sampling bus: the opamp output in cycles 1..11, the input (bootstrap, outside) in cycle 0, vcm in test mode ----

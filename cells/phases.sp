@@ -1,9 +1,9 @@
 * phases: clock phases and switch gate drivers of lawfulresidue, from clk and the logic's registered levels.
-.subckt phases clk reset pair_b in_sample zero da0 da1 da2 da3 db0 db1 db2 db3
+.subckt phases clk reset pair_b in_sample zero bzero da0 da1 da2 da3 db0 db1 db2 db3
 + ampa ampab sta sba sbab ampb ampbb stb sbb sbbb
 + a1p a1pb a1m a1mb a1z a1zb a2p a2pb a2m a2mb a2z a2zb
 + b1p b1pb b1m b1mb b1z b1zb b2p b2pb b2m b2mb b2z b2zb
-+ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bsen bsenb
++ aout aoutb az azb cmo cmob cmi cmib cmz cmzb sla slab slz slzb bz bzb bsen bsenb
 + strobe dclk ck1 ck2 rst vdd vss
 
 * ---- clock input buffer ----
@@ -47,10 +47,6 @@ xnb1 nb nb1 vdd vss ph_inv
 xnb0 nb1 nb2 vdd vss ph_inv
 xnb2 nb2 ampbbi vdd vss ph_inv4
 xnb3 ampbbi ampb vdd vss ph_inv4
-* ampbb (the PMOS gates of pair B's Cf switches) held low: pair B's Cf bottom plates stay on the output in every
-* phase, as pair B samples the output. Released with ampb, they kicked the summing nodes while pair B's top-plate
-* switches still conducted, by about 1 % of the spare step's output into step 1 (failure notes, SNDR at ff_hot)
-xtlb vdd ampbb vdd vss ph_inv
 xfa1 ampa fa1 vdd vss ph_invs
 xfa2 fa1 fa2 vdd vss ph_invs
 xfa3 fa2 fa3 vdd vss ph_invs
@@ -59,6 +55,20 @@ xfb1 ampb fb1 vdd vss ph_invs
 xfb2 fb1 fb2 vdd vss ph_invs
 xfb3 fb2 fb3 vdd vss ph_invs
 xfb4 fb3 fbb vdd vss ph_inv
+* ampbb (the PMOS gates of pair B's Cf switches) = zl AND NOT fbb: low outside cycle 11, so pair B's Cf bottom
+* plates stay on the output while pair B amplifies and samples it. Released with ampb, they kicked the summing nodes
+* while pair B's top-plate switches still conducted (failure notes, SNDR at ff_hot). zl: set by bzero once ampb has
+* fallen, cleared when ampb rises (or reset). So Cf leaves the output in cycle 11 only after ampb has fallen (fbb),
+* before bz closes, and is back when ampb rises in cycle 0, not at bzero's fall (joined then, it kicked pair A's
+* loop just before the swap: failure notes)
+xzl0 ampb rst rz_n vdd vss ph_nor2
+xzl1 rz_n rz vdd vss ph_inv
+xzl2 rz zlb zl vdd vss ph_nor2
+xzl3 bzero zl zlb vdd vss ph_nor2
+xzl4 zl zln vdd vss ph_inv
+xab1 zln fbb abp vdd vss ph_nor2
+xab2 abp abn vdd vss ph_inv
+xab3 abn ampbb vdd vss ph_inv4
 
 * ---- sampling: the pair that is not amplifying samples from the swap until the next clk rise, top plates (sta/stb)
 * first, bottom plates (sba/sbb) about 1 ns later. Which pair amplified at the last clk rise (q = 1: B): ----
@@ -84,8 +94,17 @@ xbb1 stb_x be1 vdd vss ph_inv
 xbb2 be1 be2 vdd vss ph_invs
 xbb3 be2 be3 vdd vss ph_invs
 xbb4 be1 be3 sbb_p vdd vss ph_nand2
-xbb5 sbb_p sbbb vdd vss ph_inv4
+* pair B's bottom plates: to the output (sbb) outside cycle 11; in cycle 11 (bzero) Cf to vcm (bz), C1 and C2 to
+* vcm through their DAC (zs of xgb1, xgb2), so pair B samples zero
+xbz0 bzero bzn vdd vss ph_inv
+xbb7 sbb_p bzn sbb_n vdd vss ph_nand2
+xbb8 sbb_n sbb_x vdd vss ph_inv
+xbb5 sbb_x sbbb vdd vss ph_inv4
 xbb6 sbbb sbb vdd vss ph_inv4
+xbz1 sbb_p bzero bz_n vdd vss ph_nand2
+xbz2 bz_n bz_x vdd vss ph_inv
+xbz3 bz_x bzb vdd vss ph_inv4
+xbz4 bzb bz vdd vss ph_inv4
 * pair A's slice: A's bottom-plate phase, to vcm in cycle 0 (in_sample), to the bus otherwise
 xsl1 sba isb slab vdd vss ph_nand2
 xsl2 slab sla vdd vss ph_inv
@@ -101,8 +120,8 @@ xfl2 flb fl vdd vss ph_inv
 * ---- DAC gates: bit AND amplify phase; vcm when neither bit of the capacitor is set ----
 xga1 da0 da1 ampa a1p a1pb a1m a1mb a1z a1zb vdd vss ph_dacgate
 xga2 da2 da3 ampa a2p a2pb a2m a2mb a2z a2zb vdd vss ph_dacgate
-xgb1 db0 db1 ampb b1p b1pb b1m b1mb b1z b1zb vdd vss ph_dacgate
-xgb2 db2 db3 ampb b2p b2pb b2m b2mb b2z b2zb vdd vss ph_dacgate
+xgb1 db0 db1 ampb bz_x b1p b1pb b1m b1mb b1z b1zb vdd vss ph_dacgatez
+xgb2 db2 db3 ampb bz_x b2p b2pb b2m b2mb b2z b2zb vdd vss ph_dacgatez
 
 * ---- pair A's bus source (output, input through the bootstrap, or vcm in test mode) and the comparator mux ----
 * in_sample changes at dclk. The bootstrap (and the vcm switch of test mode) follow it at once: they must be on
@@ -193,6 +212,8 @@ cwsla sla vss 10f
 cwslab slab vss 10f
 cwslz slz vss 10f
 cwslzb slzb vss 10f
+cwbz bz vss 10f
+cwbzb bzb vss 10f
 * wire loads (estimated; rule in the datasheet)
 cwstrobe strobe vss 30f
 cwdclk dclk vss 20f
@@ -266,3 +287,15 @@ x5 bp bm nbm vdd vss ph_nor2
 x6 nbm amp zb vdd vss ph_nand2
 x7 zb z vdd vss ph_inv
 .ends ph_dacgate
+* the same with vcm forced: z = (amp AND NOT (bp OR bm)) OR zs
+.subckt ph_dacgatez bp bm amp zs p pb m mb z zb vdd vss
+x1 bp amp pb vdd vss ph_nand2
+x2 pb p vdd vss ph_inv
+x3 bm amp mb vdd vss ph_nand2
+x4 mb m vdd vss ph_inv
+x5 bp bm nbm vdd vss ph_nor2
+x6 nbm amp za vdd vss ph_nand2
+x7 zs zsb vdd vss ph_inv
+x8 za zsb z vdd vss ph_nand2
+x9 z zb vdd vss ph_inv
+.ends ph_dacgatez

@@ -19,7 +19,7 @@ set_input_delay -min 0.0 -clock dclk [get_ports {start test_en hold}]
 set_input_delay -max [expr {0.2 * $period}] -clock dclk [get_ports reset]
 set_input_delay -min 0.0 -clock dclk [get_ports reset]
 # switch levels: settled before the swap, at least 6 ns after dclk
-set_output_delay [expr {$period - 6.0}] -clock dclk [get_ports {pair_b in_sample zero dacA[*] dacB[*]}]
+set_output_delay [expr {$period - 6.0}] -clock dclk [get_ports {pair_b in_sample zero bzero dacA[*] dacB[*]}]
 # code, valid, test port: pins, 20 % of the period
 set_output_delay [expr {0.2 * $period}] -clock dclk [get_ports {code[*] valid tdo tframe}]
 set_load 0.02 [all_outputs]

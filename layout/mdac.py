@@ -108,6 +108,7 @@ COLUMNS = (
     + dac("xda1", "ba1p", "ba1n", "a1") + dac("xda2", "ba2p", "ba2n", "a2")
     + [tg("xsb1p", "bb1p", "outp", "sbb", "sbbb"), tg("xsb2p", "bb2p", "outp", "sbb", "sbbb"),
        tg("xsbfp", "bbfp", "outp", "sbb", "sbbb"), tg("xbfp", "bbfp", "outp", "ampb", "ampbb"),
+       tg("xbzp", "bbfp", "vcm", "bz", "bzb"), tg("xbzn", "bbfn", "vcm", "bz", "bzb"),
        tg("xbfn", "bbfn", "outn", "ampb", "ampbb"), tg("xsbfn", "bbfn", "outn", "sbb", "sbbb"),
        tg("xsb2n", "bb2n", "outn", "sbb", "sbbb"), tg("xsb1n", "bb1n", "outn", "sbb", "sbbb")]
     + dac("xdb1", "bb1p", "bb1n", "b1") + dac("xdb2", "bb2p", "bb2n", "b2")
@@ -123,7 +124,7 @@ RIGHT_PINS = ["vsp", "vsn", "cinp", "cinn", "vinp", "vinn", "vcm", "vcmi", "refp
               "a1p", "a1pb", "a1m", "a1mb", "a1z", "a1zb", "a2p", "a2pb", "a2m", "a2mb", "a2z", "a2zb",
               "b1p", "b1pb", "b1m", "b1mb", "b1z", "b1zb", "b2p", "b2pb", "b2m", "b2mb", "b2z", "b2zb",
               "aout", "aoutb", "az", "azb", "cmo", "cmob", "cmi", "cmib", "cmz", "cmzb", "sla", "slab",
-              "slz", "slzb"]
+              "slz", "slzb", "bz", "bzb"]
 
 
 def margin_x(m):

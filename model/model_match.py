@@ -32,7 +32,7 @@ def model_match(fig, levels=LEVELS, a_preset=None, b_preset=None, trips_mv=None,
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--figures", required=True, help="file of name = value lines with g_a .. k_a1 (and trip_*_mv)")
+    ap.add_argument("--figures", required=True, help="file of name = value lines with g_a .. c_a1 (and trip_*_mv)")
     ap.add_argument("--levels", help="comma-separated inputs in VREF (default: converter_dc's eight)")
     ap.add_argument("--a-preset", type=int)
     ap.add_argument("--b-preset", type=int)
@@ -47,7 +47,7 @@ def main():
                     fig[k.strip()] = float(v)
                 except ValueError:
                     pass
-    need = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1")
+    need = stage_run.STAGE_KEYS
     miss = [k for k in need if k not in fig]
     if miss:
         print("model_match: %s has no %s" % (args.figures, ", ".join(miss)), file=sys.stderr)

@@ -1,11 +1,10 @@
 // lawfulresidue model: the stage's figures, read from a text file at run time, and the noise generator.
 package model_pkg;
 
-  // Residue lines, units of VREF (y = g x - h inj + c; step 1: y1 = s_a1 g_a x - h_a inj + c_a1 + k_a1 y_sp,
-  // y_sp the spare step's output).
+  // Residue lines, units of VREF (y = g x - h inj + c; step 1: y1 = s_a1 g_a x - h_a inj + c_a1).
   real g_a = 2.0, h_a = 1.0, c_a = 0.0;
   real g_b = 2.0, h_b = 1.0, c_b = 0.0;
-  real s_a1 = 31.0 / 32.0, c_a1 = 0.0, k_a1 = 0.0;
+  real s_a1 = 31.0 / 32.0, c_a1 = 0.0;
 
   // C1/C2 mismatch of both pairs: C1 = Cu (1 + m/2), C2 = Cu (1 - m/2).
   real m_c12 = 0.0;
@@ -34,7 +33,6 @@ package model_pkg;
       "c_b":        c_b = v;
       "s_a1":       s_a1 = v;
       "c_a1":       c_a1 = v;
-      "k_a1":       k_a1 = v;
       "m_c12":      m_c12 = v;
       "th_off_m3":  th_off[0] = v;
       "th_off_m1":  th_off[1] = v;

@@ -19,16 +19,17 @@ module model_tb
   logic       clk = 1'b0, dclk = 1'b0;
   logic       reset = 1'b1, start = 1'b0, test_en = 1'b0, hold = 1'b0;
   logic [3:0] cmp;
-  logic       pair_b, in_sample, zero, valid, tdo, tframe;
+  logic       pair_b, in_sample, zero, bzero, valid, tdo, tframe;
   logic [3:0] dacA, dacB;
   logic [9:0] code;
   real        x = 0.0;
 
   lawfulresidue_logic #(.A_PRESET(A_PRESET), .B_PRESET(B_PRESET)) dut (
-    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo, .tframe
+    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .bzero, .dacA, .dacB, .code, .valid,
+    .tdo, .tframe
   );
 
-  stage u_stage (.clk, .pair_b, .in_sample, .zero, .dacA, .dacB, .x, .cmp);
+  stage u_stage (.clk, .pair_b, .in_sample, .zero, .bzero, .dacA, .dacB, .x, .cmp);
 
   // ---------------------------------------------------------------- run settings
   string params_path, out, mode, levels_path;
@@ -45,6 +46,18 @@ module model_tb
   int    fd;
   int    fdw = 0;           // PREFIX.weights (sine)
   int    fdt = 0;           // PREFIX.trace (levels)
+
+  // ---------------------------------------------------------------- test frame (testmode)
+  // tdo and tframe change just after a dclk rise; sampled as a tester does, at the next clk rise.
+  localparam int FRAME_CONV = (FRAME_BITS + 1 + NCYC - 1) / NCYC;   // the frame and tframe's fall, in conversions
+  bit              frame_q [$];     // tdo at each clk rise with tframe high, first bit out first
+  bit              frame_end = 1'b0;
+  int              ndclk = -1;      // dclk rises since reset's release, the first 0 (as the command bench counts)
+  int              frame_dclk = -1; // the dclk rise that raised tframe
+  // the logic's registers before the dclk rise that starts the frame (frame sources)
+  longint unsigned held_a_a = 0, held_a_b = 0;
+  int              held_upd_a = 0, held_upd_b = 0;
+  int              held_hit [4];
 
   // the learned weights (unsigned, WAF fractional bits)
   function automatic real weight_a();
@@ -91,6 +104,26 @@ module model_tb
     if (fdt != 0 && !reset)
       $fwrite(fdt, "%0d %0d %h %h %.6f %h\n", pair_b, in_sample, dacA, dacB, u_stage.y, u_stage.cmp_out);
 
+  always @(posedge dclk) if (!reset) ndclk = ndclk + 1;
+
+  // Registers move only at dclk rises: those read at a clk rise are the ones the next dclk rise starts from.
+  always @(posedge clk) begin
+    if (mode == "testmode" && !reset && !frame_end) begin
+      if (tframe) begin
+        if (frame_q.size() == 0) frame_dclk = ndclk;
+        frame_q.push_back(tdo);
+      end else if (frame_q.size() > 0) begin
+        frame_end = 1'b1;
+      end else begin
+        held_a_a   = longint'(dut.u_correlate.a_a);
+        held_a_b   = longint'(dut.u_correlate.a_b);
+        held_upd_a = int'(dut.u_test_port.n_upd_a);
+        held_upd_b = int'(dut.u_test_port.n_upd_b);
+        for (int i = 0; i < 4; i++) held_hit[i] = int'(dut.u_test_port.n_hit[i]);
+      end
+    end
+  end
+
   // codes: valid during cycle 0 of conversion n + 2 carries conversion n's
   always @(posedge clk) begin
     if (!reset && in_sample && valid) begin
@@ -136,8 +169,10 @@ module model_tb
         if (fdt == 0) $fatal(1, "model_tb: cannot open %s.trace", out);
       end
       "testmode": begin
+        // +ntest: conversions at most; by default the window (m = 1), its last pass, the frame and its end
         test_en = 1'b1;
-        nconv_total = ntest + 3;
+        nconv_total = (ntest > 0) ? ntest : int'(N_TEST) + 2 + FRAME_CONV + 2;
+        foreach (held_hit[i]) held_hit[i] = 0;
       end
       default: $fatal(1, "model_tb: unknown mode %s", mode);
     endcase
@@ -146,12 +181,25 @@ module model_tb
     repeat (8) @(posedge dclk);
     #3 reset = 1'b0;
     start = 1'b1;
-    wait (nc == nconv_total);
+    wait (nc == nconv_total || frame_end);
     @(posedge clk);
     #2;
     fd = $fopen({out, ".txt"}, "w");
     $fwrite(fd, "a_a = %.9f\na_b = %.9f\nconversions = %0d\n", weight_a(), weight_b(), nc);
+    if (mode == "testmode") begin   // held_a_a, held_a_b: the registers, WAF fractional bits
+      $fwrite(fd, "frame_bits = %0d\nframe_end = %0d\nframe_dclk = %0d\n", frame_q.size(), frame_end, frame_dclk);
+      $fwrite(fd, "held_a_a = %0d\nheld_a_b = %0d\nheld_upd_a = %0d\nheld_upd_b = %0d\n",
+              held_a_a, held_a_b, held_upd_a, held_upd_b);
+      foreach (held_hit[i]) $fwrite(fd, "held_hit_%0d = %0d\n", i, held_hit[i]);
+    end
     $fclose(fd);
+    if (mode == "testmode") begin
+      // PREFIX.frame: one line of 0 and 1, first bit out (the sync word's MSB) first
+      fd = $fopen({out, ".frame"}, "w");
+      foreach (frame_q[i]) $fwrite(fd, "%0d", frame_q[i]);
+      $fwrite(fd, "\n");
+      $fclose(fd);
+    end
     if (mode == "sine") begin
       $fclose(fdw);
       fd = $fopen({out, ".sine"}, "w");

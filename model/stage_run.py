@@ -1,12 +1,14 @@
 """lawfulresidue model: Verilator build, parameter file, runs and figures (SNDR, INL) of the real-number model."""
-import cmath
 import fcntl
 import hashlib
 import math
 import os
 import subprocess
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STAGE_KEYS = ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1")   # the residue lines
 MODEL = ["model/model_pkg.sv", "model/injection.sv", "model/residue.sv", "model/opamp_gain.sv",
          "model/thresholds.sv", "model/noise.sv", "model/stage.sv", "model/model_tb.sv"]
 VREF = 0.8
@@ -74,9 +76,9 @@ def write_params(path, p, comment=()):
 
 
 def base_params(fig, trips_mv=None):
-    """Model figures from the block runs: g, h, c of each pair, s_a1, c_a1, k_a1 (VREF units) and the comparators'
+    """Model figures from the block runs: g, h, c of each pair, s_a1, c_a1 (VREF units) and the comparators'
     offsets (simulated trip less the stage arithmetic's threshold; none given: ideal)."""
-    p = {k: fig[k] for k in ("g_a", "h_a", "c_a", "g_b", "h_b", "c_b", "s_a1", "c_a1", "k_a1")}
+    p = {k: fig[k] for k in STAGE_KEYS}
     for name, ideal, off in zip(TRIP_NAMES, THRESHOLDS_MV, OFF_NAMES):
         p[off] = 0.0 if trips_mv is None else (trips_mv[name] - ideal) / 1e3 / VREF
     return p
@@ -128,45 +130,15 @@ def read_figures(path):
     return out
 
 
-def fft(a):
-    """Radix-2 FFT of a list of complex numbers (length a power of two)."""
-    n = len(a)
-    a = list(a)
-    j = 0
-    for i in range(1, n):
-        bit = n >> 1
-        while j & bit:
-            j ^= bit
-            bit >>= 1
-        j |= bit
-        if i < j:
-            a[i], a[j] = a[j], a[i]
-    size = 2
-    while size <= n:
-        w = cmath.exp(-2j * math.pi / size)
-        half = size // 2
-        for start in range(0, n, size):
-            wk = 1.0
-            for k in range(half):
-                u = a[start + k]
-                v = a[start + k + half] * wk
-                a[start + k] = u + v
-                a[start + k + half] = u - v
-                wk *= w
-        size <<= 1
-    return a
-
-
 def sndr_db(codes, sig_bin):
     """Coherent sine, no window: signal bin against every other bin but DC."""
     n = len(codes)
     if n & (n - 1):
         raise ModelError("%d codes: the FFT needs a power of two" % n)
-    mean = sum(codes) / n
-    spec = fft([complex(c - mean) for c in codes])
-    power = [abs(spec[k]) ** 2 for k in range(1, n // 2)]
-    sig = power[sig_bin - 1]
-    rest = sum(power) - sig
+    x = np.asarray(codes, dtype=float)
+    power = np.abs(np.fft.rfft(x - x.mean())[1:n // 2]) ** 2
+    sig = float(power[sig_bin - 1])
+    rest = float(power.sum()) - sig
     if rest <= 0:
         raise ModelError("no noise or distortion in the spectrum: the codes are not a converter's")
     return 10.0 * math.log10(sig / rest)

@@ -2,8 +2,9 @@
 //
 // Counts the tripped comparators (bubble-proof), draws a PN bit on the three inner sub-ranges and sets the DAC
 // bits of the pair that amplifies next, alternating C1 and C2 for half injections; skip forces an undithered
-// zero injection (test mode's step 1). The spare step 12 injects (t - 2)/2 without dither: its output, where the
-// opamp starts step 1, stays within about 1/4. Table and DAC coding: the logic notes, Sequence.
+// zero injection (test mode's step 1). The spare step 12 injects 0 without dither: pair B sampled zero in cycle 11,
+// so its output, where the opamp starts step 1, is the same in every conversion. Table and DAC coding: the logic
+// notes, Sequence.
 module dither (
   input  logic              dclk,
   input  logic              reset,
@@ -33,12 +34,8 @@ module dither (
       3'd3:    inj2 = pn ? 3'sd2 : 3'sd0;
       default: begin inj2 = 3'sd2; dithers = 1'b0; end   // t = 4 (no other value occurs)
     endcase
-    if (skip) begin
+    if (skip || spare) begin   // no PN drawn, half_c2 stays
       inj2    = 3'sd0;
-      dithers = 1'b0;
-    end
-    if (spare) begin
-      inj2    = 3'($signed({1'b0, t}) - 4'sd2);
       dithers = 1'b0;
     end
   end

@@ -18,6 +18,7 @@ module lawfulresidue_logic
   output logic       pair_b,
   output logic       in_sample,
   output logic       zero,
+  output logic       bzero,
   output logic [3:0] dacA,
   output logic [3:0] dacB,
   output logic [9:0] code,
@@ -46,7 +47,7 @@ module lawfulresidue_logic
   logic                 dk_en;
 
   seq u_seq (
-    .dclk, .reset, .start, .cyc_next, .pair_b, .in_sample, .valid, .ran_now, .ran_pass
+    .dclk, .reset, .start, .cyc_next, .pair_b, .in_sample, .bzero, .valid, .ran_now, .ran_pass
   );
 
   lfsr u_lfsr (

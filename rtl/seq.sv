@@ -1,8 +1,8 @@
 // lawfulresidue logic: conversion sequencer.
 //
-// Counts the twelve cycles of a conversion and sets the pair alternation, the sampling cycle and valid. A
-// conversion runs when start is high at its cycle 0; the pass during the first conversion after reset or after
-// start rises covers one that never ran, so it gives no valid and no update (design review DR9).
+// Counts the twelve cycles of a conversion and sets the pair alternation, the sampling cycle, pair B's zero sample
+// and valid. A conversion runs when start is high at its cycle 0; the pass during the first conversion after reset
+// or after start rises covers one that never ran, so it gives no valid and no update (design review DR9).
 module seq
   import lawfulresidue_pkg::*;
 (
@@ -12,6 +12,7 @@ module seq
   output logic [3:0] cyc_next,   // the cycle that the coming dclk starts
   output logic       pair_b,
   output logic       in_sample,
+  output logic       bzero,      // cycle 11: pair B samples zero
   output logic       valid,
   output logic       ran_now,    // the conversion now running ran
   output logic       ran_pass    // the conversion whose backward pass runs now ran
@@ -31,6 +32,7 @@ module seq
       cyc       <= 4'(NCYC - 1);
       pair_b    <= 1'b0;     // as in cycle 11: A amplifies
       in_sample <= 1'b0;
+      bzero     <= 1'b0;
       valid     <= 1'b0;
       ran_cur   <= 1'b0;
       ran_prev  <= 1'b0;
@@ -38,6 +40,8 @@ module seq
       cyc       <= cyc_next;
       pair_b    <= ~cyc_next[0];
       in_sample <= (cyc_next == 4'd0);
+      // The spare step amplifies zero: its output, where step 1 starts, never follows the conversion before.
+      bzero     <= (cyc_next == 4'(NCYC - 1));
       valid     <= (cyc_next == 4'd0) && ran_prev;
       if (cyc_next == 4'd0) begin
         ran_prev <= ran_cur;

@@ -9,14 +9,14 @@ module replay_tb #(
   localparam [31:0] RESET_PRESET = 32'd536870912;   // 0.5, the transient's own presets
 
   logic [7:0]  din;    // {test_en, start, reset, cmp[3:0], dclk}
-  logic [23:0] dout_w;
-  logic [23:0] dout_r;
+  logic [24:0] dout_w;   // {bzero, tframe, tdo, valid, code, dacB, dacA, zero, in_sample, pair_b}
+  logic [24:0] dout_r;
 
   lawfulresidue_cosim #(.A_PRESET(A_PRESET), .B_PRESET(B_PRESET)) u_w (.din(din), .dout(dout_w));
   lawfulresidue_cosim #(.A_PRESET(RESET_PRESET), .B_PRESET(RESET_PRESET)) u_r (.din(din), .dout(dout_r));
 
   // +decisions=FILE: one hex digit a dclk rise, cmp[3:0]; +extra=N: rises after the file, comparators low.
-  // Prints "edge N W R": both instances' dout after each rise, in hex.
+  // Prints "edge N W R": both instances' dout after each rise, seven hex digits (25 bits).
   string  path;
   int     fd;
   int     n;
@@ -44,7 +44,7 @@ module replay_tb #(
       if (n != 1) break;
       din[4:1] = c;
       #10 din[0] = 1'b1;
-      #10 $display("edge %0d %06h %06h", edge_no, dout_w, dout_r);
+      #10 $display("edge %0d %07h %07h", edge_no, dout_w, dout_r);
       din[0] = 1'b0;
       edge_no++;
     end
@@ -52,7 +52,7 @@ module replay_tb #(
     repeat (extra) begin
       din[4:1] = 4'b0000;
       #10 din[0] = 1'b1;
-      #10 $display("edge %0d %06h %06h", edge_no, dout_w, dout_r);
+      #10 $display("edge %0d %07h %07h", edge_no, dout_w, dout_r);
       din[0] = 1'b0;
       edge_no++;
     end

@@ -24,13 +24,13 @@ module logic_conv
 
   logic       dclk = 1'b0, reset = 1'b0, start = 1'b0, test_en = 1'b0, hold = 1'b0;
   logic [3:0] cmp = 4'b0000;
-  logic       pair_b, in_sample, zero, valid, tdo, tframe;
+  logic       pair_b, in_sample, zero, bzero, valid, tdo, tframe;
   logic [3:0] dacA, dacB;
   logic [9:0] code;
 
   lawfulresidue_logic dut (
-    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo,
-    .tframe
+    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .bzero, .dacA, .dacB, .code, .valid,
+    .tdo, .tframe
   );
 
   int failures = 0;

@@ -13,13 +13,13 @@ module logic_power;
 
   logic       dclk = 1'b0, reset = 1'b1, start = 1'b1, test_en = 1'b0, hold = 1'b0;
   logic [3:0] cmp = 4'b0000;
-  wire        pair_b, in_sample, zero, valid, tdo, tframe;
+  wire        pair_b, in_sample, zero, bzero, valid, tdo, tframe;
   wire  [3:0] dacA, dacB;
   wire  [9:0] code;
 
   lawfulresidue_logic dut (
-    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo,
-    .tframe
+    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .bzero, .dacA, .dacB, .code, .valid,
+    .tdo, .tframe
   );
 
   real x;

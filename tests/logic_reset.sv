@@ -5,16 +5,16 @@ module logic_reset;
 
   logic       dclk = 1'b0, reset = 1'bx, start = 1'bx, test_en = 1'bx, hold = 1'bx;
   logic [3:0] cmp = 4'bxxxx;
-  logic       pair_b, in_sample, zero, valid, tdo, tframe;
+  logic       pair_b, in_sample, zero, bzero, valid, tdo, tframe;
   logic [3:0] dacA, dacB;
   logic [9:0] code;
 
   lawfulresidue_logic dut (
-    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo,
-    .tframe
+    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .bzero, .dacA, .dacB, .code, .valid,
+    .tdo, .tframe
   );
 
-  wire [24:0] outs = {pair_b, in_sample, zero, dacA, dacB, code, valid, tdo, tframe};
+  wire [24:0] outs = {pair_b, in_sample, zero, bzero, dacA, dacB, code, valid, tdo, tframe};
 
   integer failures = 0;
   integer cases    = 0;

@@ -6,9 +6,9 @@
 // dclk rise. The logic is built with the weights that reconstruct this stage exactly (see the presets below).
 // The run keeps its own reference of the sequence, of the dither encoder (its own LFSR x^31 + x^28 + 1 from the
 // same seed, its own C1/C2 toggle) and of the backward recursion (in real arithmetic), and checks at every dclk:
-//   - pair_b = 1 in even cycles, 0 in odd cycles; in_sample = 1 in cycle 0 only;
-//   - the DAC bits of the amplifying pair against the dither table (t and PN; the spare step 12 injects (t - 2)/2
-//     undithered), the other pair's bits unchanged,
+//   - pair_b = 1 in even cycles, 0 in odd cycles; in_sample = 1 in cycle 0 only; bzero = 1 in cycle 11 only;
+//   - the DAC bits of the amplifying pair against the dither table (t and PN; the spare step 12 injects 0
+//     undithered, no PN drawn, the C1/C2 toggle unchanged), the other pair's bits unchanged,
 //     never both bits of one capacitor, and that every (t, PN) entry and both capacitors of a half injection occur;
 //   - valid exactly at cycle 0 of conversion n+2 for each conversion n that ran (start high at its cycle 0), none
 //     for the first conversion after reset or after start rises;
@@ -16,6 +16,8 @@
 //     where the exact value lies within 1e-4 of a rounding step);
 //   - each valid code of a conversion decided wholly by the stage against clip(round(512 + 512 s x1)) within 1 LSB,
 //     s = GA/(2 HA) the code scale (1 for the ideal stage);
+//   - the spare step's output (pair B holds zero from cycle 11 when bzero is high, or the residue it sampled) is 0
+//     in every conversion but the first after reset;
 //   - zero takes test_en at the dclk that starts cycle 0 and holds it, tdo = tframe = 0, and the reset levels.
 // Input: a ramp of 401 levels from -1 to +1, then a start-low gap, test mode, a reset in mid-conversion and an
 // open-loop sweep of all 16 comparator patterns (bubbles included).
@@ -48,12 +50,13 @@ module logic_run
 
   logic       dclk = 1'b0, reset = 1'b0, start = 1'b0, test_en = 1'b0, hold = 1'b1;
   logic [3:0] cmp = 4'b0000;
-  logic       pair_b, in_sample, zero, valid, tdo, tframe;
+  logic       pair_b, in_sample, zero, bzero, valid, tdo, tframe;
   logic [3:0] dacA, dacB;
   logic [9:0] code;
 
   lawfulresidue_logic #(.A_PRESET(A_PRESET), .B_PRESET(B_PRESET)) dut (
-    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .dacA, .dacB, .code, .valid, .tdo, .tframe
+    .dclk, .reset, .start, .test_en, .hold, .cmp, .pair_b, .in_sample, .zero, .bzero, .dacA, .dacB, .code, .valid,
+    .tdo, .tframe
   );
 
   int failures = 0;
@@ -88,6 +91,9 @@ module logic_run
 
   // ---------------------------------------------------------------- stage model
   real x;                         // the residue the stage holds
+  real xb;                        // what pair B sampled in cycle 11 (0 with bzero high)
+  real y_sp;                      // the spare step's output (cycle 0, pair B)
+  int  spare_checks;
   real vin;                       // the input level for the next sample
   bit  closed_loop = 1'b1;
   logic [3:0] cmp_open = 4'b0000; // comparator pattern in open loop
@@ -108,12 +114,22 @@ module logic_run
   endfunction
 
   // At each clk rise the comparators latch on what the stage produced in the cycle now ending.
+  // Pair B samples A's output in odd cycles; only cycle 11's sample reaches the spare step.
   task automatic latch();
-    if (in_sample)   x = zero ? 0.0 : X1_SCALE * vin;
+    if (in_sample) begin
+      y_sp = GB * xb - HB * dac_inj(dacB);
+      x    = zero ? 0.0 : X1_SCALE * vin;
+      if (cnt >= int'(NCYC)) begin   // the first conversion after reset amplifies what pair B held through reset
+        spare_checks++;
+        check(y_sp == 0.0, $sformatf("conversion %0d: the spare step's output is %f (pair B held %f, dacB %4b)",
+                                     cnt / int'(NCYC), y_sp, xb, dacB));
+      end
+    end
     else if (pair_b) x = GB * x - HB * dac_inj(dacB);
     else             x = GA * x - HA * dac_inj(dacA);
     if (x > 1.5)  x = 1.5;         // an opamp saturates; only reached while the logic is held in reset
     if (x < -1.5) x = -1.5;
+    if (!in_sample && !pair_b) xb = bzero ? 0.0 : x;
     if (cnt >= 0) begin
       if (in_sample) sampled[conv_abs()] = x;
       if (!closed_loop) open_seen[conv_abs()] = 1'b1;
@@ -174,6 +190,7 @@ module logic_run
 
     check(pair_b == (cyc % 2 == 0), $sformatf("cycle %0d: pair_b is %0b", cyc, pair_b));
     check(in_sample == (cyc == 0), $sformatf("cycle %0d: in_sample is %0b", cyc, in_sample));
+    check(bzero == (cyc == int'(NCYC) - 1), $sformatf("cycle %0d: bzero is %0b", cyc, bzero));
     if (cyc == 0) begin
       rskip = test_e && rzero && !rskip;
       rzero = test_e;
@@ -188,7 +205,7 @@ module logic_run
       inj2 = 0;    // test mode, every other conversion: step 1 injects 0 undithered, no PN drawn
       skips++;
     end else if (cyc == 0) begin
-      inj2 = tt - 2;   // the spare step 12: undithered, no PN drawn
+      inj2 = 0;    // the spare step 12 amplifies zero: injects 0 undithered, no PN drawn
     end else begin
       hit[tt][pnb]++;
       case (tt)
@@ -252,8 +269,8 @@ module logic_run
     dclk = 1'b1;
     #1ns;
     if (reset) begin
-      check(pair_b == 0 && in_sample == 0 && valid == 0 && dacA == 0 && dacB == 0 && zero == 0 && code == 0,
-            "outputs leave their reset levels while reset is high");
+      check(pair_b == 0 && in_sample == 0 && valid == 0 && dacA == 0 && dacB == 0 && zero == 0 && bzero == 0 &&
+            code == 0, "outputs leave their reset levels while reset is high");
     end else begin
       after_dclk(cmp_e, start_e, test_e, pa, pb);
     end
@@ -261,8 +278,8 @@ module logic_run
     if (mid == 1) begin
       reset = 1'b1;
       #1ns;
-      check(pair_b == 0 && in_sample == 0 && valid == 0 && dacA == 0 && dacB == 0 && zero == 0 && code == 0,
-            "asynchronous reset does not reach the reset levels");
+      check(pair_b == 0 && in_sample == 0 && valid == 0 && dacA == 0 && dacB == 0 && zero == 0 && bzero == 0 &&
+            code == 0, "asynchronous reset does not reach the reset levels");
       cbase = cbase + (cnt < 0 ? 0 : cnt / int'(NCYC)) + 2;
       reference_reset();
       #(HALF - 47ns);
@@ -290,7 +307,7 @@ module logic_run
   endtask
 
   initial begin
-    x = 0.0; vin = 0.0; cbase = 0; code_checks = 0; worst_err = 0.0;
+    x = 0.0; xb = 0.5; vin = 0.0; cbase = 0; code_checks = 0; worst_err = 0.0; spare_checks = 0;
     half_c1 = 0; half_c2 = 0; skips = 0;
     for (int i = 0; i < 5; i++) begin hit[i][0] = 0; hit[i][1] = 0; end
     for (int i = 0; i < NMAX; i++) begin ran[i] = 0; open_seen[i] = 0; sampled[i] = 0.0; end
@@ -359,9 +376,10 @@ module logic_run
     check(half_c1 > 0 && half_c2 > 0, $sformatf("half injections: %0d on C1, %0d on C2", half_c1, half_c2));
     check(skips >= 2, $sformatf("only %0d test conversions with step 1 skipped", skips));
     check(code_checks >= 200, $sformatf("only %0d codes checked against the ideal stage", code_checks));
+    check(spare_checks >= 400, $sformatf("only %0d spare steps checked", spare_checks));
 
-    $display("%s run: %0d codes checked against the stage, worst code error %0.0f LSB (a_A %0d, a_B %0d)",
-             NAME, code_checks, worst_err, A_PRESET, B_PRESET);
+    $display("%s run: %0d codes checked against the stage, worst code error %0.0f LSB, %0d spare outputs checked %s",
+             NAME, code_checks, worst_err, spare_checks, $sformatf("(a_A %0d, a_B %0d)", A_PRESET, B_PRESET));
     done = 1'b1;
   end
 

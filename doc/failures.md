@@ -386,6 +386,14 @@ Each entry: what failed, its cause, its fix.
   sim` runs, three corners): model_diff_lsb 1 / 0 / 1 (tt / ss_cold / ff_hot), met; the transistors' codes 16 171
   299 426 597 725 853 1007 at tt, max_err_lsb 0.515 / 0.277 / 0.435 (0.776 / 0.481 / 0.882 before).
 
+## Test mode on the model (make model_testmode)
+
+- The run stopped three conversions after the test window, with 48 of the frame's 200 bits out, and model_tb never
+  read tdo; doc/model.md quoted figures of an older commit. Cause: the run was bounded at N_TEST + 3 conversions.
+  Fix: model_tb runs until tframe has risen and fallen (at most N_TEST + 21 conversions), records tdo at the clk
+  rise after each dclk, and model/testmode.py decodes the frame and checks each field against the logic's
+  registers.
+
 ## SNDR at ff_hot: step 1's memory of the spare step
 
 - What failed: with k_a1 in the model (Model against transistors, attempt 2) the model's sndr fell to 58.44 dB at tt
@@ -424,6 +432,20 @@ Each entry: what failed, its cause, its fix.
   follow the output at that instant. Three attempts recorded; sndr stays on signoff/pending at ff_hot. Next: the
   wiring at the opamp's shared edge (its input and output bars sit 4 um apart, each summing node beside its own
   output), then pair A's top-plate wiring.
+
+- Fix (kept): pair B samples zero in cycle 11 (the logic's level bzero: Cf to vcm through two new switches of the
+  mdac, C1 and C2 to vcm through their DAC, top plates on vcmi), and the spare step amplifies it with an injection
+  of 0, so its output is pair B's offset, not the conversion before. k_a1 leaves the residue fit and the model; the
+  residue bench prints step 1's rms misfit without it (step1_memory_mv). Scratch `signoff sim ... model --corner
+  ff_hot` on the working tree on 801ca2a (extracted opamp and mdac, before the latch below): sndr 59.34 dB,
+  step1_memory_mv 0.136, fast_sndr 59.47 dB.
+- Spare output with Cf back on the output at dclk (scratch transients of cells/adc.sp, tt, extracted): with pair B's
+  Cf PMOS switches (ampbb) released at bzero's fall, about 10 ns before the swap while pair A still amplified step
+  11, the spare output kept -2.2 % of step 11's output (+22.8 mV after -1.08 V). Cause: pair B's floating Cf network
+  loaded the output with a charge that followed step 11, and pair A's summing nodes carried the error into pair B
+  at the swap (-26 mV there). Fix: ampbb from a latch set by bzero and cleared by ampb's rise, so Cf rejoins the
+  output with the swap; -0.70 % of step 11's output remains (-1.6 % on the schematics), about 3e-5 of it in step 1
+  through the core's coupling.
 
 ## 1 MS/s stretch (make converter_fast)
 

@@ -18,6 +18,7 @@ Synthesisable SystemVerilog in `rtl/`, one module a file: `seq` (cycle counter, 
 | pair_b | out | 1: pair B amplifies (even cycles), 0: pair A (odd cycles) |
 | in_sample | out | cycle 0: pair A samples, the comparator mux looks at the input pins |
 | zero | out | test_en as loaded at the start of cycle 0 |
+| bzero | out | cycle 11: pair B samples zero (plates on vcm), in every mode |
 | dacA[3:0], dacB[3:0] | out | {C2 -, C2 +, C1 -, C1 +}; neither bit of a capacitor: vcm; never both |
 | code[9:0] | out | output code, held between valid pulses |
 | valid | out | high for cycle 0 of conversion n+2 when conversion n ran |
@@ -44,9 +45,10 @@ Internal signals between the modules:
 ## Sequence
 
 A conversion is 12 dclk cycles. Cycle 0: A samples, B amplifies the spare step 12. Cycle k = 1..11:
-the pair of k's parity amplifies step k (A odd, B even). At the dclk that starts cycle k the comparators hold d(k)
-(d12 at cycle 0); the logic counts the ones (t, bubble-proof), draws a PN bit when t = 1..3, and sets the DAC bits
-of the pair that amplifies in cycle k; the other pair's bits stay, as that pair amplifies until the analog swap.
+the pair of k's parity amplifies step k (A odd, B even); the other pair samples its output, except in cycle 11,
+where B samples zero (bzero). At the dclk that starts cycle k the comparators hold d(k) (d12 at cycle 0); the
+logic counts the ones (t, bubble-proof), draws a PN bit when t = 1..3, and sets the DAC bits of the pair that
+amplifies in cycle k; the other pair's bits stay, as that pair amplifies until the analog swap.
 
 | t | inj (VREF) | dither d | inj2 (PN +1 / -1) | DAC bits |
 |---|---|---|---|---|
@@ -56,9 +58,19 @@ of the pair that amplifies in cycle k; the other pair's bits stay, as that pair 
 | 3 | +1/2 + PN/2 | PN | +2 / 0 | 0: vcm; +1: C1 +, C2 + |
 | 4 | +1 | 0 | +2 / +2 | C1 +, C2 + |
 
-Spare step 12: inj = (t - 2)/2 (inj2 = t - 2), no dither, no PN bit. Nobody decides its output, and step 1
-keeps about 0.4 % of it through the core's wiring (the residue fit's k_a1), so the smallest output is the best
-one; undithered, it stays within about 1/4.
+| cycle | bzero | pair B |
+|---|---|---|
+| 1, 3, .. 9 | 0 | samples A's output x(k+1) |
+| 2, 4, .. 10 | 0 | amplifies step k |
+| 11 | 1 | samples zero |
+| 0 | 0 | amplifies zero: the spare step 12 |
+
+bzero: set at the dclk that starts cycle 11, cleared at the dclk that starts cycle 0; 0 in reset.
+
+Spare step 12: inj = 0 (inj2 = 0, DAC bits 0000), no dither, no PN bit, no C1/C2 toggle; D12 comes from t of d12
+all the same (Correction). Nobody decides its output, and step 1 keeps about 0.4 % of it through the core's
+wiring (the residue fit's k_a1), so that output must not follow the conversion before: from zero it is the same in
+every conversion. Hazard: bzero is 0 in reset, so the first conversion after reset amplifies whatever pair B held.
 
 Test mode (design review DR1): on every other test conversion (the second, fourth, ... after test_en is first
 loaded) step 1 injects 0 without dither and draws no PN bit, so x2 = 0 and pair B's steps dither as well.
@@ -189,15 +201,16 @@ tdo and tframe change just after a dclk rise; a tester samples them at the next 
 - `make cosim_smoke`: sim/cosim_smoke.sp on that library.
 
 The cosim wrapper `sim/lawfulresidue_cosim.v` has one input vector din = {test_en, start, reset, cmp[3:0], dclk}
-and one output vector dout = {tframe, tdo, valid, code, dacB, dacA, zero, in_sample, pair_b}. vlnggen's shim takes
-each vector most significant bit first: the first node of a d_cosim list is din[7] (test_en) and dout[23]
-(tframe), the last din[0] (dclk) and dout[0] (pair_b).
+and one output vector of 25 bits, dout = {bzero, tframe, tdo, valid, code, dacB, dacA, zero, in_sample, pair_b}.
+vlnggen's shim takes each vector most significant bit first: the first node of a d_cosim list is din[7] (test_en)
+and dout[24] (bzero), the last din[0] (dclk) and dout[0] (pair_b). The replay (sim/replay_tb.sv) prints each dout
+as seven hex digits.
 
 ## Bench cases
 
 | run | stage | checks |
 |---|---|---|
-| ideal, skewed (logic_run) | g = 2, h = 1; gA 1.97, gB 1.985, hA 0.99, hB 1.005; presets, hold high | sequence, dither table, test mode's step 1, valid timing, codes against a reference recursion and within 1 LSB of the stage input |
+| ideal, skewed (logic_run) | g = 2, h = 1; gA 1.97, gB 1.985, hA 0.99, hB 1.005; presets, hold high | sequence (bzero in cycle 11 only, every dclk), dither table, spare step 0000 and its output 0 (all but the first conversion after reset), test mode's step 1, valid timing, codes against a reference recursion and within 1 LSB of the stage input |
 | converge (logic_conv) | gA 2.04, hA 1.04, gB 1.96, hB 0.96; reset weights 0.5; uniform input | every update strobe against the book-keeping (dithered steps k <= 7 of passes that ran, none during the first conversion after reset or start, none with hold); hold freezes both weights at every dclk, release moves them; after 2^20 conversions each weight within 2e-4 of 1/rho; the last 4096 codes within 1 LSB |
 | test_mode (logic_test) | as converge, test_en high from reset, zero input | step 1 0000 and no PN on every other test conversion; update strobes; presets when the window opens; tframe 200 dclks at its dclk; every frame field against the book-keeping (sync, weights at the frame's start, within 3e-3 of 1/rho and moved, both update counts non-zero, four hit counts) |
 | logic_reset (Icarus) | none | outputs 0 or 1 while reset is high with other inputs unknown, and over 40 conversions after it |

@@ -23,10 +23,11 @@ Stage, at each clk rise (the levels of the cycle now ending):
 
 | cycle | amplifies | output | sampled by | comparators see |
 |---|---|---|---|---|
-| 0 (in_sample) | B, spare step | y_sp, kept for step 1 | A: x (0 when zero) + n_in | x (mux on the pins) |
-| 1 | A, step 1 | y1 = s_a1 g_A xA - h_A inj_A + c_a1 + k_a1 y_sp | B | y1 + n_step |
+| 0 (in_sample) | B, spare step: zero, inj 0 | y_sp = c_B + ... (the same every conversion) | A: x (0 when zero) + n_in | x (mux on the pins) |
+| 1 | A, step 1 | y1 = s_a1 g_A xA - h_A inj_A + c_a1 | B | y1 + n_step |
 | even k | B | y = g_B xB - h_B inj_B + c_B | A | y + n_step |
-| odd k >= 3 | A | y = g_A xA - h_A inj_A + c_A | B | y + n_step |
+| odd k = 3 .. 9 | A | y = g_A xA - h_A inj_A + c_A | B | y + n_step |
+| 11 (bzero) | A | y = g_A xA - h_A inj_A + c_A | B: zero + n_step | y + n_step |
 
 Each output goes through opamp_gain before it is sampled. The fitted line already holds the gain error at zero
 output, so only its change with the output level is added. inj comes from the RTL's DAC bits of the amplifying pair,
@@ -38,8 +39,7 @@ so a C1/C2 mismatch acts on the half injections the logic alternates between C1 
 |---|---|---|
 | g_a h_a c_a g_b h_b c_b | residue line of each pair | compact residue deck `benches/residue_model.sp`, fitted by residue_fit.fit() (steps that sample the output) |
 | s_a1 c_a1 | step 1's scale and offset | the same run, step 1 apart |
-| k_a1 | step 1's share of the spare step's output (the summing nodes and pair A's top plates part from it through the core's wiring; other steps start from their own input, inside their g) | the same run: the spare output at the clk rise that ends cycle 0 |
-| the same nine at 12 MHz | the 1 MS/s sine (sndr_fast_db) | `benches/residue_model_fast.sp`, the compact deck at 12 MHz |
+| the same eight at 12 MHz | the 1 MS/s sine (sndr_fast_db) | `benches/residue_model_fast.sp`, the compact deck at 12 MHz |
 | th_off_m3 .. th_off_p3 | comparator offsets | comp_thresholds deck on the corner's ladder and comparators: trip_*_mv less -300, -100, +100, +300 mV |
 | gain_y_k gain_eps_k | eps = 1/(A beta) against output | benches/model_loop.sp: A at 17 operating points, vod -1.6 .. +1.6 V (10 Hz AC, DC servo); beta at 100 kHz |
 | y_sat | output limit | the widest swept level reached on both sides with A >= 60 dB |
@@ -62,12 +62,14 @@ switch), not the bootstrap switch.
 
 `benches/residue_model.sp` and `benches/residue_model_groups.txt`, written by `benches/gen_residue.py` beside the
 residue bench's deck: five of its nine groups, (x, injA, injB, inj3) = (+0.49, 0, +1, +1), (-0.49, 0, -1, -1),
-(+0.632, +1, 0, +1), (+0.18, 0, +1, 0), (-0.594, -1, -1, +1); injB and inj3 each at -1, 0 and +1, x of both signs,
-five points for the three unknowns of each pair and of step 1 (s_a1, c_a1, k_a1; the spare outputs of the five
-groups span -0.52 .. +0.50). Same run-in (one conversion of zero groups),
-0.5 ns ceiling and KLU as the residue bench. Output common mode checked first (over 50 mV: the bench fails). On the
-nine-group samples behind the tt, ss_cold and ff_hot figures of the table below (their fits give its g, h, c),
-these five groups' least squares lie within 0.026 % of all nine's in g, h and s_a1, and within 3e-4 VREF in c.
+(+0.632, +1, 0, +1), (+0.18, 0, +1, 0), (-0.594, -1, -1, +1); injB and inj3 each at -1, 0 and +1, x of both signs.
+Groups of six cycles: the spare step (pair B amplifying zero), step 1, steps 2 and 3 (pair B samples the output in
+step 3, where pair A is fitted), step 4 (pair B again) and step 5, where pair B samples zero as in cycle 11; inj4
+and inj5 keep the output within about 0.9 (ideal stage). Same run-in (one conversion of zero groups), 0.5 ns
+ceiling and KLU as the residue bench. Output common mode checked first (over 50 mV: the bench fails). converter_dc
+fits its own weights on the same deck. On the four-cycle nine-group samples behind the tt, ss_cold and ff_hot
+figures of 07a4720, these five groups' least squares lay within 0.026 % of all nine's in g, h and s_a1, and within
+3e-4 VREF in c.
 
 ## Adverse cases (sndr and inl runs only)
 
@@ -78,7 +80,7 @@ these five groups' least squares lie within 0.026 % of all nine's in g, h and s_
 | C1/C2 mismatch | m = 0.25 % (three sigma of the kit's sign-off MIM model: 0.06 % a 7.9 um unit) | DR13 |
 | thresholds | simulated trips moved by -18, +18, -18, +18 mV (-3/8, -1/8, +1/8, +3/8: outer ones outward, inner ones inward) | DR7, R15 |
 | weights | from reset (0.5 each), learned by the correlator on the same sine | DR13 |
-| step 1 | the fitted s_a1 and k_a1 | R12 |
+| step 1 | the fitted s_a1 | R12 |
 
 model_match adds none of these (DR17): noise off, the fitted figures of converter_dc's own residue run, its presets,
 calibration held.
@@ -90,10 +92,10 @@ calibration held.
 | sine (bench model) | x = sin(2 pi 3277 c / 8192 + 0.3) at conversion c; 2^20 conversions of calibration, 8192 codes, then the weights held and a ramp -1 .. +1 over 2^17 conversions | sndr_db (no window, coherent, every bin but DC and the signal); inl_lsb, dnl_lsb (code density; the outermost codes holding at least half the median count, and stray hits beyond them, left out as partial; INL at each transition, end-point line) |
 | sine, 1 MS/s (bench model, beside the first) | x = sin(2 pi 1639 c / 8192 + 0.3), the 12 MHz residue figures, the rest as above; 2^20 conversions of calibration, 8192 codes, no ramp | sndr_fast_db (stretch row fast_sndr); none printed, and a note, when the 12 MHz run or its fit fails |
 | levels (model_match) | converter_dc's: reset, start, conversion 0 on the first level, then one conversion a level | codes; PREFIX.trace: each clk rise's levels, output y and decisions |
-| testmode | test_en high, N conversions | the weights (needs the correlator) |
+| testmode | test_en high from reset, input at vcm (x = 0); until tframe has risen and fallen, at most N_TEST + 21 conversions | the frame on tdo, read at the clk rise after each dclk with tframe high (PREFIX.frame); the weights and counts the logic held at the dclk that started it (PREFIX.txt) |
 
 model_match: `model_match(fig, levels, a_preset, b_preset, trips_mv, workdir)` in `model/model_match.py`, or
-`python3 model/model_match.py --figures FILE` (name = value lines with g_a .. k_a1, trip_*_mv optional).
+`python3 model/model_match.py --figures FILE` (name = value lines with g_a .. c_a1, trip_*_mv optional).
 
 ## Bench model, step by step
 
@@ -112,26 +114,36 @@ the model fails or a figure is missing; messages go to stderr without '='.
 
 residue_fit (the residue bench's post script, also a module: `fit(vals, groups)`): reads residue.dat (the
 differential output at every clk rise) and residue_cm.dat; refuses every figure when the output common mode is over
-50 mV from 0.9 V; prints g_a .. k_a1, gain_err_a_pct and gain_err_b_pct (100 (g/2 - 1)), fit_rms_mv (the worst
-step's rms misfit) and out_cm_mv.
+50 mV from 0.9 V; prints g_a .. c_a1, gain_err_a_pct and gain_err_b_pct (100 (g/2 - 1)), fit_rms_mv (the worst
+step's rms misfit), step1_memory_mv (step 1's rms misfit: what it keeps of the sequence before it), spare_mv and
+spare_spread_mv (the spare step's output, mean and rms spread over the groups) and out_cm_mv. `run_figures(folder,
+groups)` reads a deck's run folder for the command benches.
 
 ## Command lines
 
 | command | what |
 |---|---|
-| `python3 model/model_match.py --figures FILE [--levels x1,x2,..] [--a-preset N --b-preset N] [--workdir DIR]` | converter_dc's levels on FILE's figures (name = value lines, g_a .. k_a1, trip_*_mv optional); prints code_k = N |
-| `python3 model/testmode.py [--figures FILE] [--conversions N]` | test mode from reset weights on FILE's stage (default ideal) with the bench's pair gains; prints each weight, its 1/rho and the difference |
-| `Vmodel_tb +params=FILE +out=PREFIX +mode=sine\|levels\|testmode` | the model's testbench; sine: +ncal, +ncap, +nramp, +bin, +amp; levels: +levels=FILE; testmode: +ntest |
+| `python3 model/model_match.py --figures FILE [--levels x1,x2,..] [--a-preset N --b-preset N] [--workdir DIR]` | converter_dc's levels on FILE's figures (name = value lines, g_a .. c_a1, trip_*_mv optional); prints code_k = N |
+| `python3 model/testmode.py [--figures FILE] [--conversions N] [--workdir DIR]` | test mode from reset weights on FILE's stage (default ideal) with the bench's pair gains; decodes the frame by the logic's field table; prints each field beside the logic's register, each weight's 1/rho and the difference; exits 1 when the frame is missing or short, tframe stays high, the sync is not 0xB4E2 or a field differs |
+| `Vmodel_tb +params=FILE +out=PREFIX +mode=sine\|levels\|testmode` | the model's testbench; sine: +ncal, +ncap, +nramp, +bin, +amp; levels: +levels=FILE; testmode: +ntest (conversions at most; default N_TEST + 21) |
 
 model_tb's outputs: PREFIX.txt (the weights at the end), PREFIX.sine (the captured codes), PREFIX.hist (the ramp's
 code histogram), PREFIX.weights (conversion, a_a, a_b every 1024 conversions of calibration), PREFIX.codes and
-PREFIX.trace (levels).
+PREFIX.trace (levels), PREFIX.frame (testmode: one line of 0 and 1, first bit out first); testmode's PREFIX.txt adds
+frame_bits, frame_end, frame_dclk (the first dclk after reset's release is 0), held_a_a and held_a_b (the registers,
+32 fractional bits), held_upd_a, held_upd_b, held_hit_0 .. held_hit_3.
 
 ## Planted fault
 
 `tests/faults/ladder_tap_three_up.patch` (design review R15): cells/ladder.sp with the +3/8 tap t105 at 14 units,
-not 11. The bench's comp_thresholds run reads both +-3/8 trips 150 mV out, past the redundancy's VREF/8; the model
-takes them as offsets, and its sndr must fail (signoff's faults check).
+not 11. Its own test, `python3 tests/ladder_sndr.py` (signoff runs it once, no corner, on a clean and a patched
+copy): the comp_thresholds deck at tt through `signoff sim` (the ladder and the four comparators on transistors),
+the model's Verilator build beside it, then the model's sine (2^20 calibrating conversions from reset weights, 8192
+codes, bin 3277) on an ideal stage (g = 2, h = 1, c = 0, s_a1 = 31/32, no C1/C2 mismatch, no gain table, no noise)
+with the simulated trips as offsets; sndr_db under the sndr row's limit prints `ladder_sndr: sndr_db under the sndr
+limit` and exits 1; a step that can't run exits 2. Scratch runs at tt on the working tree on 801ca2a: clean trips
+-299.75 / -99.75 / 100.25 / 300.25 mV, 61.65 dB; with the slip -456.25 / -99.75 / 100.25 / 456.25 mV, 41.25 dB;
+about 50 s and one core-minute each.
 
 ## Figures
 
