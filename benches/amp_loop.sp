@@ -9,6 +9,8 @@ amp_loop: opamp loop gain in the MDAC amplification state of pair A, real mdac l
 * level, low (reset), the comparators' state through the second half of every cycle, when the residue settles to
 * the value they decide; the latch is then reset and its SR latch holds (q = 0 set by .nodeset): a DC operating
 * point with the strobe high would put the StrongARM on a metastable balance. The preamps run in either state.
+* Opamp bias: the same bias block's opamp output ibo into ibias (through the 0 V meter vmib), as in the analog top:
+* 5.16 / 3.64 / 7.35 uA at tt / ss_cold / ff_hot (bench comp_load), printed as ib_opamp_ua.
 * The loop is broken at the opamp OUTPUT, between the opamp's output pins (op, on) and the mdac's outp/outn (fp, fn),
 * by Middlebrook's double injection (R. D. Middlebrook, "Measurement of loop gain in feedback systems",
 * Int. J. Electronics, 1975): run 1 injects a series voltage (vinjp/vinjn, antiphase) and gives
@@ -23,18 +25,18 @@ amp_loop: opamp loop gain in the MDAC amplification state of pair A, real mdac l
 * Figures are printed only if the operating point holds (DR10, DR15), read on nets, never on device names, so that
 * the deck runs on extracted netlists as well: summing nodes and B's top plates within 20 mV of vcmi, output CM
 * within 20 mV of vcm, the opamp's inner nets inside the windows below, and the loop's own DC gain a0_db >= 90 dB
-* as the proof that every device of the signal path is saturated (a device in triode costs far more than the
-* 7.8 dB between 90 dB and the least schematic figure, 97.8 dB at ff_hot). Per-device margins: bench amp_op
-* (schematic only).
-* Windows: the schematic's values at tt / ss_cold / ff_hot (amp_loop with real comparators), widened by 60 mV, less
-* than the least saturation margin of any device there (155 mV, amp_op at ss_cold):
-*   fa, fb        0.329 / 0.278 / 0.380 V   ->  0.22 .. 0.44 V
-*   ap, an, vcn1  0.717 / 0.760 / 0.674 V   ->  0.61 .. 0.82 V
-*   vcp - vrep    -2.6 / -4.4 / -0.6 mV     ->  -60 .. +60 mV (the output CMFB's correction)
-*   vdd - tail    0.826 / 0.508 / 1.154 V   ->  0.45 .. 1.21 V
+* as the proof that every device of the signal path is saturated; the least schematic figure is 92.0 dB at ff_hot
+* (7.35 uA of bias), 2.0 dB above the bar. Per-device margins: bench amp_op (schematic only).
+* Windows: the schematic's values at tt / ss_cold / ff_hot (amp_loop --schematic, the bias block's current), widened
+* by 60 mV and rounded out to 10 mV (66 to 68 mV in all), less than the least saturation margin of any device there
+* (102 mV at ff_hot; 177 / 129 mV at tt / ss_cold; amp_op --schematic):
+*   fa, fb        0.335 / 0.236 / 0.472 V   ->  0.17 .. 0.54 V
+*   ap, an, vcn1  0.720 / 0.738 / 0.716 V   ->  0.65 .. 0.80 V
+*   vcp - vrep    -2.6 / -3.9 / -1.1 mV     ->  -60 .. +60 mV (the output CMFB's correction)
+*   vdd - tail    0.824 / 0.526 / 1.123 V   ->  0.46 .. 1.19 V
 * Also printed: offset_mv (input-referred, v(inp) - v(inn) of the opamp while the servo holds vod = 0;
-* meaningful with --samples) and power_mw (opamp supply power, the 5 uA ibias source excluded; the mdac's gates
-* and bodies are on a separate source vdg).
+* meaningful with --samples) and power_mw (opamp supply power, vdd alone: the bias block, and so the opamp's
+* ibias current, is on vdc; the mdac's gates and bodies are on a separate source vdg).
 
 * opamp supply (measured) and the gate-level/body supply of the mdac and bootstrap switches
 vdd vdd 0 {vdd}
@@ -46,8 +48,6 @@ vrefn refn 0 0.5
 vck1 ck1 0 0
 vck2 ck2 0 {vdd}
 vrst rst 0 0
-* 5 uA into the ibias pin (the bias block's PMOS output)
-ib vdd ibias 5u
 * target differential output for the DC servo (0 for loop gain; +-0.8 V for gain at swing)
 vodt vodt 0 0
 * converter input pins: 0.9 V through 200 ohm each
@@ -78,8 +78,9 @@ xbsn vinn vsn 0 vdg vdg 0 bootstrap
 vdc vdc 0 {vdd}
 vstrobe strobe 0 0
 xlad refp refn t105 t095 t085 t075 vcm vcmi 0 ladder
+* the bias block's opamp output ibo is the opamp's ibias (0 V meter vmib); on vdc, so not in power_mw
 xbias vdc 0 ibo ibc0 ibc1 ibc2 ibc3 bias
-xlb ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmib ibo ibias 0
 xc0 cinp cinn t075 t105 strobe cmp0 cmp0b ibc0 vdc 0 comparator
 xc1 cinp cinn t085 t095 strobe cmp1 cmp1b ibc1 vdc 0 comparator
 xc2 cinp cinn t095 t085 strobe cmp2 cmp2b ibc2 vdc 0 comparator
@@ -137,32 +138,34 @@ let wcn = v(xdut.vcn1)
 let wcp = 1000*(v(xdut.vcp) - v(xdut.vrep))
 let wtl = v(vdd) - v(xdut.tail)
 print wfa wfb wap wan wcn wcp wtl
-if wfa < 0.22 or wfa > 0.44 or wfb < 0.22 or wfb > 0.44
-  echo "check: fold node fa or fb outside 0.22 .. 0.44 V"
+if wfa < 0.17 or wfa > 0.54 or wfb < 0.17 or wfb > 0.54
+  echo "check: fold node fa or fb outside 0.17 .. 0.54 V"
   let ok = 0
 end
-if wap < 0.61 or wap > 0.82 or wan < 0.61 or wan > 0.82
-  echo "check: stage-1 output ap or an outside 0.61 .. 0.82 V"
+if wap < 0.65 or wap > 0.80 or wan < 0.65 or wan > 0.80
+  echo "check: stage-1 output ap or an outside 0.65 .. 0.80 V"
   let ok = 0
 end
-if wcn < 0.61 or wcn > 0.82
-  echo "check: vcn1 outside 0.61 .. 0.82 V"
+if wcn < 0.65 or wcn > 0.80
+  echo "check: vcn1 outside 0.65 .. 0.80 V"
   let ok = 0
 end
 if abs(wcp) > 60
   echo "check: vcp more than 60 mV from vrep"
   let ok = 0
 end
-if wtl < 0.45 or wtl > 1.21
-  echo "check: vdd - tail outside 0.45 .. 1.21 V"
+if wtl < 0.46 or wtl > 1.19
+  echo "check: vdd - tail outside 0.46 .. 1.19 V"
   let ok = 0
 end
 set ok0 = "$&ok"
 * input-referred offset: v(inp) - v(inn) = v(sumn) - v(sump) while the DC servo holds vod = 0; and power
 let vos = 1000*(vsn - vsp)
 set vosv = "$&vos"
-let pw = 1000*v(vdd)*(-i(vdd) - 5u)
+let pw = 1000*v(vdd)*(-i(vdd))
 set pwv = "$&pw"
+let ibu = 1e6*i(vmib)
+set ibuv = "$&ibu"
 
 * ---- run 1: series voltage injection
 alter @iinjp[acmag] = 0
@@ -271,6 +274,7 @@ if $ok0 = 1
   echo "a0_db = $a0v"
   echo "offset_mv = $vosv"
   echo "power_mw = $pwv"
+  echo "ib_opamp_ua = $ibuv"
   if swok = 1
     echo "a0_swing_db = $&aswing"
   else

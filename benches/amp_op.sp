@@ -1,8 +1,9 @@
 amp_op: per-device saturation margins of the opamp in amp_loop's state (schematic netlists only)
 * The circuit is amp_loop's (pair A amplifying in the real mdac, the four real comparators on the mux output, DC
-* paths on the capacitor-only nodes); only its operating point is taken. The device probes (@m...) exist only in
-* the schematic: extracted devices are renumbered. No row uses this bench, so the sign-off run skips it; it runs
-* as `signoff sim signoff/lawfulresidue.toml amp_op --schematic --corner CORNER`.
+* paths on the capacitor-only nodes, the opamp's ibias from the bias block's ibo as in the analog top: 5.16 / 3.64 /
+* 7.35 uA at tt / ss_cold / ff_hot, printed as ib_opamp_ua); only its operating point is taken. The device probes
+* (@m...) exist only in the schematic: extracted devices are renumbered. No row uses this bench, so the sign-off run
+* skips it; it runs as `signoff sim signoff/lawfulresidue.toml amp_op --schematic --corner CORNER`.
 * Prints sat_margin_mv: the least |vds| - |vdsat| over the signal-path and bias devices (the first finger of each
 * matched device m1, m3, m4, which are separate instances a finger), and gm, gds, cgg of m1, m2, m4, m5, m7 (one finger).
 * The saturation proof of the sign-off runs is amp_loop's DC gain; this bench says which device is nearest the edge.
@@ -17,8 +18,6 @@ vrefn refn 0 0.5
 vck1 ck1 0 0
 vck2 ck2 0 {vdd}
 vrst rst 0 0
-* 5 uA into the ibias pin (the bias block's PMOS output)
-ib vdd ibias 5u
 * target differential output for the DC servo (0 for loop gain; +-0.8 V for gain at swing)
 vodt vodt 0 0
 * converter input pins: 0.9 V through 200 ohm each
@@ -49,8 +48,9 @@ xbsn vinn vsn 0 vdg vdg 0 bootstrap
 vdc vdc 0 {vdd}
 vstrobe strobe 0 0
 xlad refp refn t105 t095 t085 t075 vcm vcmi 0 ladder
+* the bias block's opamp output ibo is the opamp's ibias (0 V meter vmib), as in the analog top
 xbias vdc 0 ibo ibc0 ibc1 ibc2 ibc3 bias
-xlb ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmib ibo ibias 0
 xc0 cinp cinn t075 t105 strobe cmp0 cmp0b ibc0 vdc 0 comparator
 xc1 cinp cinn t085 t095 strobe cmp1 cmp1b ibc1 vdc 0 comparator
 xc2 cinp cinn t095 t085 strobe cmp2 cmp2b ibc2 vdc 0 comparator
@@ -130,5 +130,7 @@ print @m.xdut.xm1a_1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xm1a_1.msky130_fd_
 print minmar
 let satmv = 1000*minmar
 echo "sat_margin_mv = $&satmv"
+let ibu = 1e6*i(vmib)
+echo "ib_opamp_ua = $&ibu"
 .endc
 .end

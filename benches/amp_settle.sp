@@ -7,6 +7,8 @@ amp_settle: settling of the opamp in the real MDAC (pair A amplifying, pair B sa
 * Comparator load: the four real comparators on cinp/cinn, wired as in the analog top (ladder taps from a real ladder
 * on the same vcm and vcmi, bias currents from a real bias block); their strobe runs as in the converter, high
 * from clk + 1 ns for half a period, so they latch 9 ns before the step and reset in mid-settling, at ts + 73 ns.
+* Opamp bias: the same bias block's opamp output ibo into ibias, as in the analog top: 5.16 / 3.64 / 7.35 uA at
+* tt / ss_cold / ff_hot (bench comp_load).
 * Settled start: the DC operating point holds the summing nodes at vcmi and the differential output at 0 through
 * paths that open at 1.1 ns (a unity DC servo, as in amp_loop), and vcn1/vcp at their switched-capacitor steady
 * state; 1 GH inductors there stopped the transient at its first step ("timestep too small"). The CMFB clocks run as in the converter: ck1 while clk is high,
@@ -34,7 +36,6 @@ va1z a1z 0 pwl(0 {vdd} 110n {vdd} 110.1n 0)
 va1zb a1zb 0 pwl(0 0 110n 0 110.1n {vdd})
 va1p a1p 0 pwl(0 0 110.5n 0 110.6n {vdd})
 va1pb a1pb 0 pwl(0 {vdd} 110.5n {vdd} 110.6n 0)
-ib vdd ibias 5u
 vis vis 0 0.9
 rinp vis vinp 200
 rinn vis vinn 200
@@ -53,8 +54,8 @@ xbsn vinn vsn 0 vdd vdd 0 bootstrap
 * the four comparators on the mux output, as in the analog top; strobe = clk + 1 ns (phases' strobe buffer)
 vstrobe strobe 0 pulse(0 {vdd} 101n 0.2n 0.2n 82.1n 166.67n)
 xlad refp refn t105 t095 t085 t075 vcm vcmi 0 ladder
-xbias vdd 0 ibo ibc0 ibc1 ibc2 ibc3 bias
-xlb ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the bias block's opamp output ibo is the opamp's ibias, as in the analog top
+xbias vdd 0 ibias ibc0 ibc1 ibc2 ibc3 bias
 xc0 cinp cinn t075 t105 strobe cmp0 cmp0b ibc0 vdd 0 comparator
 xc1 cinp cinn t085 t095 strobe cmp1 cmp1b ibc1 vdd 0 comparator
 xc2 cinp cinn t095 t085 strobe cmp2 cmp2b ibc2 vdd 0 comparator

@@ -1,5 +1,6 @@
 model_loop: the MDAC loop for the model bench: opamp gain against output level, and .noise of both sampling states
-* Circuit as amp_loop (real opamp, mdac, four comparators with ladder and bias, bootstrap switches off), loop closed
+* Circuit as amp_loop (real opamp, mdac, four comparators with ladder and bias, bootstrap switches off; the opamp's
+* ibias from the bias block's ibo, as in the analog top), loop closed
 * (no break), gates from the parameter ps: ps = 0, pair A amplifies and pair B samples the output (every step);
 * ps = 1, cycle 0 in test mode: pair A samples vcm through its bus (az), the slice samples vcm, pair B amplifies.
 * Capacitor-only nodes and their DC paths (DR10): summing nodes 1 GH to vcmi through the unity DC servo (holds the
@@ -26,7 +27,6 @@ vrefn refn 0 0.5
 vck1 ck1 0 0
 vck2 ck2 0 {vdd}
 vrst rst 0 0
-ib vdd ibias 5u
 vodt vodt 0 0
 vinp vis 0 0.9 ac 1
 rinp vis vinp 200
@@ -77,8 +77,8 @@ xbsn vinn vsn 0 vdg vdg 0 bootstrap
 vdc vdc 0 {vdd}
 vstrobe strobe 0 0
 xlad refp refn t105 t095 t085 t075 vcm vcmi 0 ladder
-xbias vdc 0 ibo ibc0 ibc1 ibc2 ibc3 bias
-xlb ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the bias block's opamp output ibo is the opamp's ibias, as in the analog top
+xbias vdc 0 ibias ibc0 ibc1 ibc2 ibc3 bias
 xc0 cinp cinn t075 t105 strobe cmp0 cmp0b ibc0 vdc 0 comparator
 xc1 cinp cinn t085 t095 strobe cmp1 cmp1b ibc1 vdc 0 comparator
 xc2 cinp cinn t095 t085 strobe cmp2 cmp2b ibc2 vdc 0 comparator

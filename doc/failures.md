@@ -286,6 +286,17 @@ Each entry: what failed, its cause, its fix.
   specification is built. Next: a stage-1 clamp inside the opamp, or a second spare step after an over-range
   conversion.
 
+- Attempt 4 (kept, with the zero spare step of the fix for step 1's memory): pair B samples zero in cycle 11 and
+  the spare step amplifies it, so the opamp gets all of cycle 0 to leave the rails before step 1; the bench gains a
+  second depth (+-1.5 VREF, each followed by an in-range level, two transients side by side). Scratch `signoff sim
+  ... overrange` runs on 25d1c15's circuit (extracted opamp and mdac): tt 1023, 302, 0, 723 at 1.15 and 1023, 303,
+  0, 721 at 1.5 (recover_err_lsb 4.28, 7.28 before); ss_cold 1023, 320, 192, 724 at both depths (21.28; 202.72
+  before; the depth no longer matters). Mechanism at ss_cold (the run's output at each clk rise): after a railed
+  conversion the spare step ends cycle 0 at +0.88 VREF with the output CM at 0.39 V instead of about 0 at 0.9 V, and
+  step 1 ends at CM 0.15 V; the CM then recovers over five to six steps. Stage 1 and the output CMFB need more than
+  one cycle after the rails at ss_cold. Next: a stage-1 clamp inside the opamp (its layout redrawn), so that no
+  stage rails.
+
 ## Comparator
 
 - comparator, first cut: the SR output latch was driven straight from the StrongARM's o1 and o2, which then carried
@@ -457,6 +468,13 @@ Each entry: what failed, its cause, its fix.
 - fast_sndr (the model at 1 MS/s) read 56.78 dB at ss_cold in the sign-off run of 5c16ca1 (59.94 on 1e8f3b9), with
   pair B's Cf held on the output: the 12 MHz residue fit's k_a1 there rose from +0.0024 to +0.0068 (+0.0042 and
   +0.0046 at tt and ff_hot). Cause not analysed (stretch row, not binding).
+
+- converter_fast after the zero spare step (`make converter_fast` on 25d1c15, extracted opamp and mdac): tt 0.484,
+  ff_hot 0.300 LSB (met); ss_cold no figure again (output CM 599.5 mV off). The run's output at each clk rise: the
+  warm-up conversion at x = -1 ends step 1 at -1.07 VREF instead of about -0.94, so the residue leaves +-1 and
+  diverges to the rails (-2.1 VREF by step 5), and the output CM falls to 0.3 V when it leaves them, as in the
+  over-range mechanism. Step 1's 0.13 VREF miss at 12 MHz and ss_cold is not isolated (the 12 MHz residue deck
+  fits step 1 there within 0.3 mV: its input settles a whole conversion before it is sampled).
 
 ## INL at the ramp's edge
 
