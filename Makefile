@@ -155,7 +155,7 @@ crossings:
 
 # ---- the real-number model (model/, doc/model.md)
 #   make model           the model bench at one corner through signoff (block runs, then sndr_db, inl_lsb)
-#   make model_testmode  test mode on the model from reset weights: both weights after N_TEST conversions
+#   make model_testmode  test mode on the model from reset weights to the frame's end, the frame decoded from tdo
 #   make model_match FIGURES=FILE   converter_dc's eight levels on the model with the figures of FILE
 #   make model_lint      Verilator lint (-Wall) of the model with the logic
 .PHONY: model model_testmode model_match model_lint

@@ -4,7 +4,8 @@ Design review table
 Each finding of the design reviews: the failing case, its severity, the fix (or the reason for none), the test or
 run that covers it, and its state. DR1..DR11: first review of the architecture; DR12..DR18, C3 and R1..R9: second
 review (the first cut read and run, and the revised plan worked through; DR12, DR13 and C3 are its cases 1 to 3);
-R10..R16: third review (the drawn core, and the plan of the model, the correlator and CI's budget). Severity: high (a limit of the
+R10..R16: third review (the drawn core, and the plan of the model, the correlator and CI's budget); R17..R23: fourth
+review (the model, the logic and the flow). Severity: high (a limit of the
 specification fails or a figure is void), medium (a margin or a figure is wrong), low (style or upkeep).
 States name the run that showed them: bench, corner, commit. "Pending" rows stand on ``signoff/pending``.
 
@@ -275,3 +276,57 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - After the whole specification stands: a fix that holds at any depth (stage-1 clamp or a spare step).
      - overrange, and a depth that the bench does not name
      - open: the over-range rows stay pending and name it
+   * - R17
+     - sndr 57.68 dB at ff_hot: step 1 kept k_a1 = +0.0042 of the spare step's output through the extracted core's
+       coupling, and that output followed the conversion before.
+     - high
+     - Pair B samples zero in cycle 11 (bzero: Cf to vcm through two new mdac switches, C1 and C2 through their
+       DAC, top plates on vcmi; Cf back on the output with the swap, a latch in phases); the spare step amplifies it
+       with injection 0; k_a1 out of the fit and the model; pair A fitted where pair B samples the output (groups of
+       six cycles).
+     - residue fit's step1_memory_mv; model sndr at every corner; the slip ladder_tap_three_up
+     - @@R17
+   * - R18
+     - Over-range at ss_cold: -1.15 VREF reads 376 and the next code misses by 203 LSB; deeper over-range breaks
+       the next code.
+     - medium
+     - The zero spare step gives the opamp cycle 0 to leave the rails; a second depth (+-1.5 VREF) in the bench.
+       A stage-1 clamp is the next step.
+     - overrange at +-1.15 and +-1.5 VREF, every corner
+     - @@R18
+   * - R19
+     - CI 104 min on a clean clone; the model's slip reran the model bench for 28 minutes.
+     - high
+     - The slip as a short own test (tests/ladder_sndr.py: comp_thresholds at tt and the model's sine on an ideal
+       stage); converter_dc on the compact residue deck, its levels in two transients side by side, each from its
+       own reset and replayed on its own; overrange's two depths side by side.
+     - .ci/run's duration within 80 min; the core-minute table in the datasheet
+     - @@R19
+   * - R20
+     - core_pm judged on the schematic only: its bench held undrawn blocks.
+     - medium
+     - core_loop (core.toml): the opamp and mdac alone, the comparators', bootstrap's and bias block's loads and
+       current as comp_load simulates them at each corner (213 fF a side at 30 MHz, not 80 fF); amp_loop, amp_settle,
+       amp_op and model_loop take the bias block's current too.
+     - core.toml's core_pm on the extracted core; comp_load
+     - @@R20
+   * - R21
+     - benches/model.py imported converter_dc.py for its ngspice plumbing; converter_dc.py held five jobs.
+     - low
+     - benches/ngspice_run.py (decks at the corner, jobs, logs, figures, wrdata vectors) for converter_dc, overrange
+       and the model; residue_fit.run_figures for the residue runs.
+     - reading benches/
+     - fixed
+   * - R22
+     - mismatch, crossings and converter_fast not rerun since 5c16ca1; the model's test mode ended before its frame
+       and never read tdo.
+     - medium
+     - Rerun after the zero spare step; test mode runs to the frame's end and decodes it from tdo.
+     - make mismatch, make crossings, make converter_fast, make model_testmode
+     - @@R22
+   * - R23
+     - R7's wording picks the bootstrap's main switch for thick oxide, whose Vgs and Vgd stay near vdd.
+     - medium
+     - Devices chosen by the voltages across their terminals: thick oxide for the discharge cascode mng1.
+     - bootstrap at every corner and crossing
+     - @@R23

@@ -3,7 +3,9 @@
 lawfulresidue is a 10-bit, 0.5 MS/s cyclic (algorithmic) ADC on SKY130 for the baseband of a narrowband radio
 receiver. One fully differential opamp and two alternating capacitor pairs run a dithered 1.5-bit MDAC every clock
 cycle (6 MHz clock, twelve cycles a conversion); linearity comes from background calibration by signal-dependent PN
-dithering: a shift-and-add correlator learns each pair's weight from the dither, no part is trimmed. Inputs: a
+dithering: a shift-and-add correlator learns each pair's weight from the dither, no part is trimmed. In cycle 11
+pair B samples zero, so the spare step that keeps the loop closed while pair A samples the input carries nothing of
+the conversion before into step 1. Inputs: a
 differential signal of 1.6 Vpp around 0.9 V through 200 ohm, a bench reference of 0.8 V (refp 1.3 V, refn 0.5 V),
 clk, reset, start and test_en; supply 1.7 to 1.9 V, -40 to 105 C. Outputs: code[9:0] with a valid strobe, and a
 serial test port (tdo, tframe) that reports both learned weights, their update counts and each comparator's count of
@@ -88,7 +90,8 @@ specification, and `signoff/core.toml` (kind analog: the drawn opamp and mdac, d
 - `make flow`: the logic through the stock OpenROAD flow (`flow/run.sh`, results in `build/flow/`).
 - `make crossings`, `make mismatch`, `make converter_fast`: outside CI (crossed corners, mismatch, the whole
   converter at 12 MHz); results in the datasheet.
-- `make model_testmode`, `make model_match FIGURES=FILE`: test mode on the model; the eight levels on the model.
+- `make model_testmode`, `make model_match FIGURES=FILE`: test mode on the model to the frame's end, the frame decoded
+  from tdo and checked field by field against the logic; the eight levels on the model.
 - `make plots`: the datasheet's plots from a `make test` run (matplotlib).
 - `make amp_op CORNER=tt`: the opamp's per-device saturation margins (schematic only).
 - `make lint`, `make synth`, `make logic_tb`, `make reset_test`, `make cosim`, `make replay`: the logic alone.

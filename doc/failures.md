@@ -177,6 +177,15 @@ Each entry: what failed, its cause, its fix.
   mng2 0.5/0.15: 2.06 V at ss_cold. Attempt 3, a PMOS holding y at vdd while on: the turn-on is clean (1.2 V) but at
   turn-off y falls before g, which still carries the bootstrap capacitor through mp5: 2.18 V at ss_cold. Not
   kept; open on signoff/pending. The next step is to cut g from the bootstrap capacitor first at turn-off (x to ct).
+- bootstrap, attempt 4 (kept; design review R23): mng1, mp5, mpx and mnx as the kit's 5 V class (g5v0d10v5; 5/0.5,
+  3/0.5, 0.42/1, 1/0.5). The bench's old probe read three node pairs of one switch and missed mp5's Vgs at turn-on
+  (x lags cb: 2.40 V at tt, 2.46 V at ff_hot, so the old +0.02 V at ff_hot was wrong) and mnx's Vgs (cb below ground
+  at turn-on). The probe now reads Vgs, Vgd and Vds of every device of all three switches by oxide class (1.8 V
+  devices and the capacitor against vdd + 0.1 V, the 5 V class against 5.0 V, the kit's 5 V gate rating): margin
+  +0.026 / +0.019 / +0.046 V (tt / ss_cold / ff_hot), +0.013 V at the worst crossing (fs_hot_low); Ron 117 / 116 /
+  134 ohm, 164 ohm at fs_hot_low (scratch `signoff sim ... bootstrap` runs and the crossings sweep's bootstrap, on
+  23ae494 with the change). mng1 at 1/0.5 lost to mp5 (still a 1.8 V device then) at turn-off at ff_hot: g stuck for
+  about 70 ns, Ron 253 ohm. The limiting pairs are now mpc's and mnc's Vgd (13 to 53 mV of margin).
 
 ## Core layout (opamp)
 
