@@ -243,11 +243,13 @@ def plot_residue(spec, out):
     groups = residue_fit.read_groups(os.path.join(ROOT, "benches", "residue_groups.txt"))
     r = residue_fit.fit(vals, groups)
     fig, ax = plt.subplots(figsize=SIZE)
-    for gi, (x, ia, ib, i3) in enumerate(groups):
-        y1, y2, y3 = (vals[4 * gi + k] / residue_fit.VREF for k in (2, 3, 4))
+    n = residue_fit.NCG
+    for gi, (x, ia, ib, i3, i4, _) in enumerate(groups):
+        y1, y2, y3, y4 = (vals[n * gi + k] / residue_fit.VREF for k in (2, 3, 4, 5))
         ax.plot(y2 - i3 / 2.0, y3, "o", color="C0", mfc="none", label="pair A" if gi == 0 else None)
         ax.plot(x - ia / 2.0, y1, "^", color="C2", mfc="none", label="step 1 (31/32 of x)" if gi == 0 else None)
         ax.plot(y1 - ib / 2.0, y2, "s", color="C1", mfc="none", label="pair B" if gi == 0 else None)
+        ax.plot(y3 - i4 / 2.0, y4, "s", color="C1", mfc="none")
     ax.plot([-0.5, 0.5], [-1, 1], color="grey", lw=0.8, label="ideal 2x - inj")
     ax.set_xlabel("x - inj/2 (units of VREF)")
     ax.set_ylabel("residue (units of VREF)")
