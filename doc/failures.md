@@ -328,6 +328,13 @@ Each entry: what failed, its cause, its fix.
   flip-flops, so ngspice runs them at trtol 1: 0.955 ns at tt (comp_thresholds, 21ba787); with xtrtol 7 the same
   deck reads 0.756 ns again, and its -3/8 trip falls one 0.5 mV code lower.
 
+- Comparator decision at the cold crossings (make crossings, schematics, ca9e1b1): at fs, 1.9 V, -40 C and at ss,
+  1.7 V, -40 C with R and C low the +3/8 comparator made no decision for 1 mV over its trip within the bench's
+  window. The crossings sweep on 23ae494's circuit (`make crossings SWEEP_CORES=3`) reads t_decide_ns 0.72 to 1.23
+  at all eight crossings (1.23 at ss, 1.7 V, -40 C, R and C low): met. The comparator and its bench did not change
+  between the two runs; what moved the decision there is not isolated (the strobe's buffer, the ladder and the bias
+  block are the same cells).
+
 ## Opamp benches (amp_loop, amp_settle, amp_powerup)
 
 - amp_loop, amp_settle and amp_powerup after the slice ports (DR12) were added to their mdac instances: the four
