@@ -37,18 +37,6 @@ def read_frame(path):
     return [int(c) for c in text]
 
 
-def read_ints(path):
-    out = {}
-    with open(path) as f:
-        for line in f:
-            if "=" in line:
-                k, v = line.split("=", 1)
-                v = v.strip()
-                if v.lstrip("-").isdigit():
-                    out[k.strip()] = int(v)
-    return out
-
-
 def decode(bits):
     return {name: int("".join(str(b) for b in bits[lo:hi + 1]), 2) for name, lo, hi, _ in FIELDS}
 
@@ -78,7 +66,7 @@ def main():
         print("testmode: %s" % e, file=sys.stderr)
         return 1
     end = stage_run.read_figures(prefix + ".txt")
-    held = read_ints(prefix + ".txt")
+    held = {k: int(v) for k, v in end.items() if v.is_integer()}
     ideal = dict(a_a=p["h_b"] / (p["h_a"] * p["g_b"]), a_b=p["h_a"] / (p["h_b"] * p["g_a"]))
 
     print("conversions = %d" % held["conversions"])

@@ -346,58 +346,59 @@ mdac extracted, 7c8c16b).
 ## Crossed corners (make crossings, outside CI)
 
 Each block's shortest bench at the crossings that the specification's ranges allow (`sweeps/crossings.toml`),
-on the schematics, commit ca9e1b1 (the flush and the comparator's strobe buffer in), command `make crossings
-SWEEP_CORES=3`: `signoff sim sweeps/crossings.toml bias ladder bootstrap phases comp_thresholds amp_loop residue
---corner ... --samples 0 -j 3 --schematic`, 79 minutes on 8 cores shared with other runs. "none": the bench
-printed no figure.
+on the schematics, commit 23ae494 (pair B sampling zero in cycle 11, the opamp benches on the bias block's
+current), command `make crossings SWEEP_CORES=3`: `signoff sim sweeps/crossings.toml bias ladder bootstrap phases
+comp_thresholds amp_loop residue --corner ... --samples 0 -j 3 --schematic`, about 25 minutes on 8 cores shared with
+other runs. The bootstrap rows: the same sweep's bootstrap bench alone (`signoff sim sweeps/crossings.toml bootstrap
+--corner ... --samples 0 -j 2 --schematic`) on 2e7bfc8's cell (the 5 V-class discharge path, every device probed by
+oxide class).
 
 | block | figure (unit, limit) | sf 1.7 V 105 C | fs 1.7 V 105 C | sf 1.9 V -40 C | fs 1.9 V -40 C | ff 1.7 V 105 C | ss 1.9 V -40 C | ss 1.7 V -40 C, RC low | ff 1.9 V 105 C, RC high |
 |---|---|---|---|---|---|---|---|---|---|
 | bias | start_us (<= 2) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ladder | ladder_ua (<= 40) | 23.9 | 23.9 | 25.7 | 25.7 | 23.8 | 25.8 | 30.2 | 21.0 |
-| bootstrap | ron_max_ohm (<= 200) | 142 | 159 | 83 | 92 | 144 | 99 | 115 | 130 |
-| bootstrap | stress_margin_v (>= 0) | -0.205 | -0.310 | -0.031 | -0.164 | -0.214 | -0.182 | -0.315 | -0.009 |
-| phases | dclk_ns (<= 10) | 5.51 | 7.19 | 4.57 | 5.84 | 6.12 | 5.38 | 4.88 | 7.26 |
-| phases | swap_ns (>= 6) | 8.29 | 7.60 | 6.95 | 7.79 | 8.57 | 7.99 | 7.06 | 10.8 |
-| phases | nonoverlap_ns (>= 1) | 2.11 | 1.92 | 1.51 | 1.33 | 1.71 | 1.59 | 2.19 | 1.39 |
-| phases | settle_ns (>= 145) | 149 | 146 | 150 | 150 | 149 | 151 | 152 | 147 |
-| phases | bottom_lag_ns (>= 0.5) | 1.04 | 1.00 | 0.70 | 0.65 | 0.87 | 0.77 | 1.04 | 0.71 |
-| phases | strobe_lag_ns (>= 0.2) | 0.74 | 0.57 | 0.47 | 0.35 | 0.57 | 0.42 | 0.62 | 0.45 |
-| comparator | max_threshold_err_mv (<= 25) | 0.22 | 0.22 | 0.28 | 0.27 | 0.22 | 1.27 | 1.26 | 0.22 |
-| comparator | t_decide_ns (<= 4) | 0.97 | 1.24 | 0.60 | **none** | 1.02 | 0.74 | **none** | 0.68 |
-| opamp | pm_deg (>= 55) | 68.4 | 71.9 | 60.9 | 66.2 | 70.2 | 65.0 | 69.6 | 68.0 |
-| opamp | a0_swing_db (>= 66) | 94.9 | 94.5 | 104 | 104 | 94.1 | 105 | 103 | 95.8 |
-| mdac | gain_err_a_pct (+-2) | -0.44 | -0.59 | -0.19 | -0.46 | -0.60 | -0.22 | -0.10 | -0.61 |
-| mdac | gain_err_b_pct (+-2) | -0.68 | -0.71 | -0.46 | -0.66 | -0.76 | -0.48 | -0.74 | -0.62 |
-| mdac | residue out_cm_mv (bench refuses > 50) | 6.8 | 4.2 | 9.5 | 7.1 | 5.2 | 8.5 | 11.1 | 2.7 |
+| bootstrap | ron_max_ohm (<= 200) | 145 | 164 | 84 | 93 | 147 | 100 | 119 | 131 |
+| bootstrap | stress_margin_v (>= 0) | +0.047 | +0.013 | +0.040 | +0.027 | +0.037 | +0.029 | +0.019 | +0.034 |
+| phases | dclk_ns (<= 10) | 5.51 | 7.18 | 4.58 | 5.84 | 6.12 | 5.38 | 4.88 | 7.26 |
+| phases | swap_ns (>= 6) | 8.30 | 7.56 | 6.95 | 7.77 | 8.56 | 7.99 | 7.06 | 10.81 |
+| phases | nonoverlap_ns (>= 1) | 2.10 | 1.90 | 1.50 | 1.31 | 1.69 | 1.58 | 2.17 | 1.38 |
+| phases | settle_ns (>= 145) | 149.0 | 146.5 | 150.5 | 150.4 | 149.2 | 150.5 | 151.6 | 146.6 |
+| phases | bottom_lag_ns (>= 0.5) | 1.07 | 1.03 | 0.73 | 0.68 | 0.89 | 0.79 | 1.08 | 0.73 |
+| phases | strobe_lag_ns (>= 0.2) | 0.74 | 0.57 | 0.46 | 0.35 | 0.57 | 0.42 | 0.62 | 0.45 |
+| comparator | max_threshold_err_mv (<= 25) | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 |
+| comparator | t_decide_ns (<= 4) | 1.01 | 1.20 | 0.72 | 0.85 | 0.99 | 0.88 | 1.23 | 0.75 |
+| opamp | pm_deg (>= 55) | 66.3 | 71.8 | 66.1 | 69.5 | 68.8 | 67.9 | 69.6 | 68.4 |
+| opamp | a0_swing_db (>= 66) | 92.9 | 92.3 | 104.8 | 104.4 | 92.6 | 105.3 | 103.2 | 95.9 |
+| mdac | gain_err_a_pct (+-2) | +0.06 | +0.02 | +0.12 | +0.10 | +0.04 | +0.12 | +0.23 | -0.03 |
+| mdac | gain_err_b_pct (+-2) | -0.70 | -0.73 | -0.50 | -0.69 | -0.80 | -0.50 | -0.70 | -0.65 |
+| mdac | residue out_cm_mv (bench refuses > 50) | 5.9 | 3.9 | 6.6 | 4.8 | 4.6 | 5.7 | 8.0 | 2.1 |
+| mdac | residue step1_memory_mv | 0.033 | 0.049 | 0.027 | 0.069 | 0.051 | 0.097 | 0.007 | 0.044 |
 
-Failed there, listed on `signoff/pending` (crossing_comp_decide) and not mended yet: at fs, 1.9 V, -40 C and at ss,
-1.7 V, -40 C with R and C low the +3/8 comparator made no decision for 1 mV over its trip within the bench's
-window. Mended since the run on 0a2d4d8: the comparator at sf and ss, 1.9 V, -40 C (strobe buffer; it had
-inverted decisions within 6 mV of the threshold), and the residue bench's output CM at ss, 1.7 V, -40 C, RC low
-(59.7 mV then, 11.1 mV now, with the CMFB's replica reference). The bootstrap's stress margin is negative at
-every crossing, as at the locked corners (pending).
+Every row met at every crossing. The comparator now decides at fs, 1.9 V, -40 C and at ss, 1.7 V, -40 C with R and C
+low, where it did not on ca9e1b1 (failure notes, Comparator). The bootstrap rows on 23ae494's own cell read -0.31 to
+-0.01 V with the old three-pair probe.
 
 ## Mismatch (make mismatch, outside CI)
 
-`make mismatch SWEEP_CORES=3` on commit 0e449ee (the flush and the strobe buffer in; since then only the phases
-changed, 5c16ca1), 2 h 13 min on 8 cores shared with other runs: `signoff sim sweeps/mismatch.toml residue converter_dc --corner
-tt -j 3`, extracted opamp and mdac, fixed-seed mismatch, each converter_dc sample with the weights of its own residue
-run (converter_dc as it was before its replay: the same decisions give the same codes).
+`make mismatch SWEEP_CORES=3` on commit 25d1c15's circuit (pair B sampling zero in cycle 11, converter_dc on the
+compact residue deck in two pieces), about 46 minutes on 8 cores shared with other runs: `signoff sim
+sweeps/mismatch.toml residue converter_dc --corner tt -j 3`, extracted opamp and mdac, fixed-seed mismatch, each
+converter_dc sample with the weights of its own compact residue run. The residue columns are the residue bench's
+(nine groups); converter_dc's own fit of the same sample differs in the fourth digit.
 
-| sample | g_a | g_b | gain_err_a % | gain_err_b % | c_a (VREF) | fit_rms_mv | codes at -1, -0.172, +0.172, +1 | max_err_lsb |
-|---|---|---|---|---|---|---|---|---|
-| nominal | 1.9881 | 1.9871 | -0.594 | -0.644 | -0.0004 | 0.97 | 17, 426, 597, 1008 | 0.776 |
-| 1 | 1.9882 | 1.9871 | -0.592 | -0.643 | +0.0072 | 0.92 | 20, 431, 601, 1012 | 0.842 |
-| 2 | 1.9889 | 1.9878 | -0.555 | -0.609 | +0.0069 | 0.78 | 21, 431, 602, 1012 | 0.425 |
-| 3 | 1.9882 | 1.9875 | -0.589 | -0.625 | -0.0016 | 0.92 | 16, 426, 597, 1008 | 0.802 |
-| 4 | 1.9881 | 1.9871 | -0.593 | -0.643 | -0.0001 | 0.86 | (residue only) | |
-| 5 | 1.9886 | 1.9868 | -0.570 | -0.660 | -0.0044 | 0.82 | (residue only) | |
+| sample | g_a | g_b | gain_err_a % | gain_err_b % | c_a (VREF) | fit_rms_mv | step1_memory_mv | codes at -1, -0.172, +0.172, +1 | max_err_lsb | model_diff_lsb |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nominal | 1.9961 | 1.9873 | -0.194 | -0.635 | -0.0008 | 0.31 | 0.054 | 16, 426, 597, 1007 | 0.484 | 1 |
+| 1 | 1.9962 | 1.9873 | -0.191 | -0.634 | +0.0068 | 0.26 | 0.055 | 21, 431, 602, 1012 | 0.484 | 1 |
+| 2 | 1.9969 | 1.9879 | -0.154 | -0.606 | +0.0068 | 0.24 | 0.057 | 21, 431, 602, 1012 | 0.515 | 0 |
+| 3 | 1.9966 | 1.9883 | -0.172 | -0.583 | -0.0016 | 0.25 | 0.035 | 15, 426, 597, 1007 | 0.589 | 0 |
+| 4 | 1.9972 | 1.9872 | -0.138 | -0.638 | -0.0001 | 0.27 | 0.228 | (residue only) | | |
+| 5 | 1.9971 | 1.9876 | -0.146 | -0.621 | -0.0042 | 0.34 | 0.046 | (residue only) | | |
 
-Rows: dc_levels_mismatch met (0.425 to 0.842 LSB, limit 3); gain_err_a_mismatch and gain_err_b_mismatch met
-(-0.593..-0.555 % and -0.660..-0.609 %). Not rerun since pair B's Cf is held on the output (5c16ca1). On 16df10a, before the flush, sample 1 read 4.887 LSB: its step 1 missed the
-fitted line by up to 45 mV after the spare step (failure notes, Whole converter under mismatch). The mismatch runs
-in CI stand: comp_offset (50 samples) and amp_loop's opamp offset (30 samples).
+Rows: dc_levels_mismatch met (0.484 to 0.589 LSB, limit 3; 0.425 to 0.842 on 0e449ee); gain_err_a_mismatch and
+gain_err_b_mismatch met (-0.191..-0.138 % and -0.638..-0.583 %). The old miss (4.887 LSB on 16df10a, before the
+flush: step 1 off by up to 45 mV after the spare step) has its mechanism in the failure notes (Whole converter under
+mismatch). The mismatch runs in CI stand: comp_offset (50 samples) and amp_loop's opamp offset (30 samples).
 
 ## Plots
 

@@ -217,6 +217,17 @@ as seven hex digits.
 
 ## Figures
 
+The spare step injecting 0 and bzero (RTL of 25d1c15; runs on that commit's working tree): `make logic_tb` failures =
+0, cases = 14328815 (ideal and skewed runs: 433 codes each, worst 1 LSB, and 449 spare outputs checked at 0;
+converge errors 7.42e-05 / 1.02e-04; test_mode frame at dclk 786457, a_A error 4.83e-04, a_B 2.31e-04), 1 min 2 s;
+`make reset_test` failures = 0 of 488; `make synth` 7763 cells, 649 flip-flops (7747 and 648 on 801ca2a's RTL);
+`make cosim_smoke` cosim_smoke_ok = 1 (bzero period 2000 ns, width 166.667 ns, falling as in_sample rises); `make
+replay` on a 48-decision file: 72 edges, bzero only in cycle 11, dacB 0000 in cycle 0. A scratch copy of the RTL with
+the old spare injection and bzero a cycle late: 4242 failures (bzero, dacB and spare-output checks). The flow's
+figures of this RTL: the sign-off run below (Flow).
+
+Earlier figures:
+
 Command bench logic_tb, corner tt (no corner bears on it), commit 3442596: failures = 0, cases = 14317101; 433
 codes a run checked against the stage (worst 1 LSB) in the ideal and skewed runs; converge: after 2^20 conversions
 a_A 0.4708162 (1/rho_A 0.4709576, error -1.41e-4), a_B 0.5309701 (1/rho_B 0.5310458, error -7.6e-5), updates 1.913

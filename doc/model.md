@@ -185,11 +185,14 @@ needs the learned weights (design review DR13). Planted fault (the ladder's +3/8
 ten-decision comp_thresholds deck of b2fcbef on a patched copy read trips -456.25, -99.75, 100.25, 456.25 mV at tt;
 the model step of cd4ba38 alone with those trips, the tt residue figures above and model_loop's tt figures of
 1531539 read sndr 37.461 dB, INL 23.24 LSB (the same step with that run's clean trips: 59.996 dB, 0.160 LSB).
-signoff's faults check reruns the whole bench at every corner.
+These figures are of the older commits named; the slip's own test (Planted fault) replaced the bench's rerun.
 
-Test mode (`make model_testmode`, ideal stage with pairs A +2 %, B -2 %, no noise): after 65 540 conversions from
-0.5, a_a 0.471581 (value 0.470958), a_b 0.530320 (value 0.531046). With the tt figures above
-(`python3 model/testmode.py --figures FILE`): a_a 0.474999 (0.474817), a_b 0.533737 (0.533310).
+Test mode (`make model_testmode`, ideal stage with pairs A +2 %, B -2 %, no noise; RTL and model of 25d1c15, run on
+its working tree): 65 555 conversions, frame at dclk 786457, 200 bits, sync 0xB4E2, every field equal to the logic's
+registers at the frame's start; a_a 0.4714402 (1/rho 0.470958, error 4.83e-4), a_b 0.5312763 (1/rho 0.531046, error
+2.31e-4); updates 155688 / 98269; hits 626106 504498 281572 159614; build 8.1 s, run 1.75 s, one core. The run of
+older commits stopped three conversions after the window, before the frame (failure notes, Test mode on the model);
+its `--figures FILE` figures (a_a 0.474999, a_b 0.533737 with the tt figures above) were not rerun.
 
 model_match at tt with the residue figures above, presets from them (0.50393 / 0.50230), ideal thresholds:
 16 171 299 427 597 725 853 1008 against the transistors' 17 171 298 426 597 725 852 1008 (converter_dc, sign-off
