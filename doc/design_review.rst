@@ -5,8 +5,8 @@ Each finding of the design reviews: the failing case, its severity, the fix (or 
 run that covers it, and its state. DR1..DR11: first review of the architecture; DR12..DR18, C3 and R1..R9: second
 review (the first cut read and run, and the revised plan worked through; DR12, DR13 and C3 are its cases 1 to 3);
 R10..R16: third review (the drawn core, and the plan of the model, the correlator and CI's budget); R17..R23: fourth
-review (the model, the logic and the flow). Severity: high (a limit of the
-specification fails or a figure is void), medium (a margin or a figure is wrong), low (style or upkeep).
+review (the model, the logic and the flow). Severity: high (a limit of the specification fails or a figure is void),
+medium (a margin or a figure is wrong), low (style or upkeep).
 States name the run that showed them: bench, corner, commit. "Pending" rows stand on ``signoff/pending``.
 
 .. list-table::
@@ -27,7 +27,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        make model_testmode
      - fixed: step 1 injects 0 undithered on every other test conversion; logic_tb test_mode: updates 155688 and
        98269, both weights within 4.9e-4 of their values (logic_tb, 1e8f3b9); model test mode from 0.5 on pairs at
-       +-2 %: both weights within 7.3e-4 after 2^16 conversions (make model_testmode, 2fccd48)
+       +-2 %: both weights within 4.9e-4 of 1/rho after 2^16 conversions, the frame decoded from tdo, every field
+       equal to the logic's registers (make model_testmode, 25d1c15)
    * - DR2
      - A flip-around hold ran the opamp at twice the MDAC's beta, unmeasured.
      - high
@@ -160,7 +161,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - Four real comparators through the mux in amp_loop, amp_settle, amp_powerup.
      - amp_loop at every corner
-     - fixed; amp_loop 62.8 / 70.9 / 58.1 deg (tt / ss_cold / ff_hot, extracted core, sign-off run of 49fa2a5)
+     - fixed; amp_loop 62.4 / 71.8 / 57.4 deg (tt / ss_cold / ff_hot, extracted core, the opamp on the bias block's
+       current, sign-off run of 78770c6); comp_load simulates the load: 212 to 214 fF a side at 30 MHz (25d1c15)
    * - R2
      - No schematic carries an estimated wire load.
      - medium
@@ -196,9 +198,9 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
    * - R7
      - bootstrap_stress -0.34 V at ss_cold after three attempts.
      - medium
-     - Thick-oxide devices where the gate reaches vin + vdd, once the specification is built.
+     - Thick-oxide devices where a terminal pair exceeds vdd + 0.1 V (R23): the discharge cascode and its gate network.
      - bootstrap
-     - pending (bootstrap_stress)
+     - fixed with R23
    * - R8
      - Levels on the 1/8 grid stopping at 7/8.
      - medium
@@ -211,10 +213,9 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - The flush: from the strobe that ends cycle 0 until step 1, pair B's top plates go to vcmi while still on the
        summing nodes, which held about 225 fC of stray differential charge from the railed stage (phases).
      - overrange
-     - partly: recover_err_lsb 7.28 / 202.72 / 7.28 and -1.15 read 0 / 376 / 0 (tt / ss_cold / ff_hot, sign-off run
-       of 5c16ca1; 6.28 / 202.72 / 3.28 on 1e8f3b9; 3.28 / 203 / 4.28 and 0 / 368 / 0 on 07a4720); at ss_cold stage 1
-       leaves its rail too slowly for step 1 to settle; three attempts recorded (failure notes, Over-range
-       recovery); overrange rows pending
+     - partly: with the zero spare step recover_err_lsb 4.28 / 21.28 / 1.28 and -1.15 read 0 / 192 / 0 (tt / ss_cold
+       / ff_hot, sign-off run of 78770c6; 7.28 / 202.72 / 7.28 and 376 on 5c16ca1); at ss_cold stage 1 leaves its rail
+       too slowly; four attempts recorded (failure notes, Over-range recovery); overrange rows pending (R18)
    * - R10
      - CI takes 70 to 82 min (about 410 core-minutes); with the model, its fault, the flow and the Icarus test, 105
        to 115 min against CI's limit of 120.
@@ -224,16 +225,16 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        replay; ten- and nine-decision threshold searches; a compact five-group residue deck for the model; both
        configurations run at once; minutes keys.
      - .ci/run's duration; the core-minute table in the datasheet
-     - CI 101 min 36 s on 8 cores (sign-off run of 5c16ca1; table in the datasheet, CI's cost): the rows ended at 72
-       min (the flow on four threads, 39 min from 27; converter_dc's longest corner 60 min), then the model's fault
-       30 min; over the 60-minute aim, inside the 120-minute limit (109 min 24 s on 1e8f3b9)
+     - fixed with R19: CI 55 min 30 s on 8 cores (sign-off run of 78770c6; 101 min 36 s on 5c16ca1; table in the
+       datasheet, CI's cost)
    * - R11
      - mismatch_dc_levels: one sample of three at 4.9 LSB, cause not analysed (run before the flush).
      - medium
      - Rerun on the current design; the old miss's mechanism from both runs' residue samples.
      - make mismatch; residue at sample 1 on 16df10a and 0e449ee
-     - fixed: 0.842 / 0.425 / 0.802 LSB (make mismatch, tt, extracted core, 0e449ee); on 16df10a step 1 alone misfit
-       by up to 45 mV after the spare step, which the flush cured (failure notes, Whole converter under mismatch)
+     - fixed: 0.484 / 0.515 / 0.589 LSB (make mismatch, tt, extracted core, 25d1c15; 0.842 / 0.425 / 0.802 on
+       0e449ee); on 16df10a step 1 alone misfit by up to 45 mV after the spare step, which the flush cured (failure
+       notes, Whole converter under mismatch)
    * - R12
      - A model on exactly 31/32 without offsets misses the transistors by 1.6 LSB at +1 (tt), 2.3 at ff_hot.
      - high
@@ -241,8 +242,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        of the spare step's output; model_match adds no separate offset; converter_dc prints c_a, c_b, s_a1, c_a1,
        k_a1; the spare step injects undithered.
      - converter_dc's model_diff_lsb at every corner
-     - fixed: model_diff_lsb 1 / 1 / 1 (tt / ss_cold / ff_hot, sign-off run of 5c16ca1); 1 / 1 / 2 on 07a4720 before
-       k_a1 and the undithered spare step (failure notes, Model against transistors)
+     - fixed: model_diff_lsb 1 / 0 / 0 (tt / ss_cold / ff_hot, sign-off run of 78770c6, the spare step amplifying
+       zero and no k_a1); 1 / 1 / 1 on 5c16ca1; 1 / 1 / 2 on 07a4720 (failure notes, Model against transistors)
    * - R13
      - The correlator takes d(k) of conversion n during n+1, when the encoder's PN belongs to n+1: no restoring
        force.
@@ -265,17 +266,20 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - ladder_tap_three_up.patch: t105 three units up (150 mV) in cells/ladder.sp; comp_thresholds searches +-256 mV
        so the model bench reads the moved trips.
-     - signoff's faults check on spec:sndr (bench model)
+     - signoff's faults check: own test tests/ladder_sndr.py (comp_thresholds at tt, the model's sine on an ideal
+       stage)
      - fixed, then not judged: trips +-456.25 mV and the model step's sndr 37.46 dB at tt (scratch runs of b2fcbef,
        cd4ba38); caught in the sign-off run of 07a4720 (sndr 37.45 dB at tt with the slip); in those of 1e8f3b9
-       and 5c16ca1 signoff could not judge it, as sndr fails at ff_hot without the slip (pending until sndr is met)
+       and 5c16ca1 signoff could not judge it, as sndr failed at ff_hot without the slip; caught by its own test in the
+       sign-off run of 78770c6 (41.25 dB with the slip against 61.65 clean, scratch runs at tt)
    * - R16
      - Over-range recovery depends on the depth: deeper than the bench's +-1.15 VREF leaves the next code 17 LSB off
        at tt and folds a positive one back at ss_cold.
      - medium
-     - After the whole specification stands: a fix that holds at any depth (stage-1 clamp or a spare step).
-     - overrange, and a depth that the bench does not name
-     - open: the over-range rows stay pending and name it
+     - The zero spare step (R17); the bench's second depth +-1.5 VREF; a stage-1 clamp next.
+     - overrange at +-1.15 and +-1.5 VREF
+     - partly: the codes no longer depend on the depth (320, 192, 724 at ss_cold at both; 302 / 303 at tt, sign-off run
+       of 78770c6); the rows stay pending (R18)
    * - R17
      - sndr 57.68 dB at ff_hot: step 1 kept k_a1 = +0.0042 of the spare step's output through the extracted core's
        coupling, and that output followed the conversion before.
@@ -285,7 +289,9 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        with injection 0; k_a1 out of the fit and the model; pair A fitted where pair B samples the output (groups of
        six cycles).
      - residue fit's step1_memory_mv; model sndr at every corner; the slip ladder_tap_three_up
-     - @@R17
+     - fixed: sndr 59.91 / 60.38 / 59.37 dB (tt / ss_cold / ff_hot, 57.68 at ff_hot on 5c16ca1); step1_memory_mv
+       0.152 / 0.152 / 0.134 (compact deck, bench model) and 0.055 / 0.159 / 0.073 (residue); fast_sndr 60.05 / 60.58
+       / 59.38; model_diff_lsb 1 / 0 / 0; the slip caught by its own test (sign-off run of 78770c6)
    * - R18
      - Over-range at ss_cold: -1.15 VREF reads 376 and the next code misses by 203 LSB; deeper over-range breaks
        the next code.
@@ -293,7 +299,10 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - The zero spare step gives the opamp cycle 0 to leave the rails; a second depth (+-1.5 VREF) in the bench.
        A stage-1 clamp is the next step.
      - overrange at +-1.15 and +-1.5 VREF, every corner
-     - @@R18
+     - pending: clip_low 192 at ss_cold at both depths, recover_err_lsb 4.28 / 21.28 / 1.28 (tt / ss_cold / ff_hot,
+       sign-off run of 78770c6; 7.28 / 202.72 / 7.28 and 376 on 5c16ca1); the depth no longer moves the codes; at
+       ss_cold the spare step still ends at +0.88 VREF with the CM at 0.39 V after a railed conversion (failure notes,
+       Over-range recovery, attempt 4)
    * - R19
      - CI 104 min on a clean clone; the model's slip reran the model bench for 28 minutes.
      - high
@@ -301,7 +310,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        stage); converter_dc on the compact residue deck, its levels in two transients side by side, each from its
        own reset and replayed on its own; overrange's two depths side by side.
      - .ci/run's duration within 80 min; the core-minute table in the datasheet
-     - @@R19
+     - fixed: .ci/run 55 min 30 s on a clean clone (sign-off run of 78770c6; 101 min 36 s on 5c16ca1): rows end at
+       52.5 min, faults 2.9 min; core-minute table in the datasheet (CI's cost)
    * - R20
      - core_pm judged on the schematic only: its bench held undrawn blocks.
      - medium
@@ -309,7 +319,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
        current as comp_load simulates them at each corner (213 fF a side at 30 MHz, not 80 fF); amp_loop, amp_settle,
        amp_op and model_loop take the bias block's current too.
      - core.toml's core_pm on the extracted core; comp_load
-     - @@R20
+     - fixed: core_pm 62.38 / 71.77 / 57.39 deg on the extracted core alone (core.toml in the sign-off run of 78770c6,
+       SIGNOFF PASS); comparator load 212 to 214 fF a side at 30 MHz (comp_load, 25d1c15)
    * - R21
      - benches/model.py imported converter_dc.py for its ngspice plumbing; converter_dc.py held five jobs.
      - low
@@ -323,10 +334,15 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - Rerun after the zero spare step; test mode runs to the frame's end and decodes it from tdo.
      - make mismatch, make crossings, make converter_fast, make model_testmode
-     - @@R22
+     - fixed: make mismatch (25d1c15: dc_levels 0.484 to 0.589 LSB, gain errors met), make crossings (23ae494: every
+       row met at every crossing, the comparator deciding at all eight), make converter_fast (25d1c15: 0.484 / no
+       figure / 0.300 LSB, ss_cold pending with its mechanism), make model_testmode (25d1c15: the frame decoded from
+       tdo, every field equal to the logic's registers); datasheet sections Mismatch, Crossed corners, Converter
    * - R23
      - R7's wording picks the bootstrap's main switch for thick oxide, whose Vgs and Vgd stay near vdd.
      - medium
      - Devices chosen by the voltages across their terminals: thick oxide for the discharge cascode mng1.
      - bootstrap at every corner and crossing
-     - @@R23
+     - fixed: bootstrap_stress +0.026 / +0.019 / +0.046 V (sign-off run of 78770c6), +0.013 V at the worst crossing;
+       Ron 117 / 116 / 134 ohm, 164 ohm at the worst crossing; the bench now probes every device of all three switches
+       by oxide class (it had missed mp5 at 2.40 V at tt)

@@ -5,11 +5,10 @@ receiver. One fully differential opamp and two alternating capacitor pairs run a
 cycle (6 MHz clock, twelve cycles a conversion); linearity comes from background calibration by signal-dependent PN
 dithering: a shift-and-add correlator learns each pair's weight from the dither, no part is trimmed. In cycle 11
 pair B samples zero, so the spare step that keeps the loop closed while pair A samples the input carries nothing of
-the conversion before into step 1. Inputs: a
-differential signal of 1.6 Vpp around 0.9 V through 200 ohm, a bench reference of 0.8 V (refp 1.3 V, refn 0.5 V),
-clk, reset, start and test_en; supply 1.7 to 1.9 V, -40 to 105 C. Outputs: code[9:0] with a valid strobe, and a
-serial test port (tdo, tframe) that reports both learned weights, their update counts and each comparator's count of
-ones after a fixed test-mode run.
+the conversion before into step 1. Inputs: a differential signal of 1.6 Vpp around 0.9 V through 200 ohm, a bench
+reference of 0.8 V (refp 1.3 V, refn 0.5 V), clk, reset, start and test_en; supply 1.7 to 1.9 V, -40 to 105 C.
+Outputs: code[9:0] with a valid strobe, and a serial test port (tdo, tframe) that reports both learned weights,
+their update counts and each comparator's count of ones after a fixed test-mode run.
 
 The converter runs on transistors with the opamp and the mdac drawn (`layout/`, signed off for DRC, LVS and
 extraction) and every bench simulating their extracted netlists; the transistor benches hold calibration at weights
@@ -37,36 +36,35 @@ calibration held. The model is `model/` (one block a module) with its bench `ben
 
 ## Results
 
-All figures: the sign-off run `make test` of commit 5c16ca1 on a clean clone (`.ci/run`, CI=true, empty HOME;
-101 min 36 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
-loads, at the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF OPEN,
-lawfulresidue SIGNOFF OPEN (every failure on signoff/pending, among them the planted fault ladder_tap_three_up,
-which signoff cannot judge while its row sndr fails at ff_hot). Commits after it change documents, plots and
-signoff/pending. More figures in `doc/datasheet.md`.
+All figures: the sign-off run `make test` of commit 78770c6 on a clean clone (`.ci/run`, CI=true, empty HOME;
+55 min 30 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
+loads, at the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF PASS,
+lawfulresidue SIGNOFF OPEN (every failure on signoff/pending: logic_power and the over-range rows at ss_cold; every
+planted fault caught). Commits after it change documents and plots. More figures in `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| sndr (>= 58 dB, model, adverse cases, from reset weights) | model.sndr_db | 58.54 | 59.03 | 57.68 | pending at ff_hot (step 1's share of the spare output; three attempts) |
-| inl (<= 1 LSB, model; stretch 0.5) | model.inl_lsb | 0.205 | 0.150 | 0.137 | met (stretch met) |
-| dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.842 | 0.277 | 0.976 | met |
-| model_match (<= 1 LSB) | converter_dc.model_diff_lsb | 1 | 1 | 1 | met |
-| power (<= 4 mW at tt) | converter_dc.power_mw | 1.031 | | | met |
-| total_power_mw goal (<= 4 mW) | power + logic_power | 1.424 | | | met |
-| opamp_pm (>= 55 deg, extracted) | amp_loop.pm_deg | 63.0 | 69.7 | 59.8 | met |
+| sndr (>= 58 dB, model, adverse cases, from reset weights) | model.sndr_db | 59.91 | 60.38 | 59.37 | met |
+| inl (<= 1 LSB, model; stretch 0.5) | model.inl_lsb | 0.156 | 0.150 | 0.137 | met (stretch met) |
+| dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.484 | 0.277 | 0.300 | met |
+| model_match (<= 1 LSB) | converter_dc.model_diff_lsb | 1 | 0 | 0 | met |
+| power (<= 4 mW at tt) | converter_dc.power_mw | 1.022 | | | met |
+| total_power_mw goal (<= 4 mW) | power + logic_power | 1.423 | | | met |
+| opamp_pm (>= 55 deg, extracted, bias block's current) | amp_loop.pm_deg | 62.4 | 71.8 | 57.4 | met |
 | comp_offset_sigma (<= 6 mV, 50 samples) | comp_offset.offset_mv | 3.00 mV | | | met |
-| gain_err_a / gain_err_b (+-2 %, extracted) | residue.gain_err_*_pct | -0.197 / -0.632 | -0.287 / -0.510 | +0.019 / -0.708 | met |
-| step 1's share of the spare output (no row) | residue.k_a1 | +0.0037 | +0.0035 | +0.0042 | |
-| opamp rows (offset 30 samples, tau, power-up CM) | amp_loop, amp_settle, amp_powerup | 1.69 mV; 4.99 ns; 10.2 mV | 6.07 ns; 9.1 mV | 5.45 ns; 14.1 mV | met |
+| gain_err_a / gain_err_b (+-2 %, extracted) | residue.gain_err_*_pct | -0.193 / -0.635 | -0.295 / -0.494 | +0.034 / -0.734 | met |
+| step 1's memory of the conversion before (no row) | residue.step1_memory_mv | 0.055 mV | 0.159 mV | 0.073 mV | |
+| opamp rows (offset 30 samples, tau, power-up CM) | amp_loop, amp_settle, amp_powerup | 1.69 mV; 4.74 ns; 10.2 mV | 7.36 ns; 10.0 mV | 5.90 ns; 13.9 mV | met |
 | comp_thresholds (<= 25 mV), comp_decide (<= 4 ns) | comp_thresholds.* | 0.25, 0.955 | 0.25, 1.148 | 0.25, 0.792 | met |
-| phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.47, 1.69, 150.3 | 7.39, 10.67, 2.17, 145.06 | 4.50, 6.79, 1.38, 153.5 | met |
-| overrange_clip_high, overrange_clip_low, overrange_recovery | overrange.* | 1023, 0, 7.28 | 1023, 376, 202.72 | 1023, 0, 7.28 | clip_low and recovery pending (R9, R16) |
-| bootstrap_stress (margin >= 0 V) | bootstrap.stress_margin_v | -0.20 | -0.34 | +0.02 | pending |
-| logic_tests, logic_reset (0 failures) | logic_tb, logic_reset | 0 of 14317101, 0 of 488 | | | met |
-| logic flow at 12 MHz (slack >= 0 ns, no violation) | logic_flow.* | setup +0.320 / +3.591 ns, hold +0.969 / +0.136 ns (slow / fast library); 0 route, 0 antenna violations | | | met |
-| logic_power (<= 0.3 mW budget) | logic_flow.power_mw | 0.393 (activity of the routed netlist; vectorless 0.738) | | | pending |
-| core: drc, lvs, pex (signoff/core.toml) | | clean | | | met; core_pm judged on the schematic only (pending) |
-| stretch: fast_sndr (>= 58 dB, model at 1 MS/s) | model.sndr_fast_db | 58.28 | 56.78 | 57.70 | printed, missed at ss_cold and ff_hot |
-| stretch: fast_dc_levels (<= 3 LSB, 12 MHz, `make converter_fast`, 361804c) | converter_fast.max_err_lsb | 0.691 | no figure | 0.691 | outside CI; ss_cold fails (failure notes) |
+| phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.47, 1.69, 150.30 | 7.39, 10.66, 2.17, 145.03 | 4.50, 6.79, 1.38, 153.48 | met |
+| overrange_clip_high, overrange_clip_low, overrange_recovery (+-1.15 and +-1.5 VREF) | overrange.* | 1023, 0, 4.28 | 1023, 192, 21.28 | 1023, 0, 1.28 | clip_low and recovery pending (R9, R16, R18) |
+| bootstrap_ron, bootstrap_stress (by oxide class) | bootstrap.* | 117 ohm, +0.026 V | 116 ohm, +0.019 V | 134 ohm, +0.046 V | met |
+| logic_tests, logic_reset (0 failures) | logic_tb, logic_reset | 0 of 14328815, 0 of 488 | | | met |
+| logic flow at 12 MHz (slack >= 0 ns, no violation) | logic_flow.* | setup +0.456 / +3.641 ns, hold +0.996 / +0.138 ns (slow / fast library); 0 route, 0 antenna violations | | | met |
+| logic_power (<= 0.3 mW budget) | logic_flow.power_mw | 0.401 (activity of the routed netlist; vectorless 0.762) | | | pending |
+| core: drc, lvs, pex, core_pm (signoff/core.toml) | core_loop.pm_deg | clean; 62.38 deg | 71.77 deg | 57.39 deg | met (the drawn opamp and mdac alone) |
+| stretch: fast_sndr (>= 58 dB, model at 1 MS/s) | model.sndr_fast_db | 60.05 | 60.58 | 59.38 | met |
+| stretch: fast_dc_levels (<= 3 LSB, 12 MHz, `make converter_fast`, 25d1c15) | converter_fast.max_err_lsb | 0.484 | no figure | 0.300 | outside CI; ss_cold fails (pending, failure notes) |
 
 ## Sign-off
 
@@ -74,7 +72,8 @@ The project needs `signoff`, the sign-off tool of this workplace (on the machine
 repository). Its last line is the verdict, and only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN
 means every failure stands on `signoff/pending` with its reason. The configurations: `signoff/lawfulresidue.toml`
 (kind models, every bench), which includes `signoff/lawfulresidue.limits.toml`, an exact copy of the locked
-specification, and `signoff/core.toml` (kind analog: the drawn opamp and mdac, drc, lvs, pex, a layout fault).
+specification, and `signoff/core.toml` (kind analog: the drawn opamp and mdac, drc, lvs, pex, their loop alone with
+the loads the undrawn blocks present (core_loop), a layout fault).
 
 ## Commands
 

@@ -6,54 +6,49 @@ signal-dependent PN dither. The opamp and the mdac are drawn and every bench sim
 the real-number model runs the same logic with each corner's block figures for the long calibrating runs.
 
 Unless a section names another run, every figure below comes from **the sign-off run `make test` of commit
-5c16ca1 on a clean clone** (`.ci/run`, 101 min 36 s on 8 cores), at the corner named in its column, with the opamp and
-the mdac extracted (capacitance) and the other blocks' schematics with their estimated wire loads. Each figure says
-whether it comes from the model, the transistors or the logic's flow, and which bench printed it. Corners: tt (1.8
-V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff, 1.9 V, 105 C, R and C low). Min, typ and max are the
-worst, typical and best of the three corners. That run ended SIGNOFF OPEN for both configurations: every failure
-stands on `signoff/pending` with its reason, among them the planted fault ladder_tap_three_up, which signoff cannot
-judge while its row, sndr, fails at ff_hot without it. Later commits: documents, plots and `signoff/pending`.
+78770c6 on a clean clone** (`.ci/run`, CI=true, empty HOME, 55 min 30 s on 8 cores), at the corner named in its
+column, with the opamp and the mdac extracted (capacitance) and the other blocks' schematics with their estimated
+wire loads. Each figure says whether it comes from the model, the transistors or the logic's flow, and which bench
+printed it. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff, 1.9 V, 105 C, R and C
+low). Min, typ and max are the worst, typical and best of the three corners. That run ended SIGNOFF PASS for the
+core and SIGNOFF OPEN for the converter: every failure stands on `signoff/pending` with its reason (logic_power,
+overrange_clip_low, overrange_recovery); every planted fault was caught. Later commits: documents and plots.
 
 ## Converter
 
 | figure | source | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| SNDR, full-scale 200.01 kHz sine after calibration from reset weights, dB | model (bench model) | 58.54 | 59.03 | 57.68 (**not met**, pending) | >= 58 (sndr) |
-| INL after 2^20 calibrating conversions, LSB | model | 0.205 | 0.150 | 0.137 | <= 1 (inl; stretch 0.5) |
-| DNL, LSB | model | 0.147 | 0.135 | 0.199 | |
-| eight DC levels: worst distance from a fitted line, LSB | transistors (converter_dc) | 0.842 | 0.277 | 0.976 | <= 3 (dc_levels) |
-| model against transistors on those levels, LSB | model and transistors (converter_dc) | 1 | 1 | 1 | <= 1 (model_match) |
-| analog power (vdd, refp, refn), mW | transistors (converter_dc) | 1.031 | 0.713 | 1.539 | <= 4 at tt (power) |
-| logic power, mW | logic flow (typical library, activity of the routed netlist) | 0.393 | | | budget 0.3: **not met** (pending) |
-| whole IP at tt, mW | transistors and logic flow | 1.424 | | | <= 4 (total_power_mw) |
+| SNDR, full-scale 200.01 kHz sine after calibration from reset weights, dB | model (bench model) | 59.91 | 60.38 | 59.37 | >= 58 (sndr) |
+| INL after 2^20 calibrating conversions, LSB | model | 0.156 | 0.150 | 0.137 | <= 1 (inl; stretch 0.5) |
+| DNL, LSB | model | 0.125 | 0.120 | 0.148 | |
+| eight DC levels: worst distance from a fitted line, LSB | transistors (converter_dc) | 0.484 | 0.277 | 0.300 | <= 3 (dc_levels) |
+| model against transistors on those levels, LSB | model and transistors (converter_dc) | 1 | 0 | 0 | <= 1 (model_match) |
+| analog power (vdd, refp, refn), mW | transistors (converter_dc) | 1.022 | 0.680 | 1.538 | <= 4 at tt (power) |
+| logic power, mW | logic flow (typical library, activity of the routed netlist) | 0.401 | | | budget 0.3: **not met** (pending) |
+| whole IP at tt, mW | transistors and logic flow | 1.423 | | | <= 4 (total_power_mw) |
 | rate | | 0.5 MS/s: 6 MHz clock, 12 cycles a conversion; code 24 dclk cycles (4 us) after its sample | | | |
-| SNDR at 1 MS/s (12 MHz clock), 200.07 kHz sine, dB | model, 12 MHz residue figures | 58.28 | 56.78 | 57.70 | stretch >= 58 (fast_sndr): not met at ss_cold and ff_hot |
-| eight DC levels at 1 MS/s, LSB | transistors (`make converter_fast`, 361804c) | 0.691 | no figure (output CM 430.6 mV off) | 0.691 | stretch <= 3 (fast_dc_levels) |
-| analog power at 1 MS/s, mW | transistors (same runs) | 1.077 | 0.846 | 1.588 | |
+| SNDR at 1 MS/s (12 MHz clock), 200.07 kHz sine, dB | model, 12 MHz residue figures | 60.05 | 60.58 | 59.38 | stretch >= 58 (fast_sndr) |
+| eight DC levels at 1 MS/s, LSB | transistors (`make converter_fast`, 25d1c15) | 0.484 | no figure (output CM 599.5 mV off) | 0.300 | stretch <= 3 (fast_dc_levels): **not met** at ss_cold (pending) |
+| analog power at 1 MS/s, mW | transistors (same runs) | 1.078 | | 1.591 | |
 
 SNDR and INL carry every adverse case at once (design review DR12, DR13): an opamp offset of 3 x 2 mV added to the
 fitted offsets in the direction that eats the headroom at full scale, thresholds moved by 3 x 6 mV outward at
 +-3/8 and inward at +-1/8, pair A at +2 % and pair B at -2 % of gain, C1/C2 mismatch 0.25 % (three sigma of the kit's
 sign-off MIM model, 0.47 %um over the square root of the area: 0.06 % for a 7.9 um unit; the tool notes), weights
-from their reset value 0.5, and step 1's share k_a1 of the spare step's output (below). The noise is an estimate
-from .noise (ngspice has no periodic noise). Min / typ / max of SNDR: 57.68 (ff_hot) / 58.54 (tt) / 59.03 (ss_cold)
-dB; of INL: 0.205 (tt) / 0.205 (tt) / 0.137 (ff_hot) LSB. The ramp's edges: the outermost codes holding at
-least half the median count, and any stray hit beyond them, are left out as partial (before 5c16ca1 the first and
-last codes hit were, and one stray hit at ff_hot made INL read 0.880 on the ramp's partial bottom code; failure
-notes, INL at the ramp's edge).
+from their reset value 0.5. The noise is an estimate from .noise (ngspice has no periodic noise). Min / typ / max of
+SNDR: 59.37 (ff_hot) / 59.91 (tt) / 60.38 (ss_cold) dB; of INL: 0.156 (tt) / 0.156 (tt) / 0.137 (ff_hot) LSB. The
+ramp's edges: the outermost codes holding at least half the median count, and any stray hit beyond them, are left
+out as partial (failure notes, INL at the ramp's edge).
 
-Step 1 and the spare step: step 1 keeps a share k_a1 of the output of pair B's spare step (residue bench: +0.0037 /
-+0.0035 / +0.0042 at tt / ss_cold / ff_hot). Every other step starts from its own input, where its fitted g holds
-that share. The spare output follows the last residue of the conversion before, so to the code it is noise. What is
-left of k_a1 is the extracted core's wiring from the summing nodes and pair A's top plates to nodes that follow the
-output (at ff_hot: opamp inputs to outputs +0.0020, pair A's top plates to pair B's plates +0.0014, summing nodes to
-outputs +0.0010; scratch runs of the compact residue deck on 5c16ca1's netlists, each with one group of extracted
-couplings removed). Until 5c16ca1 pair B's Cf switches opened with its top-plate switches and added a larger
-negative share (-0.0049 / -0.0044 / -0.0013 in all at ff_hot / tt / ss_cold, residue bench, 1e8f3b9; -0.0113 at
-ff_hot on the schematics, scratch); pair B's Cf now stays on the output in every phase (+0.0003 on the schematics).
-The spare step injects (t - 2)/2 without dither, which keeps its output within about 1/4 of VREF. The model carries
-k_a1 in every run: sndr 57.68 dB at ff_hot, 0.32 dB short, on `signoff/pending` (sndr) with three attempts recorded
-(failure notes, SNDR at ff_hot).
+Step 1 and the spare step: in cycle 11 pair B samples zero (the logic's level bzero: its Cf on vcm through two
+switches of the mdac, C1 and C2 on vcm through their DAC, top plates on vcmi), and in cycle 0 it amplifies that with
+an injection of 0, so the output where the opamp starts step 1 is pair B's offset, the same in every conversion.
+Step 1's rms misfit in the compact residue fit without any term for the conversion before (step1_memory_mv):
+0.152 / 0.152 / 0.134 mV at the output (tt / ss_cold / ff_hot, bench model); the residue bench's nine groups 0.055 /
+0.159 / 0.073 mV. Before, step 1 kept k_a1 = +0.0037 / +0.0035 / +0.0042 of a spare output that followed the
+conversion before (sign-off run of 5c16ca1; about 1 mV of misfit at ff_hot), and sndr read 57.68 dB at ff_hot. The
+spare output itself keeps -0.7 % of step 11's output (spare_spread_mv 1.8 / 1.1 / 2.3 mV rms over the compact deck's
+groups), about 3e-5 of it in step 1 (failure notes, SNDR at ff_hot). At 12 MHz: 0.220 / 0.388 / 0.118 mV.
 
 ![Spectrum at the worst corner](img/spectrum.png) ![INL and DNL](img/inl_dnl.png)
 
@@ -62,17 +57,20 @@ k_a1 in every run: sndr 57.68 dB at ff_hot, 0.32 dB short, on `signoff/pending` 
 Correlator (rtl/correlate.sv, doc/logic.md): on each dithered step k <= 7, a_X += mu d(k) (D(k) - b(k)), b(k) the
 step's base injection; rounded, 32 fractional bits, weights held within 1/4..3/4; mu = 2^-8 for the first 256
 passes, halving at each doubling of the pass count, 2^-21 from 2^20 on; hold freezes it (the transistor benches hold
-it at presets from the residue run). Weights in the model's sine run (after 2^20 conversions from 0.5, against the adverse stage's 1/rho: a_A 0.474682 against 0.474649, a_B 0.531354 against 0.531133 at tt; 0.473658 against
-0.473570 and 0.531548 against 0.531593 at ff_hot); their trajectory:
+it at presets from the residue run). Weights in the model's sine run (after 2^20 conversions from 0.5, against the
+adverse stage's 1/rho): a_A 0.474415 against 0.474569, a_B 0.531148 against 0.531175 at tt; 0.473791 against
+0.473654 and 0.531431 against 0.531465 at ff_hot; their trajectory:
 
 ![Weights converging](img/weights.png)
 
 Test mode (test_en): pair A samples vcm, step 1 injects 0 undithered on every other conversion (DR1), the correlator
 runs 2^16 conversions from the presets, then tdo shifts a 200-bit frame with tframe high, one bit a dclk, MSB first:
 sync 0xB4E2, a_A, a_B (32 bits each, 30 fractional), each pair's update count and each comparator's count of ones (20
-bits each); tframe rises 786457 dclks after reset with test_en and start high (logic_tb, 3442596). On the model, pairs
-at +-2 % from 0.5: both weights within 7.3e-4 of their values after 2^16 test conversions (make model_testmode,
-2fccd48). With a silent input in normal mode pair B's steps never dither and its weight holds its last value.
+bits each); tframe rises 786457 dclks after reset with test_en and start high (logic_tb, sign-off run above). On the
+model, pairs at +-2 % from 0.5 (`make model_testmode`, 25d1c15): the frame read from tdo to its end, sync 0xB4E2,
+every field equal to the logic's registers at the frame's start; a_A 0.4714402 (1/rho 0.470958), a_B 0.5312763
+(0.531046); updates 155688 / 98269; hits 626106 504498 281572 159614. With a silent input in normal mode pair B's
+steps never dither and its weight holds its last value.
 
 ## Pins
 
@@ -88,80 +86,77 @@ at +-2 % from 0.5: both weights within 7.3e-4 of their values after 2^16 test co
 
 ## Whole converter on transistors (bench converter_dc)
 
-Eight DC levels x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1 (design review DR18's rule) chained in one
-transient from a vdd ramp and reset, the logic through d_cosim on its reset presets, calibration held; beside it the
-residue deck of the same corner. The codes come from replaying the transient's decisions through the RTL with the
-weights a_A = h_B/(h_A g_B), a_B = h_A/(h_B g_A) of that residue run (the replay's driven levels checked against the
-transistor run's); the model's codes from the same fit, presets and LFSR seed (doc/converter_dc.md).
+Eight DC levels x = -1, -0.688, -0.43, -0.172, +0.172, +0.43, +0.688, +1 (design review DR18's rule) in two
+transients side by side, each from a vdd ramp and its own reset (-1 .. -0.172 and +0.172 .. +1), the logic through
+d_cosim on its reset presets, calibration held; beside them the compact residue deck of the same corner. The codes
+come from replaying each transient's decisions through the RTL with the weights a_A = h_B/(h_A g_B), a_B = h_A/(h_B
+g_A) of that residue run (the replay's driven levels checked against the transistor run's); the model's codes from
+the same fit, presets and LFSR seed, each piece from its own reset (doc/converter_dc.md).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| max_err_lsb | 0.842 | 0.277 | 0.976 | <= 3 (dc_levels; dc_levels_tt at tt) |
-| model_diff_lsb | 1 | 1 | 1 | <= 1 (model_match) |
-| codes (transistors) | 16 171 299 427 597 725 852 1008 | 16 171 299 427 597 725 853 1008 | 16 172 298 427 597 725 853 1007 | |
-| codes (model) | 16 171 298 427 597 725 853 1007 | 16 171 298 427 598 725 853 1008 | 16 171 299 427 597 725 853 1008 | |
-| power_mw | 1.031 | 0.713 | 1.539 | <= 4 at tt (power) |
-| out_cm_mv | 18.9 | 25.6 | 20.7 | the bench refuses > 50 |
-| a_A / a_B (from its residue run) | 0.50389 / 0.50028 | 0.50435 / 0.49966 | 0.50277 / 0.50070 | |
-| c_a / c_b (VREF a step) | -0.00065 / -0.00044 | -0.00029 / -0.00038 | -0.00063 / +0.00078 | |
-| s_a1 / c_a1 / k_a1 | 0.9674 / -0.0003 / +0.0037 | 0.9658 / -0.0001 / +0.0035 | 0.9674 / -0.0005 / +0.0042 | |
+| max_err_lsb | 0.484 | 0.277 | 0.300 | <= 3 (dc_levels; dc_levels_tt at tt) |
+| model_diff_lsb | 1 | 0 | 0 | <= 1 (model_match) |
+| codes (transistors) | 16 171 298 426 597 725 853 1007 | 16 171 299 427 597 725 853 1008 | 17 171 299 427 597 725 853 1007 | |
+| codes (model) | 16 171 299 427 597 725 853 1007 | 16 171 299 427 597 725 853 1008 | 17 171 299 427 597 725 853 1007 | |
+| power_mw | 1.022 | 0.680 | 1.538 | <= 4 at tt (power) |
+| out_cm_mv | 18.3 | 17.7 | 19.3 | the bench refuses > 50 |
+| a_A / a_B (from its residue run) | 0.50374 / 0.50021 | 0.50424 / 0.49972 | 0.50275 / 0.50050 | |
+| c_a / c_b (VREF a step) | -0.00078 / -0.00043 | -0.00065 / -0.00027 | +0.00007 / +0.00082 | |
+| s_a1 / c_a1 / step1_memory_mv | 0.9672 / -0.0003 / 0.152 | 0.9658 / -0.0002 / 0.152 | 0.9670 / -0.0007 / 0.134 | |
 
-model_diff_lsb read 1 / 1 / 2 on 07a4720, before the model took k_a1 and the spare step its undithered injection
-(failure notes, Model against transistors, attempts 2 and 3); max_err_lsb 0.515 / 0.277 / 0.435 on 1e8f3b9, before
-pair B's Cf was held on the output.
+model_diff_lsb read 1 / 1 / 1 and max_err_lsb 0.842 / 0.277 / 0.976 in the sign-off run of 5c16ca1, with k_a1 in the
+model and the spare step injecting (t - 2)/2.
 
 ![DC levels](img/dc_levels.png)
 
 ## Model (bench model)
 
-Block runs at each corner through the corner's netlist (extracted opamp and mdac), side by side: a compact residue
-deck (five of the residue bench's nine groups), the comp_thresholds deck, model_loop (the opamp's gain against output
-level, the feedback factor, .noise of both sampling states); then the model with the adverse cases (Converter)
-(doc/model.md).
+Block runs at each corner through the corner's netlist (extracted opamp and mdac), side by side: the compact residue
+deck (five of the residue bench's nine groups, six cycles each) and its 12 MHz twin, the comp_thresholds deck,
+model_loop (the opamp's gain against output level, the feedback factor, .noise of both sampling states, the opamp on
+the bias block's current); then the model with the adverse cases (Converter) (doc/model.md).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| sndr_db | 58.54 | 59.03 | 57.68 | >= 58 (sndr): **not met** at ff_hot (pending) |
-| inl_lsb / dnl_lsb | 0.205 / 0.147 | 0.150 / 0.135 | 0.137 / 0.199 | <= 1 (inl); stretch 0.5 |
-| sndr_fast_db (1 MS/s, 12 MHz residue figures) | 58.28 | 56.78 | 57.70 | stretch >= 58 (fast_sndr) |
-| a_A / a_B learned (2^20 conversions from 0.5) | 0.474682 / 0.531354 | 0.475139 / 0.530400 | 0.473658 / 0.531548 | |
-| a_A / a_B ideal (1/rho of the adverse stage) | 0.474649 / 0.531133 | 0.475175 / 0.530556 | 0.473570 / 0.531593 | |
-| g_a / g_b (compact deck) | 1.9963 / 1.9878 | 1.9942 / 1.9899 | 2.0009 / 1.9861 | |
-| k_a1 (compact deck; at 12 MHz) | +0.00394; +0.00423 | +0.00379; +0.00676 | +0.00457; +0.00455 | |
-| beta / a0_db / y_sat_vref | 0.284 / 102.2 / 2.00 | 0.308 / 104.9 / 1.75 | 0.256 / 97.4 / 2.00 | |
-| noise, input sample / each later sample, uV rms (.noise estimate) | 111.7 / 461.0 | 87.2 / 327.9 | 134.7 / 568.4 | |
-| ramp hits a code, least | 115 | 117 | 108 | the bench's aim 64 |
-| block runs (CPU s) / model run (s, one core) | 1692 / 128.0 | 1737 / 114.7 | 1569 / 79.0 | |
+| sndr_db | 59.91 | 60.38 | 59.37 | >= 58 (sndr) |
+| inl_lsb / dnl_lsb | 0.156 / 0.125 | 0.150 / 0.120 | 0.137 / 0.148 | <= 1 (inl); stretch 0.5 |
+| sndr_fast_db (1 MS/s, 12 MHz residue figures) | 60.05 | 60.58 | 59.38 | stretch >= 58 (fast_sndr) |
+| a_A / a_B learned (2^20 conversions from 0.5) | 0.474415 / 0.531148 | 0.474879 / 0.530461 | 0.473791 / 0.531431 | |
+| a_A / a_B ideal (1/rho of the adverse stage) | 0.474569 / 0.531175 | 0.474964 / 0.530736 | 0.473654 / 0.531465 | |
+| g_a / g_b (compact deck) | 1.9967 / 1.9875 | 1.9941 / 1.9902 | 2.0014 / 1.9856 | |
+| step1_memory_mv (compact deck; at 12 MHz) | 0.152; 0.220 | 0.152; 0.388 | 0.134; 0.118 | |
+| beta / a0_db / y_sat_vref | 0.282 / 102.1 / 2.00 | 0.323 / 105.8 / 2.00 | 0.228 / 92.0 / 1.75 | |
+| noise, input sample / each later sample, uV rms (.noise estimate) | 111.8 / 460.4 | 87.3 / 330.7 | 134.7 / 574.9 | |
+| ramp hits a code, least | 118 | 121 | 115 | the bench's aim 64 |
+| block runs (CPU s) / model run (s, one core) | 1214 / 66.4 | 1269 / 63.3 | 1289 / 74.2 | |
 
-The model's 2^20 calibrating conversions plus capture and ramp (1 187 847 conversions) take 79 to 128 s on one core
-in that run (8 cores shared); the 2^20 calibrating conversions, 88 % of those, about 70 to 113 s, under two minutes
-(at the rate of the whole run); the 1 MS/s sine runs beside it; the block runs now include the
-compact deck at 12 MHz. Planted circuit slip `tests/faults/ladder_tap_three_up.patch`
-(the +3/8 tap three units up, 150 mV): comp_thresholds reads the trips at +-456.25 mV and the model's sndr falls to
-37.46 dB at tt (scratch runs of b2fcbef and cd4ba38); signoff's faults check caught it in the sign-off run of 07a4720 (sndr 37.45 dB at tt with the slip); in that of
-1e8f3b9 and of 5c16ca1 it could not judge it, since sndr fails at ff_hot without the slip (pending until sndr is
-met).
+The model's 2^20 calibrating conversions plus capture and ramp (1 187 847 conversions) take 63 to 74 s on one core
+in that run (8 cores shared); the 1 MS/s sine runs beside it. Planted circuit slip
+`tests/faults/ladder_tap_three_up.patch` (the +3/8 tap three units up, 150 mV), judged by its own test
+`tests/ladder_sndr.py` (comp_thresholds at tt through `signoff sim`, then the model's sine on an ideal stage with
+those trips): caught in the sign-off run above (about 50 s a copy); scratch runs of it on 801ca2a's tree read 61.65
+dB clean and 41.25 dB with the slip (trips +-456.25 mV).
 
 ## MDAC steps (bench residue)
 
-The analog top with its real phases through 9 groups of four cycles of known steps; g, h and c fitted per pair
-(y = g x - h inj + c, units of VREF) from the steps that sample the output, step 1 apart with its scale s_a1
-(pair A samples the input on 31/32 of its capacitance).
+The analog top with its real phases through 9 groups of six cycles of known steps (the spare step amplifying zero,
+steps 1 to 5, pair B sampling zero in step 5 as in cycle 11); g, h and c fitted per pair (y = g x - h inj + c, units
+of VREF) from the steps that sample the output (pair A from step 3, pair B from steps 2 and 4), step 1 apart with
+its scale s_a1 (pair A samples the input on 31/32 of its capacitance).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| out_cm_mv, extracted core (the bench refuses > 50) | 20.3 | 21.8 | 20.8 | |
-| gain_err_a_pct / gain_err_b_pct, extracted core | -0.197 / -0.632 | -0.287 / -0.510 | +0.019 / -0.708 | within +-2 |
-| fit_rms_mv / s_a1 / k_a1, extracted core | 0.32 / 0.9674 / +0.0037 | 0.33 / 0.9658 / +0.0035 | 0.35 / 0.9674 / +0.0042 | |
-| c_a / c_b / c_a1 (VREF a step), extracted core | -0.00065 / -0.00044 / -0.00030 | -0.00029 / -0.00038 / -0.00008 | -0.00063 / +0.00078 / -0.00049 | |
-| gain_err_a_pct / gain_err_b_pct, mdac extracted, opamp schematic (scratch runs of the mdac's drawing before 0a2d4d8) | -0.479 / -0.538 | -0.411 / -0.392 | -0.467 / -0.685 | within +-2 |
-| fit_rms_mv, same runs | 1.45 | 0.79 | 1.45 | |
-| gain_err_a_pct / gain_err_b_pct, schematic (same scratch runs) | -0.457 / -0.677 | -0.314 / -0.557 | -0.587 / -0.884 | within +-2 |
-| s_a1, schematic (scratch run at tt) | 0.9758 | | | about 31/32 |
+| out_cm_mv, extracted core (the bench refuses > 50) | 19.9 | 21.8 | 19.2 | |
+| gain_err_a_pct / gain_err_b_pct, extracted core | -0.193 / -0.635 | -0.295 / -0.494 | +0.034 / -0.734 | within +-2 |
+| fit_rms_mv / s_a1 / step1_memory_mv, extracted core | 0.30 / 0.9673 / 0.055 | 0.47 / 0.9658 / 0.159 | 0.48 / 0.9671 / 0.073 | |
+| c_a / c_b / c_a1 (VREF a step), extracted core | -0.00084 / -0.00035 / -0.00027 | -0.00058 / -0.00037 / -0.00008 | +0.00001 / +0.00088 / -0.00065 | |
+| spare output: mean / rms spread over the groups, mV | 0.82 / 2.77 | 0.41 / 1.77 | 0.81 / 3.29 | |
 
 The bench runs one conversion of zero groups after reset before the groups it reads (the converter discards its
 first conversion after reset); without it the CMFBs' settling from reset reached the first samples (245 mV at
-ss_cold).
+ss_cold). Earlier runs with four-cycle groups (the spare step amplifying the group before): the sign-off run of
+5c16ca1 (gain errors -0.197 / -0.632, -0.287 / -0.510, +0.019 / -0.708 %).
 
 ## Opamp (benches amp_loop, amp_settle, amp_powerup)
 
@@ -171,18 +166,25 @@ to vrep, the gate voltage of a stage-2 replica (two m5 units at vcn1 into four m
 its own switched-capacitor averager onto the sinks (vcn1); reset precharges both. amp_loop breaks the loop at the
 opamp output in the MDAC state with the real mdac load (pair A amplifying, pair B sampling, mux on the output to
 the four real comparators with their ladder and bias, strobe held low); its operating point is checked on inner
-nets and by the loop's own DC gain (>= 90 dB), so it runs on the extracted core. Figures: the sign-off run above,
-opamp and mdac extracted.
+nets and by the loop's own DC gain (>= 90 dB), so it runs on the extracted core. The opamp takes the bias block's
+current in every bench, as in the analog top (amp_loop, amp_settle, amp_op and model_loop took an ideal 5 uA before
+23ae494). Figures: the sign-off run above, opamp and mdac extracted.
 
 | figure | tt | ss_cold | ff_hot | limit or budget |
 |---|---|---|---|---|
-| pm_deg | 63.0 | 69.7 | 59.8 | >= 55 (opamp_pm) |
-| ugf_mhz | 32.4 | 38.7 | 26.3 | |
-| a0_db / a0_swing_db (+-0.4 V a side) | 102.2 / 100.8 | 104.9 / 103.4 | 97.4 / 95.7 | >= 70 / >= 66 |
-| tau_ns (closed loop, amp_settle) | 4.99 | 6.07 | 5.45 | <= 8 |
-| cm_err_mv 1 us after reset (amp_powerup) | 10.2 | 9.1 | 14.1 | <= 20 |
-| power_mw | 0.55 | 0.50 | 0.59 | budget 1.2 |
+| pm_deg | 62.4 | 71.8 | 57.4 | >= 55 (opamp_pm) |
+| ugf_mhz | 33.3 | 25.4 | 37.4 | |
+| a0_db / a0_swing_db (+-0.4 V a side) | 102.1 / 100.6 | 105.8 / 104.5 | 92.0 / 89.8 | >= 70 / >= 66 |
+| tau_ns (closed loop, amp_settle) | 4.74 | 7.36 | 5.90 | <= 8 |
+| cm_err_mv 1 us after reset (amp_powerup) | 10.2 | 10.0 | 13.9 | <= 20 |
+| power_mw (opamp supply, bias current excluded) | 0.563 | 0.363 | 0.869 | budget 1.2 |
+| bias current into the opamp, uA | 5.16 | 3.64 | 7.35 | |
 | offset sigma, 30 samples (amp_loop, tt) | 1.69 mV | | | <= 2 |
+
+With an ideal 5 uA (the sign-off run of 5c16ca1): pm 63.0 / 69.7 / 59.8 deg, tau 4.99 / 6.07 / 5.45 ns. The bias
+block's lower current at ss_cold (3.64 uA) leaves tau 0.64 ns under its limit; its higher one at ff_hot costs 2.4
+deg of margin and leaves the loop's DC gain 2 dB over the operating-point proof's 90 dB. amp_loop's windows were
+re-derived at those currents (schematic values +-60 mV, under the least saturation margin, 102 mV at ff_hot, amp_op).
 
 History of the drawn opamp's common mode (reference, width bins, the stage-1 averager's clock coupling): failure
 notes, Drawn core in the benches.
@@ -205,7 +207,7 @@ step (failure notes, Comparator). The latch has its own
 strobe buffer (two inverters, 5b8d03b): with the bench's 1 ns strobe edge and no buffer, decisions at 1.9 V and
 -40 C (sf, fs, ss) inverted within 6 mV of the threshold. Planted fault
 `tests/faults/ladder_tap_moved.patch` (the +3/8 tap one unit up): comp_thresholds must fail (signoff's faults
-check; see the run's verdict).
+check): caught in the sign-off run above (52.75 mV at ss_cold).
 
 ## Phases, bootstrap, bias (benches phases, bootstrap, bias)
 
@@ -214,15 +216,21 @@ check; see the run's verdict).
 | dclk_ns (clk to dclk) | 5.63 | 7.39 | 4.50 | <= 10 |
 | swap_ns (dclk to the swap) | 8.47 | 10.67 | 6.79 | >= 6 |
 | nonoverlap_ns | 1.69 | 2.17 | 1.38 | >= 1 |
-| settle_ns (new pair in feedback to the next clk) | 150.3 | 145.06 | 153.5 | >= 145 |
-| bottom_lag_ns (bottom plates after top plates) | 0.84 | 1.04 | 0.71 | >= 0.5 |
+| settle_ns (new pair in feedback to the next clk) | 150.30 | 145.03 | 153.48 | >= 145 |
+| bottom_lag_ns (bottom plates after top plates) | 0.87 | 1.08 | 0.73 | >= 0.5 |
 | strobe_lag_ns (comparators after the top plates) | 0.53 | 0.64 | 0.45 | >= 0.2 |
-| bootstrap ron_max_ohm over 0.5..1.3 V | 115 | 113 | 132 | <= 200 |
-| bootstrap stress margin (vdd + 0.1 V - largest device voltage) | -0.20 V | -0.34 V | +0.02 V | >= 0: **not met** (pending) |
+| bootstrap ron_max_ohm over 0.5..1.3 V | 117 | 116 | 134 | <= 200 |
+| bootstrap stress margin, every device by oxide class (1.8 V devices and the capacitor: vdd + 0.1 V; 5 V class: 5.0 V) | +0.026 V | +0.019 V | +0.046 V | >= 0 (bootstrap_stress) |
+| bootstrap largest voltage, 1.8 V devices / 5 V class | 1.87 / 2.20 V | 1.78 / 2.29 V | 1.95 / 2.08 V | |
 | bias output current, uA (start within 2 us: start_us) | 5.16 (0) | 3.64 (0) | 7.35 (0) | start <= 2 us |
 | bias power, uW | 66 | 44 | 100 | |
 
-settle_ns at ss_cold keeps 0.06 ns over its limit.
+settle_ns at ss_cold keeps 0.03 ns over its limit. Phases in cycle 11 (scratch runs of the phases block with bzero
+driven, 23ae494's cell): pair B's Cf leaves the output 1.37 to 2.16 ns after ampb falls and 0.47 to 0.79 ns before
+its vcm switch closes; the vcm switch opens 1.36 to 2.15 ns after the clk rise, inside bzero's window (dclk at 4.50 to
+7.39 ns); Cf rejoins the output 0.41 to 0.67 ns after ampb rises at the swap of cycle 0. The bootstrap's discharge
+cascode and its gate network are 5 V-class devices (design review R23; failure notes, attempt 4); its margins are
+thin (13 to 53 mV at the corners and crossings), set by the 1.8 V switches mpc and mnc.
 
 ## Test mode's cycle 0 (bench testmode)
 
@@ -232,76 +240,79 @@ cycle 0 at the same pins all four trip.
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | testmode_ok, normal_ok | 1, 1 | 1, 1 | 1, 1 | 1 |
-| pair A's first step after the test-mode sample, mV | 1.6 | 1.3 | 2.0 | <= 20 |
+| pair A's first step after the test-mode sample, mV | -1.54 | -1.20 | -2.07 | <= 20 |
 
 ## Over-range (bench overrange)
 
-The converter deck at +1.15, -0.43, -1.15, +0.43 VREF (one conversion a level after a warm-up), weights 1/2;
-ideal code of an in-range level 512 + 496 x; the codes from the transient's decisions replayed through the RTL
-(converter_dc's replay). Figures: the sign-off run above.
+The converter deck at two depths side by side, each from its own reset: +1.15, -0.43, -1.15, +0.43 VREF and +1.5,
+-0.43, -1.5, +0.43 VREF (one conversion a level after a warm-up), weights 1/2; ideal code of an in-range level
+512 + 496 x; the codes from the transient's decisions replayed through the RTL (converter_dc's replay). Figures: the
+sign-off run above.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| code at +1.15 / at -1.15 | 1023 / 0 | 1023 / 376 | 1023 / 0 | >= 1000 / <= 24: **not met** at ss_cold |
-| code of -0.43 after +1.15 / of +0.43 after -1.15 | 306 / 719 | 384 / 928 | 306 / 719 | about 299 / 725 |
-| recover_err_lsb | 7.28 | 202.72 | 7.28 | <= 3: **not met** (pending, design review R9, R16) |
-| recover_cm_mv (output CM in those conversions) | 699 | 632 | 151 | |
+| code at +1.15 / -1.15; at +1.5 / -1.5 | 1023 / 0; 1023 / 0 | 1023 / 192; 1023 / 192 | 1023 / 0; 1023 / 0 | >= 1000 / <= 24: **not met** at ss_cold (pending) |
+| code of -0.43 after +1.15 / of +0.43 after -1.15 | 302 / 723 | 320 / 724 | 300 / 724 | about 299 / 725 |
+| the same after +-1.5 | 303 / 721 | 320 / 724 | 300 / 724 | |
+| recover_err_lsb (worst of the four) | 4.28 | 21.28 | 1.28 | <= 3: **not met** at tt and ss_cold (pending, design review R9, R16, R18) |
+| recover_cm_mv (output CM in those conversions) | 662 | 756 | 194 | |
 
-Before pair B's Cf was held on the output (sign-off run of 1e8f3b9) recover_err_lsb read 6.28 / 202.72 / 3.28; with
-the spare step dithered (07a4720) 3.28 / 202.72 / 4.28 and -1.15 read 368 at ss_cold.
+With pair B sampling zero in cycle 11 the opamp has all of cycle 0 to leave the rails; in the sign-off run of
+5c16ca1 (the spare step amplifying the conversion before, one depth) recover_err_lsb read 7.28 / 202.72 / 7.28 and
+-1.15 read 376 at ss_cold. The depth no longer moves the codes at ss_cold. What is left at ss_cold: after a railed
+conversion the spare step still ends cycle 0 at +0.88 VREF with the output CM at 0.39 V, step 1 ends at CM 0.15 V,
+and the CM recovers over five to six steps (failure notes, Over-range recovery, attempt 4). The codes use the
+weights 1/2, which alone put the in-range codes up to 1.5 LSB off at the three corners.
 
 The flush (phases, 5b8d03b): from the strobe that ends cycle 0 until pair A amplifies, pair B's top plates go to
 vcmi while still on the summing nodes. Before it (sign-off run of 9073020) recover_err_lsb read 213 / 235 / 213.
-On the schematics (scratch `signoff sim ... overrange --schematic` runs, 16df10a with the flush) 2.72 / 213 /
-0.72. At ss_cold stage 1 leaves its rail too slowly and the output CM ends step 1 near 0.25 V.
 
 ## Logic (benches logic_tb, logic_reset, logic_flow)
 
 | figure | value | limit |
 |---|---|---|
-| logic_tb failures (ideal and skewed stages, convergence from reset weights on pairs at +-2 %, hold, DR9, test mode and its frame) | 0 of 14317101 cases | 0 (logic_tests) |
+| logic_tb failures (ideal and skewed stages, convergence from reset weights on pairs at +-2 %, hold, DR9, test mode and its frame, bzero and the spare step's injection) | 0 of 14328815 cases | 0 (logic_tests) |
 | logic_reset failures (Icarus: outputs 0 or 1 during and after reset) | 0 of 488 | 0 |
-| weights after 2^20 conversions, error from 1/rho (logic_tb converge) | a_A +7.4e-5, a_B +1.0e-4 | 2e-4 (the bench's own) |
-| setup slack at 12 MHz, slow / fast library, ns | +0.320 / +3.591 | >= 0 |
-| hold slack, slow / fast library, ns | +0.969 / +0.136 | >= 0 |
+| weights after 2^20 conversions, error from 1/rho (logic_tb converge, 25d1c15) | a_A +7.4e-5, a_B +1.0e-4 | 2e-4 (the bench's own) |
+| setup slack at 12 MHz, slow / fast library, ns | +0.456 / +3.641 | >= 0 |
+| hold slack, slow / fast library, ns | +0.996 / +0.138 | >= 0 |
 | routing / antenna violations | 0 / 0 | 0 |
-| power at 6 MHz, typical library, activity of the routed netlist (384 conversions, 4611 dclks, calibration on), mW | 0.393 | budget 0.3: **not met** (pending) |
-| the same, vectorless (0.1 on the inputs, propagated), mW | 0.738 | |
+| power at 6 MHz, typical library, activity of the routed netlist (384 conversions, 4611 dclks, calibration on), mW | 0.401 | budget 0.3: **not met** (pending) |
+| the same, vectorless (0.1 on the inputs, propagated), mW | 0.762 | |
 
 Power: the activity comes from the routed netlist with the kit's cell models in Icarus (flops unit delay, gates zero
 delay, so no glitch power) on a 0.95 full-scale sine against the converge run's skewed stage; the flow stops unless
 its codes equal the RTL's. Clock gates (`cgate`) on the weights, the pass registers, the d pipeline, the correlator's
-copies and the test port, open while reset is high. 1.222 mW vectorless with no gates on 07a4720; three attempts in
-the failure notes (Logic power).
+copies and the test port, open while reset is high. 1.222 mW vectorless with no gates on 07a4720; 0.393 mW on
+5c16ca1, before bzero; three attempts in the failure notes (Logic power).
 
 Flow settings and the constraints' reasons: doc/logic.md (Flow). Planted slip
 `tests/faults/correlator_d_present.patch` (the correlator takes d from the conversion now running, design review
-R13): logic_tb must fail (3433077 failures in a scratch run of 17894fb); signoff's faults check: caught (sign-off run of 5c16ca1), as were ladder_tap_moved
-(comp_thresholds) and the core's mdac_unit_off_plate (lvs); ladder_tap_three_up could not be judged (Model).
+R13): logic_tb must fail; signoff's faults check caught it in the sign-off run above (3433077 failures), as it did
+ladder_tap_moved (comp_thresholds), ladder_tap_three_up (its own test) and the core's mdac_unit_off_plate (lvs).
 
 ## CI's cost
 
-The sign-off run of 5c16ca1 (`.ci/run` on a clean clone, 8 cores): 101 min 36 s in all. Each bench's runs from their
-run folders (first to last file written: wall minutes on a machine running eight or more jobs at once; for
-converter_dc, overrange and model also their ngspice processes' CPU):
+The sign-off run of 78770c6 (`.ci/run` on a clean clone, CI=true, empty HOME, 8 cores): 55 min 30 s in all, both
+configurations at once. Each bench's runs from their run folders (first to last file written: wall minutes on a
+machine running eight or more jobs at once; for converter_dc, overrange and model also their ngspice processes' CPU):
 
 | bench | runs | wall minutes, sum / longest | start / end of its runs, min | note |
 |---|---|---|---|---|
-| converter_dc | 3 | 178.3 / 60.2 | 2.5 / 62.7 | residue deck and transient side by side: 167.2 min of ngspice CPU |
-| overrange | 3 | 94.3 / 31.9 | 32.8 / 64.9 | 66.9 min of ngspice CPU |
-| residue | 3 | 92.2 / 31.2 | 2.4 / 33.6 | |
-| model | 3 | 68.5 / 24.9 | 2.5 / 46.2 | both compact decks, thresholds, model_loop: 83.3 min of ngspice CPU; the model about 2 min a corner |
-| logic_flow | 1 | 39.1 / 39.1 | 27.4 / 66.6 | four threads; routing, antenna repair, the activity run |
-| amp_settle, testmode, amp_loop (33 runs), comp_offset (50 runs), amp_powerup | | 19.6, 13.6, 12.8, 10.8, 10.4 | | |
-| comp_thresholds, logic_tb, phases | | 5.2, 3.5, 3.0 | | |
+| residue | 3 | 89.7 / 30.9 | 1.1 / 32.0 | nine groups of six cycles |
+| converter_dc | 3 | 85.4 / 28.8 | 1.1 / 30.0 | compact residue deck and two transient pieces side by side: 113.2 min of ngspice CPU |
+| overrange | 3 | 68.1 / 23.0 | 29.4 / 52.5 | two depths side by side: 90.7 min of ngspice CPU |
+| model | 3 | 63.6 / 22.3 | 1.1 / 42.5 | both compact decks, thresholds, model_loop: 62.9 min of ngspice CPU; the model about 1 min a corner |
+| logic_flow | 1 | 23.5 / 23.5 | 23.5 / 46.9 | four threads; routing, antenna repair, the activity run |
+| amp_settle, testmode, amp_powerup, amp_loop (33 runs), comp_offset (50 runs) | | 12.4, 9.3, 7.7, 6.8, 5.4 | | |
+| comp_thresholds, logic_tb, phases | | 4.0, 2.8, 3.2 | | |
 | the rest (bias, bootstrap, ladder, comp_preamp, logic_reset) | | under 0.3 each | | |
-| planted faults: ladder_tap_three_up (model, 3 corners), ladder_tap_moved (comp_thresholds, 3), correlator_d_present (logic_tb) | | 29.9 min of wall time | 71.7 / 101.6 | after all rows; the two short ones ended at 74.9 |
+| planted faults: ladder_tap_three_up (own test, about 50 s a copy), ladder_tap_moved (comp_thresholds, 3 corners), correlator_d_present (logic_tb) | | 2.9 min of wall time | 52.5 / 55.4 | after all rows |
 
-About 550 wall minutes of runs in all. The rows ended 72 minutes after the start (the flow, first among the
-project's rows, started at 27 minutes, when the specification's own rows freed their slots; converter_dc's longest
-corner alone took 60 minutes); the planted faults ran after them, the model's slip rerunning the model bench at
-every corner (29.9 min); the core configuration runs beside them. Over the architecture's 60-minute aim, inside
-CI's 120-minute limit: converter_dc's longest run plus the model's fault rerun are 90 minutes on any number of cores.
+About 390 wall minutes of runs in all (550 on 5c16ca1). The rows ended 52.5 minutes after the start, the faults 3
+minutes later; the core configuration (drc, lvs, pex, core_loop) ran beside them. On 5c16ca1 CI took 101 min 36 s:
+converter_dc's single transient (60 min) and the model's slip rerunning the model bench at every corner (30 min)
+were most of the difference. Under the architecture's 60-minute aim, inside CI's 120-minute limit.
 
 ## Wire loads
 
@@ -328,18 +339,31 @@ mdac's left edge by the input pins, ladder and bias beside the comparators, the 
 
 The opamp and the mdac, drawn by `layout/core.py` (`make layout`, klayout.db, devices from Magic's generators),
 abut at the summing nodes and outputs; Magic extracts capacitance only, and every bench of
-`signoff/lawfulresidue.toml` simulates the extracted opamp and mdac. Figures: `signoff run signoff/core.toml` on
-commit 7c8c16b (opamp) and of the sign-off run named above (mdac, unchanged since).
+`signoff/lawfulresidue.toml` simulates the extracted opamp and mdac. Figures: the core configuration's run in the
+sign-off run above (SIGNOFF PASS: drc, lvs, pex, core_pm, the areas and the planted layout fault).
 
 | cell | size | area_um2 | wiring_fF | drc (KLayout, Magic) | lvs |
 |---|---|---|---|---|---|
-| opamp | 88.82 x 123.54 um | 10973 | 1084 | no violation | 86 devices, 11 ports match |
-| mdac | 205.00 x 69.91 um | 14332 | 1663 | no violation | 122 devices, 64 ports match |
+| opamp | 88.82 x 123.54 um | 10973 | 1088 | no violation | 86 devices, 11 ports match |
+| mdac | 209.80 x 71.51 um | 15003 | 1752 | no violation | 126 devices, 66 ports match |
 
-Planted layout fault `tests/faults/mdac_unit_off_plate.patch` (a Cf unit's bottom plate left off its net): caught
-by lvs. The core configuration's row core_pm stands open: its loop bench holds the undrawn comparators, ladder,
-bias and bootstrap, so signoff judges it on the schematic (59.8 deg at its worst corner with the drawn opamp and
-mdac extracted, 7c8c16b).
+The mdac gained two transmission gates (pair B's Cf to vcm, gates bz and bzb) beside pair B's Cf switches, two
+channel columns wider. Loop of the drawn core alone (bench core_loop: the opamp and mdac extracted; the comparators'
+input, the bootstrap's off load and the bias block's current as bench comp_load simulates them at each corner, the
+references ideal):
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| core_loop pm_deg | 62.38 | 71.77 | 57.39 | >= 55 (core_pm) |
+| core_loop ugf_mhz / a0_db | 33.3 / 102.1 | 25.4 / 105.8 | 37.4 / 92.0 | |
+| comparator input load a side at 30 MHz (comp_load), fF | 212.2 | 213.7 | 214.1 | |
+| bootstrap off load a side (comp_load), fF | 15.6 | 16.0 | 15.1 | |
+| bias block into the opamp (comp_load), uA | 5.16 | 3.64 | 7.35 | |
+
+The comp_load figures come from scratch `signoff sim signoff/lawfulresidue.toml comp_load` runs on 25d1c15's cells
+(no row uses the bench, so CI does not run it); core.toml carries them as each corner's parameters. With the same 5
+uA, core_loop and amp_loop agreed within 0.015 deg (scratch runs). Planted layout fault
+`tests/faults/mdac_unit_off_plate.patch` (a Cf unit's bottom plate left off its net): caught by lvs.
 
 ![Opamp layout](img/opamp_layout.png) ![Mdac layout](img/mdac_layout.png)
 
@@ -402,7 +426,7 @@ mismatch). The mismatch runs in CI stand: comp_offset (50 samples) and amp_loop'
 
 ## Plots
 
-Drawn by `doc/plots.py` (`make plots`) from the sign-off run of 5c16ca1: spectrum, INL and DNL and the weights at
+Drawn by `doc/plots.py` (`make plots`) from the sign-off run of 78770c6: spectrum, INL and DNL and the weights at
 the model's lowest-SNDR corner (ff_hot), the DC levels of converter_dc at every corner with the model's codes
 beside them, the residue steps at tt.
 
@@ -410,7 +434,7 @@ beside them, the residue steps at tt.
 
 ## Not met or not built
 
-See `signoff/pending`: sndr at ff_hot (step 1's share of the spare step's output through the core's wiring); the logic's power against its budget;
-the bootstrap's device stress; over-range recovery (R9, R16); the crossed-corner comparator failures above; the
-core's loop row judged on the schematic. The 1 MS/s stretch: converter_fast fails at ss_cold (no figure; failure
-notes).
+See `signoff/pending`: the logic's power against its budget; over-range at ss_cold (clip_low, and recovery at tt
+and ss_cold; R9, R16, R18); the 1 MS/s stretch's transistor run at ss_cold (no figure); the comparator benches'
+ideal bias current. Not built yet: the comparator and the bootstrap switch as layouts (their benches simulate
+schematics with estimated wire loads).

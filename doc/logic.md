@@ -224,7 +224,7 @@ converge errors 7.42e-05 / 1.02e-04; test_mode frame at dclk 786457, a_A error 4
 `make cosim_smoke` cosim_smoke_ok = 1 (bzero period 2000 ns, width 166.667 ns, falling as in_sample rises); `make
 replay` on a 48-decision file: 72 edges, bzero only in cycle 11, dacB 0000 in cycle 0. A scratch copy of the RTL with
 the old spare injection and bzero a cycle late: 4242 failures (bzero, dacB and spare-output checks). The flow's
-figures of this RTL: the sign-off run below (Flow).
+figures of this RTL: the sign-off run of 78770c6 (Flow).
 
 Earlier figures:
 
@@ -285,4 +285,6 @@ routing, then 4 min for the activity run): setup slack +0.273 ns (slow) and +3.5
 architecture's 0.3 mW budget (pending; attempts in the failure notes). The sign-off run of 07a4720, before the clock
 gates, read 1.222 mW vectorless. Sign-off run of 1e8f3b9 (gates open during reset, 2 threads): +0.320 / +3.591 ns
 setup, +0.969 / +0.136 ns hold, 0 violations, 0.393 mW (vectorless 0.738 mW), 47.4 min on a loaded machine; on 4
-threads (scratch `signoff sim` of 355b9ab) the same figures in 25.9 min.
+threads (scratch `signoff sim` of 355b9ab) the same figures in 25.9 min. Sign-off run of 78770c6 (bzero, the spare
+step injecting 0; 4 threads): +0.456 / +3.641 ns setup, +0.996 / +0.138 ns hold, 0 violations, 0.401 mW (vectorless
+0.762 mW), 23.5 min.

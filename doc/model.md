@@ -147,6 +147,11 @@ about 50 s and one core-minute each.
 
 ## Figures
 
+Sign-off run of 78770c6 (pair B sampling zero in cycle 11, no k_a1, groups of six cycles, the opamp on the bias
+block's current): sndr_db 59.909 / 60.380 / 59.370, inl_lsb 0.156 / 0.150 / 0.137, sndr_fast_db 60.049 / 60.577 /
+59.377, step1_memory_mv 0.152 / 0.152 / 0.134 (tt / ss_cold / ff_hot); the whole table in the datasheet (Model).
+Block runs 1214 to 1289 CPU s a corner, the model 63 to 74 s on one core. The figures below are of older commits.
+
 Bench model, `signoff sim signoff/lawfulresidue.toml model --corner C`, extracted opamp and mdac. tt: the model
 sources of commit 43d4f8d (the bench script of 24c8726, which differs only in a message), and a rerun of the model
 step alone on bb4a2e9 with the same block figures gave the same sndr_db and inl_lsb. ss_cold and ff_hot: commit
