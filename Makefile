@@ -126,8 +126,9 @@ cosim_smoke: $(COSIM_DIR)/lawfulresidue_cosim.so
 	  || (cat cosim_smoke.log; exit 1)
 	grep -E '^[a-z_]+ += ' $(COSIM_DIR)/cosim_smoke.log
 
-# The whole converter on transistors at eight DC levels (the residue run beside the converter's transient, then
-# the replay; about 35 minutes at tt); signoff keeps the run in build/signoff/lawfulresidue.sim.converter_dc/.
+# The whole converter on transistors at eight DC levels (the compact residue run beside the transient's two pieces,
+# then the replay; about 10 minutes at tt on three cores); signoff keeps the run in
+# build/signoff/lawfulresidue.sim.converter_dc/.
 DEMO_LOG := build/signoff/lawfulresidue.sim.converter_dc/spec/converter_dc/tt/command.log
 demo:
 	rm -f $(DEMO_LOG)

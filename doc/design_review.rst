@@ -147,9 +147,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - medium
      - model_match takes only the transistor run's own figures.
      - converter_dc's model_diff_lsb
-     - met; model_diff_lsb 1 / 1 / 1 (tt / ss_cold / ff_hot, sign-off run of 5c16ca1) with step 1's share k_a1 of
-       the spare output in the model and the spare step undithered (failure notes, Model against transistors,
-       attempts 2 and 3)
+     - met; model_diff_lsb 1 / 0 / 0 (tt / ss_cold / ff_hot, sign-off run of 78770c6, the spare step amplifying
+       zero); 1 / 1 / 1 on 5c16ca1 with k_a1 in the model (failure notes, Model against transistors)
    * - DR18
      - A level near a threshold makes d2 hang on sub-millivolt details.
      - medium
@@ -238,9 +237,8 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
    * - R12
      - A model on exactly 31/32 without offsets misses the transistors by 1.6 LSB at +1 (tt), 2.3 at ff_hot.
      - high
-     - The model takes g, h, c of each pair and s_a1, c_a1 from its corner's residue run, and k_a1, step 1's share
-       of the spare step's output; model_match adds no separate offset; converter_dc prints c_a, c_b, s_a1, c_a1,
-       k_a1; the spare step injects undithered.
+     - The model takes g, h, c of each pair and s_a1, c_a1 from its corner's residue run; model_match adds no
+       separate offset; converter_dc prints c_a, c_b, s_a1, c_a1; the spare step amplifies zero (R17; k_a1 before).
      - converter_dc's model_diff_lsb at every corner
      - fixed: model_diff_lsb 1 / 0 / 0 (tt / ss_cold / ff_hot, sign-off run of 78770c6, the spare step amplifying
        zero and no k_a1); 1 / 1 / 1 on 5c16ca1; 1 / 1 / 2 on 07a4720 (failure notes, Model against transistors)

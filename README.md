@@ -40,7 +40,9 @@ All figures: the sign-off run `make test` of commit 78770c6 on a clean clone (`.
 55 min 30 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
 loads, at the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF PASS,
 lawfulresidue SIGNOFF OPEN (every failure on signoff/pending: logic_power and the over-range rows at ss_cold; every
-planted fault caught). Commits after it change documents and plots. More figures in `doc/datasheet.md`.
+planted fault caught). A second clean-clone `.ci/run` on f866f44 (after 78770c6: model/testmode.py reads the held
+registers through stage_run, a target outside CI; documents and plots) printed the same figures, 59 min 22 s.
+Later commits change documents and configuration comments only. More figures in `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -81,8 +83,8 @@ the loads the undrawn blocks present (core_loop), a layout fault).
   and `signoff run signoff/lawfulresidue.toml`: every bench at every corner, the model, the logic's benches and
   flow, the planted faults); the core's report prints first, the converter's verdict last; reports in
   `build/signoff/core/` and `build/signoff/lawfulresidue/report.json`.
-- `make demo`: converts the eight DC levels at the typical corner (converter_dc through `signoff sim`, about 40
-  minutes on the extracted core) and prints the codes.
+- `make demo`: converts the eight DC levels at the typical corner (converter_dc through `signoff sim`, about 10
+  minutes on three cores with the extracted core: scratch run on 25d1c15) and prints the codes.
 - `make sim BENCH=residue CORNER=tt`: one bench at one corner while designing; `make model` likewise for the model
   bench.
 - `make layout`: draws the core (`layout/core.py`, klayout.db on `$PYTHON_EXE`) into `build/layout/`.

@@ -12,7 +12,8 @@ wire loads. Each figure says whether it comes from the model, the transistors or
 printed it. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff, 1.9 V, 105 C, R and C
 low). Min, typ and max are the worst, typical and best of the three corners. That run ended SIGNOFF PASS for the
 core and SIGNOFF OPEN for the converter: every failure stands on `signoff/pending` with its reason (logic_power,
-overrange_clip_low, overrange_recovery); every planted fault was caught. Later commits: documents and plots.
+overrange_clip_low, overrange_recovery); every planted fault was caught. A second clean-clone run on f866f44
+printed the same figures (59 min 22 s). Later commits: documents and configuration comments.
 
 ## Converter
 

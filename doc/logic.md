@@ -69,8 +69,7 @@ bzero: set at the dclk that starts cycle 11, cleared at the dclk that starts cyc
 
 Spare step 12: inj = 0 (inj2 = 0, DAC bits 0000), no dither, no PN bit, no C1/C2 toggle; D12 comes from t of d12
 all the same (Correction). Nobody decides its output, and step 1 keeps about 0.4 % of it through the core's
-wiring (the residue fit's k_a1), so that output must not follow the conversion before: from zero it is the same in
-every conversion. Hazard: bzero is 0 in reset, so the first conversion after reset amplifies whatever pair B held.
+wiring, so that output must not follow the conversion before: from zero it is the same in every conversion. Hazard: bzero is 0 in reset, so the first conversion after reset amplifies whatever pair B held.
 
 Test mode (design review DR1): on every other test conversion (the second, fourth, ... after test_en is first
 loaded) step 1 injects 0 without dither and draws no PN bit, so x2 = 0 and pair B's steps dither as well.
