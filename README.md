@@ -36,13 +36,14 @@ calibration held. The model is `model/` (one block a module) with its bench `ben
 
 ## Results
 
-All figures: the sign-off run `make test` of commit 78770c6 on a clean clone (`.ci/run`, CI=true, empty HOME;
-55 min 30 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire
-loads, at the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF PASS,
-lawfulresidue SIGNOFF OPEN (every failure on signoff/pending: logic_power and the over-range rows at ss_cold; every
-planted fault caught). A second clean-clone `.ci/run` on f866f44 (after 78770c6: model/testmode.py reads the held
-registers through stage_run, a target outside CI; documents and plots) printed the same figures, 59 min 22 s.
-Later commits change documents and configuration comments only. More figures in `doc/datasheet.md`.
+All figures: the sign-off run `make test` of commit 78770c6 on a clean clone (`.ci/run`, CI=true, empty HOME; 55 min
+30 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire loads, at
+the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF PASS,
+lawfulresidue SIGNOFF OPEN (every failure on signoff/pending: logic_power, over-range clip_low at ss_cold and
+recovery at tt and ss_cold; every planted fault caught). A second clean-clone `.ci/run` on f866f44 (after 78770c6:
+model/testmode.py reads the held registers through stage_run, a target outside CI; documents and plots) printed the
+same figures, 59 min 22 s. Later commits change documents and configuration comments only. More figures in
+`doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
