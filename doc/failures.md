@@ -346,6 +346,15 @@ Each entry: what failed, its cause, its fix.
   deg with 80 fF at tt (scratch runs, working tree on 6a88d06, opamp Cc 500 fF). Fix: the real comparators in the
   three benches.
 
+- Opamp benches on an ideal 5 uA: amp_loop, amp_settle, amp_op and model_loop fed the opamp an ideal 5 uA while the
+  bias block gives 5.16 / 3.64 / 7.35 uA (tt / ss_cold / ff_hot, bench comp_load on 25d1c15), so their rows were
+  judged at a current the converter does not have. With the real current, core_loop and then amp_loop printed no
+  figure at ff_hot: the fold node sat at 0.472 V, outside the 0.22 .. 0.44 V window set at 5 uA. Fix: each bench takes
+  the bias block's ibo, and the windows are re-derived by the same rule at the real currents (schematic values +-60
+  mV: fa/fb 0.17 .. 0.54 V, ap/an/vcn1 0.65 .. 0.80 V, vdd - tail 0.46 .. 1.19 V; least saturation margin 102 mV at
+  ff_hot, amp_op). pm 57.4 deg and tau 7.36 ns at their worst (sign-off run of 78770c6). comp_offset and comp_preamp
+  still take an ideal 5 uA (pending).
+
 ## Drawn core in the benches
 
 - With the extracted opamp and mdac in every bench (sign-off run of 49fa2a5), the output common mode sat high:
