@@ -151,8 +151,8 @@ def replay(folder, decisions, preset_ab, extra):
 
 
 def replay_codes(douts, nconv, which):
-    """Codes of conversions 0 .. nconv-1 from the replay; valid must rise exactly at cycle 0 of conversion c + 2
-    for each conversion c and nowhere else."""
+    """Codes of the conversions that carry valid, by conversion; valid must rise exactly at cycle 0 of conversion
+    c + 2 for each conversion c = 0 .. nconv-1 and nowhere else."""
     codes = {}
     for e, pair in enumerate(douts):
         d = pair[which]
@@ -425,12 +425,13 @@ def main():
     # the codes: each piece's decisions replayed with the residue run's weights
     a_a, a_b = weights(fit)
     p_ab = presets(a_a, a_b)
-    xs, ys, per_level, all_codes, all_decisions = [], [], [], [], []
+    xs, ys, per_level, all_codes, all_decisions, all_valid = [], [], [], [], [], []
     cm_mv, p_sum, t_sum = 0.0, 0.0, 0.0
     for r in runs:
         nconv = r["nconv"]
         col = columns(os.path.join(r["folder"], "converter.dat"), TRAN_VECTORS, r["tstop"])
         codes, decisions = replayed(r["folder"], col, nconv, vdd, p_ab)
+        all_valid.append(codes)
         all_codes.append([codes[c] for c in range(nconv)])
         all_decisions.append(decisions)
         # the output common mode at the clk rises of the measured conversions
@@ -470,6 +471,16 @@ def main():
     err = max(abs(y - (a + b * x)) for x, y in zip(xs, ys))
     print("max_err_lsb = %.3f" % err)
     note("line fit code %.2f + %.2f x" % (a, b))
+    # every code that carries valid, the first after reset included, against that line
+    valid_err = 0.0
+    for r, codes in zip(runs, all_valid):
+        for c, code in sorted(codes.items()):
+            x = r["levels"][level_of_conversion(c)]
+            e = abs(code - (a + b * x))
+            if c == 0:
+                print("first_err_%s_lsb = %.3f" % (r["name"], e))
+            valid_err = max(valid_err, e)
+    print("valid_err_lsb = %.3f" % valid_err)
 
     mcodes = []
     for r in runs:
