@@ -20,6 +20,7 @@ T_NS = 1000.0 / 6.0          # clk period, 6 MHz
 CLK_DELAY_NS = 10.0          # first clk rise starts at 10 ns (1 ns edge: 50 % at 10.5 ns)
 K_RESET = 7                  # reset falls 45 ns after clk rise K_RESET (1.22 us; vdd is up at 1 us)
 K0 = K_RESET + 1             # the dclk after clk rise K0 starts cycle 0 of conversion 0
+K_RESET_POWERED = 3          # the restart piece: reset from an operating point at full supply, falls at 0.56 us
 NCYC = 12
 HOLD = 1                     # conversions a level
 # Levels over the whole full scale, off the 1/8 grid (design review R8, DR18): each of the first four decisions at
@@ -39,6 +40,9 @@ FIT_KEYS = residue_fit.FIT_KEYS
 RESIDUE_DECK = "benches/residue_model.sp"          # the compact residue deck (benches/gen_residue.py), as the model's
 RESIDUE_GROUPS = "benches/residue_model_groups.txt"
 PIECES = 2                   # the levels in pieces side by side, each from its own reset
+# the restart piece beside them: reset from an operating point at full supply, the first conversion at mid-scale,
+# then one level; only its codes that carry valid are read (valid_err_lsb)
+RESTART_WARMUP, RESTART_LEVELS = 0.0, [0.43]
 # the logic's driven levels, dout[10:0] and dout[24] of sim/lawfulresidue_cosim.v, as analog nodes of the deck
 LEVEL_NODES = ["pair_b", "in_sample", "zero", "da0", "da1", "da2", "da3", "db0", "db1", "db2", "db3", "bzero"]
 CMP_NODES = ["cmp0", "cmp1", "cmp2", "cmp3"]
@@ -171,24 +175,30 @@ def replay_codes(douts, nconv, which):
 
 # ---------------------------------------------------------------- the transient
 
-def converter_deck(env, so, netlist_text, levels=None, title=None, cm_last=True):
-    """The whole converter at levels (one conversion a level after the warm-up conversion 0). Ends once the driven
-    levels after the dclk that registers the last level's twelfth decision are read, or with cm_last at the next
-    clk rise (the output of the last spare step, read by the output CM check)."""
+def converter_deck(env, so, netlist_text, levels=None, title=None, cm_last=True, warmup=None, powered=False):
+    """The whole converter at levels (one conversion a level after the warm-up conversion 0, at warmup or else the
+    first level). Starts from a vdd ramp, or with powered from an operating point at full supply with reset falling
+    after clk rise K_RESET_POWERED. Ends once the driven levels after the dclk that registers the last level's
+    twelfth decision are read, or with cm_last at the next clk rise (the output of the last spare step, read by the
+    output CM check)."""
     levels = LEVELS if levels is None else levels
+    warmup = levels[0] if warmup is None else warmup
     nconv = 1 + HOLD * len(levels)          # conversion 0 (warm-up) and the measured ones
-    k_last = K0 + NCYC * nconv
+    k0 = (K_RESET_POWERED if powered else K_RESET) + 1
+    k_last = k0 + NCYC * nconv
     tstop = t_rise(k_last + 1) + 5.0 if cm_last else t_rise(k_last) + DCLK_MAX_NS + LEVEL_READ_NS + 5.0
-    t_rel = t_rise(K_RESET) + 45.0
+    t_rel = t_rise(k0 - 1) + 45.0
+
+    def x_of(c):
+        return warmup if c < 1 else levels[level_of_conversion(c)]
 
     def pwl_x(sign):
-        pts = [(0.0, 0.9 + sign * 0.4 * levels[0])]
+        pts = [(0.0, 0.9 + sign * 0.4 * x_of(0))]
         for c in range(1, nconv):
-            j_old, j_new = level_of_conversion(c - 1), level_of_conversion(c)
-            if j_new != j_old:
-                t = t_rise(K0 + 1 + NCYC * (c - 1)) + 20.0   # 20 ns after the clk rise that ends cycle 0 of c - 1
+            if x_of(c) != x_of(c - 1):
+                t = t_rise(k0 + 1 + NCYC * (c - 1)) + 20.0   # 20 ns after the clk rise that ends cycle 0 of c - 1
                 pts.append((t, pts[-1][1]))
-                pts.append((t + 10.0, 0.9 + sign * 0.4 * levels[j_new]))
+                pts.append((t + 10.0, 0.9 + sign * 0.4 * x_of(c)))
         return " ".join("%.3fn %.6f" % p for p in pts)
 
     bits = " ".join("d_code%d" % i for i in range(9, -1, -1))
@@ -198,12 +208,12 @@ def converter_deck(env, so, netlist_text, levels=None, title=None, cm_last=True)
     L.append(".include " + env["SIGNOFF_NETLIST"])
     if not re.search(r"^\.subckt\s+adc\s", netlist_text, re.M | re.I):
         L.append(".include " + os.path.join(ROOT, "cells", "adc.sp"))
-    L.append("vvdd vdd 0 pwl(0 0 1u {vdd})")
+    L.append("vvdd vdd 0 {vdd}" if powered else "vvdd vdd 0 pwl(0 0 1u {vdd})")
     L.append("vrefp refp 0 1.3")
     L.append("vrefn refn 0 0.5")
     L.append("vclk clk 0 pulse(0 {vdd} %.3fn 1n 1n %.4fn %.4fn)" % (CLK_DELAY_NS, T_NS / 2 - 1.0, T_NS))
     L.append("vreset reset 0 pwl(0 {vdd} %.3fn {vdd} %.3fn 0)" % (t_rel - 0.5, t_rel + 0.5))
-    L.append("vstart start 0 pwl(0 0 1u {vdd})")
+    L.append("vstart start 0 {vdd}" if powered else "vstart start 0 pwl(0 0 1u {vdd})")
     L.append("vtest test_en 0 0")
     L.append("vxp xp 0 pwl(%s)" % pwl_x(+1))
     L.append("vxn xn 0 pwl(%s)" % pwl_x(-1))
@@ -264,21 +274,22 @@ def logic_level(ts, ys, t, vdd, what, band):
     return 1 if v > 0.5 * vdd else 0
 
 
-def record(col, nconv, vdd):
-    """Reads at every dclk rise from the first after reset to the one that registers the last twelfth decision the
-    comparator levels that the logic registers, and LEVEL_READ_NS later the levels that it drove (driven())."""
+def record(col, nconv, vdd, k0):
+    """Reads at every dclk rise from the first after reset (after clk rise k0) to the one that registers the last
+    twelfth decision the comparator levels that the logic registers, and LEVEL_READ_NS later the levels that it drove
+    (driven())."""
     ts = col["time"]
-    k_last = K0 + NCYC * nconv
-    t_rel = (t_rise(K_RESET) + 45.0) * 1e-9
+    k_last = k0 + NCYC * nconv
+    t_rel = (t_rise(k0 - 1) + 45.0) * 1e-9
     edges = crossings(ts, col["v(dclk)"], 0.5 * vdd, t_rel, (t_rise(k_last) + DCLK_MAX_NS + 1.0) * 1e-9)
     if len(edges) != NCYC * nconv + 1:
         die("%d dclk rises after reset, %d expected" % (len(edges), NCYC * nconv + 1))
     decisions, driven = [], []
     for e, te in enumerate(edges):
-        tk = t_rise(K0 + e) * 1e-9
+        tk = t_rise(k0 + e) * 1e-9
         if not (tk < te < tk + DCLK_MAX_NS * 1e-9):
             die("dclk rise %d at %.2f ns, not within %.0f ns after clk rise %d (%.2f ns)" % (e, te * 1e9, DCLK_MAX_NS,
-                                                                                          K0 + e, tk * 1e9))
+                                                                                          k0 + e, tk * 1e9))
         d = 0
         for i, n in enumerate(CMP_NODES):
             d |= logic_level(ts, col["v(%s)" % n], te, vdd, n, 0.1) << i
@@ -290,7 +301,7 @@ def record(col, nconv, vdd):
     return decisions, driven
 
 
-def transient_codes(col, nconv):
+def transient_codes(col, nconv, k0):
     """The transient's own codes (its presets 0.5): valid at cycle 0 of conversion c + 2 carries conversion c; read
     LEVEL_READ_NS after valid rises, for the conversions whose valid the run reaches."""
     ts = col["time"]
@@ -300,7 +311,7 @@ def transient_codes(col, nconv):
         die("%d valid pulses in the transient, %d expected" % (len(edges), n))
     codes = {}
     for c, te in zip(range(n), edges):
-        t_dclk = t_rise(K0 + NCYC * (c + 2)) * 1e-9
+        t_dclk = t_rise(k0 + NCYC * (c + 2)) * 1e-9
         if not (t_dclk + 1e-9 < te < t_dclk + 25e-9):
             die("valid rose at %.2f ns, not just after the dclk of conversion %d (clk rise at %.2f ns)"
                 % (te * 1e9, c + 2, t_dclk * 1e9))
@@ -317,10 +328,12 @@ def driven_levels(d):
     return (d & 0x7FF) | (((d >> 24) & 1) << 11)
 
 
-def replayed(folder, col, nconv, vdd, preset_ab):
-    """Records the transient's decisions, replays them with preset_ab, checks the replay's driven levels against the
-    transient's and the replay on the reset presets against the transient's own codes; returns the codes."""
-    decisions, driven = record(col, nconv, vdd)
+def replayed(folder, col, nconv, vdd, preset_ab, k0=None):
+    """Records the transient's decisions (cycle 0 of conversion 0 after clk rise k0, K0 unless given), replays them
+    with preset_ab, checks the replay's driven levels against the transient's and the replay on the reset presets
+    against the transient's own codes; returns the codes."""
+    k0 = K0 if k0 is None else k0
+    decisions, driven = record(col, nconv, vdd, k0)
     douts = replay(folder, decisions, preset_ab, extra=2 * NCYC - 1)
     for e, (w, (dw, dr)) in enumerate(zip(driven, douts)):
         for which, d in (("the run's weights", dw), ("the reset presets", dr)):
@@ -328,7 +341,7 @@ def replayed(folder, col, nconv, vdd, preset_ab):
                 die("replay with %s drove %03x at dclk rise %d (cycle %d of conversion %d); the transient %03x"
                     % (which, driven_levels(d), e, e % NCYC, e // NCYC, w))
     codes = replay_codes(douts, nconv, 0)
-    own = transient_codes(col, nconv)
+    own = transient_codes(col, nconv, k0)
     again = replay_codes(douts, nconv, 1)
     for c, code in own.items():
         if again[c] != code:
@@ -407,6 +420,16 @@ def main():
             f.write(deck)
         runs.append(dict(name=name, levels=levels, folder=pdir, nconv=nconv, tstop=tstop,
                          job=start_ngspice(pdir, "converter.sp", "converter.log")))
+    rdir = os.path.join(folder, "restart")
+    os.makedirs(rdir, exist_ok=True)
+    write_spiceinit(rdir)
+    deck, nconv, tstop = converter_deck(env, so, netlist_text, RESTART_LEVELS, "converter_dc: restart piece, reset "
+                                        "from an operating point at full supply (written by benches/converter_dc.py)",
+                                        cm_last=False, warmup=RESTART_WARMUP, powered=True)
+    with open(os.path.join(rdir, "converter.sp"), "w") as f:
+        f.write(deck)
+    restart = dict(name="restart", levels=RESTART_LEVELS, folder=rdir, nconv=nconv, tstop=tstop,
+                   job=start_ngspice(rdir, "converter.sp", "converter.log"))
     if args.ideal:
         note("--ideal, weights from g 2 and h 1 (not a sign-off figure)")
         fit = {"g_a": 2.0, "h_a": 1.0, "c_a": 0.0, "g_b": 2.0, "h_b": 1.0, "c_b": 0.0, "s_a1": X1_SCALE, "c_a1": 0.0,
@@ -418,7 +441,7 @@ def main():
             fit = residue_fit.run_figures(res_job["folder"], args.residue_groups)
         except ValueError as e:
             die("the residue run: %s" % e)
-    for r in runs:
+    for r in runs + [restart]:
         _, secs, cpu = finish_ngspice(r["job"])
         note("%s of the transient ran in %.0f s (%.0f s of CPU)" % (r["name"], secs, cpu))
 
@@ -448,6 +471,8 @@ def main():
                               + 0.5 * average(ts, col["i(vrefn)"], t1, t2))
         t_sum += t2 - t1
     p = p_sum / t_sum
+    col = columns(os.path.join(restart["folder"], "converter.dat"), TRAN_VECTORS, restart["tstop"])
+    restart_codes, _ = replayed(restart["folder"], col, restart["nconv"], vdd, p_ab, K_RESET_POWERED + 1)
 
     # hand-on for the model: levels, codes, the fit, the presets and the decisions of each piece
     with open(os.path.join(folder, "converter_dc.json"), "w") as f:
@@ -473,13 +498,12 @@ def main():
     note("line fit code %.2f + %.2f x" % (a, b))
     # every code that carries valid, the first after reset included, against that line
     valid_err = 0.0
-    for r, codes in zip(runs, all_valid):
-        for c, code in sorted(codes.items()):
-            x = r["levels"][level_of_conversion(c)]
-            e = abs(code - (a + b * x))
-            if c == 0:
-                print("first_err_%s_lsb = %.3f" % (r["name"], e))
-            valid_err = max(valid_err, e)
+    for r, codes in zip(runs + [restart], all_valid + [restart_codes]):
+        warmup = RESTART_WARMUP if r is restart else r["levels"][0]
+        e = max(abs(code - (a + b * (warmup if c == 0 else r["levels"][level_of_conversion(c)])))
+                for c, code in codes.items())
+        print("valid_err_%s_lsb = %.3f" % (r["name"], e))
+        valid_err = max(valid_err, e)
     print("valid_err_lsb = %.3f" % valid_err)
 
     mcodes = []
