@@ -156,20 +156,20 @@ def replay(folder, decisions, preset_ab, extra):
 
 def replay_codes(douts, nconv, which):
     """Codes of the conversions that carry valid, by conversion; valid must rise exactly at cycle 0 of conversion
-    c + 2 for each conversion c = 0 .. nconv-1 and nowhere else."""
+    c + 2 for each conversion c = 1 .. nconv-1 and nowhere else (none for conversion 0, the first after reset)."""
     codes = {}
     for e, pair in enumerate(douts):
         d = pair[which]
         valid = (d >> 21) & 1
         c = e // NCYC - 2
-        expect = e % NCYC == 0 and 0 <= c < nconv
+        expect = e % NCYC == 0 and 1 <= c < nconv
         if valid != expect:
             die("replay: valid %d at dclk rise %d (cycle %d of conversion %d), %d expected" % (valid, e, e % NCYC,
                                                                                               e // NCYC, expect))
         if valid:
             codes[c] = (d >> 11) & 0x3FF
-    if len(codes) != nconv:
-        die("replay: %d codes, %d expected" % (len(codes), nconv))
+    if len(codes) != nconv - 1:
+        die("replay: %d codes, %d expected" % (len(codes), nconv - 1))
     return codes
 
 
@@ -302,15 +302,15 @@ def record(col, nconv, vdd, k0):
 
 
 def transient_codes(col, nconv, k0):
-    """The transient's own codes (its presets 0.5): valid at cycle 0 of conversion c + 2 carries conversion c; read
-    LEVEL_READ_NS after valid rises, for the conversions whose valid the run reaches."""
+    """The transient's own codes (its presets 0.5): valid at cycle 0 of conversion c + 2 carries conversion c (none
+    for conversion 0); read LEVEL_READ_NS after valid rises, for the conversions whose valid the run reaches."""
     ts = col["time"]
     edges = crossings(ts, col["v(valid)"], 0.5, ts[0], ts[-1])
-    n = nconv - 1                            # valid of conversion nconv - 2 at cycle 0 of conversion nconv
+    n = nconv - 2                            # conversions 1 .. nconv - 2: the last valid at cycle 0 of conversion nconv
     if len(edges) != n:
         die("%d valid pulses in the transient, %d expected" % (len(edges), n))
     codes = {}
-    for c, te in zip(range(n), edges):
+    for c, te in zip(range(1, n + 1), edges):
         t_dclk = t_rise(k0 + NCYC * (c + 2)) * 1e-9
         if not (t_dclk + 1e-9 < te < t_dclk + 25e-9):
             die("valid rose at %.2f ns, not just after the dclk of conversion %d (clk rise at %.2f ns)"
@@ -455,7 +455,7 @@ def main():
         col = columns(os.path.join(r["folder"], "converter.dat"), TRAN_VECTORS, r["tstop"])
         codes, decisions = replayed(r["folder"], col, nconv, vdd, p_ab)
         all_valid.append(codes)
-        all_codes.append([codes[c] for c in range(nconv)])
+        all_codes.append([codes[c] for c in range(1, nconv)])
         all_decisions.append(decisions)
         # the output common mode at the clk rises of the measured conversions
         cm_mv = max(cm_mv, cm_error_mv(col, K0 + NCYC + 1, K0 + NCYC * nconv + 1))
@@ -496,7 +496,7 @@ def main():
     err = max(abs(y - (a + b * x)) for x, y in zip(xs, ys))
     print("max_err_lsb = %.3f" % err)
     note("line fit code %.2f + %.2f x" % (a, b))
-    # every code that carries valid, the first after reset included, against that line
+    # every code that carries valid, whichever conversions the logic flags, against that line
     valid_err = 0.0
     for r, codes in zip(runs + [restart], all_valid + [restart_codes]):
         warmup = RESTART_WARMUP if r is restart else r["levels"][0]

@@ -24,10 +24,10 @@ def model_match(fig, levels=LEVELS, a_preset=None, b_preset=None, trips_mv=None,
             f.write("%.9f\n" % x)
     prefix = stage_run.run(binary, p, workdir, "levels", ["+levels=" + lev_path],
                            comment=["model_match: converter_dc's sequence, noise off, no adverse case"])
-    codes = stage_run.read_ints(prefix + ".codes")
-    if len(codes) < len(levels) + 1:
-        raise stage_run.ModelError("the model gave %d codes for %d conversions" % (len(codes), len(levels) + 1))
-    return codes[1:len(levels) + 1]
+    codes = stage_run.read_ints(prefix + ".codes")          # conversion 0 carries no valid
+    if len(codes) != len(levels):
+        raise stage_run.ModelError("the model gave %d codes for %d levels" % (len(codes), len(levels)))
+    return codes
 
 
 def main():

@@ -1,8 +1,10 @@
 // lawfulresidue logic: conversion sequencer.
 //
 // Counts the twelve cycles of a conversion and sets the pair alternation, the sampling cycle, pair B's zero sample
-// and valid. A conversion runs when start is high at its cycle 0; the pass during the first conversion after reset
-// or after start rises covers one that never ran, so it gives no valid and no update (design review DR9).
+// and valid. A conversion runs when start is high at its cycle 0. valid flags a conversion that ran after one that
+// ran: none for the first conversion after reset or after start rises (after reset it amplifies what pair B held
+// through reset while the CMFBs settle). The pass during that first conversion covers one that never ran and gives
+// no update (design review DR9).
 module seq
   import lawfulresidue_pkg::*;
 (
@@ -19,8 +21,9 @@ module seq
 );
 
   logic [3:0] cyc;        // the cycle now running
-  logic       ran_cur;
-  logic       ran_prev;
+  logic       ran_cur;    // the conversion now running ran
+  logic       ran_prev;   // the one before it
+  logic       ran_old;    // the one before that
 
   assign ran_now  = ran_cur;
   assign ran_pass = ran_prev;
@@ -36,14 +39,16 @@ module seq
       valid     <= 1'b0;
       ran_cur   <= 1'b0;
       ran_prev  <= 1'b0;
+      ran_old   <= 1'b0;
     end else begin
       cyc       <= cyc_next;
       pair_b    <= ~cyc_next[0];
       in_sample <= (cyc_next == 4'd0);
       // The spare step amplifies zero: its output, where step 1 starts, never follows the conversion before.
       bzero     <= (cyc_next == 4'(NCYC - 1));
-      valid     <= (cyc_next == 4'd0) && ran_prev;
+      valid     <= (cyc_next == 4'd0) && ran_prev && ran_old;
       if (cyc_next == 4'd0) begin
+        ran_old  <= ran_prev;
         ran_prev <= ran_cur;
         ran_cur  <= start;
       end

@@ -1,7 +1,7 @@
 lawfulresidue logic: d_cosim smoke test of the Verilator library
 * Loads the library that `make cosim` builds and runs it from PWL and pulse sources: shows pair_b toggling every
 * dclk (period 2 T = 333 ns), valid pulsing once a conversion (period 12 T = 2 us, one cycle wide), with the
-* first valid 24 dclks after reset (DR9: none for the first conversion), and bzero high for cycle 11 only (one
+* first valid 36 dclks after reset (none for the first conversion), and bzero high for cycle 11 only (one
 * cycle a conversion, falling as in_sample rises). Runs in the cosim build folder
 * (`make cosim_smoke`), where the library lies as ./lawfulresidue_cosim.so.
 * Delays: adc_bridge 0.1 ns (comparator and control inputs), d_cosim output delay 0.5 ns, dac_bridge edges 0.5 ns.
@@ -81,7 +81,7 @@ if found
   echo "bzero_width_ns = $&bzero_width_ns"
   echo "bzero_fall_to_in_sample_ns = $&bzero_fall_to_in_sample_ns"
   let ok = abs(pair_b_period_ns - 333.33) lt 1 & abs(valid_period_ns - 2000) lt 1 & abs(valid_width_ns - 166.67) lt 1
-  let ok = ok & abs(valid_first_dclks - 24) lt 0.1 & abs(in_sample_period_ns - 2000) lt 1
+  let ok = ok & abs(valid_first_dclks - 36) lt 0.1 & abs(in_sample_period_ns - 2000) lt 1
   let ok = ok & abs(bzero_period_ns - 2000) lt 1 & abs(bzero_width_ns - 166.67) lt 1
   let ok = ok & abs(bzero_fall_to_in_sample_ns) lt 0.1
   echo "cosim_smoke_ok = $&ok"

@@ -104,7 +104,7 @@ module logic_conv
     if (cyc == 0) ran_r[conv % 4] = start_e;
 
     // Codes once the weights have settled: within 1 LSB of the stage input.
-    if (cyc == 0 && conv >= 2 && ran_r[(conv - 2) % 4] && code_window) begin
+    if (cyc == 0 && conv >= 3 && ran_r[(conv - 2) % 4] && ran_r[(conv - 3) % 4] && code_window) begin
       c = int'($floor(512.0 + 512.0 * SCALE * x1_r[(conv - 2) % 4] + 0.5));
       c = c < 0 ? 0 : (c > 1023 ? 1023 : c);
       e = int'(code) - c;

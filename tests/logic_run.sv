@@ -10,8 +10,8 @@
 //   - the DAC bits of the amplifying pair against the dither table (t and PN; the spare step 12 injects 0
 //     undithered, no PN drawn, the C1/C2 toggle unchanged), the other pair's bits unchanged,
 //     never both bits of one capacitor, and that every (t, PN) entry and both capacitors of a half injection occur;
-//   - valid exactly at cycle 0 of conversion n+2 for each conversion n that ran (start high at its cycle 0), none
-//     for the first conversion after reset or after start rises;
+//   - valid exactly at cycle 0 of conversion n+2 for each conversion n that ran after a conversion that ran (start
+//     high at both cycle 0s): none for the first conversion after reset or after start rises;
 //   - each valid code against the reference recursion over the same decisions and injections (equal, or one off
 //     where the exact value lies within 1e-4 of a rounding step);
 //   - each valid code of a conversion decided wholly by the stage against clip(round(512 + 512 s x1)) within 1 LSB,
@@ -87,6 +87,7 @@ module logic_run
   int          hit[5][2];         // (t, PN bit) occurrences
   int          half_c1, half_c2;  // half injections on C1, on C2
   int          code_checks;
+  int          firsts;            // first conversions after reset or start rise, checked for no valid
   real         worst_err;
 
   // ---------------------------------------------------------------- stage model
@@ -237,7 +238,7 @@ module logic_run
     if (cyc == 0) ran[cbase + conv] = start_e;
     if (cyc != 0) inj_ref[cbase + conv][cyc] = inj2;
     else if (conv >= 1) t12_ref[cbase + conv - 1] = tt;
-    if (cyc == 0 && conv >= 2 && ran[cbase + conv - 2]) begin
+    if (cyc == 0 && conv >= 3 && ran[cbase + conv - 2] && ran[cbase + conv - 3]) begin
       check(valid == 1'b1, $sformatf("conversion %0d of this reset: no valid", conv - 2));
       if (valid) begin
         v  = ref_code_value(cbase + conv - 2);
@@ -255,6 +256,7 @@ module logic_run
       end
     end else begin
       check(valid == 1'b0, $sformatf("conversion %0d, cycle %0d: valid out of turn", conv, cyc));
+      if (cyc == 0 && conv >= 2 && ran[cbase + conv - 2]) firsts++;   // a first conversion that ran, withheld
     end
   endtask
 
@@ -307,7 +309,7 @@ module logic_run
   endtask
 
   initial begin
-    x = 0.0; xb = 0.5; vin = 0.0; cbase = 0; code_checks = 0; worst_err = 0.0; spare_checks = 0;
+    x = 0.0; xb = 0.5; vin = 0.0; cbase = 0; code_checks = 0; firsts = 0; worst_err = 0.0; spare_checks = 0;
     half_c1 = 0; half_c2 = 0; skips = 0;
     for (int i = 0; i < 5; i++) begin hit[i][0] = 0; hit[i][1] = 0; end
     for (int i = 0; i < NMAX; i++) begin ran[i] = 0; open_seen[i] = 0; sampled[i] = 0.0; end
@@ -377,6 +379,8 @@ module logic_run
     check(skips >= 2, $sformatf("only %0d test conversions with step 1 skipped", skips));
     check(code_checks >= 200, $sformatf("only %0d codes checked against the ideal stage", code_checks));
     check(spare_checks >= 400, $sformatf("only %0d spare steps checked", spare_checks));
+    check(firsts == 3, $sformatf("%0d first conversions checked for no valid, 3 expected (two resets, one start rise)",
+                                 firsts));
 
     $display("%s run: %0d codes checked against the stage, worst code error %0.0f LSB, %0d spare outputs checked %s",
              NAME, code_checks, worst_err, spare_checks, $sformatf("(a_A %0d, a_B %0d)", A_PRESET, B_PRESET));
