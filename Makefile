@@ -127,7 +127,7 @@ cosim_smoke: $(COSIM_DIR)/lawfulresidue_cosim.so
 	grep -E '^[a-z_]+ += ' $(COSIM_DIR)/cosim_smoke.log
 
 # The whole converter on transistors at eight DC levels (the compact residue run beside the transient's two pieces,
-# then the replay; about 10 minutes at tt on three cores); signoff keeps the run in
+# then the replay; about 10 minutes at tt on four cores); signoff keeps the run in
 # build/signoff/lawfulresidue.sim.converter_dc/.
 DEMO_LOG := build/signoff/lawfulresidue.sim.converter_dc/spec/converter_dc/tt/command.log
 demo:

@@ -5,7 +5,7 @@ Each finding of the design reviews: the failing case, its severity, the fix (or 
 run that covers it, and its state. DR1..DR11: first review of the architecture; DR12..DR18, C3 and R1..R9: second
 review (the first cut read and run, and the revised plan worked through; DR12, DR13 and C3 are its cases 1 to 3);
 R10..R16: third review (the drawn core, and the plan of the model, the correlator and CI's budget); R17..R23: fourth
-review (the model, the logic and the flow). Severity: high (a limit of the specification fails or a figure is void),
+review (the model, the logic and the flow); R24: the whole converter restarted from full supply. Severity: high (a limit of the specification fails or a figure is void),
 medium (a margin or a figure is wrong), low (style or upkeep).
 States name the run that showed them: bench, corner, commit. "Pending" rows stand on ``signoff/pending``.
 
@@ -80,10 +80,11 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
    * - DR9
      - Power-up: CMFB capacitors at 0 V; first conversion after start reaches valid.
      - high
-     - Reset precharges the CMFB; valid off for the first conversion.
-     - amp_powerup (opamp_powerup_cm), logic_tb, converter_dc output CM check
+     - Reset precharges the CMFB; no valid for the first conversion after reset or start rise; no update from the
+       pass during it, nor hit count in it.
+     - amp_powerup (opamp_powerup_cm), logic_tb, converter_dc output CM check and valid_codes (R24)
      - fixed; amp_powerup 10.2 / 9.1 / 14.1 mV (tt / ss_cold / ff_hot, sign-off run of 07a4720); logic_tb checks
-       every update strobe, no update, count or valid for the first conversion after reset or start (3442596)
+       every update strobe and no valid for the first conversion after each of two resets and a start rise (a02c7c8)
    * - DR10
      - amp_loop and .noise on a failed operating point print passing figures.
      - high
@@ -344,3 +345,9 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - fixed: bootstrap_stress +0.026 / +0.019 / +0.046 V (sign-off run of 78770c6), +0.013 V at the worst crossing;
        Ron 117 / 116 / 134 ohm, 164 ohm at the worst crossing; the bench now probes every device of all three switches
        by oxide class (it had missed mp5 at 2.40 V at tt)
+   * - R24
+     - The first conversion after reset carried valid: 4.0 LSB off the line at ss_cold.
+     - high
+     - valid only after a conversion that ran.
+     - converter_dc's restart piece (valid_codes)
+     - fixed: valid_err_lsb SIGNFIG

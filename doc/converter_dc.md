@@ -1,7 +1,8 @@
 # converter_dc: the whole converter on transistors at eight DC levels
 
 Command bench `benches/converter_dc.py` (Python 3, numpy through the residue fit), declared in signoff/lawfulresidue.toml with
-the seven leaf blocks in `cell`. It serves the rows dc_levels (max_err_lsb), power (power_mw) and model_match (model_diff_lsb). The over-range bench
+the seven leaf blocks in `cell`. It serves the rows dc_levels (max_err_lsb), power (power_mw), model_match (model_diff_lsb) and valid_codes
+(valid_err_lsb). The over-range bench
 `benches/overrange.py` shares its deck, recorder and replay (below). Both run ngspice through
 `benches/ngspice_run.py` (decks at the corner, jobs, logs, figures, wrdata vectors), as the model bench does.
 
@@ -26,7 +27,7 @@ Environment (set by signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGN
 never contain '=' (signoff reads 'name = number' lines as figures). Any failed simulation, build or check exits
 non-zero.
 
-## Steps (all in $SIGNOFF_DIR; three ngspice processes side by side, one thread each)
+## Steps (all in $SIGNOFF_DIR; four ngspice processes side by side, one thread each)
 
 The weights a_A, a_B steer no switch: they reach only the product in the logic's correction (rtl/correct.sv). The
 transient therefore runs the logic on its reset presets (0.5, 0.5) beside the residue run, and the codes come from
@@ -52,6 +53,10 @@ replaying the transient's decisions through the same RTL with the residue run's 
    with KLU and trtol 1 (ngspice's setting under XSPICE devices), the residue deck's step control, so that its
    weights fit this transient; the former 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high
    (failure notes).
+   Restart piece (`restart/`) beside them: the same deck from an operating point at full supply (vdd and start at
+   their levels from t = 0, no ramp), reset released 45 ns after clk rise 3 (0.56 us), conversion 0 at x = 0 (mid-scale),
+   conversion 1 at +0.43; it ends once the levels of the dclk that registers conversion 1's twelfth decision are read.
+   Only its codes that carry valid are read (valid_err_lsb).
 4. Record, each piece: at every dclk rise from the first after reset (cycle 0 of conversion 0) to the one that
    registers conversion 4's twelfth decision (61 rises), cmp0..cmp3 at the rise, read as the logic's adc_bridge
    reads them (above vdd/2: 1), and 20 ns later the twelve levels the logic drove (pair_b, in_sample, zero,
@@ -62,10 +67,10 @@ replaying the transient's decisions through the same RTL with the residue run's 
    with the reset presets, fed the recorded decisions one dclk rise at a time after a reset, then 23 rises more
    with the comparators low, so that conversion 4's code comes out.
 6. Checks, each failing the run: both instances drove, at every recorded rise, exactly the levels the transient
-   recorded; in each instance valid rises exactly at cycle 0 of conversion n + 2 for conversions n = 0 .. 8 and
-   nowhere else; the instance on the reset presets gives the transient's own codes (valid and the code bits, read
-   20 ns after each valid rise of the transient, conversions 0 to 3), and each transient valid comes just after
-   the dclk of the expected conversion.
+   recorded; in each instance valid rises exactly at cycle 0 of conversion n + 2 for conversions n = 1 .. 4 and
+   nowhere else (none for conversion 0, the first after reset); the instance on the reset presets gives the
+   transient's own codes (valid and the code bits, read 20 ns after each valid rise of the transient, conversions 1
+   to 3), and each transient valid comes just after the dclk of the expected conversion.
 7. Model: `model/model_match.py` runs the real-number model on the same sequences (each piece: reset, warm-up,
    one conversion a level), the same RTL, presets and LFSR seed, with this run's residue fit (g, h, c of each pair, s_a1, c_a1),
    noise off, ideal thresholds and no adverse case (design review DR17); its Verilator build goes into
@@ -79,6 +84,8 @@ replaying the transient's decisions through the same RTL with the residue run's 
 |---|---|
 | code_m1000 .. code_p1000 | each level's code, from the replay with the residue run's weights |
 | max_err_lsb | worst distance of a code from the least-squares line through the eight (x, code) points |
+| valid_err_lsb | worst distance from that line of any code that carries valid in the three pieces' replays (conversion 0 at its warm-up level) |
+| valid_err_piece1_lsb, valid_err_piece2_lsb, valid_err_restart_lsb | the same, each piece alone |
 | out_cm_mv | worst abs((outp + outn)/2 - 0.9 V) at the start of each clk rise of the measured conversions (transient); above 50 mV the run fails and max_err_lsb is not printed |
 | power_mw | average power of vdd, refp and refn (each source's voltage times its current) from cycle 0 of conversion 1 to cycle 0 of conversion 5 of each piece, over both pieces' time; analog only, the logic is d_cosim |
 | a_a, a_b | the replay's weights: a_A = h_B / (h_A g_B), a_B = h_A / (h_B g_A) (doc/logic.md, "Correction"), 30 fractional bits |
@@ -123,11 +130,14 @@ Run time at tt on the extracted core, `signoff sim ... --corner tt`, 8 cores sha
 | converter_dc, side by side, codes from the replay | 9f80837 | 19.4 | 39.9 | 60.1 | 41.1 |
 | overrange, codes from the transient | 0e449ee | | 27.9 | 28.1 | 28.3 |
 | overrange, codes from the replay | 9f80837 | | 22.9 | 23.8 | 24.3 |
+| converter_dc, compact residue deck, two pieces and the restart piece (one other converter_dc run beside it) | c4a2100 | 6.6 | 20.1 (restart 4.0) | 27.6 | 9.3 |
 
 Both converter_dc runs print the same figures: codes 17, 171, 298, 426, 597, 725, 852, 1008 (the sign-off run's
 of 893866c), out_cm_mv 22.29, power_mw 1.0312, max_err_lsb 0.776; the replay's adds c_a -0.000430, c_b -0.000668,
 s_a1 0.971774, c_a1 0.000036. Both overrange runs print 1023, 302, 0, 723 (recover_err_lsb 3.28, recover_cm_mv
-700.05).
+700.05). The run of c4a2100 at tt (logic still flagging conversion 0 valid): the eight codes of the sign-off run of
+78770c6, max_err_lsb 0.484, valid_err_lsb 0.484 (restart 0.375); the same at ss_cold: max_err_lsb 0.277,
+valid_err_restart_lsb 4.000 (conversion 0 at x = 0 read 516, the line 512.00; 28.9 core-minutes, 9.7 minutes).
 
 The sign-off figures of this bench at every corner (codes, max_err_lsb, power_mw, weights) are in the README's
 results table and in doc/datasheet.md, each with the run that made it. The first runs, before the ladder and the

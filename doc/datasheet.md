@@ -81,7 +81,7 @@ steps never dither and its weight holds its last value.
 | refp, refn | reference | 1.3 V, 0.5 V (VREF = 0.8 V); also feed the comparator ladder |
 | clk | digital in | 6 MHz, 1 ns edges, 50 % |
 | reset, start, test_en | digital in | reset asynchronous, active high; start high = convert continuously; test_en: pair A samples vcm |
-| code[9:0], valid | digital out | code = clip(round(512 + 512 x1)), pair A holding x1 = (31/32) x: +-VREF on 16..1008; valid one clock a conversion, none for the first conversion after reset or start |
+| code[9:0], valid | digital out | code = clip(round(512 + 512 x1)), pair A holding x1 = (31/32) x: +-VREF on 16..1008; valid one clock a conversion, 24 clocks after the conversion's sampling cycle; none for the first conversion after reset or after start rises (the first valid 36 clocks after that conversion's sampling cycle) |
 | tdo, tframe | digital out | serial test port: a 200-bit frame after a test-mode run (Calibration and test port) |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
@@ -92,11 +92,15 @@ transients side by side, each from a vdd ramp and its own reset (-1 .. -0.172 an
 d_cosim on its reset presets, calibration held; beside them the compact residue deck of the same corner. The codes
 come from replaying each transient's decisions through the RTL with the weights a_A = h_B/(h_A g_B), a_B = h_A/(h_B
 g_A) of that residue run (the replay's driven levels checked against the transistor run's); the model's codes from
-the same fit, presets and LFSR seed, each piece from its own reset (doc/converter_dc.md).
+the same fit, presets and LFSR seed, each piece from its own reset (doc/converter_dc.md). A third transient beside
+them restarts the converter from an operating point at full supply (reset released at 0.56 us, the first conversion
+at x = 0, then +0.43): every code that carries valid in the three, none for each first conversion, is held to the
+line through the eight (valid_codes).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | max_err_lsb | 0.484 | 0.277 | 0.300 | <= 3 (dc_levels; dc_levels_tt at tt) |
+| valid_err_lsb (every code that carries valid; restart piece alone) | VE_TT | VE_SS | VE_FF | <= 3 (valid_codes) |
 | model_diff_lsb | 1 | 0 | 0 | <= 1 (model_match) |
 | codes (transistors) | 16 171 298 426 597 725 853 1007 | 16 171 299 427 597 725 853 1008 | 17 171 299 427 597 725 853 1007 | |
 | codes (model) | 16 171 299 427 597 725 853 1007 | 16 171 299 427 597 725 853 1008 | 17 171 299 427 597 725 853 1007 | |

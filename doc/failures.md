@@ -68,6 +68,17 @@ Each entry: what failed, its cause, its fix.
   a(k) = h(k+1) / (h(k) g(k+1)), i.e. a_A = hB / (hA gB): each weight carries the other pair's gain. Cause: D(k+1)
   stands for (g/h) x(k+1) of step k+1's pair. Fix: written in doc/logic.md; a bench that derives presets from
   block simulations must use that form (the skewed run of logic_tb does).
+- The first conversion after reset came out valid, and at ss_cold off the line: a restart from an operating point
+  at full supply (reset released at 0.56 us), conversion 0 at x = 0, read 516 against the dc_levels line's 512.00
+  (valid_err_restart_lsb 4.000, limit 3; tt 0.375; converter_dc on c4a2100). That conversion amplifies what pair B
+  held through reset (bzero is 0 in reset) while the CMFBs settle from their precharge. Cause: the sequencer gave
+  valid at cycle 0 of conversion n + 2 whenever conversion n ran; DR9's gate was read as the pass during the first
+  conversion, which covers a conversion that never ran, so the first conversion itself still reached valid. The
+  benches missed it: converter_dc, residue and overrange read only the conversions after the first, the vdd-ramp
+  pieces' first codes landed within 0.3 LSB, and the replay and logic_run required valid for it. Fix: valid only for
+  a conversion that ran after one that ran (a third flag in `seq`), none for the first conversion after reset or
+  after start rises; the restart piece and valid_err_lsb (row valid_codes) hold every code that carries valid to
+  the line.
 - Cosim smoke deck: `let ok = abs(..) < 1` failed with "1: No such file or directory". Cause: in an ngspice
   control block `<` and `>` are taken as redirections. Fix: `lt` and `gt`.
 - Verilator bench build warned TIMESCALEMOD (the bench has a timescale, the logic none). Fix: `--timescale 1ns/1ps`

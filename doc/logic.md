@@ -21,7 +21,7 @@ Synthesisable SystemVerilog in `rtl/`, one module a file: `seq` (cycle counter, 
 | bzero | out | cycle 11: pair B samples zero (plates on vcm), in every mode |
 | dacA[3:0], dacB[3:0] | out | {C2 -, C2 +, C1 -, C1 +}; neither bit of a capacitor: vcm; never both |
 | code[9:0] | out | output code, held between valid pulses |
-| valid | out | high for cycle 0 of conversion n+2 when conversion n ran |
+| valid | out | high for cycle 0 of conversion n+2 when conversion n and the one before it ran; none for the first conversion after reset or after start rises |
 | tdo | out | test frame, one bit a dclk, MSB first; 0 outside a frame |
 | tframe | out | high for the 200 dclks of a frame |
 
@@ -69,7 +69,7 @@ bzero: set at the dclk that starts cycle 11, cleared at the dclk that starts cyc
 
 Spare step 12: inj = 0 (inj2 = 0, DAC bits 0000), no dither, no PN bit, no C1/C2 toggle; D12 comes from t of d12
 all the same (Correction). Nobody decides its output, and step 1 keeps about 0.4 % of it through the core's
-wiring, so that output must not follow the conversion before: from zero it is the same in every conversion. Hazard: bzero is 0 in reset, so the first conversion after reset amplifies whatever pair B held.
+wiring, so that output must not follow the conversion before: from zero it is the same in every conversion. Hazard: bzero is 0 in reset, so the first conversion after reset amplifies whatever pair B held; its code carries no valid.
 
 Test mode (design review DR1): on every other test conversion (the second, fourth, ... after test_en is first
 loaded) step 1 injects 0 without dither and draws no PN bit, so x2 = 0 and pair B's steps dither as well.
@@ -89,8 +89,10 @@ Schedule (one multiply a cycle): the injections of conversion n fill `inj_cur` a
 j = 1..11 of conversion n+1 computes D(12-j) with the weight of its pair (A when j is odd); the dclk that starts cycle
 0 of conversion n+2 registers the code, with valid. Formats: D signed, 32 bits, 24 fractional; weights 33 bits, 32
 fractional; the product floored to 24 fractional bits (below 2^-24 a step). Pair A holds x1 = (31/32) x, so +-VREF
-lands on 16..1008 (design review DR12). Latency: 24 dclk cycles, 4 us at 6 MHz. DR9: no valid for the pass during
-the first conversion after reset or after start rises.
+lands on 16..1008 (design review DR12). Latency: 24 dclk cycles, 4 us at 6 MHz. valid (DR9): none for the first
+conversion after reset or after start rises (after reset that conversion amplifies what pair B held through reset
+while the CMFBs settle from their precharge), so the first valid comes 36 dclk cycles after that conversion's cycle 0;
+none for a conversion that did not run; once start falls, the codes of the conversions that ran still come out.
 
 Weights that reconstruct a stage with gains gA, gB and injection gains hA, hB exactly:
 
@@ -108,7 +110,7 @@ On each dithered step k <= 7 (four or more decisions behind it) of the conversio
 |---|---|
 | timing | D(k) computed at the dclk that starts cycle 12-k, the update at the next (cycles 6..11 for k = 7..2, cycle 0 of n+2 for k = 1) |
 | d(k) | {dithered, PN} of steps 1..7 kept in `d_cur` as taken, copied to `d_pass` at cycle 0 (design review R13: the encoder's present PN belongs to the next conversion) |
-| gate | no update when the pass's conversion did not run (first conversion after reset or start, DR9), during the test window's first conversion, or with hold high |
+| gate | no update when the pass's conversion did not run (the pass during the first conversion after reset or start rise, DR9), during the test window's first conversion, or with hold high; the first conversion's own pass updates |
 | arithmetic | d (D - b) is a sign flip; the shift by m - 8 is rounded half up (never floored) to 32 fractional bits (design review R14) |
 | range | a_A, a_B saturate at 1/4 and 3/4 (D stays within its integer bits) |
 | reset | A_PRESET, B_PRESET; entering test mode reloads them, hold or not |
@@ -209,12 +211,23 @@ as seven hex digits.
 
 | run | stage | checks |
 |---|---|---|
-| ideal, skewed (logic_run) | g = 2, h = 1; gA 1.97, gB 1.985, hA 0.99, hB 1.005; presets, hold high | sequence (bzero in cycle 11 only, every dclk), dither table, spare step 0000 and its output 0 (all but the first conversion after reset), test mode's step 1, valid timing, codes against a reference recursion and within 1 LSB of the stage input |
+| ideal, skewed (logic_run) | g = 2, h = 1; gA 1.97, gB 1.985, hA 0.99, hB 1.005; presets, hold high | sequence (bzero in cycle 11 only, every dclk), dither table, spare step 0000 and its output 0 (all but the first conversion after reset), test mode's step 1, valid timing (none for the first conversion after each of two resets and a start rise), codes against a reference recursion and within 1 LSB of the stage input |
 | converge (logic_conv) | gA 2.04, hA 1.04, gB 1.96, hB 0.96; reset weights 0.5; uniform input | every update strobe against the book-keeping (dithered steps k <= 7 of passes that ran, none during the first conversion after reset or start, none with hold); hold freezes both weights at every dclk, release moves them; after 2^20 conversions each weight within 2e-4 of 1/rho; the last 4096 codes within 1 LSB |
 | test_mode (logic_test) | as converge, test_en high from reset, zero input | step 1 0000 and no PN on every other test conversion; update strobes; presets when the window opens; tframe 200 dclks at its dclk; every frame field against the book-keeping (sync, weights at the frame's start, within 3e-3 of 1/rho and moved, both update counts non-zero, four hit counts) |
 | logic_reset (Icarus) | none | outputs 0 or 1 while reset is high with other inputs unknown, and over 40 conversions after it |
 
 ## Figures
+
+valid withheld for the first conversion after reset or start rise (RTL of a02c7c8; runs on that commit): `make
+logic_tb` failures = 0, cases = 14328805 (ideal and skewed runs: 430 codes each, worst 1 LSB, 449 spare outputs
+checked at 0, three first conversions checked for no valid; converge errors 7.42e-05 / 1.02e-04; test_mode frame at
+dclk 786457, a_A error 4.83e-04, a_B 2.31e-04), 56 s; `make reset_test` failures = 0 of 488; `make synth` 7756 cells,
+650 flip-flops; `make cosim_smoke` cosim_smoke_ok = 1 (first valid 36.0 dclks after the first dclk following reset,
+valid period 2000 ns, width 166.667 ns). The RTL of 0d856f3 (valid for the first conversion) under the same
+logic_tb: 6 failures, valid out of turn at the three first conversions in each of the ideal and skewed runs. The
+flow's figures of this RTL: FLOWRUN (Flow).
+
+Earlier figures:
 
 The spare step injecting 0 and bzero (RTL of 25d1c15; runs on that commit's working tree): `make logic_tb` failures =
 0, cases = 14328815 (ideal and skewed runs: 433 codes each, worst 1 LSB, and 449 spare outputs checked at 0;
@@ -224,8 +237,6 @@ converge errors 7.42e-05 / 1.02e-04; test_mode frame at dclk 786457, a_A error 4
 replay` on a 48-decision file: 72 edges, bzero only in cycle 11, dacB 0000 in cycle 0. A scratch copy of the RTL with
 the old spare injection and bzero a cycle late: 4242 failures (bzero, dacB and spare-output checks). The flow's
 figures of this RTL: the sign-off run of 78770c6 (Flow).
-
-Earlier figures:
 
 Command bench logic_tb, corner tt (no corner bears on it), commit 3442596: failures = 0, cases = 14317101; 433
 codes a run checked against the stage (worst 1 LSB) in the ideal and skewed runs; converge: after 2^20 conversions
