@@ -350,4 +350,4 @@ States name the run that showed them: bench, corner, commit. "Pending" rows stan
      - high
      - valid only after a conversion that ran.
      - converter_dc's restart piece (valid_codes)
-     - fixed: valid_err_lsb SIGNFIG
+     - fixed: valid_err_lsb 0.484 / 0.277 / 0.300, restart piece 0.234 / 0.192 / 0.063 (sign-off run of ecd2687)

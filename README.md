@@ -36,21 +36,20 @@ calibration held. The model is `model/` (one block a module) with its bench `ben
 
 ## Results
 
-All figures: the sign-off run `make test` of commit 78770c6 on a clean clone (`.ci/run`, CI=true, empty HOME; 55 min
-30 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire loads, at
+All figures: the sign-off run `make test` of commit ecd2687 on a clean clone (`.ci/run`, CI=true, empty HOME; 43 min
+28 s on 8 cores), opamp and mdac extracted (capacitance), the other blocks' schematics with estimated wire loads, at
 the corner named; "model" marks the real-number model's figures. Verdict of that run: core SIGNOFF PASS,
 lawfulresidue SIGNOFF OPEN (every failure on signoff/pending: logic_power, over-range clip_low at ss_cold and
-recovery at tt and ss_cold; every planted fault caught). A second clean-clone `.ci/run` on f866f44 (after 78770c6:
-model/testmode.py reads the held registers through stage_run, a target outside CI; documents and plots) printed the
-same figures, 59 min 22 s. Later commits change documents and configuration comments only. More figures in
-`doc/datasheet.md`.
+recovery at tt and ss_cold; every planted fault caught). The sign-off runs of 78770c6 and f866f44, before valid was
+withheld for the first conversion after reset or start, printed the same analog and model figures. Later commits
+change documents only. More figures in `doc/datasheet.md`.
 
 | row (limit) | bench.figure | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | sndr (>= 58 dB, model, adverse cases, from reset weights) | model.sndr_db | 59.91 | 60.38 | 59.37 | met |
 | inl (<= 1 LSB, model; stretch 0.5) | model.inl_lsb | 0.156 | 0.150 | 0.137 | met (stretch met) |
 | dc_levels (<= 3 LSB, extracted) | converter_dc.max_err_lsb | 0.484 | 0.277 | 0.300 | met |
-| valid_codes (<= 3 LSB: every code that carries valid, a restart from full supply included) | converter_dc.valid_err_lsb | VE_TT | VE_SS | VE_FF | met |
+| valid_codes (<= 3 LSB: every code that carries valid, a restart from full supply included) | converter_dc.valid_err_lsb | 0.484 | 0.277 | 0.300 | met |
 | model_match (<= 1 LSB) | converter_dc.model_diff_lsb | 1 | 0 | 0 | met |
 | power (<= 4 mW at tt) | converter_dc.power_mw | 1.022 | | | met |
 | total_power_mw goal (<= 4 mW) | power + logic_power | 1.423 | | | met |
@@ -63,9 +62,9 @@ same figures, 59 min 22 s. Later commits change documents and configuration comm
 | phase rows (dclk <= 10 ns, swap >= 6, non-overlap >= 1, settling >= 145) | phases.* | 5.63, 8.47, 1.69, 150.30 | 7.39, 10.66, 2.17, 145.03 | 4.50, 6.79, 1.38, 153.48 | met |
 | overrange_clip_high, overrange_clip_low, overrange_recovery (+-1.15 and +-1.5 VREF) | overrange.* | 1023, 0, 4.28 | 1023, 192, 21.28 | 1023, 0, 1.28 | clip_low and recovery pending (R9, R16, R18) |
 | bootstrap_ron, bootstrap_stress (by oxide class) | bootstrap.* | 117 ohm, +0.026 V | 116 ohm, +0.019 V | 134 ohm, +0.046 V | met |
-| logic_tests, logic_reset (0 failures) | logic_tb, logic_reset | 0 of 14328815, 0 of 488 | | | met |
-| logic flow at 12 MHz (slack >= 0 ns, no violation) | logic_flow.* | setup +0.456 / +3.641 ns, hold +0.996 / +0.138 ns (slow / fast library); 0 route, 0 antenna violations | | | met |
-| logic_power (<= 0.3 mW budget) | logic_flow.power_mw | 0.401 (activity of the routed netlist; vectorless 0.762) | | | pending |
+| logic_tests, logic_reset (0 failures) | logic_tb, logic_reset | 0 of 14328805, 0 of 488 | | | met |
+| logic flow at 12 MHz (slack >= 0 ns, no violation) | logic_flow.* | setup +0.459 / +3.567 ns, hold +1.026 / +0.143 ns (slow / fast library); 0 route, 0 antenna violations | | | met |
+| logic_power (<= 0.3 mW budget) | logic_flow.power_mw | 0.401 (activity of the routed netlist; vectorless 0.773) | | | pending |
 | core: drc, lvs, pex, core_pm (signoff/core.toml) | core_loop.pm_deg | clean; 62.38 deg | 71.77 deg | 57.39 deg | met (the drawn opamp and mdac alone) |
 | stretch: fast_sndr (>= 58 dB, model at 1 MS/s) | model.sndr_fast_db | 60.05 | 60.58 | 59.38 | met |
 | stretch: fast_dc_levels (<= 3 LSB, 12 MHz, `make converter_fast`, 25d1c15) | converter_fast.max_err_lsb | 0.484 | no figure | 0.300 | outside CI; ss_cold fails (pending, failure notes) |

@@ -6,14 +6,15 @@ signal-dependent PN dither. The opamp and the mdac are drawn and every bench sim
 the real-number model runs the same logic with each corner's block figures for the long calibrating runs.
 
 Unless a section names another run, every figure below comes from **the sign-off run `make test` of commit
-78770c6 on a clean clone** (`.ci/run`, CI=true, empty HOME, 55 min 30 s on 8 cores), at the corner named in its
+ecd2687 on a clean clone** (`.ci/run`, CI=true, empty HOME, 43 min 28 s on 8 cores), at the corner named in its
 column, with the opamp and the mdac extracted (capacitance) and the other blocks' schematics with their estimated
 wire loads. Each figure says whether it comes from the model, the transistors or the logic's flow, and which bench
 printed it. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, R and C high), ff_hot (ff, 1.9 V, 105 C, R and C
 low). Min, typ and max are the worst, typical and best of the three corners. That run ended SIGNOFF PASS for the
 core and SIGNOFF OPEN for the converter: every failure stands on `signoff/pending` with its reason (logic_power,
-overrange_clip_low, overrange_recovery); every planted fault was caught. A second clean-clone run on f866f44
-printed the same figures (59 min 22 s). Later commits: documents and configuration comments.
+overrange_clip_low, overrange_recovery); every planted fault was caught. The sign-off runs of 78770c6 and f866f44,
+before valid was withheld for the first conversion after reset, printed the same analog and model figures; the
+logic's flow moved by a few picoseconds (Logic). Later commits: documents.
 
 ## Converter
 
@@ -27,7 +28,7 @@ printed the same figures (59 min 22 s). Later commits: documents and configurati
 | analog power (vdd, refp, refn), mW | transistors (converter_dc) | 1.022 | 0.680 | 1.538 | <= 4 at tt (power) |
 | logic power, mW | logic flow (typical library, activity of the routed netlist) | 0.401 | | | budget 0.3: **not met** (pending) |
 | whole IP at tt, mW | transistors and logic flow | 1.423 | | | <= 4 (total_power_mw) |
-| rate | | 0.5 MS/s: 6 MHz clock, 12 cycles a conversion; code 24 dclk cycles (4 us) after its sample | | | |
+| rate | | 0.5 MS/s: 6 MHz clock, 12 cycles a conversion; code 24 dclk cycles (4 us) after its sample; no code for the first conversion after reset or start (first valid 36 dclk cycles after its sample) | | | |
 | SNDR at 1 MS/s (12 MHz clock), 200.07 kHz sine, dB | model, 12 MHz residue figures | 60.05 | 60.58 | 59.38 | stretch >= 58 (fast_sndr) |
 | eight DC levels at 1 MS/s, LSB | transistors (`make converter_fast`, 25d1c15) | 0.484 | no figure (output CM 599.5 mV off) | 0.300 | stretch <= 3 (fast_dc_levels): **not met** at ss_cold (pending) |
 | analog power at 1 MS/s, mW | transistors (same runs) | 1.078 | | 1.591 | |
@@ -100,7 +101,7 @@ line through the eight (valid_codes).
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | max_err_lsb | 0.484 | 0.277 | 0.300 | <= 3 (dc_levels; dc_levels_tt at tt) |
-| valid_err_lsb (every code that carries valid; restart piece alone) | VE_TT | VE_SS | VE_FF | <= 3 (valid_codes) |
+| valid_err_lsb (every code that carries valid; restart piece alone) | 0.484 (0.234) | 0.277 (0.192) | 0.300 (0.063) | <= 3 (valid_codes) |
 | model_diff_lsb | 1 | 0 | 0 | <= 1 (model_match) |
 | codes (transistors) | 16 171 298 426 597 725 853 1007 | 16 171 299 427 597 725 853 1008 | 17 171 299 427 597 725 853 1007 | |
 | codes (model) | 16 171 299 427 597 725 853 1007 | 16 171 299 427 597 725 853 1008 | 17 171 299 427 597 725 853 1007 | |
@@ -276,14 +277,14 @@ vcmi while still on the summing nodes. Before it (sign-off run of 9073020) recov
 
 | figure | value | limit |
 |---|---|---|
-| logic_tb failures (ideal and skewed stages, convergence from reset weights on pairs at +-2 %, hold, DR9, test mode and its frame, bzero and the spare step's injection) | 0 of 14328815 cases | 0 (logic_tests) |
+| logic_tb failures (ideal and skewed stages, convergence from reset weights on pairs at +-2 %, hold, DR9 (no valid for three first conversions), test mode and its frame, bzero and the spare step's injection) | 0 of 14328805 cases | 0 (logic_tests) |
 | logic_reset failures (Icarus: outputs 0 or 1 during and after reset) | 0 of 488 | 0 |
 | weights after 2^20 conversions, error from 1/rho (logic_tb converge, 25d1c15) | a_A +7.4e-5, a_B +1.0e-4 | 2e-4 (the bench's own) |
-| setup slack at 12 MHz, slow / fast library, ns | +0.456 / +3.641 | >= 0 |
-| hold slack, slow / fast library, ns | +0.996 / +0.138 | >= 0 |
+| setup slack at 12 MHz, slow / fast library, ns | +0.459 / +3.567 | >= 0 |
+| hold slack, slow / fast library, ns | +1.026 / +0.143 | >= 0 |
 | routing / antenna violations | 0 / 0 | 0 |
 | power at 6 MHz, typical library, activity of the routed netlist (384 conversions, 4611 dclks, calibration on), mW | 0.401 | budget 0.3: **not met** (pending) |
-| the same, vectorless (0.1 on the inputs, propagated), mW | 0.762 | |
+| the same, vectorless (0.1 on the inputs, propagated), mW | 0.773 | |
 
 Power: the activity comes from the routed netlist with the kit's cell models in Icarus (flops unit delay, gates zero
 delay, so no glitch power) on a 0.95 full-scale sine against the converge run's skewed stage; the flow stops unless
@@ -298,26 +299,26 @@ ladder_tap_moved (comp_thresholds), ladder_tap_three_up (its own test) and the c
 
 ## CI's cost
 
-The sign-off run of 78770c6 (`.ci/run` on a clean clone, CI=true, empty HOME, 8 cores): 55 min 30 s in all, both
+The sign-off run of ecd2687 (`.ci/run` on a clean clone, CI=true, empty HOME, 8 cores): 43 min 28 s in all, both
 configurations at once. Each bench's runs from their run folders (first to last file written: wall minutes on a
 machine running eight or more jobs at once; for converter_dc, overrange and model also their ngspice processes' CPU):
 
 | bench | runs | wall minutes, sum / longest | start / end of its runs, min | note |
 |---|---|---|---|---|
-| residue | 3 | 89.7 / 30.9 | 1.1 / 32.0 | nine groups of six cycles |
-| converter_dc | 3 | 85.4 / 28.8 | 1.1 / 30.0 | compact residue deck and two transient pieces side by side: 113.2 min of ngspice CPU |
-| overrange | 3 | 68.1 / 23.0 | 29.4 / 52.5 | two depths side by side: 90.7 min of ngspice CPU |
-| model | 3 | 63.6 / 22.3 | 1.1 / 42.5 | both compact decks, thresholds, model_loop: 62.9 min of ngspice CPU; the model about 1 min a corner |
-| logic_flow | 1 | 23.5 / 23.5 | 23.5 / 46.9 | four threads; routing, antenna repair, the activity run |
-| amp_settle, testmode, amp_powerup, amp_loop (33 runs), comp_offset (50 runs) | | 12.4, 9.3, 7.7, 6.8, 5.4 | | |
-| comp_thresholds, logic_tb, phases | | 4.0, 2.8, 3.2 | | |
-| the rest (bias, bootstrap, ladder, comp_preamp, logic_reset) | | under 0.3 each | | |
-| planted faults: ladder_tap_three_up (own test, about 50 s a copy), ladder_tap_moved (comp_thresholds, 3 corners), correlator_d_present (logic_tb) | | 2.9 min of wall time | 52.5 / 55.4 | after all rows |
+| residue | 3 | 79.9 / 27.0 | 0.6 / 27.6 | nine groups of six cycles |
+| converter_dc | 3 | 77.5 / 26.2 | 0.6 / 26.8 | compact residue deck, two transient pieces and the restart piece side by side: 110.6 min of ngspice CPU (the restart piece 14.1) |
+| overrange | 3 | 43.8 / 15.0 | 26.2 / 41.3 | two depths side by side: 56.5 min of ngspice CPU |
+| model | 3 | 54.9 / 19.5 | 0.6 / 36.0 | both compact decks, thresholds, model_loop: 51.3 min of ngspice CPU; the model about 1 min a corner |
+| logic_flow | 1 | 18.9 / 18.9 | 20.1 / 39.0 | four threads; routing, antenna repair, the activity run |
+| amp_settle, amp_loop (33 runs), amp_powerup, testmode, comp_offset (50 runs) | | 9.5, 5.9, 5.8, 5.7, 4.2 | | |
+| comp_thresholds, logic_tb, phases | | 3.1, 2.2, 1.9 | | |
+| the rest (bias, bootstrap, ladder, comp_preamp, logic_reset) | | under 0.2 each | | |
+| planted faults: ladder_tap_three_up (own test), ladder_tap_moved (comp_thresholds, 3 corners), correlator_d_present (logic_tb) | | 1.7 min of wall time | 41.3 / 43.0 | after all rows |
 
-About 390 wall minutes of runs in all (550 on 5c16ca1). The rows ended 52.5 minutes after the start, the faults 3
-minutes later; the core configuration (drc, lvs, pex, core_loop) ran beside them. On 5c16ca1 CI took 101 min 36 s:
-converter_dc's single transient (60 min) and the model's slip rerunning the model bench at every corner (30 min)
-were most of the difference. Under the architecture's 60-minute aim, inside CI's 120-minute limit.
+About 315 wall minutes of runs in all (390 in the sign-off run of 78770c6, 55 min 30 s, on the same benches less the
+restart piece; the same decks took less ngspice CPU here, overrange 56.5 against 90.7 minutes). The rows ended 41.3 minutes after the start, the faults 1.7
+minutes later; the core configuration (drc, lvs, pex, core_loop) ran beside them. Under the architecture's 60-minute
+aim, inside CI's 120-minute limit.
 
 ## Wire loads
 

@@ -225,7 +225,7 @@ dclk 786457, a_A error 4.83e-04, a_B 2.31e-04), 56 s; `make reset_test` failures
 650 flip-flops; `make cosim_smoke` cosim_smoke_ok = 1 (first valid 36.0 dclks after the first dclk following reset,
 valid period 2000 ns, width 166.667 ns). The RTL of 0d856f3 (valid for the first conversion) under the same
 logic_tb: 6 failures, valid out of turn at the three first conversions in each of the ideal and skewed runs. The
-flow's figures of this RTL: FLOWRUN (Flow).
+flow's figures of this RTL: the sign-off run of ecd2687 (Flow).
 
 Earlier figures:
 
@@ -297,4 +297,5 @@ gates, read 1.222 mW vectorless. Sign-off run of 1e8f3b9 (gates open during rese
 setup, +0.969 / +0.136 ns hold, 0 violations, 0.393 mW (vectorless 0.738 mW), 47.4 min on a loaded machine; on 4
 threads (scratch `signoff sim` of 355b9ab) the same figures in 25.9 min. Sign-off run of 78770c6 (bzero, the spare
 step injecting 0; 4 threads): +0.456 / +3.641 ns setup, +0.996 / +0.138 ns hold, 0 violations, 0.401 mW (vectorless
-0.762 mW), 23.5 min.
+0.762 mW), 23.5 min. Sign-off run of ecd2687 (valid withheld for the first conversion; 4 threads): +0.459 / +3.567 ns
+setup, +1.026 / +0.143 ns hold, 0 violations, 0.401 mW (0.40091; vectorless 0.773 mW), 18.9 min.
