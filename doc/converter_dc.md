@@ -54,7 +54,7 @@ replaying the transient's decisions through the same RTL with the residue run's 
    weights fit this transient; the former 1 ns with xtrtol 7 read the gain on an output sample 0.7 % high
    (failure notes).
    Restart piece (`restart/`) beside them: the same deck from an operating point at full supply (vdd and start at
-   their levels from t = 0, no ramp), reset released 45 ns after clk rise 3 (0.56 us), conversion 0 at x = 0 (mid-scale),
+   their levels from t = 0, no ramp), reset released 45 ns after clk rise 3 (0.56 us at 6 MHz), conversion 0 at x = 0 (mid-scale),
    conversion 1 at +0.43; it ends once the levels of the dclk that registers conversion 1's twelfth decision are read.
    Only its codes that carry valid are read (valid_err_lsb).
 4. Record, each piece: at every dclk rise from the first after reset (cycle 0 of conversion 0) to the one that
